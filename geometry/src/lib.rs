@@ -1,0 +1,14 @@
+// ------------------------------------------------------------------------------
+// lib.rs   asterpad geometry core
+// ------------------------------------------------------------------------------
+
+pub mod cell;
+pub mod error;
+pub mod gds;
+pub mod layer;
+pub mod shape;
+
+pub use cell::{Abstract, Cell, Direction, Instance, Label, Orientation, Pin, PinUse, Shape};
+pub use error::GeometryError;
+pub use layer::Layer;
+pub use shape::{Point, Rect};
