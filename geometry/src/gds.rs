@@ -95,6 +95,22 @@ pub fn library(name: &str, cells: &[&Cell]) -> Result<GdsLibrary, GeometryError>
     Ok(library)
 }
 
+// Five points, closed, through the four corners of the bounding box, each edge
+// along an axis; a bow tie through the same corners is refused
+fn is_rectangle(xs: &[i64], ys: &[i64], rect: &Rect) -> bool {
+    if rect.is_empty() || xs.first() != xs.last() || ys.first() != ys.last() {
+        return false;
+    }
+    let on_corners = xs.iter().zip(ys).all(|(x, y)| {
+        (*x == rect.left || *x == rect.right) && (*y == rect.bottom || *y == rect.top)
+    });
+    let along_axes = (1..xs.len()).all(|index| (xs[index] == xs[index - 1]) != (ys[index] == ys[index - 1]));
+    let mut corners: Vec<(i64, i64)> = xs.iter().zip(ys).take(4).map(|(x, y)| (*x, *y)).collect();
+    corners.sort_unstable();
+    corners.dedup();
+    on_corners && along_axes && corners.len() == 4
+}
+
 pub fn write(path: &Path, name: &str, cells: &[&Cell]) -> Result<(), GeometryError> {
     let shown = path.display().to_string();
     library(name, cells)?
@@ -129,15 +145,16 @@ pub fn read(path: &Path) -> Result<Vec<Cell>, GeometryError> {
                         *xs.iter().max().unwrap_or(&0),
                         *ys.iter().max().unwrap_or(&0),
                     );
-                    let corners = xs.iter().zip(&ys).filter(|(x, y)| {
-                        (**x == rect.left || **x == rect.right) && (**y == rect.bottom || **y == rect.top)
-                    });
-                    if found.xy.len() != 5 || corners.count() != 5 {
+                    if found.xy.len() != 5 || !is_rectangle(&xs, &ys, &rect) {
                         return Err(GeometryError::Gds {
                             path: shown.clone(),
                             message: format!("{}: a boundary on {} is not a rectangle", structure.name, layer.name),
                         });
                     }
+                    let rect = rect.checked().map_err(|error| GeometryError::Gds {
+                        path: shown.clone(),
+                        message: format!("{}: {} {error}", structure.name, layer.name),
+                    })?;
                     cell.shapes.push(Shape { layer, rect });
                 }
                 GdsElement::GdsTextElem(found) => {

@@ -6,9 +6,13 @@ pub mod cell;
 pub mod error;
 pub mod gds;
 pub mod layer;
+pub mod lef;
+pub mod mag;
+pub mod region;
 pub mod shape;
 
 pub use cell::{Abstract, Cell, Direction, Instance, Label, Orientation, Pin, PinUse, Shape};
 pub use error::GeometryError;
 pub use layer::Layer;
+pub use region::Region;
 pub use shape::{Point, Rect};

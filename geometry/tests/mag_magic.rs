@@ -1,0 +1,385 @@
+// ------------------------------------------------------------------------------
+// mag_magic.rs   .mag through Magic against the GDS written directly
+// ------------------------------------------------------------------------------
+
+mod common;
+
+use std::collections::BTreeMap;
+use std::path::Path;
+use std::time::Duration;
+
+use geometry::layer::*;
+use geometry::{gds, mag, Cell, Layer, Point, Rect, Region};
+
+// Layers that must come back from Magic exactly, after merging
+const EXACT: [Layer; 18] = [
+    DIFF,
+    TAP,
+    POLY,
+    LICON1,
+    LI1,
+    MCON,
+    MET1,
+    VIA,
+    MET2,
+    VIA2,
+    MET3,
+    NWELL,
+    LI1_PIN,
+    MET1_PIN,
+    MET2_PIN,
+    NWELL_PIN,
+    AREAID_SC,
+    PR_BOUNDARY,
+];
+
+// Layers that Magic draws again by its own rules
+const REDRAWN: [Layer; 5] = [NSDM, PSDM, HVI, NPC, HVNTM];
+
+fn region(cell: &Cell, layer: Layer) -> Region {
+    Region::new(&cell.shapes_on(layer).copied().collect::<Vec<_>>())
+}
+
+fn labels(cell: &Cell) -> Vec<(&'static str, Point, String)> {
+    let mut found: Vec<(&'static str, Point, String)> =
+        cell.labels.iter().map(|label| (label.layer.name, label.at, label.text.clone())).collect();
+    found.sort();
+    found
+}
+
+struct MagicRun {
+    cell: Cell,
+    netlist: String,
+    extraction: String,
+}
+
+fn through_magic(cell: &Cell, folder: &Path) -> MagicRun {
+    let rcfile = common::pdk_root().join("sky130A/libs.tech/magic/sky130A.magicrc");
+    let script = common::case("mag_to_gds.tcl");
+    mag::write(&folder.join(format!("{}.mag", cell.name)), cell).expect("write .mag");
+    let log = common::run(
+        folder,
+        "magic",
+        &["-dnull", "-noconsole", "-rcfile", &rcfile.display().to_string(), &script.display().to_string()],
+        &[("GEOMETRY_CELL", &cell.name)],
+        Duration::from_secs(120),
+    );
+    for line in log.lines() {
+        let lower = line.to_lowercase();
+        assert!(!lower.contains("error") && !lower.contains("unknown layer"), "Magic: {line}\n{log}");
+    }
+    let written = gds::read(&folder.join(format!("{}.gds", cell.name))).expect("read Magic's GDS");
+    let found = written.into_iter().find(|found| found.name == cell.name).expect("Magic's GDS holds the cell");
+    let read = |extension: &str| {
+        std::fs::read_to_string(folder.join(format!("{}.{extension}", cell.name)))
+            .unwrap_or_else(|error| panic!("Magic wrote no .{extension}: {error}"))
+    };
+    MagicRun { cell: found, netlist: read("spice"), extraction: read("ext") }
+}
+
+// The rule for a layer that Magic draws again: Magic's shape covers every piece
+// that ours covers on the same side, and touches no piece of the other side.
+// Pieces are diffusion and taps for nsdm, psdm and hvi, n-type diffusion against
+// p-type diffusion and taps for hvntm, and licon1 on poly against licon1 on
+// diffusion and taps for npc.
+fn redrawn_covers(ours: &Cell, magic: &Cell, layer: Layer, wanted: &Region, unwanted: &Region) {
+    let covered = wanted.intersection(&region(ours, layer));
+    assert!(!covered.is_empty(), "test cell draws no {} over the pieces that need it", layer.name);
+    let magic_layer = region(magic, layer);
+    let missing = covered.difference(&magic_layer);
+    assert!(missing.is_empty(), "Magic's {} leaves out {:?}", layer.name, missing.rects());
+    let extra = unwanted.intersection(&magic_layer);
+    assert!(extra.is_empty(), "Magic's {} reaches {:?}", layer.name, extra.rects());
+}
+
+#[test]
+fn magic_writes_back_the_drawn_layers() {
+    let cell = common::inverter();
+    let folder = common::scratch("mag_magic");
+    let direct_path = folder.join("direct.gds");
+    gds::write(&direct_path, "geometry_test", &[&cell]).expect("write GDS");
+    let direct = gds::read(&direct_path).expect("read GDS").remove(0);
+    let run = through_magic(&cell, &folder);
+    let magic = &run.cell;
+
+    // Every layer of Magic's GDS is accounted for
+    for shape in &magic.shapes {
+        assert!(
+            EXACT.contains(&shape.layer) || REDRAWN.contains(&shape.layer),
+            "Magic wrote a shape on {}",
+            shape.layer.name
+        );
+    }
+
+    // Drawn layers, exactly
+    for layer in EXACT {
+        let ours = region(&direct, layer);
+        let theirs = region(magic, layer);
+        assert!(!ours.is_empty(), "test cell draws no {}", layer.name);
+        let difference = ours.xor(&theirs);
+        assert!(difference.is_empty(), "{} differs at {:?}", layer.name, difference.rects());
+    }
+    assert_eq!(labels(magic), labels(&direct));
+
+    // Implants, thick-oxide marker, nitride poly cut and tip implant, by rule
+    let diff = region(&direct, DIFF);
+    let diffusion = diff.union(&region(&direct, TAP));
+    let n_type = diffusion.intersection(&region(&direct, NSDM));
+    let p_type = diffusion.intersection(&region(&direct, PSDM));
+    let thick = diffusion.intersection(&region(&direct, HVI));
+    let licon = region(&direct, LICON1);
+    let poly_licon = licon.intersection(&region(&direct, POLY)).difference(&diffusion);
+    let diffusion_licon = licon.intersection(&diffusion);
+    redrawn_covers(&direct, magic, NSDM, &n_type, &p_type);
+    redrawn_covers(&direct, magic, PSDM, &p_type, &n_type);
+    redrawn_covers(&direct, magic, HVI, &thick, &diffusion.difference(&thick));
+    redrawn_covers(&direct, magic, HVNTM, &diff.intersection(&n_type), &p_type);
+    redrawn_covers(&direct, magic, NPC, &poly_licon, &diffusion_licon);
+}
+
+#[test]
+fn magic_extracts_the_ports_and_devices() {
+    let cell = common::inverter();
+    let folder = common::scratch("mag_extract");
+    let run = through_magic(&cell, &folder);
+
+    // Port lines of the extraction: name and number in the order of the abstract
+    let mut ports: Vec<(String, u32)> = run
+        .extraction
+        .lines()
+        .filter(|line| line.starts_with("port "))
+        .map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            (words[1].trim_matches('"').to_string(), words[2].parse().expect("port number"))
+        })
+        .collect();
+    ports.sort();
+    ports.dedup();
+    let expected: Vec<(String, u32)> = [("A", 1), ("VGND", 3), ("VPB", 5), ("VPWR", 4), ("Y", 2)]
+        .iter()
+        .map(|(name, number)| (name.to_string(), *number))
+        .collect();
+    assert_eq!(ports, expected, "{}", run.extraction);
+
+    // One nfet and one pfet, gate A, drain Y, at W 1 um and L 0.5 um
+    let devices: Vec<&str> = run.netlist.lines().filter(|line| line.starts_with('X')).collect();
+    assert_eq!(devices.len(), 2, "{}", run.netlist);
+    for model in ["sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"] {
+        let device =
+            devices.iter().find(|line| line.contains(model)).unwrap_or_else(|| panic!("no {model}:\n{}", run.netlist));
+        let words: Vec<&str> = device.split_whitespace().collect();
+        assert_eq!(words[2], "A", "{device}");
+        assert!(words[1] == "Y" || words[3] == "Y", "{device}");
+        assert!(words.contains(&"w=1") && words.contains(&"l=0.5"), "{device}");
+    }
+}
+
+// Paint of a .mag by tile type, in nm, and its labels as type, area and text
+struct MagFile {
+    paint: BTreeMap<String, Region>,
+    labels: Vec<(String, Rect, String)>,
+}
+
+fn parse_mag(text: &str) -> MagFile {
+    let mut unit = 10;
+    let mut section = String::new();
+    let mut rects: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+    let mut labels = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let number = |index: usize| unit * words[index].parse::<i64>().unwrap_or_else(|_| panic!("unparsed {line:?}"));
+        match words.as_slice() {
+            ["magscale", "1", "2"] => unit = 5,
+            ["<<", name, ">>"] => section = name.to_string(),
+            ["rect", _, _, _, _] if section != "checkpaint" => {
+                rects.entry(section.clone()).or_default().push(Rect::new(number(1), number(2), number(3), number(4)))
+            }
+            ["rlabel", layer, "s", _, _, _, _, _, text] => labels.push((
+                layer.to_string(),
+                Rect::new(number(3), number(4), number(5), number(6)),
+                text.to_string(),
+            )),
+            _ => {}
+        }
+    }
+    labels.sort();
+    MagFile { paint: rects.into_iter().map(|(name, found)| (name, Region::new(&found))).collect(), labels }
+}
+
+// Magic's own GDS reader (the technology file's cifinput rules) must paint the
+// direct GDS with the same tile types, in the same places, as the .mag written here
+#[test]
+fn mag_paints_what_magic_reads_from_the_gds() {
+    let cell = common::inverter();
+    let folder = common::scratch("mag_import");
+    let direct_path = folder.join("direct.gds");
+    gds::write(&direct_path, "geometry_test", &[&cell]).expect("write GDS");
+    let rcfile = common::pdk_root().join("sky130A/libs.tech/magic/sky130A.magicrc");
+    let script = common::case("gds_to_mag.tcl");
+    common::run(
+        &folder,
+        "magic",
+        &["-dnull", "-noconsole", "-rcfile", &rcfile.display().to_string(), &script.display().to_string()],
+        &[("GEOMETRY_GDS", &direct_path.display().to_string()), ("GEOMETRY_CELL", &cell.name)],
+        Duration::from_secs(120),
+    );
+    let imported = std::fs::read_to_string(folder.join("imported.mag")).expect("Magic saved the imported cell");
+    let imported = parse_mag(&imported);
+    let ours = parse_mag(&mag::to_text(&cell).expect("write .mag"));
+
+    let names: Vec<&String> = imported.paint.keys().chain(ours.paint.keys()).collect();
+    for name in names {
+        let empty = Region::default();
+        let theirs = imported.paint.get(name).unwrap_or(&empty);
+        let mine = ours.paint.get(name).unwrap_or(&empty);
+        assert!(theirs.xor(mine).is_empty(), "{name}: Magic {:?}, ours {:?}", theirs.rects(), mine.rects());
+    }
+    assert_eq!(ours.labels, imported.labels);
+}
+
+#[test]
+fn written_mag_is_the_same_from_run_to_run() {
+    let cell = common::inverter();
+    let first = mag::to_text(&cell).expect("first .mag");
+    let second = mag::to_text(&cell).expect("second .mag");
+    assert_eq!(first, second);
+    for line in ["tech sky130A", "magscale 1 2", "<< mvnmos >>", "<< mvpsubdiffcont >>", "<< via2 >>"] {
+        assert!(first.lines().any(|found| found == line), "no {line:?} in\n{first}");
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Refused layouts
+// ------------------------------------------------------------------------------
+
+fn refused(change: impl FnOnce(&mut Cell), expected: &str) {
+    let mut cell = common::inverter();
+    change(&mut cell);
+    let slug: String = expected.chars().map(|found| if found.is_ascii_alphanumeric() { found } else { '_' }).collect();
+    let folder = common::scratch(&format!("mag_refused_{slug}"));
+    let error = mag::write(&folder.join("refused.mag"), &cell).expect_err(expected);
+    assert!(error.to_string().contains(expected), "expected {expected:?} in: {error}");
+    assert!(!folder.join("refused.mag").exists(), "a refused cell left a file");
+}
+
+fn add(cell: &mut Cell, layer: Layer, left: i64, bottom: i64, right: i64, top: i64) {
+    cell.add(layer, Rect::new(left, bottom, right, top)).expect("on grid");
+}
+
+#[test]
+fn thin_oxide_diffusion_is_refused() {
+    refused(|cell| cell.shapes.retain(|shape| shape.layer != HVI), "outside hvi");
+}
+
+#[test]
+fn diffusion_without_implant_is_refused() {
+    refused(|cell| add(cell, DIFF, 400, 6500, 1000, 7000), "neither nsdm nor psdm");
+}
+
+#[test]
+fn poly_over_tap_is_refused() {
+    refused(|cell| add(cell, POLY, 3000, 900, 3100, 2100), "poly over tap");
+}
+
+#[test]
+fn n_diffusion_inside_nwell_is_refused() {
+    refused(
+        |cell| {
+            add(cell, DIFF, 400, 5200, 1000, 5400);
+            add(cell, NSDM, 275, 5150, 1125, 5450);
+        },
+        "n+ diff inside nwell",
+    );
+}
+
+#[test]
+fn licon_on_a_gate_is_refused() {
+    refused(
+        |cell| {
+            add(cell, LICON1, 1315, 1415, 1485, 1585);
+            add(cell, LI1, 1235, 1335, 1565, 1665);
+        },
+        "licon1 on a transistor gate",
+    );
+}
+
+#[test]
+fn licon_without_li1_is_refused() {
+    refused(|cell| cell.shapes.retain(|shape| !(shape.layer == LI1 && shape.rect.left == 1235)), "no li1");
+}
+
+#[test]
+fn licon_across_two_types_is_refused() {
+    refused(
+        |cell| {
+            add(cell, POLY, 2400, 1100, 2600, 1300);
+            add(cell, LI1, 2290, 1080, 2650, 1320);
+            add(cell, LICON1, 2315, 1115, 2485, 1285);
+        },
+        "lies over",
+    );
+}
+
+#[test]
+fn contact_cut_of_the_wrong_size_is_refused() {
+    refused(|cell| add(cell, LICON1, 3065, 4200, 3240, 4370), "not 170 nm square");
+    refused(|cell| add(cell, VIA, 1950, 2925, 2105, 3075), "not 150 nm square");
+}
+
+// Vias 110 nm apart have touching regions in Magic, which merge; 115 nm apart they stay two
+#[test]
+fn contact_cuts_that_would_merge_are_refused() {
+    refused(|cell| add(cell, MCON, 690, 1585, 860, 1755), "closer than");
+    let second_via = |spacing: i64| {
+        move |cell: &mut Cell| {
+            add(cell, MET1, 1860, 2855, 2190, 3500);
+            add(cell, VIA, 1950, 3075 + spacing, 2100, 3225 + spacing);
+        }
+    };
+    refused(second_via(110), "closer than 110 nm");
+    let mut cell = common::inverter();
+    second_via(115)(&mut cell);
+    mag::to_text(&cell).expect("vias 115 nm apart are written");
+}
+
+#[test]
+fn via_without_enclosure_is_refused() {
+    refused(|cell| add(cell, VIA, 2500, 6500, 2650, 6650), "via not enclosed");
+}
+
+#[test]
+fn layer_without_magic_type_is_refused() {
+    refused(|cell| add(cell, MET4, 0, 0, 1000, 1000), "met4");
+}
+
+#[test]
+fn port_label_off_its_pin_centre_is_refused() {
+    refused(
+        |cell| {
+            let label = cell.labels.iter_mut().find(|label| label.text == "A").expect("label A");
+            label.at = Point::new(1405, 2535);
+        },
+        "not at the centre",
+    );
+}
+
+#[test]
+fn pin_with_a_centre_off_the_nanometre_is_refused() {
+    refused(
+        |cell| {
+            add(cell, MET3_PIN, 1800, 3400, 2255, 3800);
+            cell.label(MET3_LABEL, Point::new(2027, 3600), "Y");
+        },
+        "not at the centre",
+    );
+}
+
+#[test]
+fn pin_without_label_is_refused() {
+    refused(|cell| add(cell, MET1_PIN, 400, 4360, 1000, 4640), "has no label");
+}
+
+#[test]
+fn instance_is_refused() {
+    refused(|cell| cell.place("inner", "other", Point::new(0, 0), geometry::Orientation::N), "instances");
+}
