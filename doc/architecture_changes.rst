@@ -1,0 +1,67 @@
+.. ------------------------------------------------------------------------------
+.. architecture_changes.rst   changes to the plan after the second review
+.. ------------------------------------------------------------------------------
+
+================================
+asterpad changes to the plan
+================================
+
+The level shifter and the receiver are changed from the architecture, section 4,
+as given below, after the two cases of the second review (design review,
+section 2). Neither cell is built yet. The figures come from the schematic
+decks in tests/cases/plan_review/ at tt, run as the design review names them.
+
+1 Level shifter
+===============
+
+asterpad__lsup_1 is a cross-coupled PMOS pair (1.0/0.5 um) with thick-oxide
+NMOS pull-downs of 4.0/0.5 um. One pull-down is driven by A and the other by
+A's complement from an LVPWR inverter at twice the unit size. The node that
+A = 1 pulls down is called na, and X is the inverse of na.
+
+A keeper PMOS of 0.42/20 um from VPWR to na, with its gate on VGND, is always
+on. With LVPWR at 0 neither pull-down conducts, so the keeper holds na high
+and X low, whatever state the latch held before and whatever the mismatch of
+the pull-downs. The pull-downs must still overcome the keeper and the pair at
+ss, -40 C, VPWR 3.6 V and LVPWR 1.6 V.
+
+The figures of the schematic deck are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Condition
+   * - Delay, slower edge, with keeper
+     - 0.772 ns
+     - ss, 100 C, VPWR 3.6 V, LVPWR 1.6 V, 20 fF
+   * - Keeper current with A high
+     - 1.60 uA
+     - tt, 25 C, 3.3 V
+   * - X after LVPWR falls with A high
+     - 49 pV
+     - tt, 25 C
+
+The pull-downs of 2.0/0.5 um of the planning probe give 1.98 ns at -40 C,
+above the 1.5 ns limit of row lsup_delay, so they are widened to 4.0 um.
+
+The power-up bench of the bank (row powerup_pad) must also lower LVPWR to 0
+with A and OE high, and hold a power-up with one pull-down's leakage doubled
+for at least 10 ms, before it reads the PAD current.
+
+2 Receiver
+==========
+
+In asterpad__rx_1 every path from VPWR to VGND through the Schmitt stage
+passes through the IE footer. The PMOS feedback device, gated by the Schmitt
+node, returns its drain to the top of the footer and not to VGND. With IE low
+the stage can then draw no current however the Schmitt node floats.
+
+The schematic deck gives VT+ 1.690 V, VT- 1.249 V and 0.441 V of hysteresis
+at tt with IE high, the same with and without the change to within its 1 mV
+step. With IE low and PAD lowered at 1 V/s from VPWR, the largest supply
+current is 8.1 pA with the change and 35.5 uA without it.
+
+The rx_sleep bench must start with IE and PAD high, lower IE, then lower PAD at
+1 V/s or slower, and report the largest current from all supplies.

@@ -1,0 +1,362 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst   failing cases of the plan and their cover
+.. ------------------------------------------------------------------------------
+
+======================
+asterpad design review
+======================
+
+The architecture of asterpad was examined for failing cases before its level
+shifter, drivers, receiver, clamp and bank were designed. The first design
+review gave findings R1 to R11, and a second review (issue 4) raised two cases
+against the level shifter and the receiver. Every case is listed here with its
+fix and with the test or run that covers it. A test that belongs to a part not
+built yet is named with that part, and its row stays in signoff/pending until
+the part and its bench exist.
+
+1 Design review of the architecture
+===================================
+
+The findings of the design review of the architecture are listed below. Row
+names are those of the locked limits files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 32 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Nine clamps sized for 100 mA at L 0.5 um leak 3.3 to 3.9 nA at 27 C
+       and 410 to 485 nA at 125 C, above both sleep limits before any slice
+       is counted.
+     - high
+     - The clamp NMOS is drawn at L 1.0 um (about 270 um, 0.127 and
+       22.6 pA/um). The plan carries a sleep budget with the clamps in it
+       (0.83 nA and 120 nA).
+     - Rows sleep_room, sleep_hot, clamp_peak and clamp_quiet, and the
+       per-cell off current against the sum of its off devices. The clamp,
+       the bank and the leakage study are not built yet.
+   * - R2
+     - The slice drives its pad high and the core lowers IE. The Schmitt
+       node floats, Y drifts, and the LVPWR output stage can sit in crowbar.
+     - high
+     - Y is gated in the LVPWR domain (Y = NOR(S_b, IE_b)), so a floating
+       Schmitt node reaches only a stack that IE already holds open.
+     - signoff's logic check of asterpad__rx_1 and row rx_sleep. The
+       receiver is not built yet. Section 2, case 2 extends the rx_sleep
+       bench.
+   * - R3
+     - With LVPWR at 0 both latch nodes of the level shifter float high. An
+       output buffered from the node that is high for A = 1 would turn on
+       every driver while the core is off.
+     - high
+     - X is taken from the inverse of the node that A = 1 pulls down. Section
+       2, case 1 adds a keeper that sets this node high.
+     - Row powerup_pad at tt, ss and ff. The level shifter and the bank are
+       not built yet.
+   * - R4
+     - One ngspice start for each grid point makes about 450 starts (about
+       34 min on 2 cores) before capacitance and leakage, and the leakage
+       report had no time in the CI budget.
+     - high
+     - One deck for each cell and corner, with slew, load, states,
+       temperatures and gmin swept by alter inside it. The start count is
+       reported with each run, and leakage has its own line in the budget.
+     - The CI time on 2 cores, which the CI script prints, and the start
+       count printed by the characteriser. The characteriser is not built
+       yet.
+   * - R5
+     - A capacitance-only extraction makes VPWR and VGND single nodes, so
+       eight slices read a few ps of skew whatever the straps are. A strap
+       fed from one end drops about 48 mV (about 60 ps).
+     - high
+     - The slice and the bank are extracted with parasitics = "rc", the
+       supply pins sit at the middle of the bank, the straps are sized for
+       10 mV at 14 mA, and the bench feeds the supplies at those pins.
+     - The offset and skew rows on the RC netlist, and the IR-drop estimate
+       against the bench. The slice and the bank are not built yet.
+   * - R6
+     - No corner pairs VPWR 3.6 V with LVPWR 1.6 V, where the level
+       shifter's pull-down is weakest against its PMOS, and the receiver
+       thresholds move by about 0.15 V with VPWR.
+     - medium
+     - Row lsup_delay runs at -40 and 100 C with VPWR 3.0 and 3.6 V and
+       LVPWR 1.6 V. The receiver rows run at every pairing of VPWR 3.0 and
+       3.6 V with LVPWR 1.6 and 1.95 V.
+     - Rows lsup_delay, rx_vt_plus, rx_vt_minus and rx_hysteresis. The level
+       shifter and the receiver are not built yet.
+   * - R7
+     - The x8 stage gives tr/tf 1.123 at sf and 0.897 at fs, a spread wider
+       than the 0.90 to 1.10 window, so no P/N ratio meets it at both.
+     - medium
+     - The locked window applies at tt, ss and ff. Release 2 gives sf and fs
+       a measured window of their own or adds a process-compensated
+       predriver.
+     - Rows edge_ratio_0 to edge_ratio_7 at tt, ss and ff now, and sf and
+       fs rows in release 2. The bank is not built yet.
+   * - R8
+     - The clamp-peak estimate from on-resistance gives 0.65 to 1.5 V while
+       the clamp runs in saturation near 4.9 V, so a correct clamp would
+       fail the factor-of-2 comparison.
+     - medium
+     - The estimate is read at 100 mA from a DC sweep of the clamp NMOS with
+       its gate tied to its drain.
+     - The clamp's second-estimate test. The clamp is not built yet.
+   * - R9
+     - The slice's two lower rows had no taps, so their VPWR nwell is
+       untapped and DRC and LVS fail.
+     - medium
+     - Tap pairs stand between the double-height cells, every row has a tap
+       within 15 um, and double-height cells tap their own wells.
+     - signoff DRC and LVS of the slice and the bank. Neither is built yet.
+   * - R10
+     - Both configurations including the cells limits file set the kind
+       twice, and signoff stops with exit 2.
+     - medium
+     - Each configuration includes only its own limits file.
+     - CI runs both configurations whole through make check.
+   * - R11
+     - With only the two spread rows, a miss names no slice, so the list of
+       slices that miss cannot be produced.
+     - low
+     - One row for each slice and edge (offset_rise_0 to offset_fall_7, each
+       slice's delay less the median, 12.5 ps or less) stands beside the
+       spread rows.
+     - Those rows and signoff/pending. The bank bench is not built yet.
+
+2 Second review
+===============
+
+Both cases of the second review concern parts that are not built yet. The
+figures in this section come from schematic simulations of the planned
+circuits, written for this review, and not from the cells that will be built.
+The decks are in tests/cases/plan_review/. They use thick-oxide g5v0d10v5
+devices at L 0.5 um or more and the kit's combined models at tt unless named,
+and run in ngspice 45 on one thread with gmin at 1e-18 wherever a current or a
+node held only by leakage is read. Each deck was run as below, with DECK
+standing for its name.
+
+.. code-block:: sh
+
+   sed "s#\$PDK_ROOT#$PDK_ROOT#" tests/cases/plan_review/DECK.sp > build/review-work/DECK.sp
+   ngspice -b build/review-work/DECK.sp
+
+2.1 Circuits simulated
+----------------------
+
+The level shifter was drawn as the plan describes it and sized to meet the
+lsup_delay limit at ss. Node na is pulled down by A = 1 and node nb by the
+LVPWR complement of A, and X = !na. Its devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device
+     - Between
+     - W/L (um)
+   * - Cross-coupled PMOS, two
+     - VPWR to na, VPWR to nb
+     - 1.0/0.5
+   * - Pull-down NMOS, two
+     - na to VGND, nb to VGND
+     - 4.0/0.5
+   * - LVPWR inverter for the complement of A
+     - LVPWR, VGND
+     - P 3.8/0.5, N 1.5/0.5
+   * - Output inverter, na to X
+     - VPWR, VGND
+     - P 1.9/0.5, N 0.75/0.5
+   * - Keeper PMOS (fix), gate on VGND
+     - VPWR to na
+     - 0.42/20
+
+The receiver uses the usual six-transistor Schmitt stage with the IE footer
+under its NMOS stack, and its output stage on LVPWR. Its devices are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Device
+     - Between
+     - W/L (um)
+   * - PMOS stack, gates on PAD, two
+     - VPWR to S_b
+     - 2.0/0.5
+   * - PMOS feedback, gate on S_b
+     - stack middle to VGND (plan) or to the footer top (fix)
+     - 1.0/0.5
+   * - NMOS stack, gates on PAD, two
+     - S_b to the footer top
+     - 2.0/0.5
+   * - NMOS feedback, gate on S_b
+     - VPWR to stack middle
+     - 0.5/0.5
+   * - Footer NMOS, gate on IE
+     - footer top to VGND
+     - 4.0/0.5
+   * - Y = NOR(S_b, IE_b) and the IE_b inverter, on LVPWR
+     - LVPWR, VGND
+     - P 3.8/0.5 and 1.9/0.5, N 0.75/0.5
+
+2.2 Case 1, level shifter with LVPWR down
+-----------------------------------------
+
+The failing case is a latch that keeps its state when the core supply goes.
+With OE high, na is low and X is 1. When LVPWR falls, both pull-downs turn
+off, nb stays high and holds the PMOS on na off, so X stays 1 and the driver
+keeps driving PAD with the core unpowered. At power-up with LVPWR at 0, the
+balance point with both nodes high is unstable, and the side that wins is set
+by leakage and loading rather than by the design.
+
+The figures below are from lsup_lvpwr_fall.sp (tt, 25 C, VPWR 3.3 V, LVPWR
+falling from 1.8 V to 0 between 2 and 12 us with A high), lsup_powerup.sp
+(tt, 25 C, LVPWR at 0, VPWR ramped to 3.6 V in 10 us and in 1 ms, held to
+20 ms) and lsup_delay_ss.sp (ss, VPWR 3.6 V, LVPWR 1.6 V, 20 fF on X).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Latch as planned
+     - With keeper
+   * - LVPWR falls with A high, X at 20 us, 1 ms and 10 ms
+     - 3.30 V at each
+     - 0 V at each (X falls at 7.56 us, LVPWR 0.80 V)
+   * - Power-up, na pull-down 4.4 um, X after the ramp, both ramps
+     - below 1.2 uV, na at 3.6 V
+     - below 1.2 uV, na at 3.6 V
+   * - Power-up, nb pull-down 4.4 um, X after the ramp, both ramps
+     - below 67 uV, na at 3.6 V
+     - not run
+   * - Power-up, na pull-down 8.0 um, 10 us ramp
+     - X 1.80 V at 10 us, 3.30 V at 1 ms, 3.60 V at 5 and 20 ms
+     - X below 1.2 uV, na at 3.6 V
+   * - Power-up, na pull-down 8.0 um, 1 ms ramp
+     - X 3.07 V at 1 ms, 3.60 V at 5 and 20 ms
+     - X below 12 nV after the ramp, na at 3.6 V
+   * - Power-up, even latch, na pull-down 4.4 um, 10 us ramp
+     - X 0.05 V at 1 ms, 3.47 V at 5 ms, 3.60 V at 20 ms
+     - X below 1.2 uV, na at 3.6 V
+   * - Power-up, even latch, na pull-down 4.4 um, 1 ms ramp
+     - X 1.13 V at 1 ms, 3.59 V at 5 ms, 3.60 V at 20 ms
+     - X below 12 nV after the ramp, na at 3.6 V
+   * - VPWR current with A high, LVPWR up (tt, 25 C)
+     - 8.5 pA
+     - 1.60 uA
+   * - A to X delay, rise and fall, ss at 100 C
+     - 0.308 and 0.733 ns
+     - 0.393 and 0.772 ns
+   * - A to X delay, rise and fall, ss at -40 C
+     - 0.264 and 0.709 ns
+     - 0.345 and 0.736 ns
+
+The case held. After LVPWR falls, the planned latch keeps X at 3.3 V through
+the 10 ms run. At power-up, the latch as drawn has two asymmetries that favour
+na high. The output inverter loads na alone, and the gate of the nb pull-down
+is held only by the unpowered LVPWR inverter, so it follows nb up through the
+gate capacitance and that pull-down leaks more. These outweighed a 10 % wider
+pull-down on either node, and X stayed at 0. They are accidents of the drawing
+and not a design margin. The even latch has both pull-down gates on VGND and a
+matching inverter on nb, so only the widths differ, and there a 10 % wider na
+pull-down set X to 1 within 5 ms. In the latch as drawn, a na pull-down twice
+as wide, which doubles its leakage, set X to 1 within 1 ms at both ramp rates.
+The keeper held X at 0 in every run.
+
+X has the right polarity in every switching run at ss (3.6 V with A high and
+below 40 nV with A low, with and without the keeper). With LVPWR down it is
+right only with the keeper, because the planned latch leaves X at 1 after
+LVPWR falls with A high and after power-up with a larger leak on na.
+
+The same delay deck also runs the latch with the pull-downs at 2.0/0.5 um and
+a unit LVPWR inverter, the sizing of the planning probe. It gives 0.613 and
+1.129 ns at 100 C and 1.083 and 1.982 ns at -40 C, so that sizing misses the
+1.5 ns lsup_delay limit at -40 C. This is why the decks use 4.0 um pull-downs.
+
+The fix adopted for the plan is an always-on PMOS keeper, W 0.42 um and
+L 20 um with its gate on VGND, from VPWR to na. Nothing else was needed in
+these runs. The keeper draws 1.6 uA from VPWR while A is high and nothing
+while A is low, so the sleep state (A, OE and IE low) is unchanged. It slows
+the slower edge at ss by 0.04 ns (0.772 against 0.733 ns at 100 C). The rule
+for the level shifter's description is that na, the node that A = 1 pulls
+down and X inverts, carries an always-on long-channel PMOS pull-up, so that X
+is 0 whenever neither pull-down conducts, and that the pull-downs must still
+overcome it at ss and -40 C with VPWR 3.6 V and LVPWR 1.6 V.
+
+The case will be covered by the powerup_pad bench of the bank, which is not
+built yet. That bench must also lower LVPWR to 0 with A and OE high and read
+the PAD current after a settle of at least 10 ms, and must hold a power-up for
+at least 20 ms with the leakage of the na pull-down doubled. Row lsup_delay
+covers the cost of the keeper when asterpad__lsup_1 is built.
+
+2.3 Case 2, receiver with IE low
+--------------------------------
+
+The failing case is a crowbar path that the IE footer does not cut. In the
+usual Schmitt stage the PMOS feedback device joins the middle of the PMOS
+stack to VGND. With IE high and PAD at 3.3 V, S_b is low. Once IE falls, S_b
+floats low, and when PAD then drifts to about 2 V the top PMOS and the
+feedback PMOS conduct from VPWR to VGND, while the lower PMOS stays off and
+never recharges S_b. The rx_sleep row as written sets PAD to VPWR/2 with no
+history and finds the harmless state with S_b high.
+
+The figures below are from rx_sleep_history.sp (tt, 27 C, IE high with PAD at
+3.3 V, IE lowered at 10 us, then PAD lowered at 1 V/s from 1 ms) and
+rx_thresholds.sp (tt, 25 C, VPWR 3.3 V, LVPWR 1.8 V, IE high, DC sweeps up and
+down in 1 mV steps). At 1 V/s the gate charging current is a few fA, so the
+current read on the ramp is the settled current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run
+     - Feedback drain on VGND (plan)
+     - Feedback drain on footer top (fix)
+   * - S_b with IE high, then after IE falls
+     - 8 nV, then 0.109 V
+     - 8 nV, then 0.111 V
+   * - S_b and VPWR current at PAD 2.0 V
+     - 0.188 V and 16.1 uA
+     - 3.30 V and 2.9 pA
+   * - PAD level at which S_b recharges
+     - 1.733 V
+     - 2.965 V
+   * - Largest VPWR current on the ramp
+     - 35.5 uA at PAD 1.734 V
+     - 6.7 pA at PAD 2.904 V
+   * - Largest VPWR and LVPWR current together
+     - 35.5 uA
+     - 8.1 pA
+   * - Row as written, IE low, PAD 1.65 V, no history
+     - S_b 3.30 V, 2.6 pA VPWR and 2.4 pA LVPWR
+     - not run
+   * - VT+, VT- and hysteresis, IE high
+     - 1.690, 1.249 and 0.441 V
+     - 1.690, 1.249 and 0.441 V
+
+The case held. With the feedback drain on VGND, the receiver draws 35.5 uA
+with IE low, against the 20 pA rx_sleep limit, while the row as written
+reads 4.9 pA and passes. With the drain on the top of the footer, the largest
+settled current is 8.1 pA from both supplies. The thresholds are unchanged to
+within the 1 mV step of the sweep and meet their limits (VT+ 2.00 V or less,
+VT- 0.80 V or more, hysteresis 0.20 V or more). Y stayed below 3.5 uV in both
+runs, so the LVPWR gating of finding R2 holds.
+
+The fix adopted for the plan returns the PMOS feedback device's drain to the
+top of the IE footer instead of VGND. The rule for the receiver's description
+is that every path from VPWR to VGND through the Schmitt stage passes through
+the IE footer.
+
+The case will be covered by the rx_sleep bench of asterpad__rx_1, which is not
+built yet. That bench must start with IE and PAD high, lower IE, then lower
+PAD at 1 V/s or slower to 0, and report the largest current from all supplies.
+The threshold rows cover the fix's effect on VT+ and VT- when the receiver is
+built.
