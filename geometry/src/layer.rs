@@ -17,6 +17,7 @@ const fn layer(name: &'static str, gds_layer: i16, gds_datatype: i16) -> Layer {
 
 // Front end
 pub const NWELL: Layer = layer("nwell", 64, 20);
+pub const PWELL: Layer = layer("pwell", 64, 44);
 pub const DIFF: Layer = layer("diff", 65, 20);
 pub const TAP: Layer = layer("tap", 65, 44);
 pub const POLY: Layer = layer("poly", 66, 20);
@@ -61,7 +62,7 @@ pub const AREAID_SC: Layer = layer("areaid.sc", 81, 4);
 pub const PR_BOUNDARY: Layer = layer("prBoundary", 235, 4);
 
 pub const ALL: &[Layer] = &[
-    NWELL, DIFF, TAP, POLY, LICON1, NPC, NSDM, PSDM, HVI, HVNTM, LI1, MCON, MET1, VIA, MET2, VIA2, MET3,
+    NWELL, PWELL, DIFF, TAP, POLY, LICON1, NPC, NSDM, PSDM, HVI, HVNTM, LI1, MCON, MET1, VIA, MET2, VIA2, MET3,
     VIA3, MET4, VIA4, MET5, NWELL_LABEL, NWELL_PIN, PWELL_LABEL, PWELL_PIN, LI1_LABEL, LI1_PIN,
     MET1_LABEL, MET1_PIN, MET2_LABEL, MET2_PIN, MET3_LABEL, MET3_PIN, MET4_LABEL, MET4_PIN, AREAID_SC,
     PR_BOUNDARY,
@@ -120,6 +121,7 @@ impl Layer {
             "via3" => Some("via3"),
             "via4" => Some("via4"),
             "nwell" => Some("nwell"),
+            "pwell" => Some("pwell"),
             _ => None,
         }
     }

@@ -1,0 +1,412 @@
+// ------------------------------------------------------------------------------
+// template.rs   row template shared by every row cell
+// ------------------------------------------------------------------------------
+
+use geometry::layer::{self, Layer};
+use geometry::lef::Site;
+use geometry::{Abstract, Cell, Direction, Pin, PinUse, Point, Rect, Shape};
+
+use crate::error::CellError;
+use crate::rules::*;
+
+// ------------------------------------------------------------------------------
+// Row, site and tracks
+// ------------------------------------------------------------------------------
+
+pub const ROW_HEIGHT: i64        = 4070;
+pub const DOUBLE_ROW_HEIGHT: i64 = 2 * ROW_HEIGHT;
+pub const SITE_WIDTH: i64        = 480;
+pub const SITE: &str             = "asterpad_site";
+pub const DOUBLE_SITE: &str      = "asterpad_site_dbl";
+
+// met1 runs horizontally, li1 and met2 vertically on the site grid
+pub const MET1_PITCH: i64        = 370;
+pub const MET1_OFFSET: i64       = 185;
+pub const MET1_TRACKS: usize     = 11;
+pub const VERTICAL_PITCH: i64    = SITE_WIDTH;
+pub const VERTICAL_OFFSET: i64   = SITE_WIDTH / 2;
+
+pub fn met1_track(index: usize) -> i64 {
+    MET1_OFFSET + MET1_PITCH * index as i64
+}
+
+pub fn vertical_track(index: usize) -> i64 {
+    VERTICAL_OFFSET + VERTICAL_PITCH * index as i64
+}
+
+pub fn met1_tracks() -> Vec<i64> {
+    (0..MET1_TRACKS).map(met1_track).collect()
+}
+
+// Vertical tracks of a cell of this width
+pub fn vertical_tracks(width: i64) -> Vec<i64> {
+    (0..(width / VERTICAL_PITCH).max(0) as usize).map(vertical_track).collect()
+}
+
+pub fn sites() -> Vec<Site> {
+    [(SITE, ROW_HEIGHT), (DOUBLE_SITE, DOUBLE_ROW_HEIGHT)]
+        .iter()
+        .map(|(name, height)| Site {
+            name: name.to_string(),
+            class: "CORE".to_string(),
+            symmetry: "Y".to_string(),
+            width: SITE_WIDTH,
+            height: *height,
+        })
+        .collect()
+}
+
+// ------------------------------------------------------------------------------
+// Vertical plan of a row
+// ------------------------------------------------------------------------------
+
+// Rails on li1 and met1, centred on the cell's lower and upper edges
+pub const RAIL_WIDTH: i64         = 480;
+pub const GROUND_RAIL_BOTTOM: i64 = -RAIL_WIDTH / 2;
+pub const GROUND_RAIL_TOP: i64    = RAIL_WIDTH / 2;
+pub const POWER_RAIL_BOTTOM: i64  = ROW_HEIGHT - RAIL_WIDTH / 2;
+pub const POWER_RAIL_TOP: i64     = ROW_HEIGHT + RAIL_WIDTH / 2;
+
+// The tap cell's substrate and well ties lie under the rails, centred on the edges,
+// so that every cell carries the same HVNTM band. A tie in the NMOS band would need
+// a gap in that band, and a one-site filler between two tap cells would then hold
+// a piece of HVNTM narrower than hvntm.1.
+pub const TAP_HEIGHT: i64         = LICON_SIZE + 2 * DIFF_ENCLOSE_LICON_ONE_WAY;
+pub const PTAP_BOTTOM: i64        = -TAP_HEIGHT / 2;
+pub const PTAP_TOP: i64           = TAP_HEIGHT / 2;
+pub const NTAP_BOTTOM: i64        = ROW_HEIGHT - TAP_HEIGHT / 2;
+pub const NTAP_TOP: i64           = ROW_HEIGHT + TAP_HEIGHT / 2;
+
+// HVNTM is one band in every cell, clear of the ptap. Two rows that share VGND
+// keep their bands 20 nm more than hvntm.2 apart. The margin is there because
+// Magic's own HVNTM bridges gaps near 700 nm and is then cut back around the
+// ptaps, and that case was not tried at exactly 700 nm.
+pub const HVNTM_BOTTOM: i64       = HVNTM_SPACE / 2 + 10;
+pub const NMOS_BOTTOM: i64        = HVNTM_BOTTOM + HVNTM_ENCLOSE_MVNDIFF;
+pub const NWELL_BOTTOM: i64       = ROW_HEIGHT / 2;
+pub const NMOS_TOP: i64           = NWELL_BOTTOM - MVNDIFF_TO_NWELL;
+pub const HVNTM_TOP: i64          = NMOS_TOP + HVNTM_ENCLOSE_MVNDIFF;
+pub const PMOS_BOTTOM: i64        = NWELL_BOTTOM + NWELL_ENCLOSE_MVPDIFF;
+pub const PMOS_TOP: i64           = NTAP_BOTTOM - MVDIFF_TO_MVTAP;
+pub const NWELL_TOP: i64          = NTAP_TOP + NWELL_ENCLOSE_MVNTAP;
+
+// Implant bands, the same in every cell: psdm over the ptap, nsdm over the NMOS,
+// psdm over the PMOS and nsdm over the ntap
+pub const PSDM_LOW_BOTTOM: i64    = PTAP_BOTTOM - IMPLANT_ENCLOSE_DIFF;
+pub const IMPLANT_LOW_SPLIT: i64  = (PTAP_TOP + NMOS_BOTTOM) / 2;
+pub const IMPLANT_HIGH_SPLIT: i64 = (PMOS_TOP + NTAP_BOTTOM) / 2;
+pub const NSDM_HIGH_TOP: i64      = NTAP_TOP + IMPLANT_ENCLOSE_DIFF;
+pub const HVI_BOTTOM: i64         = PSDM_LOW_BOTTOM;
+pub const HVI_TOP: i64            = NWELL_TOP;
+
+// Beyond a cell's sides, so that a tap or a device at the end of a row is enclosed
+pub const WELL_OVERHANG: i64      = NWELL_ENCLOSE_MVNTAP;
+pub const BAND_OVERHANG: i64      = HVNTM_ENCLOSE_MVNDIFF;
+
+// Least distances of a cell's own shapes from its sides, half the spacing rule
+pub const DIFF_MARGIN: i64        = MVDIFF_SPACE / 2;
+pub const POLY_MARGIN: i64        = POLY_SPACE / 2;
+pub const LI_MARGIN: i64          = LI_SPACE / 2;
+
+// Pin squares on li1 and met1
+pub const PIN_SIZE: i64           = LI_WIDTH;
+
+// Rules that the plan above holds in every cell and between rows
+const _: () = {
+    assert!(NMOS_BOTTOM - PTAP_TOP >= MVNDIFF_TO_MVPTAP);
+    assert!(HVNTM_BOTTOM - PTAP_TOP >= HVNTM_TO_MVPTAP);
+    assert!(2 * HVNTM_BOTTOM >= HVNTM_SPACE);
+    assert!(HVNTM_TOP - HVNTM_BOTTOM >= HVNTM_WIDTH);
+    assert!(NWELL_BOTTOM - PTAP_TOP >= PTAP_TO_NWELL);
+    assert!(PMOS_BOTTOM - PTAP_TOP >= NWELL_DIFF_TO_PTAP);
+    assert!(2 * NWELL_BOTTOM >= HV_NWELL_SPACE);
+    assert!(NWELL_TOP - NWELL_BOTTOM >= NWELL_WIDTH);
+    assert!(HVI_TOP - HVI_BOTTOM >= HVI_WIDTH);
+    assert!(2 * (NMOS_BOTTOM - POLY_EXTEND_GATE) >= POLY_SPACE);
+    assert!(2 * (ROW_HEIGHT - PMOS_TOP - POLY_EXTEND_GATE) >= POLY_SPACE);
+    assert!(NMOS_BOTTOM - POLY_EXTEND_GATE - PTAP_TOP >= POLY_TO_TAP);
+    assert!(TAP_HEIGHT >= MVTAP_WIDTH && TAP_HEIGHT * SITE_WIDTH >= TAP_AREA);
+    assert!((SITE_WIDTH - LICON_SIZE) / 2 >= TAP_ENCLOSE_LICON_ONE_WAY);
+    assert!(IMPLANT_LOW_SPLIT - PSDM_LOW_BOTTOM >= IMPLANT_WIDTH);
+    assert!(NSDM_HIGH_TOP - IMPLANT_HIGH_SPLIT >= IMPLANT_WIDTH);
+    assert!(IMPLANT_LOW_SPLIT - PTAP_TOP >= IMPLANT_ENCLOSE_DIFF);
+    assert!(NMOS_BOTTOM - IMPLANT_LOW_SPLIT >= IMPLANT_ENCLOSE_DIFF);
+    assert!(IMPLANT_HIGH_SPLIT - PMOS_TOP >= IMPLANT_ENCLOSE_DIFF);
+    assert!(NTAP_BOTTOM - IMPLANT_HIGH_SPLIT >= IMPLANT_ENCLOSE_DIFF);
+    assert!(BAND_OVERHANG >= IMPLANT_ENCLOSE_DIFF);
+    assert!(RAIL_WIDTH * SITE_WIDTH >= MET1_AREA && RAIL_WIDTH >= MET1_WIDTH);
+    assert!((RAIL_WIDTH - MCON_SIZE) / 2 >= MET1_ENCLOSE_MCON_ONE_WAY);
+    assert!((RAIL_WIDTH - MCON_SIZE) / 2 >= MET1_ENCLOSE_MCON);
+    assert!(SITE_WIDTH - MCON_SIZE >= MCON_SPACE);
+    assert!(DIFF_ENCLOSE_LICON + LICON_SIZE + DIFF_LICON_TO_GATE >= DIFF_EXTEND_GATE);
+    assert!((MV_GATE_LENGTH - LICON_SIZE) / 2 >= POLY_ENCLOSE_LICON_ONE_WAY);
+    assert!(POLY_LICON_TO_DIFF >= POLY_ENCLOSE_LICON + POLY_TO_DIFF);
+    assert!(LICON_SIZE + 2 * NPC_ENCLOSE_POLY_LICON >= NPC_WIDTH);
+};
+
+// Pwell as the technology LEF names it, for the VNB pin of the abstract only
+pub const PWELL: Layer = Layer { name: "pwell", gds_layer: 64, gds_datatype: 44 };
+
+// ------------------------------------------------------------------------------
+// Ports
+// ------------------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Port {
+    pub name: &'static str,
+    pub direction: Direction,
+    pub usage: PinUse,
+}
+
+pub const VGND: Port = Port { name: "VGND", direction: Direction::Inout, usage: PinUse::Ground };
+pub const VNB: Port  = Port { name: "VNB", direction: Direction::Inout, usage: PinUse::Ground };
+pub const VPB: Port  = Port { name: "VPB", direction: Direction::Inout, usage: PinUse::Power };
+pub const VPWR: Port = Port { name: "VPWR", direction: Direction::Inout, usage: PinUse::Power };
+
+pub fn input(name: &'static str) -> Port {
+    Port { name, direction: Direction::Input, usage: PinUse::Signal }
+}
+
+pub fn output(name: &'static str) -> Port {
+    Port { name, direction: Direction::Output, usage: PinUse::Signal }
+}
+
+// ------------------------------------------------------------------------------
+// Builder
+// ------------------------------------------------------------------------------
+
+// A row cell in the making. Every li1 and met1 shape is drawn on a named net, so
+// that the abstract can be made from the drawing.
+#[derive(Debug)]
+pub struct RowCell {
+    cell: Cell,
+    wires: Vec<(String, Shape)>,
+}
+
+impl RowCell {
+    // Boundary, rails, wells, implant bands and the labels of the supplies
+    pub fn new(name: &str, width: i64) -> Result<RowCell, CellError> {
+        if width <= 0 || width % SITE_WIDTH != 0 {
+            return Err(CellError::Size(format!(
+                "{name}: width {width} nm is not a whole number of {SITE_WIDTH} nm sites"
+            )));
+        }
+        let mut row = RowCell { cell: Cell::new(name, Rect::new(0, 0, width, ROW_HEIGHT)), wires: Vec::new() };
+        row.add(layer::PR_BOUNDARY, Rect::new(0, 0, width, ROW_HEIGHT))?;
+
+        // Rails
+        for (net, bottom, top, centre) in [
+            ("VGND", GROUND_RAIL_BOTTOM, GROUND_RAIL_TOP, 0),
+            ("VPWR", POWER_RAIL_BOTTOM, POWER_RAIL_TOP, ROW_HEIGHT),
+        ] {
+            let rail = Rect::new(0, bottom, width, top);
+            row.wire(net, layer::LI1, rail)?;
+            row.wire(net, layer::MET1, rail)?;
+            for x in vertical_tracks(width) {
+                row.add(layer::MCON, Rect::centred(x, centre, MCON_SIZE, MCON_SIZE))?;
+            }
+            row.add(layer::MET1_PIN, rail)?;
+            row.cell.label(layer::MET1_LABEL, rail.centre(), net);
+        }
+
+        // Wells and the HV marker
+        row.add(layer::NWELL, Rect::new(-WELL_OVERHANG, NWELL_BOTTOM, width + WELL_OVERHANG, NWELL_TOP))?;
+        row.add(layer::HVI, Rect::new(-WELL_OVERHANG, HVI_BOTTOM, width + WELL_OVERHANG, HVI_TOP))?;
+
+        // Implant bands
+        let band = |bottom: i64, top: i64| Rect::new(-BAND_OVERHANG, bottom, width + BAND_OVERHANG, top);
+        row.add(layer::PSDM, band(PSDM_LOW_BOTTOM, IMPLANT_LOW_SPLIT))?;
+        row.add(layer::NSDM, band(IMPLANT_LOW_SPLIT, NWELL_BOTTOM))?;
+        row.add(layer::PSDM, band(NWELL_BOTTOM, IMPLANT_HIGH_SPLIT))?;
+        row.add(layer::NSDM, band(IMPLANT_HIGH_SPLIT, NSDM_HIGH_TOP))?;
+        row.add(layer::HVNTM, band(HVNTM_BOTTOM, HVNTM_TOP))?;
+
+        // Body labels on the wells, as the kit's cells have them
+        let middle = width / 2;
+        row.add(layer::NWELL_PIN, Rect::centred(middle, ROW_HEIGHT, PIN_SIZE, PIN_SIZE))?;
+        row.cell.label(layer::NWELL_LABEL, Point::new(middle, ROW_HEIGHT), "VPB");
+        row.add(layer::PWELL_PIN, Rect::centred(middle, 0, PIN_SIZE, PIN_SIZE))?;
+        row.cell.label(layer::PWELL_LABEL, Point::new(middle, 0), "VNB");
+        Ok(row)
+    }
+
+    pub fn width(&self) -> i64 {
+        self.cell.width()
+    }
+
+    pub fn add(&mut self, layer: Layer, rect: Rect) -> Result<(), CellError> {
+        self.cell.add(layer, rect).map_err(|error| CellError::Geometry(format!("{}: {error}", self.cell.name)))
+    }
+
+    // An li1 or met1 shape on a net
+    pub fn wire(&mut self, net: &str, layer: Layer, rect: Rect) -> Result<(), CellError> {
+        if layer != layer::LI1 && layer != layer::MET1 {
+            return Err(CellError::Geometry(format!("{}: {} is no wiring layer", self.cell.name, layer.name)));
+        }
+        self.add(layer, rect)?;
+        self.wires.push((net.to_string(), Shape { layer, rect }));
+        Ok(())
+    }
+
+    // A labelled pin square on li1 or met1, centred where a vertical track crosses
+    // a met1 track; the wire that it lies on is drawn by the caller
+    pub fn pin(&mut self, net: &str, drawn: Layer, column: usize, track: usize) -> Result<Rect, CellError> {
+        let (pin_layer, label_layer) = match (drawn.pin(), drawn.label()) {
+            (Some(pin), Some(label)) if drawn == layer::LI1 || drawn == layer::MET1 => (pin, label),
+            _ => {
+                return Err(CellError::Geometry(format!(
+                    "{}: pin {net} on {}, which is neither li1 nor met1",
+                    self.cell.name, drawn.name
+                )))
+            }
+        };
+        if track >= MET1_TRACKS || vertical_track(column) + PIN_SIZE / 2 > self.width() {
+            return Err(CellError::Geometry(format!(
+                "{}: pin {net} at column {column}, track {track} is outside the cell",
+                self.cell.name
+            )));
+        }
+        let centre = Point::new(vertical_track(column), met1_track(track));
+        let square = Rect::centred(centre.x, centre.y, PIN_SIZE, PIN_SIZE);
+        self.wire(net, drawn, square)?;
+        self.add(pin_layer, square)?;
+        self.cell.label(label_layer, centre, net);
+        Ok(square)
+    }
+
+    // The cell with its abstract. Ports are given in the order of the schematic's
+    // .subckt line; the supplies' li1 goes to OBS, as in the kit's abstracts.
+    pub fn finish(mut self, class: &str, ports: &[Port]) -> Result<Cell, CellError> {
+        let width = self.width();
+        let mut pins = Vec::new();
+        let mut pinned: Vec<&Shape> = Vec::new();
+        for port in ports {
+            let shapes: Vec<Shape> = match port.name {
+                "VPB" => vec![Shape { layer: layer::NWELL, rect: Rect::new(0, NWELL_BOTTOM, width, ROW_HEIGHT) }],
+                "VNB" => vec![Shape { layer: PWELL, rect: Rect::new(0, 0, width, NWELL_BOTTOM) }],
+                name => {
+                    let supply = port.usage != PinUse::Signal;
+                    let found: Vec<&Shape> = self
+                        .wires
+                        .iter()
+                        .filter(|(net, shape)| net == name && (!supply || shape.layer == layer::MET1))
+                        .map(|(_, shape)| shape)
+                        .collect();
+                    pinned.extend(found.iter().copied());
+                    found.into_iter().cloned().collect()
+                }
+            };
+            if shapes.is_empty() {
+                return Err(CellError::Geometry(format!("{}: port {} has no shape", self.cell.name, port.name)));
+            }
+            let shapes = uncovered(shapes);
+            pins.push(Pin { name: port.name.to_string(), direction: port.direction, usage: port.usage, shapes });
+        }
+        if let Some((net, _)) = self.wires.iter().find(|(net, _)| !ports.iter().any(|port| port.name == net)) {
+            return Err(CellError::Geometry(format!("{}: net {net} is drawn but is no port", self.cell.name)));
+        }
+        let unpinned = self.wires.iter().map(|(_, shape)| shape).filter(|shape| !pinned.contains(shape));
+        let obstructions = uncovered(unpinned.cloned().collect());
+        self.cell.abstract_view = Some(Abstract {
+            class: class.to_string(),
+            site: SITE.to_string(),
+            symmetry: "X Y".to_string(),
+            pins,
+            obstructions,
+        });
+        Ok(self.cell)
+    }
+}
+
+// Shapes less those that another shape on the same layer covers
+fn uncovered(shapes: Vec<Shape>) -> Vec<Shape> {
+    let covered = |index: usize, shape: &Shape| {
+        shapes.iter().enumerate().any(|(other, cover)| {
+            other != index
+                && cover.layer == shape.layer
+                && cover.rect.contains(&shape.rect)
+                && (cover.rect != shape.rect || other < index)
+        })
+    };
+    shapes.iter().enumerate().filter(|(index, shape)| !covered(*index, shape)).map(|(_, shape)| shape.clone()).collect()
+}
+
+// ------------------------------------------------------------------------------
+// Contacts
+// ------------------------------------------------------------------------------
+
+fn down_to_grid(value: i64) -> i64 {
+    value.div_euclid(GRID) * GRID
+}
+
+// Licon cuts up a column from bottom to top, as many as fit at the least pitch,
+// the group centred
+pub fn licon_column(left: i64, bottom: i64, top: i64) -> Result<Vec<Rect>, CellError> {
+    let pitch = LICON_SIZE + LICON_SPACE;
+    let count = (top - bottom + LICON_SPACE) / pitch;
+    if count < 1 {
+        return Err(CellError::Size(format!("no licon fits between y = {bottom} and {top} nm")));
+    }
+    let span = count * pitch - LICON_SPACE;
+    let start = bottom + down_to_grid((top - bottom - span) / 2);
+    let cut = |index: i64| {
+        let bottom = start + index * pitch;
+        Rect::new(left, bottom, left + LICON_SIZE, bottom + LICON_SIZE)
+    };
+    Ok((0..count).map(cut).collect())
+}
+
+pub fn span(rects: &[Rect]) -> Option<Rect> {
+    let mut found = rects.iter();
+    let first = *found.next()?;
+    Some(found.fold(first, |sum, rect| sum.union(rect)))
+}
+
+// ------------------------------------------------------------------------------
+// Sizes
+// ------------------------------------------------------------------------------
+
+pub fn check_length(cell: &str, length: i64) -> Result<(), CellError> {
+    if length < MV_GATE_LENGTH || length % (2 * GRID) != 0 {
+        return Err(CellError::Size(format!(
+            "{cell}: L = {length} nm; a g5v0d10v5 gate is at least {MV_GATE_LENGTH} nm long (poly.13), \
+             in steps of {} nm",
+            2 * GRID
+        )));
+    }
+    Ok(())
+}
+
+// A transistor (or one finger of it) that must fit a band of the given height
+pub fn check_width(cell: &str, device: &str, width: i64, band: i64) -> Result<(), CellError> {
+    if width < MV_TRANSISTOR_WIDTH {
+        return Err(CellError::Size(format!(
+            "{cell}: {device} W = {width} nm is under the {MV_TRANSISTOR_WIDTH} nm least width \
+             of a g5v0d10v5 device (diff/tap.2)"
+        )));
+    }
+    if width % GRID != 0 {
+        return Err(CellError::Size(format!("{cell}: {device} W = {width} nm is off the {GRID} nm grid")));
+    }
+    if width > band {
+        return Err(CellError::Size(format!(
+            "{cell}: {device} W = {width} nm does not fit the row's {band} nm band"
+        )));
+    }
+    Ok(())
+}
+
+// The least whole number of sites that holds a diffusion ending at this x
+pub fn width_for(diff_right: i64) -> i64 {
+    let needed = diff_right + DIFF_MARGIN;
+    (needed + SITE_WIDTH - 1) / SITE_WIDTH * SITE_WIDTH
+}
+
+// The met1 track nearest the middle of a wire from bottom to top whose pin square
+// lies inside the wire
+pub fn track_within(bottom: i64, top: i64) -> Option<usize> {
+    let middle = (bottom + top) / 2;
+    (0..MET1_TRACKS)
+        .filter(|index| met1_track(*index) - PIN_SIZE / 2 >= bottom && met1_track(*index) + PIN_SIZE / 2 <= top)
+        .min_by_key(|index| (met1_track(*index) - middle).abs())
+}

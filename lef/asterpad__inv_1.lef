@@ -1,0 +1,72 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+    DATABASE MICRONS 1000 ;
+END UNITS
+MACRO asterpad__inv_1
+    CLASS CORE ;
+    FOREIGN asterpad__inv_1 ;
+    ORIGIN 0.000 0.000 ;
+    SIZE 2.400 BY 4.070 ;
+    SYMMETRY X Y ;
+    SITE asterpad_site ;
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.635 1.495 0.805 1.835 ;
+        END
+    END A
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 -0.240 2.400 0.240 ;
+        END
+    END VGND
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0.000 0.000 2.400 2.035 ;
+        END
+    END VNB
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT 0.000 2.035 2.400 4.070 ;
+        END
+    END VPB
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER met1 ;
+                RECT 0.000 3.830 2.400 4.310 ;
+        END
+    END VPWR
+    PIN Y
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.975 0.585 1.285 3.175 ;
+        END
+    END Y
+    OBS
+        LAYER li1 ;
+            RECT 0.000 -0.240 2.400 0.240 ;
+            RECT 0.000 3.830 2.400 4.310 ;
+            RECT 0.195 -0.240 0.365 1.255 ;
+            RECT 0.195 2.505 0.365 4.310 ;
+            RECT 1.755 2.505 1.925 4.310 ;
+    END
+END asterpad__inv_1
+END LIBRARY
+
