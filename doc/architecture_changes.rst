@@ -34,8 +34,8 @@ The figures of the schematic deck are listed below.
      - Value
      - Condition
    * - Delay, slower edge, with keeper
-     - 0.772 ns
-     - ss, 100 C, VPWR 3.6 V, LVPWR 1.6 V, 20 fF
+     - 0.814 ns
+     - ss, 100 C, VPWR 3.0 V, LVPWR 1.6 V, 20 fF
    * - Keeper current with A high
      - 1.60 uA
      - tt, 25 C, 3.3 V
@@ -46,9 +46,18 @@ The figures of the schematic deck are listed below.
 The pull-downs of 2.0/0.5 um of the planning probe give 1.98 ns at -40 C,
 above the 1.5 ns limit of row lsup_delay, so they are widened to 4.0 um.
 
+The keeper of this size is a first answer and not the final design. The
+review of these changes (design review, section 3) found that it draws 1 to
+2.8 uA while A is high, glitches X on a 100 ns VPWR ramp and does not fit the
+cell. The level shifter must therefore keep the rule (X is 0 whenever neither
+pull-down conducts) with a keeper that is weak or off while LVPWR is good, a
+gate capacitor from na to VPWR or another cure for fast ramps, and a device
+built from the kit's bins.
+
 The power-up bench of the bank (row powerup_pad) must also lower LVPWR to 0
-with A and OE high, and hold a power-up with one pull-down's leakage doubled
-for at least 10 ms, before it reads the PAD current.
+with A and OE following it from high, load na with a sink of about 20 nA for
+at least 10 ms, and ramp VPWR in 100 ns as well as in 10 us, before it reads
+the PAD current.
 
 2 Receiver
 ==========
@@ -59,8 +68,10 @@ node, returns its drain to the top of the footer and not to VGND. With IE low
 the stage can then draw no current however the Schmitt node floats.
 
 The schematic deck gives VT+ 1.690 V, VT- 1.249 V and 0.441 V of hysteresis
-at tt with IE high, the same with and without the change to within its 1 mV
-step. With IE low and PAD lowered at 1 V/s from VPWR, the largest supply
+at tt, 3.3 V and 1.8 V with IE high, the same with and without the change to
+within its 1 mV step. At LVPWR 1.95 V the change raises VT- by 33 to 55 mV
+(design review, section 3, finding C6), and every pairing still meets its
+limit. With IE low and PAD lowered at 1 V/s from VPWR, the largest supply
 current is 8.1 pA with the change and 35.5 uA without it.
 
 The rx_sleep bench must start with IE and PAD high, lower IE, then lower PAD at

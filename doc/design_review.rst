@@ -360,3 +360,99 @@ built yet. That bench must start with IE and PAD high, lower IE, then lower
 PAD at 1 V/s or slower to 0, and report the largest current from all supplies.
 The threshold rows cover the fix's effect on VT+ and VT- when the receiver is
 built.
+
+3 Design review of the changed plan
+===================================
+
+The changes of section 2 were given, with the requirements and the locked
+limits only, to a fresh reviewer, who worked concrete cases at schematic level
+on the decks of tests/cases/plan_review/ and on decks of its own (not kept in
+the repository). The reviewer reproduced the figures of section 2 and found
+no failing case against a locked row. Its findings are listed below. Each
+applies to a cell that is not built yet, so each is carried into the
+description of that cell and into signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The keeper draws 0.9 to 2.8 uA for each level shifter whose input is
+       high (tt 27 C, VPWR 3.0 to 3.6 V: 1.24 to 1.97 uA). A bank idling with
+       the drivers off but A high draws 10 to 16 uA, and no row reads it
+       because the sleep rows hold A and OE low. Simulated.
+     - high
+     - The keeper of section 2 is about 450 times stronger than the leakage
+       it must overcome (6.1 pA at tt 27 C, 1.98 nA at ff 125 C). The level
+       shifter must be designed with a keeper that is off or weak while LVPWR
+       is good, for example gated on LVPWR and weakened to about 100 nA, or
+       enabled by an LVPWR-good detector. The datasheet must state the
+       current with A or OE high.
+     - A row or bench state with A and OE high beside sleep_room and
+       sleep_hot, kept as the project's own bench when asterpad__lsup_1 is
+       built. Not built yet (signoff/pending, plan:case:lsup_keeper_current).
+   * - C2
+     - With LVPWR and A at 0, a VPWR ramp of 100 ns lifts X to 1.8 to 2.2 V
+       for 12 to 35 ns at every corner, because the keeper's gate area loads
+       na to VGND and na lags nb. The 10 us ramp of powerup_pad does not show
+       it. Simulated.
+     - medium
+     - A gate capacitor from na to VPWR (a pfet_g5v0d10v5 of 1.0/4 um) held
+       X at 0.24 V or less from 30 ns ramps up, at the cost of about 0.1 to
+       0.17 ns of delay at tt 100 C, 3.6 V / 1.6 V, to be checked again
+       against lsup_delay at ss.
+     - The power-up bench with a 100 ns ramp, reading the peak of X and of
+       the PAD current. Not built yet (plan:case:lsup_fast_ramp).
+   * - C3
+     - A 0.42/20 um keeper does not fit a cell about 11 um wide and 8.14 um
+       tall, and a bent gate does not extract to the kit's bin. Reasoning.
+     - low
+     - The keeper is built from a series stack of the kit's W 0.42 um bins,
+       or made weaker and shorter as C1 asks, and its figures are taken
+       again on the drawn device.
+     - signoff DRC and LVS of asterpad__lsup_1. Not built yet.
+   * - C4
+     - The bench wording of section 2 can fail a correct design or miss a
+       faulty one. A and OE held at 1.8 V by independent sources keep the na
+       pull-down on when LVPWR falls, and doubling the leakage of the wrong
+       pull-down, or of either one against a keeper 450 times stronger, tests
+       nothing. Reasoning, backed by simulation.
+     - medium
+     - In the bench A and OE follow LVPWR, and na is loaded by an added sink
+       of about 20 nA (ten times the worst leakage), since the extracted
+       netlist's widths can't be edited.
+     - The powerup_pad bench. Not built yet (plan:case:lsup_lvpwr_falls).
+   * - C5
+     - The worst delay of the level shifter with the keeper is at VPWR
+       3.0 V, not 3.6 V: 0.814 ns fall at ss 100 C, against the 0.772 ns
+       quoted. Simulated. Row lsup_delay passes.
+     - low
+     - The figure in the plan's changes is corrected, and the delay deck
+       runs both VPWR values, as row lsup_delay does.
+     - Row lsup_delay when asterpad__lsup_1 is built. Not built yet.
+   * - C6
+     - At LVPWR 1.95 V the receiver's change raises VT- by 33 to 55 mV and
+       cuts the hysteresis by as much, against the claim that the thresholds
+       are unchanged. The worst figures (VT+ 1.84 V, VT- 1.09 V, hysteresis
+       0.404 V) meet their limits. Simulated.
+     - low
+     - The claim is corrected. The threshold deck of section 2 ran only
+       3.3 V / 1.8 V and must run the four supply pairings of the rows and
+       read Y at LVPWR/2.
+     - Rows rx_vt_plus, rx_vt_minus and rx_hysteresis when asterpad__rx_1 is
+       built. Not built yet.
+   * - C7
+     - When LVPWR collapses with A high but stops at a residual level, X
+       stays 1 until LVPWR is below 0.49 to 0.91 V (sf 125 C to ss -40 C),
+       so a driver stays enabled on a core supply that hangs there.
+       Simulated (DC sweep).
+     - low
+     - The datasheet states the residual LVPWR level below which the
+       drivers are off. An LVPWR-good detector (C1) would also remove it.
+     - The datasheet, not written yet (plan:doc:datasheet), and the
+       power-up bench.
