@@ -1,1 +1,20 @@
+// ------------------------------------------------------------------------------
+// lib.rs   asterpad characteriser: decks, measurements and views
+// ------------------------------------------------------------------------------
 
+pub mod catalog;
+pub mod compare;
+pub mod corner;
+pub mod deck;
+pub mod error;
+pub mod grid;
+pub mod lef;
+pub mod liberty;
+pub mod logic;
+pub mod measure;
+pub mod netlist;
+pub mod ngspice;
+pub mod run;
+pub mod verilog;
+
+pub use error::{Error, Result};
