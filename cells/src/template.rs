@@ -96,7 +96,12 @@ pub const PSDM_LOW_BOTTOM: i64    = PTAP_BOTTOM - IMPLANT_ENCLOSE_DIFF;
 pub const IMPLANT_LOW_SPLIT: i64  = (PTAP_TOP + NMOS_BOTTOM) / 2;
 pub const IMPLANT_HIGH_SPLIT: i64 = (PMOS_TOP + NTAP_BOTTOM) / 2;
 pub const NSDM_HIGH_TOP: i64      = NTAP_TOP + IMPLANT_ENCLOSE_DIFF;
-pub const HVI_BOTTOM: i64         = PSDM_LOW_BOTTOM;
+// Magic grows the HVI of a lone ptap to 840 nm about its centre when it writes
+// GDS from a .mag, so the drawn HVI reaches that far below the row. Otherwise the
+// tap's grown strip sits outside the drawn band and leaves hvi.2a gaps beside a
+// narrow filler.
+pub const HVI_GROWN_PTAP: i64     = 840;
+pub const HVI_BOTTOM: i64         = -HVI_GROWN_PTAP / 2;
 pub const HVI_TOP: i64            = NWELL_TOP;
 
 // Beyond a cell's sides, so that a tap or a device at the end of a row is enclosed
@@ -122,6 +127,7 @@ const _: () = {
     assert!(2 * NWELL_BOTTOM >= HV_NWELL_SPACE);
     assert!(NWELL_TOP - NWELL_BOTTOM >= NWELL_WIDTH);
     assert!(HVI_TOP - HVI_BOTTOM >= HVI_WIDTH);
+    assert!(HVI_BOTTOM <= PSDM_LOW_BOTTOM);
     assert!(2 * (NMOS_BOTTOM - POLY_EXTEND_GATE) >= POLY_SPACE);
     assert!(2 * (ROW_HEIGHT - PMOS_TOP - POLY_EXTEND_GATE) >= POLY_SPACE);
     assert!(NMOS_BOTTOM - POLY_EXTEND_GATE - PTAP_TOP >= POLY_TO_TAP);

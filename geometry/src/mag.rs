@@ -150,8 +150,18 @@ fn type_index(name: &str) -> usize {
     TYPES.iter().position(|found| *found == name).unwrap_or(usize::MAX)
 }
 
-// Layers that Magic rebuilds from the tile types on GDS output
-const REGENERATED: [Layer; 5] = [layer::NSDM, layer::PSDM, layer::HVI, layer::NPC, layer::HVNTM];
+// Layers written as MASKHINTS_<name> properties, in the order Magic writes them.
+// No tile type carries areaid.sc, and Magic rebuilds the other five from the tile
+// types on GDS output. Its gdsii output style ORs each hint into the layer it
+// generates, so the drawn shapes come back with whatever Magic adds around them.
+const MASK_HINTS: [(Layer, &str); 6] = [
+    (layer::HVI, "HVI"),
+    (layer::HVNTM, "HVNTM"),
+    (layer::NPC, "NPC"),
+    (layer::NSDM, "NSDM"),
+    (layer::PSDM, "PSDM"),
+    (layer::AREAID_SC, "STDCELL"),
+];
 
 // Label layers and the Magic type a label on them attaches to
 fn label_type(layer: Layer) -> Option<&'static str> {
@@ -534,21 +544,33 @@ fn pwell(cell: &Cell) -> Region {
 fn supported(layer: Layer) -> bool {
     drawn_bit(layer).is_some()
         || CUT_RULES.iter().any(|rule| rule.layer == layer)
-        || REGENERATED.contains(&layer)
+        || MASK_HINTS.iter().any(|(hinted, _)| *hinted == layer)
         || PIN_LAYERS.contains(&layer)
-        || layer == layer::AREAID_SC
         || layer == layer::PR_BOUNDARY
 }
 
-// The layers that Magic rebuilds (nsdm, psdm, hvi, npc, hvntm) choose the tile
-// types and are not written themselves
+// Mask hints of a cell, one property line a layer, merged and in .mag units
+fn mask_hints(cell: &Cell) -> Result<String, String> {
+    let mut text = String::new();
+    for (hinted, name) in MASK_HINTS {
+        let drawn = Region::new(&cell.shapes_on(hinted).copied().collect::<Vec<_>>());
+        if drawn.is_empty() {
+            continue;
+        }
+        let rects = drawn.rects().iter().map(mag_rect).collect::<Result<Vec<String>, String>>()?;
+        writeln!(text, "string MASKHINTS_{name} {}", rects.join(" ")).unwrap_or_default();
+    }
+    Ok(text)
+}
+
+// Nsdm, psdm and hvi also choose the tile types under them
 fn render(cell: &Cell) -> Result<String, String> {
     if !cell.instances.is_empty() {
         return Err("instances are not written; a .mag is written for a flat cell".to_string());
     }
     for shape in &cell.shapes {
         if !supported(shape.layer) {
-            return Err(format!("layer {} has no Magic type in this writer", shape.layer.name));
+            return Err(format!("layer {} has no Magic type or mask hint in this writer", shape.layer.name));
         }
         if shape.rect.is_empty() || !shape.rect.on_grid() {
             return Err(format!("{} rectangle {} is empty or off the 5 nm grid", shape.layer.name, place(&shape.rect)));
@@ -615,23 +637,19 @@ fn render(cell: &Cell) -> Result<String, String> {
         text.push_str(&label_text);
     }
 
-    // The abutment box is written back on prBoundary, and areaid.sc goes through
-    // Magic's mask hints because no tile type carries it
+    // Abutment box, written back on prBoundary, and mask hints
     let boundary: Vec<Rect> = cell.shapes_on(layer::PR_BOUNDARY).copied().collect();
-    let area_id = Region::new(&cell.shapes_on(layer::AREAID_SC).copied().collect::<Vec<_>>());
     if boundary.len() > 1 {
         return Err("prBoundary holds more than one rectangle".to_string());
     }
-    if !boundary.is_empty() || !area_id.is_empty() {
+    let hints = mask_hints(cell)?;
+    if !boundary.is_empty() || !hints.is_empty() {
         text.push_str("<< properties >>\n");
     }
     if let Some(rect) = boundary.first() {
         writeln!(text, "string FIXED_BBOX {}", mag_rect(rect)?).unwrap_or_default();
     }
-    if !area_id.is_empty() {
-        let rects: Result<Vec<String>, String> = area_id.rects().iter().map(mag_rect).collect();
-        writeln!(text, "string MASKHINTS_STDCELL {}", rects?.join(" ")).unwrap_or_default();
-    }
+    text.push_str(&hints);
     text.push_str("<< end >>\n");
     Ok(text)
 }

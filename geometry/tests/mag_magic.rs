@@ -11,8 +11,10 @@ use std::time::Duration;
 use geometry::layer::*;
 use geometry::{gds, mag, Cell, Layer, Point, Rect, Region};
 
-// Layers that must come back from Magic exactly, after merging
-const EXACT: [Layer; 18] = [
+// Layers that must come back from Magic exactly, after merging. The implants,
+// hvi, hvntm and npc return through their mask hints, which Magic ORs into the
+// layers it generates; on the test inverter it generates nothing past them.
+const EXACT: [Layer; 23] = [
     DIFF,
     TAP,
     POLY,
@@ -25,6 +27,11 @@ const EXACT: [Layer; 18] = [
     VIA2,
     MET3,
     NWELL,
+    NSDM,
+    PSDM,
+    HVI,
+    HVNTM,
+    NPC,
     LI1_PIN,
     MET1_PIN,
     MET2_PIN,
@@ -33,8 +40,8 @@ const EXACT: [Layer; 18] = [
     PR_BOUNDARY,
 ];
 
-// Layers that Magic draws again by its own rules
-const REDRAWN: [Layer; 5] = [NSDM, PSDM, HVI, NPC, HVNTM];
+// Layers that Magic generates from the tile types and ORs with the mask hints
+const HINTED: [Layer; 5] = [NSDM, PSDM, HVI, HVNTM, NPC];
 
 fn region(cell: &Cell, layer: Layer) -> Region {
     Region::new(&cell.shapes_on(layer).copied().collect::<Vec<_>>())
@@ -77,19 +84,16 @@ fn through_magic(cell: &Cell, folder: &Path) -> MagicRun {
     MagicRun { cell: found, netlist: read("spice"), extraction: read("ext") }
 }
 
-// The rule for a layer that Magic draws again: Magic's shape covers every piece
-// that ours covers on the same side, and touches no piece of the other side.
-// Pieces are diffusion and taps for nsdm, psdm and hvi, n-type diffusion against
-// p-type diffusion and taps for hvntm, and licon1 on poly against licon1 on
-// diffusion and taps for npc.
-fn redrawn_covers(ours: &Cell, magic: &Cell, layer: Layer, wanted: &Region, unwanted: &Region) {
-    let covered = wanted.intersection(&region(ours, layer));
-    assert!(!covered.is_empty(), "test cell draws no {} over the pieces that need it", layer.name);
-    let magic_layer = region(magic, layer);
-    let missing = covered.difference(&magic_layer);
+// The rule where Magic may add to a hinted layer: Magic's layer holds every
+// drawn piece, and what it adds lies inside the cell's abutment box
+fn comes_back_within_outline(ours: &Cell, magic: &Cell, layer: Layer) {
+    let drawn = region(ours, layer);
+    let theirs = region(magic, layer);
+    let outline = region(ours, PR_BOUNDARY);
+    let missing = drawn.difference(&theirs);
     assert!(missing.is_empty(), "Magic's {} leaves out {:?}", layer.name, missing.rects());
-    let extra = unwanted.intersection(&magic_layer);
-    assert!(extra.is_empty(), "Magic's {} reaches {:?}", layer.name, extra.rects());
+    let outside = theirs.difference(&drawn).difference(&outline);
+    assert!(outside.is_empty(), "Magic's {} adds {:?} outside the abutment box", layer.name, outside.rects());
 }
 
 #[test]
@@ -104,14 +108,10 @@ fn magic_writes_back_the_drawn_layers() {
 
     // Every layer of Magic's GDS is accounted for
     for shape in &magic.shapes {
-        assert!(
-            EXACT.contains(&shape.layer) || REDRAWN.contains(&shape.layer),
-            "Magic wrote a shape on {}",
-            shape.layer.name
-        );
+        assert!(EXACT.contains(&shape.layer), "Magic wrote a shape on {}", shape.layer.name);
     }
 
-    // Drawn layers, exactly
+    // Drawn layers and mask hints, exactly
     for layer in EXACT {
         let ours = region(&direct, layer);
         let theirs = region(magic, layer);
@@ -120,21 +120,25 @@ fn magic_writes_back_the_drawn_layers() {
         assert!(difference.is_empty(), "{} differs at {:?}", layer.name, difference.rects());
     }
     assert_eq!(labels(magic), labels(&direct));
+}
 
-    // Implants, thick-oxide marker, nitride poly cut and tip implant, by rule
-    let diff = region(&direct, DIFF);
-    let diffusion = diff.union(&region(&direct, TAP));
-    let n_type = diffusion.intersection(&region(&direct, NSDM));
-    let p_type = diffusion.intersection(&region(&direct, PSDM));
-    let thick = diffusion.intersection(&region(&direct, HVI));
-    let licon = region(&direct, LICON1);
-    let poly_licon = licon.intersection(&region(&direct, POLY)).difference(&diffusion);
-    let diffusion_licon = licon.intersection(&diffusion);
-    redrawn_covers(&direct, magic, NSDM, &n_type, &p_type);
-    redrawn_covers(&direct, magic, PSDM, &p_type, &n_type);
-    redrawn_covers(&direct, magic, HVI, &thick, &diffusion.difference(&thick));
-    redrawn_covers(&direct, magic, HVNTM, &diff.intersection(&n_type), &p_type);
-    redrawn_covers(&direct, magic, NPC, &poly_licon, &diffusion_licon);
+// A lone p-tap whose thick-oxide area is lower than 840 nm: Magic grows the HVI
+// it generates there to that minimum width, 150 nm below the drawn HVI and the
+// abutment box, as it does for the row cells' tap
+#[test]
+#[ignore = "miss: Magic grows the HVI of a lone p-tap 150 nm past the drawn HVI and the abutment box"]
+fn magic_adds_nothing_outside_a_tap_cell() {
+    let cell = common::tap();
+    let folder = common::scratch("mag_magic_tap");
+    let direct_path = folder.join("direct.gds");
+    gds::write(&direct_path, "geometry_test", &[&cell]).expect("write GDS");
+    let direct = gds::read(&direct_path).expect("read GDS").remove(0);
+    let run = through_magic(&cell, &folder);
+    for layer in HINTED {
+        if !region(&direct, layer).is_empty() {
+            comes_back_within_outline(&direct, &run.cell, layer);
+        }
+    }
 }
 
 #[test]
@@ -174,10 +178,12 @@ fn magic_extracts_the_ports_and_devices() {
     }
 }
 
-// Paint of a .mag by tile type, in nm, and its labels as type, area and text
+// Paint of a .mag by tile type, in nm, its labels as type, area and text, and
+// its mask hints by name
 struct MagFile {
     paint: BTreeMap<String, Region>,
     labels: Vec<(String, Rect, String)>,
+    hints: BTreeMap<String, Region>,
 }
 
 fn parse_mag(text: &str) -> MagFile {
@@ -185,6 +191,7 @@ fn parse_mag(text: &str) -> MagFile {
     let mut section = String::new();
     let mut rects: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
     let mut labels = Vec::new();
+    let mut hints = BTreeMap::new();
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         let number = |index: usize| unit * words[index].parse::<i64>().unwrap_or_else(|_| panic!("unparsed {line:?}"));
@@ -199,15 +206,32 @@ fn parse_mag(text: &str) -> MagFile {
                 Rect::new(number(3), number(4), number(5), number(6)),
                 text.to_string(),
             )),
+            ["string", name, values @ ..] if name.starts_with("MASKHINTS_") => {
+                assert!(!values.is_empty() && values.len() % 4 == 0, "unparsed {line:?}");
+                let found: Vec<Rect> = values
+                    .chunks(4)
+                    .map(|corners| {
+                        let value = |index: usize| {
+                            unit * corners[index].parse::<i64>().unwrap_or_else(|_| panic!("unparsed {line:?}"))
+                        };
+                        Rect::new(value(0), value(1), value(2), value(3))
+                    })
+                    .collect();
+                hints.insert(name.trim_start_matches("MASKHINTS_").to_string(), Region::new(&found));
+            }
             _ => {}
         }
     }
     labels.sort();
-    MagFile { paint: rects.into_iter().map(|(name, found)| (name, Region::new(&found))).collect(), labels }
+    let paint = rects.into_iter().map(|(name, found)| (name, Region::new(&found))).collect();
+    MagFile { paint, labels, hints }
 }
 
 // Magic's own GDS reader (the technology file's cifinput rules) must paint the
-// direct GDS with the same tile types, in the same places, as the .mag written here
+// direct GDS with the same tile types, in the same places, as the .mag written
+// here. With mask hints on, the reader keeps as a hint only the part of a drawn
+// layer that its output rules would not generate, so each hint it writes must lie
+// inside ours of the same name.
 #[test]
 fn mag_paints_what_magic_reads_from_the_gds() {
     let cell = common::inverter();
@@ -235,6 +259,14 @@ fn mag_paints_what_magic_reads_from_the_gds() {
         assert!(theirs.xor(mine).is_empty(), "{name}: Magic {:?}, ours {:?}", theirs.rects(), mine.rects());
     }
     assert_eq!(ours.labels, imported.labels);
+
+    assert!(imported.hints.contains_key("HVI") && imported.hints.contains_key("STDCELL"), "{:?}", imported.hints);
+    for (name, theirs) in &imported.hints {
+        let mine = ours.hints.get(name).unwrap_or_else(|| panic!("Magic writes MASKHINTS_{name}, ours has none"));
+        let outside = theirs.difference(mine);
+        assert!(outside.is_empty(), "Magic's MASKHINTS_{name} reaches past ours at {:?}", outside.rects());
+    }
+    assert!(imported.hints["STDCELL"].xor(&ours.hints["STDCELL"]).is_empty());
 }
 
 #[test]
@@ -246,6 +278,34 @@ fn written_mag_is_the_same_from_run_to_run() {
     for line in ["tech sky130A", "magscale 1 2", "<< mvnmos >>", "<< mvpsubdiffcont >>", "<< via2 >>"] {
         assert!(first.lines().any(|found| found == line), "no {line:?} in\n{first}");
     }
+}
+
+// Hints in 5 nm units, merged, one line a layer and in the order Magic writes them
+#[test]
+fn drawn_implants_and_markers_are_written_as_mask_hints() {
+    let text = mag::to_text(&common::inverter()).expect("write .mag");
+    let hints: Vec<&str> = text.lines().filter(|line| line.starts_with("string MASKHINTS_")).collect();
+    let expected = [
+        "string MASKHINTS_HVI 0 100 768 1160",
+        "string MASKHINTS_HVNTM 43 163 517 437",
+        "string MASKHINTS_NPC 243 470 317 544",
+        "string MASKHINTS_NSDM 55 175 505 425 555 775 705 1025",
+        "string MASKHINTS_PSDM 555 175 705 425 55 775 505 1025",
+        "string MASKHINTS_STDCELL 0 0 768 1628",
+    ];
+    assert_eq!(hints, expected);
+
+    // Overlapping rectangles of one layer are merged first
+    let mut cell = common::inverter();
+    add(&mut cell, NPC, 1300, 2350, 1700, 2720);
+    let text = mag::to_text(&cell).expect("write .mag");
+    assert!(text.lines().any(|line| line == "string MASKHINTS_NPC 243 470 340 544"), "{text}");
+
+    // No hint line for a layer the cell does not draw
+    let mut cell = common::inverter();
+    cell.shapes.retain(|shape| shape.layer != NPC);
+    let text = mag::to_text(&cell).expect("write .mag");
+    assert!(!text.contains("MASKHINTS_NPC"), "{text}");
 }
 
 // ------------------------------------------------------------------------------
@@ -350,6 +410,20 @@ fn via_without_enclosure_is_refused() {
 #[test]
 fn layer_without_magic_type_is_refused() {
     refused(|cell| add(cell, MET4, 0, 0, 1000, 1000), "met4");
+}
+
+#[test]
+fn hint_off_the_grid_is_refused() {
+    refused(
+        |cell| cell.shapes.push(geometry::Shape { layer: HVNTM, rect: Rect::new(215, 815, 2587, 2185) }),
+        "hvntm rectangle",
+    );
+}
+
+// Drawn pwell is neither a tile type nor a mask hint of this writer
+#[test]
+fn layer_without_mask_hint_is_refused() {
+    refused(|cell| add(cell, PWELL, 0, 0, 3840, 3500), "layer pwell has no Magic type or mask hint");
 }
 
 #[test]

@@ -105,6 +105,32 @@ pub fn inverter() -> Cell {
     cell
 }
 
+// A well tap one site wide: a p-tap under the bottom rail and an n-tap under the
+// top rail, each with one licon1 and li1, in an hvi band that ends 270 nm below
+// the cell
+pub fn tap() -> Cell {
+    let mut cell = Cell::new("geometry_test_tap", Rect::new(0, 0, 480, 4070));
+    let mut draw = |layer: Layer, left: i64, bottom: i64, right: i64, top: i64| {
+        cell.add(layer, Rect::new(left, bottom, right, top)).expect("test shape on grid");
+    };
+
+    // Wells, implants and markers
+    draw(NWELL, -330, 2035, 810, 4545);
+    draw(HVI, -330, -270, 810, 4545);
+    draw(PSDM, -185, -270, 665, 345);
+    draw(NSDM, -185, 3790, 665, 4340);
+    draw(PR_BOUNDARY, 0, 0, 480, 4070);
+
+    // Taps and their contacts
+    draw(TAP, 0, -145, 480, 145);
+    draw(TAP, 0, 3925, 480, 4215);
+    draw(LICON1, 155, -85, 325, 85);
+    draw(LICON1, 155, 3985, 325, 4155);
+    draw(LI1, 0, -240, 480, 240);
+    draw(LI1, 0, 3830, 480, 4310);
+    cell
+}
+
 // ------------------------------------------------------------------------------
 // Files and folders
 // ------------------------------------------------------------------------------

@@ -1,0 +1,263 @@
+// ------------------------------------------------------------------------------
+// asterpad-characterise.rs   command line of the characteriser
+// ------------------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+use std::time::Instant;
+
+use characterise::catalog::{self, CellSpec, CELLS, LIBRARY};
+use characterise::compare;
+use characterise::corner::{self, Corner};
+use characterise::deck;
+use characterise::error::{fail, write_text, Error, Result};
+use characterise::grid::{tidy, Grid, THRESHOLDS};
+use characterise::lef;
+use characterise::liberty;
+use characterise::measure::CellFigures;
+use characterise::ngspice;
+use characterise::run::{self, Job};
+use characterise::verilog;
+
+const USAGE: &str = "\
+usage: asterpad-characterise [compare] [options]
+
+Characterises the library's cells at every corner of the limits file and
+writes one Liberty file for each corner and one Verilog model for each cell.
+With compare, characterises the inverter and the kit's hvsbt_inv_x1 at one
+grid point and corner and prints them side by side.
+
+options:
+  --limits FILE     corners, from [[corner]]      (signoff/asterpad.limits.toml)
+  --cells LIST      cells, comma-separated        (every cell of the table)
+  --corners LIST    corners, comma-separated      (every corner)
+  --netlists DIR    extracted CELL.spice          (build/extracted)
+  --lef DIR         CELL.lef, for the area        (build/lef)
+  --lib DIR         Liberty output                (build/lib)
+  --verilog DIR     Verilog output                (build/verilog)
+  --work DIR        run folders                   (build/characterise-work)
+  --jobs N          ngspice runs at once          (the number of cores)
+compare only:
+  --corner NAME     (tt)   --slew NS (0.2)   --load PF (0.012)
+";
+
+struct Options {
+    compare: bool,
+    limits: PathBuf,
+    cells: Vec<String>,
+    corners: Vec<String>,
+    netlists: PathBuf,
+    lef: PathBuf,
+    lib: PathBuf,
+    verilog: PathBuf,
+    work: PathBuf,
+    jobs: usize,
+    corner: String,
+    slew: f64,
+    load: f64,
+}
+
+fn list(text: &str) -> Vec<String> {
+    text.split(',').map(str::trim).filter(|item| !item.is_empty()).map(str::to_string).collect()
+}
+
+fn options(arguments: &[String]) -> Result<Options> {
+    let mut found = Options {
+        compare: false,
+        limits: PathBuf::from("signoff/asterpad.limits.toml"),
+        cells: Vec::new(),
+        corners: Vec::new(),
+        netlists: PathBuf::from("build/extracted"),
+        lef: PathBuf::from("build/lef"),
+        lib: PathBuf::from("build/lib"),
+        verilog: PathBuf::from("build/verilog"),
+        work: PathBuf::from("build/characterise-work"),
+        jobs: run::default_jobs(),
+        corner: "tt".to_string(),
+        slew: 0.2e-9,
+        load: 0.012e-12,
+    };
+    let mut at = 0;
+    if arguments.first().map(String::as_str) == Some("compare") {
+        found.compare = true;
+        at = 1;
+    }
+    while at < arguments.len() {
+        let key = arguments[at].as_str();
+        let value = arguments.get(at + 1).cloned().ok_or_else(|| Error::new(format!("{key} needs a value\n{USAGE}")))?;
+        let number = |text: &str| text.parse::<f64>().map_err(|_| Error::new(format!("{key} takes a number, not {text:?}")));
+        match key {
+            "--limits" => found.limits = value.into(),
+            "--cells" => found.cells = list(&value),
+            "--corners" => found.corners = list(&value),
+            "--netlists" => found.netlists = value.into(),
+            "--lef" => found.lef = value.into(),
+            "--lib" => found.lib = value.into(),
+            "--verilog" => found.verilog = value.into(),
+            "--work" => found.work = value.into(),
+            "--jobs" => {
+                found.jobs = value.parse().ok().filter(|jobs| *jobs > 0).ok_or_else(|| Error::new(format!("--jobs takes a count above zero, not {value:?}")))?
+            }
+            "--corner" => found.corner = value,
+            "--slew" => found.slew = number(&value)? * 1e-9,
+            "--load" => found.load = number(&value)? * 1e-12,
+            _ => return fail(format!("unknown option {key}\n{USAGE}")),
+        }
+        at += 2;
+    }
+    Ok(found)
+}
+
+fn pdk_root() -> Result<PathBuf> {
+    match std::env::var_os("PDK_ROOT") {
+        Some(root) if !root.is_empty() => Ok(PathBuf::from(root)),
+        _ => fail("PDK_ROOT is not set"),
+    }
+}
+
+fn header(corner: &Corner) -> String {
+    let name = corner.library_name(LIBRARY);
+    format!(
+        "{name}: asterpad row cells at {}, {} C, {:.2} V.\n\
+         Characterised in ngspice on the cells' extracted netlists with the kit's\n\
+         combined device models. Delays run from the input's {:.0} % crossing to\n\
+         the output's {:.0} % crossing, and slews from {:.0} % to {:.0} % of the\n\
+         swing, rising and falling alike. Each input edge is a straight ramp from\n\
+         rail to rail whose {:.0} % to {:.0} % time is the slew. Pin capacitance is\n\
+         the input's charge over its swing at the first grid point. Energies are\n\
+         internal: from the supplies, less leakage and less the load's CV^2 on\n\
+         the rising edge. Leakage is the DC power of every source in each input\n\
+         state, with gmin at {:.0e}.",
+        corner.process,
+        corner.temp,
+        corner.vdd,
+        THRESHOLDS.input * 100.0,
+        THRESHOLDS.output * 100.0,
+        THRESHOLDS.slew_lower * 100.0,
+        THRESHOLDS.slew_upper * 100.0,
+        THRESHOLDS.slew_lower * 100.0,
+        THRESHOLDS.slew_upper * 100.0,
+        deck::LEAKAGE_GMIN
+    )
+}
+
+fn chosen_cells(names: &[String]) -> Result<Vec<&'static CellSpec>> {
+    if names.is_empty() {
+        return Ok(CELLS.iter().collect());
+    }
+    names.iter().map(|name| catalog::find(name)).collect()
+}
+
+fn area(folder: &Path, cell: &str) -> Result<f64> {
+    lef::area(&folder.join(format!("{cell}.lef")), cell)
+}
+
+// ------------------------------------------------------------------------------
+// Library run
+// ------------------------------------------------------------------------------
+
+fn characterise(options: &Options) -> Result<()> {
+    let started = Instant::now();
+    let root = pdk_root()?;
+    let models = deck::models(&root);
+    if !models.is_file() {
+        return fail(format!("{} is missing", models.display()));
+    }
+    let corners = corner::select(&corner::read_corners(&options.limits)?, &options.corners)?;
+    let cells = chosen_cells(&options.cells)?;
+    let areas = cells.iter().map(|spec| area(&options.lef, spec.name)).collect::<Result<Vec<_>>>()?;
+    let grid = Grid::library();
+    grid.check()?;
+    let jobs: Vec<Job> = corners
+        .iter()
+        .flat_map(|corner| {
+            cells.iter().map(|spec| Job { spec, corner: corner.clone(), netlist: run::netlist_path(&options.netlists, spec.name) })
+        })
+        .collect();
+    println!("{} decks on {} workers", jobs.len(), options.jobs.min(jobs.len()));
+    let outcomes = match run::run_all(&jobs, &grid, &models, &options.work, options.jobs) {
+        Ok(outcomes) => outcomes,
+        Err(errors) => {
+            println!("ngspice starts: {}", ngspice::starts());
+            return Err(errors.into_iter().next().expect("an error"));
+        }
+    };
+
+    // Liberty, one file for each corner
+    let mut typical = None;
+    for corner in &corners {
+        let entries: Vec<(&CellSpec, f64, CellFigures)> = jobs
+            .iter()
+            .zip(&outcomes)
+            .filter(|(job, _)| job.corner.name == corner.name)
+            .map(|(job, outcome)| {
+                let index = cells.iter().position(|spec| spec.name == job.spec.name).expect("chosen cell");
+                (job.spec, areas[index], outcome.figures.clone())
+            })
+            .collect();
+        let library = liberty::library_group(corner, &grid, LIBRARY, &entries);
+        let path = options.lib.join(format!("{}.lib", corner.library_name(LIBRARY)));
+        liberty::save(&path, &library, &header(corner))?;
+        println!("wrote {}", path.display());
+        if corner.process == "tt" || typical.is_none() {
+            typical = Some((corner.clone(), path));
+        }
+    }
+
+    // Verilog, delays from the typical corner's Liberty
+    let (corner, path) = typical.expect("a corner");
+    let library = liberty::read(&path)?;
+    let (slew_index, load_index) = (grid.slew_index(verilog::SPECIFY_SLEW)?, grid.load_index(verilog::SPECIFY_LOAD)?);
+    let source = format!(
+        "{}\nat input slew {} ns and load {} pF (row {}, column {})",
+        corner.library_name(LIBRARY),
+        tidy(verilog::SPECIFY_SLEW * 1e9),
+        tidy(verilog::SPECIFY_LOAD * 1e12),
+        slew_index + 1,
+        load_index + 1
+    );
+    for spec in &cells {
+        let delays = verilog::path_delays(spec, &library, slew_index, load_index)?;
+        let path = options.verilog.join(format!("{}.v", spec.name));
+        write_text(&path, &verilog::module(spec, &delays, &source)?)?;
+    }
+    println!("wrote {} Verilog models in {}", cells.len(), options.verilog.display());
+    println!("ngspice starts: {}", ngspice::starts());
+    println!("total {:.1} s", started.elapsed().as_secs_f64());
+    Ok(())
+}
+
+// ------------------------------------------------------------------------------
+// Kit comparison
+// ------------------------------------------------------------------------------
+
+fn compare_run(options: &Options) -> Result<()> {
+    let root = pdk_root()?;
+    let models = deck::models(&root);
+    let corners = corner::read_corners(&options.limits)?;
+    let corner = corner::select(&corners, std::slice::from_ref(&options.corner))?.remove(0);
+    let own = catalog::find("asterpad__inv_1")?;
+    let own_area = area(&options.lef, own.name)?;
+    let netlist = run::netlist_path(&options.netlists, own.name);
+    let setting = compare::Setting { corner: &corner, slew: options.slew, load: options.load, models: &models, work: &options.work };
+    let rows = compare::rows((own, &netlist, own_area), &root, &setting)?;
+    print!("\n{}", compare::table(&rows, &corner.name, options.slew, options.load));
+    println!("\nngspice starts: {}", ngspice::starts());
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    if arguments.iter().any(|argument| argument == "--help" || argument == "-h") {
+        print!("{USAGE}");
+        return ExitCode::SUCCESS;
+    }
+    let result = options(&arguments).and_then(|options| if options.compare { compare_run(&options) } else { characterise(&options) });
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("asterpad-characterise: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}

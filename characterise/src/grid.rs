@@ -1,0 +1,134 @@
+// ------------------------------------------------------------------------------
+// grid.rs   slew and load index, thresholds and the input ramp
+// ------------------------------------------------------------------------------
+
+use crate::error::{fail, Result};
+
+// Shares of the swing. The input edge is a straight ramp from rail to rail
+// whose time between the slew thresholds equals the slew.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Thresholds {
+    pub slew_lower: f64,
+    pub slew_upper: f64,
+    pub input: f64,
+    pub output: f64,
+}
+
+pub const THRESHOLDS: Thresholds = Thresholds { slew_lower: 0.20, slew_upper: 0.80, input: 0.50, output: 0.50 };
+
+impl Thresholds {
+    // Rail-to-rail time of an input ramp of this slew
+    pub fn ramp(&self, slew: f64) -> f64 {
+        slew / (self.slew_upper - self.slew_lower)
+    }
+}
+
+// The inverter's 20 to 80 % output slew at ss (100 C, 3.00 V) is about
+// 12 ns/pF, so 0.25 pF gives some 3.5 ns with the slowest input; the slew
+// index reaches 6 ns to hold it.
+pub const SLEWS_NS: [f64; 7] = [0.03, 0.08, 0.2, 0.5, 1.2, 3.0, 6.0];
+pub const LOADS_PF: [f64; 6] = [0.001, 0.004, 0.012, 0.035, 0.1, 0.25];
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Grid {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+impl Grid {
+    pub fn library() -> Grid {
+        Grid {
+            slews: SLEWS_NS.iter().map(|ns| ns * 1e-9).collect(),
+            loads: LOADS_PF.iter().map(|pf| pf * 1e-12).collect(),
+        }
+    }
+
+    pub fn check(&self) -> Result<()> {
+        for (name, index) in [("slew", &self.slews), ("load", &self.loads)] {
+            if index.is_empty() {
+                return fail(format!("the {name} index is empty"));
+            }
+            if index.iter().any(|value| !value.is_finite() || *value <= 0.0) {
+                return fail(format!("the {name} index holds a value that is not above zero"));
+            }
+            if index.windows(2).any(|pair| pair[1] <= pair[0]) {
+                return fail(format!("the {name} index does not rise"));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn slew_index(&self, slew: f64) -> Result<usize> {
+        position(&self.slews, slew).ok_or_else(|| {
+            crate::Error::new(format!("slew {:.4} ns is not a point of the grid ({})", slew * 1e9, listed(&self.slews, 1e9)))
+        })
+    }
+
+    pub fn load_index(&self, load: f64) -> Result<usize> {
+        position(&self.loads, load).ok_or_else(|| {
+            crate::Error::new(format!("load {:.4} pF is not a point of the grid ({})", load * 1e12, listed(&self.loads, 1e12)))
+        })
+    }
+
+    pub fn largest_slew(&self) -> f64 {
+        *self.slews.last().expect("checked grid")
+    }
+
+    pub fn largest_load(&self) -> f64 {
+        *self.loads.last().expect("checked grid")
+    }
+}
+
+// A figure rounded for messages, such as 0.012 for 0.011999999999999999
+pub fn tidy(value: f64) -> f64 {
+    (value * 1e6).round() / 1e6
+}
+
+fn position(index: &[f64], value: f64) -> Option<usize> {
+    index.iter().position(|point| (point - value).abs() <= 1e-6 * point.abs())
+}
+
+fn listed(index: &[f64], scale: f64) -> String {
+    index.iter().map(|value| format!("{}", tidy(value * scale))).collect::<Vec<_>>().join(", ")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn library_grid_is_sound() {
+        let grid = Grid::library();
+        grid.check().unwrap();
+        assert!((5..=7).contains(&grid.slews.len()));
+        assert!((5..=7).contains(&grid.loads.len()));
+    }
+
+    #[test]
+    fn ramp_spans_the_whole_swing() {
+        assert!((THRESHOLDS.ramp(0.6e-9) - 1.0e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn grid_points_are_found_and_others_refused() {
+        let grid = Grid::library();
+        assert_eq!(grid.slew_index(0.2e-9).unwrap(), 2);
+        assert!(grid.slew_index(0.2001e-9).is_err());
+        assert!(grid.slew_index(6.01e-9).is_err());
+        assert_eq!(grid.load_index(0.25e-12).unwrap(), 5);
+        assert!(grid.load_index(0.26e-12).is_err());
+    }
+
+    #[test]
+    fn bad_index_is_refused() {
+        let mut grid = Grid::library();
+        grid.slews.swap(0, 1);
+        assert!(grid.check().is_err());
+        let mut grid = Grid::library();
+        grid.loads[0] = 0.0;
+        assert!(grid.check().is_err());
+        let mut grid = Grid::library();
+        grid.loads.clear();
+        assert!(grid.check().is_err());
+    }
+}

@@ -1,0 +1,504 @@
+// ------------------------------------------------------------------------------
+// liberty.rs   Liberty library of one corner, written and read back
+// ------------------------------------------------------------------------------
+
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use liberty_io::{Group, Value};
+
+use crate::catalog::{CellSpec, PgType};
+use crate::corner::Corner;
+use crate::deck::rail_volts;
+use crate::error::{fail, read_text, write_text, Error, Result};
+use crate::grid::{Grid, THRESHOLDS};
+use crate::logic;
+use crate::measure::{CellFigures, Table};
+
+// liberty-io 0.0.4 reads Liberty into its Group tree but writes none, so the
+// tree is written here and read back through liberty-io before it is saved.
+// Its tree keeps no mark of a complex attribute, so these names are written
+// in that form and every other attribute as a simple one.
+const COMPLEX: [&str; 7] = ["technology", "capacitive_load_unit", "voltage_map", "index_1", "index_2", "index_3", "values"];
+
+pub const DELAY_TEMPLATE: &str = "delay_template";
+pub const ENERGY_TEMPLATE: &str = "energy_template";
+
+// ------------------------------------------------------------------------------
+// Tree building
+// ------------------------------------------------------------------------------
+
+fn quoted(text: &str) -> Value {
+    Value::QuotedString(text.to_string())
+}
+
+fn word(text: &str) -> Value {
+    Value::String(text.to_string())
+}
+
+// Rounded to a micro-unit, so that index ends and supplies read plainly
+fn float(value: f64) -> Value {
+    Value::Float(round(value, 6))
+}
+
+fn group(name: &str, arguments: Vec<Value>) -> Group {
+    Group { name: name.to_string(), arguments, ..Default::default() }
+}
+
+fn set(group: &mut Group, key: &str, value: Value) {
+    group.attributes.insert(key.to_string(), vec![vec![value]]);
+}
+
+fn push(group: &mut Group, key: &str, values: Vec<Value>) {
+    group.attributes.entry(key.to_string()).or_default().push(values);
+}
+
+fn row(values: &[f64], scale: f64, digits: usize) -> String {
+    values.iter().map(|value| format!("{:.*}", digits, value * scale)).collect::<Vec<_>>().join(", ")
+}
+
+fn table_group(kind: &str, template: &str, table: &Table, scale: f64, digits: usize) -> Group {
+    let mut found = group(kind, vec![quoted(template)]);
+    push(&mut found, "values", table.iter().map(|line| quoted(&row(line, scale, digits))).collect());
+    found
+}
+
+fn sci(value: f64) -> f64 {
+    // Six significant figures, so that what is written reads back exactly
+    format!("{value:.5e}").parse().expect("formatted number")
+}
+
+pub fn library_group(corner: &Corner, grid: &Grid, library: &str, cells: &[(&CellSpec, f64, CellFigures)]) -> Group {
+    let name = corner.library_name(library);
+    let mut lib = group("library", vec![quoted(&name)]);
+    push(&mut lib, "technology", vec![word("cmos")]);
+    set(&mut lib, "delay_model", word("table_lookup"));
+    set(&mut lib, "bus_naming_style", quoted("%s[%d]"));
+    set(&mut lib, "time_unit", quoted("1ns"));
+    set(&mut lib, "voltage_unit", quoted("1V"));
+    set(&mut lib, "current_unit", quoted("1mA"));
+    set(&mut lib, "pulling_resistance_unit", quoted("1kohm"));
+    set(&mut lib, "leakage_power_unit", quoted("1nW"));
+    push(&mut lib, "capacitive_load_unit", vec![float(1.0), quoted("pf")]);
+    set(&mut lib, "nom_process", float(1.0));
+    set(&mut lib, "nom_temperature", float(corner.temp));
+    set(&mut lib, "nom_voltage", float(corner.vdd));
+    let conditions = name.trim_start_matches(&format!("{library}__")).to_string();
+    set(&mut lib, "default_operating_conditions", quoted(&conditions));
+    for (key, share) in [
+        ("input_threshold_pct", THRESHOLDS.input),
+        ("output_threshold_pct", THRESHOLDS.output),
+        ("slew_lower_threshold_pct", THRESHOLDS.slew_lower),
+        ("slew_upper_threshold_pct", THRESHOLDS.slew_upper),
+    ] {
+        for edge in ["rise", "fall"] {
+            set(&mut lib, &format!("{key}_{edge}"), float(share * 100.0));
+        }
+    }
+    set(&mut lib, "slew_derate_from_library", float(1.0));
+    set(&mut lib, "default_max_transition", float(grid.largest_slew() * 1e9));
+    set(&mut lib, "default_cell_leakage_power", float(0.0));
+    set(&mut lib, "default_input_pin_cap", float(0.0));
+    set(&mut lib, "default_output_pin_cap", float(0.0));
+    set(&mut lib, "default_inout_pin_cap", float(0.0));
+    set(&mut lib, "default_fanout_load", float(1.0));
+    let mut supplies: BTreeMap<&str, f64> = BTreeMap::new();
+    for (spec, _, _) in cells {
+        for pin in spec.power {
+            supplies.insert(pin.name, rail_volts(pin.rail, corner));
+        }
+    }
+    for (supply, volts) in &supplies {
+        push(&mut lib, "voltage_map", vec![quoted(supply), float(*volts)]);
+    }
+
+    let mut conditions_group = group("operating_conditions", vec![quoted(&conditions)]);
+    set(&mut conditions_group, "process", float(1.0));
+    set(&mut conditions_group, "temperature", float(corner.temp));
+    set(&mut conditions_group, "voltage", float(corner.vdd));
+    set(&mut conditions_group, "tree_type", quoted("balanced_tree"));
+    lib.groups.push(conditions_group);
+
+    for (kind, name, first) in [
+        ("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+        ("power_lut_template", ENERGY_TEMPLATE, "input_transition_time"),
+    ] {
+        let mut template = group(kind, vec![quoted(name)]);
+        set(&mut template, "variable_1", quoted(first));
+        set(&mut template, "variable_2", quoted("total_output_net_capacitance"));
+        push(&mut template, "index_1", vec![quoted(&row(&grid.slews, 1e9, 5))]);
+        push(&mut template, "index_2", vec![quoted(&row(&grid.loads, 1e12, 5))]);
+        lib.groups.push(template);
+    }
+    for (spec, area, figures) in cells {
+        lib.groups.push(cell_group(spec, *area, figures, grid));
+    }
+    lib
+}
+
+fn cell_group(spec: &CellSpec, area: f64, figures: &CellFigures, grid: &Grid) -> Group {
+    let mut cell = group("cell", vec![quoted(spec.name)]);
+    set(&mut cell, "area", float(area));
+    set(&mut cell, "cell_leakage_power", Value::Float(sci(figures.mean_leakage() * 1e9)));
+    if !spec.inputs.is_empty() {
+        for (state, watts) in &figures.leakage {
+            let mut leakage = group("leakage_power", vec![]);
+            set(&mut leakage, "when", quoted(&logic::when(state)));
+            set(&mut leakage, "value", Value::Float(sci(watts * 1e9)));
+            cell.groups.push(leakage);
+        }
+    }
+    let power = spec.primary(PgType::PrimaryPower).map(|pin| pin.name);
+    let ground = spec.primary(PgType::PrimaryGround).map(|pin| pin.name);
+    for pin in spec.power {
+        let mut pg = group("pg_pin", vec![quoted(pin.name)]);
+        set(&mut pg, "pg_type", quoted(pin.pg_type.liberty()));
+        set(&mut pg, "voltage_name", quoted(pin.name));
+        if pin.pg_type.is_body() {
+            set(&mut pg, "physical_connection", quoted("device_layer"));
+        } else {
+            let body = if pin.pg_type == PgType::PrimaryPower { PgType::Nwell } else { PgType::Pwell };
+            if let Some(bias) = spec.primary(body) {
+                set(&mut pg, "related_bias_pin", quoted(bias.name));
+            }
+        }
+        cell.groups.push(pg);
+    }
+    let related = |pin: &mut Group| {
+        if let Some(name) = power {
+            set(pin, "related_power_pin", quoted(name));
+        }
+        if let Some(name) = ground {
+            set(pin, "related_ground_pin", quoted(name));
+        }
+    };
+    for input in spec.inputs {
+        let mut pin = group("pin", vec![quoted(input)]);
+        set(&mut pin, "direction", quoted("input"));
+        if let Some(capacitance) = figures.capacitance.get(*input) {
+            set(&mut pin, "capacitance", float(capacitance.greatest() * 1e12));
+            set(&mut pin, "rise_capacitance", float(capacitance.rise * 1e12));
+            set(&mut pin, "fall_capacitance", float(capacitance.fall * 1e12));
+        }
+        set(&mut pin, "max_transition", float(grid.largest_slew() * 1e9));
+        related(&mut pin);
+        cell.groups.push(pin);
+    }
+    for output in spec.outputs {
+        let mut pin = group("pin", vec![quoted(output.name)]);
+        set(&mut pin, "direction", quoted("output"));
+        set(&mut pin, "function", quoted(output.function));
+        related(&mut pin);
+        let arcs: Vec<_> = figures.arcs.iter().filter(|arc| arc.output == output.name).collect();
+        if !arcs.is_empty() {
+            set(&mut pin, "max_capacitance", float(grid.largest_load() * 1e12));
+        }
+        for arc in arcs {
+            let mut timing = group("timing", vec![]);
+            set(&mut timing, "related_pin", quoted(&arc.input));
+            set(&mut timing, "timing_sense", quoted(arc.sense.liberty()));
+            set(&mut timing, "timing_type", quoted("combinational"));
+            let mut power_group = group("internal_power", vec![]);
+            set(&mut power_group, "related_pin", quoted(&arc.input));
+            for (edge, way) in [(1, "rise"), (0, "fall")] {
+                let tables = &arc.edges[edge];
+                timing.groups.push(table_group(&format!("cell_{way}"), DELAY_TEMPLATE, &tables.delay, 1e9, 5));
+                timing.groups.push(table_group(&format!("{way}_transition"), DELAY_TEMPLATE, &tables.slew, 1e9, 5));
+                power_group.groups.push(table_group(&format!("{way}_power"), ENERGY_TEMPLATE, &tables.energy, 1e12, 6));
+            }
+            pin.groups.push(timing);
+            pin.groups.push(power_group);
+        }
+        cell.groups.push(pin);
+    }
+    cell
+}
+
+fn round(value: f64, digits: i32) -> f64 {
+    let scale = 10f64.powi(digits);
+    (value * scale).round() / scale
+}
+
+// ------------------------------------------------------------------------------
+// Text
+// ------------------------------------------------------------------------------
+
+fn value_text(value: &Value) -> Result<String> {
+    Ok(match value {
+        Value::Float(number) => {
+            if !number.is_finite() || *number < 0.0 {
+                // liberty-io reads a leading minus sign as a word
+                if *number < 0.0 {
+                    return fail(format!("the attribute value {number} is negative, which liberty-io cannot read back"));
+                }
+                return fail("an attribute value is not finite");
+            }
+            let text = format!("{number}");
+            if text.contains('.') || text.contains('e') {
+                text
+            } else {
+                format!("{text}.0")
+            }
+        }
+        Value::Integer(number) => number.to_string(),
+        Value::QuotedString(text) => format!("\"{text}\""),
+        Value::String(text) => text.clone(),
+        Value::Bool(flag) => flag.to_string(),
+        other => return fail(format!("the characteriser writes no value such as {other:?}")),
+    })
+}
+
+fn write_group(group: &Group, depth: usize, text: &mut String) -> Result<()> {
+    let indent = "    ".repeat(depth);
+    let arguments = group.arguments.iter().map(value_text).collect::<Result<Vec<_>>>()?.join(", ");
+    text.push_str(&format!("{indent}{} ({arguments}) {{\n", group.name));
+    let inner = "    ".repeat(depth + 1);
+    for (key, entries) in &group.attributes {
+        for values in entries {
+            let written = values.iter().map(value_text).collect::<Result<Vec<_>>>()?;
+            if COMPLEX.contains(&key.as_str()) {
+                let separator = if key == "values" { format!(", \\\n{inner}    ") } else { ", ".to_string() };
+                text.push_str(&format!("{inner}{key} ({});\n", written.join(&separator)));
+            } else if written.len() == 1 {
+                text.push_str(&format!("{inner}{key} : {};\n", written[0]));
+            } else {
+                return fail(format!("{key} holds {} values and is no complex attribute", written.len()));
+            }
+        }
+    }
+    for child in &group.groups {
+        write_group(child, depth + 1, text)?;
+    }
+    text.push_str(&format!("{indent}}}\n"));
+    Ok(())
+}
+
+pub fn text(library: &Group, header: &str) -> Result<String> {
+    let mut written = String::new();
+    for line in header.lines() {
+        written.push_str(&format!("/* {line:<76} */\n"));
+    }
+    written.push('\n');
+    write_group(library, 0, &mut written)?;
+    Ok(written)
+}
+
+// ------------------------------------------------------------------------------
+// Reading back
+// ------------------------------------------------------------------------------
+
+pub fn parse(text: &str, source: &str) -> Result<Group> {
+    let library = liberty_io::read_liberty_chars(text.chars()).map_err(|error| Error::new(format!("{source} is not Liberty: {error}")))?;
+    if library.name != "library" {
+        return fail(format!("{source} does not start with a library group"));
+    }
+    Ok(library)
+}
+
+pub fn read(path: &Path) -> Result<Group> {
+    parse(&read_text(path)?, &path.display().to_string())
+}
+
+fn same_value(left: &Value, right: &Value) -> bool {
+    match (left, right) {
+        (Value::Float(a), Value::Integer(b)) | (Value::Integer(b), Value::Float(a)) => *a == f64::from(*b),
+        _ => left == right,
+    }
+}
+
+// The same tree, attribute for attribute and group for group
+pub fn same(left: &Group, right: &Group) -> bool {
+    left.name == right.name
+        && left.arguments.len() == right.arguments.len()
+        && left.arguments.iter().zip(&right.arguments).all(|(a, b)| same_value(a, b))
+        && left.attributes.len() == right.attributes.len()
+        && left.attributes.iter().all(|(key, entries)| {
+            right.attributes.get(key).is_some_and(|others| {
+                entries.len() == others.len()
+                    && entries.iter().zip(others).all(|(a, b)| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| same_value(x, y)))
+            })
+        })
+        && left.groups.len() == right.groups.len()
+        && left.groups.iter().zip(&right.groups).all(|(a, b)| same(a, b))
+}
+
+pub fn save(path: &Path, library: &Group, header: &str) -> Result<()> {
+    let written = text(library, header)?;
+    let back = parse(&written, &path.display().to_string())?;
+    if !same(library, &back) {
+        return fail(format!("{}: liberty-io reads back another library than was written", path.display()));
+    }
+    write_text(path, &written)
+}
+
+// ------------------------------------------------------------------------------
+// Look-ups
+// ------------------------------------------------------------------------------
+
+fn argument(group: &Group) -> Option<&str> {
+    group.arguments.first().and_then(Value::as_str)
+}
+
+pub fn child<'a>(parent: &'a Group, kind: &str, name: &str) -> Result<&'a Group> {
+    parent
+        .groups
+        .iter()
+        .find(|group| group.name == kind && argument(group) == Some(name))
+        .ok_or_else(|| Error::new(format!("{} {} has no {kind} {name}", parent.name, argument(parent).unwrap_or(""))))
+}
+
+pub fn attribute<'a>(group: &'a Group, key: &str) -> Result<&'a Value> {
+    group
+        .attributes
+        .get(key)
+        .and_then(|entries| entries.first())
+        .and_then(|values| values.first())
+        .ok_or_else(|| Error::new(format!("{} {} has no {key}", group.name, argument(group).unwrap_or(""))))
+}
+
+pub fn number(group: &Group, key: &str) -> Result<f64> {
+    let value = attribute(group, key)?;
+    match value {
+        Value::Float(number) => Ok(*number),
+        Value::Integer(number) => Ok(f64::from(*number)),
+        Value::String(text) | Value::QuotedString(text) => {
+            text.trim().parse().map_err(|_| Error::new(format!("{key} is {text:?}, not a number")))
+        }
+        other => fail(format!("{key} is {other:?}, not a number")),
+    }
+}
+
+fn numbers(text: &str) -> Result<Vec<f64>> {
+    text.split(',').map(|part| part.trim().parse::<f64>().map_err(|_| Error::new(format!("{part:?} in a table is not a number")))).collect()
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct LookUp {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+// A two-axis table of a timing or internal_power group, in library units
+pub fn look_up(library: &Group, owner: &Group, kind: &str) -> Result<LookUp> {
+    let table = owner.groups.iter().find(|group| group.name == kind).ok_or_else(|| Error::new(format!("{} has no {kind}", owner.name)))?;
+    let template_name = argument(table).unwrap_or("");
+    let template = library
+        .groups
+        .iter()
+        .find(|group| group.name.ends_with("_template") && argument(group) == Some(template_name))
+        .ok_or_else(|| Error::new(format!("no template {template_name}")))?;
+    let index = |key: &str| -> Result<Vec<f64>> {
+        let source = if table.attributes.contains_key(key) { table } else { template };
+        numbers(attribute(source, key)?.as_str().unwrap_or(""))
+    };
+    let (index_1, index_2) = (index("index_1")?, index("index_2")?);
+    let rows = table.attributes.get("values").and_then(|entries| entries.first()).ok_or_else(|| Error::new(format!("{kind} has no values")))?;
+    let values = rows.iter().map(|line| numbers(line.as_str().unwrap_or(""))).collect::<Result<Vec<_>>>()?;
+    if values.len() != index_1.len() || values.iter().any(|line| line.len() != index_2.len()) {
+        return fail(format!("{kind} is not {} by {}", index_1.len(), index_2.len()));
+    }
+    Ok(LookUp { index_1, index_2, values })
+}
+
+pub fn timing<'a>(pin: &'a Group, related: &str) -> Result<&'a Group> {
+    pin.groups
+        .iter()
+        .find(|group| group.name == "timing" && attribute(group, "related_pin").ok().and_then(Value::as_str) == Some(related))
+        .ok_or_else(|| Error::new(format!("pin {} has no timing from {related}", argument(pin).unwrap_or(""))))
+}
+
+pub fn internal_power<'a>(pin: &'a Group, related: &str) -> Result<&'a Group> {
+    pin.groups
+        .iter()
+        .find(|group| group.name == "internal_power" && attribute(group, "related_pin").ok().and_then(Value::as_str) == Some(related))
+        .ok_or_else(|| Error::new(format!("pin {} has no internal_power from {related}", argument(pin).unwrap_or(""))))
+}
+
+pub fn leakage_when(cell: &Group, when: &str) -> Result<f64> {
+    cell.groups
+        .iter()
+        .find(|group| group.name == "leakage_power" && attribute(group, "when").ok().and_then(Value::as_str) == Some(when))
+        .ok_or_else(|| Error::new(format!("cell {} has no leakage_power when {when}", argument(cell).unwrap_or(""))))
+        .and_then(|group| number(group, "value"))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::logic::{Sense, State};
+    use crate::measure::{ArcTables, EdgeTables, PinCapacitance};
+
+    fn corner() -> Corner {
+        Corner { name: "tt".into(), process: "tt".into(), temp: 25.0, vdd: 3.3, params: BTreeMap::new() }
+    }
+
+    fn figures(grid: &Grid) -> CellFigures {
+        let table = |base: f64| (0..grid.slews.len()).map(|s| (0..grid.loads.len()).map(|l| base * (1.0 + s as f64 + 2.0 * l as f64)).collect()).collect();
+        let edge = |base: f64| EdgeTables { delay: table(base * 1e-11), slew: table(base * 2e-11), energy: table(base * 1e-15) };
+        let mut capacitance = BTreeMap::new();
+        capacitance.insert("A".to_string(), PinCapacitance { rise: 4.4e-15, fall: 4.3e-15 });
+        let low: State = [("A".to_string(), false)].into_iter().collect();
+        let high: State = [("A".to_string(), true)].into_iter().collect();
+        CellFigures {
+            cell: "asterpad__inv_1".into(),
+            corner: "tt".into(),
+            arcs: vec![ArcTables { input: "A".into(), output: "Y".into(), sense: Sense::Negative, edges: [edge(1.0), edge(1.3)] }],
+            capacitance,
+            leakage: vec![(low, 2.0e-12), (high, 5.0e-12)],
+        }
+    }
+
+    #[test]
+    fn written_library_reads_back_the_same() {
+        let grid = Grid::library();
+        let spec = crate::catalog::find("asterpad__inv_1").unwrap();
+        let library = library_group(&corner(), &grid, "asterpad", &[(spec, 5.8608, figures(&grid))]);
+        let written = text(&library, "header line").unwrap();
+        let back = parse(&written, "test").unwrap();
+        assert!(same(&library, &back));
+        let cell = child(&back, "cell", "asterpad__inv_1").unwrap();
+        assert!((leakage_when(cell, "!A").unwrap() - 2.0e-3).abs() < 1e-12);
+        assert!((number(cell, "cell_leakage_power").unwrap() - 3.5e-3).abs() < 1e-12);
+        let pin = child(cell, "pin", "Y").unwrap();
+        let rise = look_up(&back, timing(pin, "A").unwrap(), "cell_rise").unwrap();
+        assert_eq!(rise.index_1.len(), grid.slews.len());
+        assert!((rise.values[0][0] - 0.013).abs() < 1e-9);
+        let fall = look_up(&back, timing(pin, "A").unwrap(), "cell_fall").unwrap();
+        assert!((fall.values[0][0] - 0.01).abs() < 1e-9);
+    }
+
+    #[test]
+    fn changed_tree_is_told_apart() {
+        let grid = Grid::library();
+        let spec = crate::catalog::find("asterpad__inv_1").unwrap();
+        let library = library_group(&corner(), &grid, "asterpad", &[(spec, 5.8608, figures(&grid))]);
+        let mut other = library.clone();
+        set(&mut other, "nom_voltage", float(3.0));
+        assert!(!same(&library, &other));
+        let mut fewer = library.clone();
+        fewer.groups.pop();
+        assert!(!same(&library, &fewer));
+    }
+
+    #[test]
+    fn negative_attribute_is_refused() {
+        let mut library = group("library", vec![quoted("x")]);
+        set(&mut library, "nom_temperature", float(-40.0));
+        assert!(text(&library, "").is_err());
+    }
+
+    #[test]
+    fn garbled_liberty_is_refused() {
+        assert!(parse("library (x) { cell (y) { area : 1.0; }", "cut").is_err());
+        assert!(parse("cell (y) { }", "no library").is_err());
+    }
+
+    #[test]
+    fn table_with_a_missing_point_is_refused() {
+        let text = "library (x) {\n lu_table_template (t) {\n variable_1 : input_net_transition;\n index_1 (\"1, 2\");\n index_2 (\"1, 2\");\n }\n timing () {\n cell_rise (t) {\n values (\"1, 2\", \"3\");\n }\n }\n}\n";
+        let library = parse(text, "test").unwrap();
+        let timing = &library.groups[1];
+        assert!(look_up(&library, timing, "cell_rise").is_err());
+    }
+}

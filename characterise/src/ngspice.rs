@@ -1,0 +1,302 @@
+// ------------------------------------------------------------------------------
+// ngspice.rs   batch runs of ngspice and the reading of their output
+// ------------------------------------------------------------------------------
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fs::File;
+use std::path::Path;
+use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::time::Instant;
+
+use crate::error::{fail, read_text, write_text, Error, Result};
+
+pub const DONE: &str = "characterise-done";
+pub const POINT: &str = "point";
+
+// Every run that starts ngspice counts, failed or not
+static STARTS: AtomicUsize = AtomicUsize::new(0);
+
+pub fn starts() -> usize {
+    STARTS.load(Ordering::SeqCst)
+}
+
+// The same start-up settings as the sign-off's own ngspice runs, so that
+// both parse the kit's models alike.
+pub const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n";
+
+// ------------------------------------------------------------------------------
+// Numbers
+// ------------------------------------------------------------------------------
+
+const UNITS: [&str; 9] = ["", "s", "v", "a", "w", "j", "f", "ohm", "hz"];
+
+// A SPICE number: 1.5n, 2e-12, 3meg, 4ps. Anything else after the scale
+// factor, or a value that is not finite, is refused.
+pub fn number(text: &str) -> Result<f64> {
+    let lower = text.trim().to_ascii_lowercase();
+    let bytes = lower.as_bytes();
+    let mut end = 0;
+    if end < bytes.len() && (bytes[end] == b'+' || bytes[end] == b'-') {
+        end += 1;
+    }
+    let digits_start = end;
+    while end < bytes.len() && (bytes[end].is_ascii_digit() || bytes[end] == b'.') {
+        end += 1;
+    }
+    if end == digits_start || !lower[digits_start..end].chars().any(|c| c.is_ascii_digit()) {
+        return fail(format!("{text:?} is not a number"));
+    }
+    if end < bytes.len() && bytes[end] == b'e' {
+        let mut exponent = end + 1;
+        if exponent < bytes.len() && (bytes[exponent] == b'+' || bytes[exponent] == b'-') {
+            exponent += 1;
+        }
+        let exponent_digits = exponent;
+        while exponent < bytes.len() && bytes[exponent].is_ascii_digit() {
+            exponent += 1;
+        }
+        if exponent > exponent_digits {
+            end = exponent;
+        }
+    }
+    let mantissa: f64 = lower[..end].parse().map_err(|_| Error::new(format!("{text:?} is not a number")))?;
+    let rest = &lower[end..];
+    let (scale, unit) = if let Some(unit) = rest.strip_prefix("meg") {
+        (1e6, unit)
+    } else if rest.starts_with("mil") {
+        return fail(format!("{text:?} is in mils, which no figure here is"));
+    } else {
+        match rest.chars().next() {
+            Some('f') => (1e-15, &rest[1..]),
+            Some('p') => (1e-12, &rest[1..]),
+            Some('n') => (1e-9, &rest[1..]),
+            Some('u') => (1e-6, &rest[1..]),
+            Some('m') => (1e-3, &rest[1..]),
+            Some('k') => (1e3, &rest[1..]),
+            Some('g') => (1e9, &rest[1..]),
+            Some('t') => (1e12, &rest[1..]),
+            _ => (1.0, rest),
+        }
+    };
+    if !UNITS.contains(&unit) {
+        return fail(format!("{text:?} ends in {unit:?}, which is no scale factor or unit"));
+    }
+    let value = mantissa * scale;
+    if !value.is_finite() {
+        return fail(format!("{text:?} is not finite"));
+    }
+    Ok(value)
+}
+
+// ------------------------------------------------------------------------------
+// Output
+// ------------------------------------------------------------------------------
+
+const ERRORS: [&str; 16] = [
+    "simulation(s) aborted",
+    "timestep too small",
+    "no such command",
+    "no such vector",
+    "unable to open",
+    "undefined parameter",
+    "too few parameters",
+    "too many parameters",
+    "could not find a valid modelname",
+    "singular matrix",
+    "iteration limit reached",
+    "unknown subckt",
+    "circuit not parsed",
+    "is not a valid",
+    "fatal",
+    "segmentation fault",
+];
+
+fn failed_measure(line: &str) -> Option<String> {
+    let lower = line.trim().to_ascii_lowercase();
+    if let Some(rest) = lower.strip_prefix("error: measure") {
+        return rest.split_whitespace().next().map(str::to_string);
+    }
+    if lower.starts_with("meas") && lower.ends_with("failed!") {
+        return lower.split_whitespace().nth(2).map(str::to_string);
+    }
+    let words: Vec<&str> = lower.split_whitespace().collect();
+    if words.len() == 3 && words[1] == "=" && words[2] == "failed" {
+        return Some(words[0].to_string());
+    }
+    None
+}
+
+fn is_error(line: &str) -> bool {
+    let lower = line.trim().to_ascii_lowercase();
+    if failed_measure(line).is_some() {
+        return false;
+    }
+    lower.starts_with("error") || lower.contains("error:") || ERRORS.iter().any(|text| lower.contains(text))
+}
+
+// The values of the named measures and prints, each printed exactly once.
+// expected pairs each name with the point it belongs to, for the message.
+pub fn read_values(text: &str, expected: &[(String, String)]) -> Result<BTreeMap<String, f64>> {
+    let points: BTreeMap<&str, &str> = expected.iter().map(|(name, point)| (name.as_str(), point.as_str())).collect();
+    let mut values: BTreeMap<String, f64> = BTreeMap::new();
+    let mut point = String::from("the deck's start");
+    let mut done = false;
+    for line in text.lines() {
+        let trimmed = line.trim();
+        if let Some(rest) = trimmed.strip_prefix(POINT).filter(|rest| rest.starts_with(' ')) {
+            point = rest.trim().to_string();
+            continue;
+        }
+        if trimmed == DONE {
+            done = true;
+            continue;
+        }
+        if let Some(name) = failed_measure(line) {
+            let place = points.get(name.as_str()).copied().unwrap_or(point.as_str());
+            return fail(format!("measure {name} failed, at {place}"));
+        }
+        if is_error(line) {
+            return fail(format!("ngspice: {trimmed:.160}, at {point}"));
+        }
+        let Some((name, rest)) = trimmed.split_once('=') else { continue };
+        let name = name.trim().to_ascii_lowercase();
+        let Some(place) = points.get(name.as_str()) else { continue };
+        let word = rest.split_whitespace().next().unwrap_or("");
+        let value = number(word).map_err(|error| Error::new(format!("garbled value of {name} at {place}: {error}")))?;
+        if values.insert(name.clone(), value).is_some() {
+            return fail(format!("{name} is printed twice, at {place}: the output is garbled"));
+        }
+    }
+    if !done {
+        return fail(format!("ngspice's output stops before the deck's end, after {point}"));
+    }
+    let seen: BTreeSet<&str> = values.keys().map(String::as_str).collect();
+    if let Some((name, place)) = expected.iter().find(|(name, _)| !seen.contains(name.as_str())) {
+        return fail(format!("no value of {name}, at {place}"));
+    }
+    Ok(values)
+}
+
+// ------------------------------------------------------------------------------
+// Runs
+// ------------------------------------------------------------------------------
+
+#[derive(Debug, Clone)]
+pub struct Run {
+    pub text: String,
+    pub seconds: f64,
+}
+
+// One batch run in its own folder. Both streams go to one log, line by line,
+// so that an error stands after the point that caused it.
+pub fn run(folder: &Path, stem: &str, deck: &str) -> Result<Run> {
+    let deck_path = folder.join(format!("{stem}.sp"));
+    let log_path = folder.join(format!("{stem}.log"));
+    write_text(&folder.join(".spiceinit"), SPICEINIT)?;
+    write_text(&deck_path, deck)?;
+    let log = File::create(&log_path).map_err(|error| Error::new(format!("{}: {error}", log_path.display())))?;
+    let errors = log.try_clone().map_err(|error| Error::new(format!("{}: {error}", log_path.display())))?;
+    let started = Instant::now();
+    STARTS.fetch_add(1, Ordering::SeqCst);
+    let status = Command::new("stdbuf")
+        .args(["-oL", "-eL", "ngspice", "-b"])
+        .arg(format!("{stem}.sp"))
+        .current_dir(folder)
+        .env("SPICE_USERINIT_DIR", folder)
+        .stdin(Stdio::null())
+        .stdout(Stdio::from(log))
+        .stderr(Stdio::from(errors))
+        .status()
+        .map_err(|error| Error::new(format!("cannot start ngspice through stdbuf: {error}")))?;
+    let seconds = started.elapsed().as_secs_f64();
+    let text = read_text(&log_path)?;
+    if !status.success() {
+        let tail: Vec<&str> = text.lines().rev().filter(|line| !line.trim().is_empty()).take(3).collect();
+        let point = text.lines().rev().find_map(|line| line.trim().strip_prefix("point ")).unwrap_or("the deck's start");
+        return fail(format!("ngspice exited with {status} ({}), after {point}; see {}", tail.join(" / "), log_path.display()));
+    }
+    Ok(Run { text, seconds })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn expected(names: &[&str]) -> Vec<(String, String)> {
+        names.iter().map(|name| (name.to_string(), format!("point of {name}"))).collect()
+    }
+
+    #[test]
+    fn numbers_with_scale_factors() {
+        assert_eq!(number("1.028978e-10").unwrap(), 1.028978e-10);
+        assert!((number("1.5n").unwrap() - 1.5e-9).abs() < 1e-24);
+        assert!((number("4ps").unwrap() - 4e-12).abs() < 1e-27);
+        assert!((number("3meg").unwrap() - 3e6).abs() < 1e-6);
+        assert!((number("2pF").unwrap() - 2e-12).abs() < 1e-27);
+        assert_eq!(number("-0.5").unwrap(), -0.5);
+        assert_eq!(number("7s").unwrap(), 7.0);
+    }
+
+    #[test]
+    fn numbers_that_cannot_be_read_are_refused() {
+        for text in ["", "nan", "inf", "-", "e-9", "1.2x", "3q", "1.5nn", "2mil", "1e999", "failed"] {
+            assert!(number(text).is_err(), "{text:?}");
+        }
+    }
+
+    #[test]
+    fn values_are_read_by_name() {
+        let text = "Circuit: x\npoint m0_\nm0_d1               =  1.028978e-10 targ=  1.152898e-09 trig=  1.050000e-09\nlk0_vpwr = -3.2e-12\ncharacterise-done\n";
+        let values = read_values(text, &expected(&["m0_d1", "lk0_vpwr"])).unwrap();
+        assert_eq!(values["m0_d1"], 1.028978e-10);
+        assert_eq!(values["lk0_vpwr"], -3.2e-12);
+    }
+
+    #[test]
+    fn failed_measure_is_refused() {
+        let text = "point m0_\nError: measure  m0_d1  trig(TRIG) : out of interval\n meas tran m0_d1 trig v(a) val=5 rise=1 targ v(y) val=1.65 rise=1 failed!\ncharacterise-done\n";
+        let error = read_values(text, &expected(&["m0_d1"])).unwrap_err();
+        assert!(error.0.contains("m0_d1") && error.0.contains("point of m0_d1"), "{error}");
+        let printed = "m0_d1 = failed\ncharacterise-done\n";
+        assert!(read_values(printed, &expected(&["m0_d1"])).is_err());
+    }
+
+    #[test]
+    fn missing_value_is_refused() {
+        let text = "m0_d1 = 1e-10\ncharacterise-done\n";
+        let error = read_values(text, &expected(&["m0_d1", "m0_d2"])).unwrap_err();
+        assert!(error.0.contains("m0_d2"), "{error}");
+    }
+
+    #[test]
+    fn cut_output_is_refused() {
+        assert!(read_values("m0_d1 = 1e-10\n", &expected(&["m0_d1"])).is_err());
+        assert!(read_values("", &expected(&[])).is_err());
+    }
+
+    #[test]
+    fn garbled_output_is_refused() {
+        let mixed = "m0_d1 = 1.02Reference value : 3e-9\ncharacterise-done\n";
+        assert!(read_values(mixed, &expected(&["m0_d1"])).is_err());
+        let twice = "m0_d1 = 1e-10\nm0_d1 = 2e-10\ncharacterise-done\n";
+        assert!(read_values(twice, &expected(&["m0_d1"])).is_err());
+        let empty = "m0_d1 =\ncharacterise-done\n";
+        assert!(read_values(empty, &expected(&["m0_d1"])).is_err());
+    }
+
+    #[test]
+    fn ngspice_error_names_its_point() {
+        let text = "point m3_\nError: no such vector v(q)\ncharacterise-done\n";
+        let error = read_values(text, &expected(&[])).unwrap_err();
+        assert!(error.0.contains("m3_"), "{error}");
+        let aborted = "point m4_\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\ntran simulation(s) aborted\ncharacterise-done\n";
+        assert!(read_values(aborted, &expected(&[])).unwrap_err().0.contains("m4_"));
+    }
+
+    #[test]
+    fn value_with_missing_prefix_is_read_as_printed() {
+        let text = "m0_d1 = 102.9\ncharacterise-done\n";
+        assert_eq!(read_values(text, &expected(&["m0_d1"])).unwrap()["m0_d1"], 102.9);
+    }
+}

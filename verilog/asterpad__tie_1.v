@@ -1,0 +1,31 @@
+// ------------------------------------------------------------------------------
+// asterpad__tie_1.v   functional model with Liberty path delays
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module asterpad__tie_1 (
+`ifdef USE_POWER_PINS
+    input  wire VPWR,
+    input  wire VGND,
+    input  wire VPB,
+    input  wire VNB,
+`endif
+    output wire HI,
+    output wire LO
+);
+`ifndef USE_POWER_PINS
+    supply1 VPWR;
+    supply0 VGND;
+    supply1 VPB;
+    supply0 VNB;
+`endif
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+`default_nettype wire
