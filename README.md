@@ -10,12 +10,14 @@ asterpad is a tiled 3.3 V I/O macro for SKY130, built from its own standard cell
 
 The cells built so far are listed below. Every other cell, block and figure of the plan stands in signoff/pending with its reason.
 
-| Cell             | Function                  | Width    |
-|------------------|---------------------------|----------|
-| asterpad__inv_1  | Y = !A                    | see lef/ |
-| asterpad__tie_1  | HI = 1, LO = 0            | see lef/ |
-| asterpad__tap_1  | ntap to VPWR, ptap to VGND | see lef/ |
-| asterpad__fill_N | rails and wells, N = 1, 2, 4, 8 sites | N sites |
+| Cell             | Function                    | Devices (W/L, um)        | Width           |
+|------------------|-----------------------------|--------------------------|-----------------|
+| asterpad__inv_1  | Y = !A                      | N 0.75/0.5, P 2 x 0.95/0.5 | 2.40 um, 5 sites |
+| asterpad__tie_1  | HI = 1, LO = 0              | one N and one P, no gate on a rail | 1.44 um, 3 sites |
+| asterpad__tap_1  | ntap to VPWR, ptap to VGND  | none                     | 0.48 um, 1 site |
+| asterpad__fill_N | rails and wells only        | none                     | N sites, N = 1, 2, 4, 8 |
+
+The inverter's PMOS is drawn as two fingers because a single 1.9 um device does not fit the PMOS band of the row between the nwell enclosure and the ntap under the VPWR rail. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. doc/kit_comparison.rst sets the inverter beside the kit's own, and doc/design_review.rst lists the failing cases found in the plan.
 
 ## 2 Set-up
 
@@ -38,7 +40,10 @@ The Rust crates below are taken from crates.io and locked in Cargo.lock. Each is
 |------------|-------------|-------------------------------------------|
 | gds21      | 3.0.0-pre.2 | GDS writing and reading                    |
 | lef21      | 3.0.0-pre.2 | LEF writing and reading                    |
-| liberty-io | 0.0.4       | Liberty writing and reading                |
+| liberty-io | 0.0.4       | Liberty reading; the characteriser builds its tree and writes it with a writer of its own, because liberty-io has none, then reads the file back through liberty-io |
+| toml       | 0.5.11      | reading the locked limits                  |
+
+liberty-io is licensed AGPL-3.0-or-later, unlike the rest of the workspace (Apache-2.0).
 
 ## 4 Repository
 
