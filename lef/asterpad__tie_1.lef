@@ -1,3 +1,4 @@
+# Written by the asterpad geometry core (asterpad-cells); rebuild with make views.
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

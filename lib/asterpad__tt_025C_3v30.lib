@@ -7,7 +7,8 @@
 /* the input's charge over its swing at the first grid point. Energies are      */
 /* internal: from the supplies, less leakage and less the load's CV^2 on        */
 /* the rising edge. Leakage is the DC power of every source in each input       */
-/* state, with gmin at 1e-18.                                                   */
+/* state, with gmin at 1e-18. Written by asterpad-characterise; rebuild         */
+/* with make views.                                                             */
 
 library ("asterpad__tt_025C_3v30") {
     bus_naming_style : "%s[%d]";

@@ -2,6 +2,8 @@
 // asterpad__fill_2.v   functional model with Liberty path delays
 // ------------------------------------------------------------------------------
 
+// Written by asterpad-characterise; rebuild with make views.
+
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -2,6 +2,8 @@
 // asterpad__inv_1.v   functional model with Liberty path delays
 // ------------------------------------------------------------------------------
 
+// Written by asterpad-characterise; rebuild with make views.
+
 // Path delays are the Liberty tables' entries of asterpad__tt_025C_3v30
 // at input slew 0.2 ns and load 0.012 pF (row 3, column 3).
 

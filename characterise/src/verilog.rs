@@ -82,6 +82,7 @@ pub fn module(spec: &CellSpec, delays: &[PathDelay], source: &str) -> Result<Str
     text.push_str(&format!("// {}.v   functional model with Liberty path delays\n", spec.name));
     text.push_str(&rule);
     text.push('\n');
+    text.push_str("// Written by asterpad-characterise; rebuild with make views.\n\n");
     if !delays.is_empty() {
         let note = format!("Path delays are the Liberty tables' entries of {source}.");
         for line in note.lines() {

@@ -93,11 +93,14 @@ fn repaired(text: &str) -> String {
     lines.join("\n") + "\n"
 }
 
+// First line of every LEF written here
+const GENERATED: &str = "# Written by the asterpad geometry core (asterpad-cells); rebuild with make views.\n";
+
 fn save(path: &Path, library: &LefLibrary) -> Result<(), GeometryError> {
     let shown = path.display().to_string();
     let fail = |message: String| GeometryError::Lef { path: shown.clone(), message };
     let text = library.to_string().map_err(|error| fail(error.to_string()))?;
-    std::fs::write(path, repaired(&text))
+    std::fs::write(path, format!("{GENERATED}{}", repaired(&text)))
         .map_err(|error| GeometryError::Io { path: shown.clone(), message: error.to_string() })?;
     let read_back =
         LefLibrary::open(path).map_err(|error| fail(format!("lef21 cannot read the written file: {error}")))?;

@@ -127,7 +127,8 @@ fn header(corner: &Corner) -> String {
          the input's charge over its swing at the first grid point. Energies are\n\
          internal: from the supplies, less leakage and less the load's CV^2 on\n\
          the rising edge. Leakage is the DC power of every source in each input\n\
-         state, with gmin at {:.0e}.",
+         state, with gmin at {:.0e}. Written by asterpad-characterise; rebuild\n\
+         with make views.",
         corner.process,
         corner.temp,
         corner.vdd,
