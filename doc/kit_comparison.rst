@@ -54,8 +54,10 @@ layout of the commit that added this report.
      - 5.123
 
 Our inverter takes 22 % less area on the 4.07 um row and is faster on both
-edges, most of all on the falling one, because its devices are drawn at
-L 0.5 um against the kit's 0.6 um. Its rise and fall delays differ by 0.6 ps.
+edges, most of all on the falling one, as its shorter devices (L 0.5 um
+against the kit's 0.6 um) lead one to expect. Its rise and fall delays differ
+by 0.6 ps. The figures were printed again, unchanged, by `make compare` on the
+commit that says which generator wrote each committed view.
 The comparison flatters ours in one way and the kit's in another. Ours
 carries its extracted wiring, which the kit's schematic lacks, and the kit's
 cell is a taller cell of the I/O library with its own taps, not a row cell.
