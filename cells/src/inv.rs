@@ -9,14 +9,7 @@ use crate::error::CellError;
 use crate::rules::*;
 use crate::template::*;
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct InverterSize {
-    pub nmos_width: i64,
-    pub pmos_width: i64,
-    pub length: i64,
-}
-
-pub const INV_1: InverterSize = InverterSize { nmos_width: 750, pmos_width: 1900, length: 500 };
+pub const INV_1: PairSize = PairSize { nmos_width: 750, pmos_width: 1900, length: 500 };
 
 const INPUT_COLUMN: usize = 1;
 
@@ -27,7 +20,7 @@ const _: () = assert!(PIN_SIZE * 2 * (LICON_SIZE / 2 + LI_ENCLOSE_LICON_ONE_WAY 
 // does not fit the row's PMOS band in one finger, so it is split in two that share
 // their drain; the gates are joined by a poly bar between the bands, which holds
 // the input contact.
-pub fn inverter(name: &str, size: &InverterSize) -> Result<Cell, CellError> {
+pub fn inverter(name: &str, size: &PairSize) -> Result<Cell, CellError> {
     let length = size.length;
     check_length(name, length)?;
     check_width(name, "NMOS", size.nmos_width, NMOS_TOP - NMOS_BOTTOM)?;
@@ -110,8 +103,6 @@ pub fn inverter(name: &str, size: &InverterSize) -> Result<Cell, CellError> {
 
     // Supplies
     let reach = LI_ENCLOSE_LICON_ONE_WAY;
-    let top_of = |cuts: &[Rect]| span(cuts).map(|found| found.top).unwrap_or_default();
-    let bottom_of = |cuts: &[Rect]| span(cuts).map(|found| found.bottom).unwrap_or_default();
     row.wire(
         "VGND",
         layer::LI1,

@@ -368,9 +368,26 @@ pub fn span(rects: &[Rect]) -> Option<Rect> {
     Some(found.fold(first, |sum, rect| sum.union(rect)))
 }
 
+// Upper and lower edges of a column of cuts
+pub fn top_of(cuts: &[Rect]) -> i64 {
+    span(cuts).map(|found| found.top).unwrap_or_default()
+}
+
+pub fn bottom_of(cuts: &[Rect]) -> i64 {
+    span(cuts).map(|found| found.bottom).unwrap_or_default()
+}
+
 // ------------------------------------------------------------------------------
 // Sizes
 // ------------------------------------------------------------------------------
+
+// Widths and gate length of a cell's NMOS and PMOS
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct PairSize {
+    pub nmos_width: i64,
+    pub pmos_width: i64,
+    pub length: i64,
+}
 
 pub fn check_length(cell: &str, length: i64) -> Result<(), CellError> {
     if length < MV_GATE_LENGTH || length % (2 * GRID) != 0 {

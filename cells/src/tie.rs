@@ -9,14 +9,7 @@ use crate::error::CellError;
 use crate::rules::*;
 use crate::template::*;
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct TieSize {
-    pub nmos_width: i64,
-    pub pmos_width: i64,
-    pub length: i64,
-}
-
-pub const TIE_1: TieSize = TieSize { nmos_width: 750, pmos_width: 750, length: 500 };
+pub const TIE_1: PairSize = PairSize { nmos_width: 750, pmos_width: 750, length: 500 };
 
 const HIGH_COLUMN: usize = 0;
 const GATE_COLUMN: usize = 1;
@@ -29,7 +22,7 @@ const _: () = assert!(2 * LI_ENCLOSE_LICON_ONE_WAY + LI_SPACE - 2 * POLY_ENCLOSE
 // output, so no gate is tied to a rail. Both gates lie on one column, the NMOS
 // gate contact (on HI) below the PMOS gate contact (on LO). HI runs down the left
 // column to its contact and LO up the right column to its own.
-pub fn tie(name: &str, size: &TieSize) -> Result<Cell, CellError> {
+pub fn tie(name: &str, size: &PairSize) -> Result<Cell, CellError> {
     let length = size.length;
     check_length(name, length)?;
     check_width(name, "NMOS", size.nmos_width, NMOS_TOP - NMOS_BOTTOM)?;
@@ -91,8 +84,6 @@ pub fn tie(name: &str, size: &TieSize) -> Result<Cell, CellError> {
     for cut in [&nmos_source, &nmos_drain, &pmos_drain, &pmos_source].into_iter().flatten() {
         row.add(layer::LICON1, *cut)?;
     }
-    let top_of = |cuts: &[Rect]| span(cuts).map(|found| found.top).unwrap_or_default();
-    let bottom_of = |cuts: &[Rect]| span(cuts).map(|found| found.bottom).unwrap_or_default();
 
     // Supplies, enclosing their contacts sideways so that they can stop at them
     let ground =

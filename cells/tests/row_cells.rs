@@ -5,9 +5,9 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use cells::inv::{inverter, InverterSize, INV_1};
+use cells::inv::{inverter, INV_1};
 use cells::template::*;
-use cells::tie::{tie, TieSize, TIE_1};
+use cells::tie::{tie, TIE_1};
 use geometry::layer;
 use geometry::{Cell, PinUse, Rect};
 
@@ -192,25 +192,25 @@ fn width_off_the_site_grid_fails() {
 
 #[test]
 fn inverter_under_the_hv_width_fails() {
-    let narrow = InverterSize { nmos_width: 415, ..INV_1 };
+    let narrow = PairSize { nmos_width: 415, ..INV_1 };
     let error = inverter("asterpad__inv_x", &narrow).expect_err("an error").to_string();
     assert!(error.contains("diff/tap.2"), "{error}");
-    assert!(inverter("asterpad__inv_x", &InverterSize { nmos_width: 420, ..INV_1 }).is_ok());
+    assert!(inverter("asterpad__inv_x", &PairSize { nmos_width: 420, ..INV_1 }).is_ok());
 }
 
 #[test]
 fn inverter_too_wide_for_its_band_fails() {
-    let wide = InverterSize { pmos_width: 2 * (PMOS_TOP - PMOS_BOTTOM) + 10, ..INV_1 };
+    let wide = PairSize { pmos_width: 2 * (PMOS_TOP - PMOS_BOTTOM) + 10, ..INV_1 };
     let error = inverter("asterpad__inv_x", &wide).expect_err("an error").to_string();
     assert!(error.contains("does not fit"), "{error}");
 }
 
 #[test]
 fn short_gate_fails() {
-    let short = TieSize { length: 490, ..TIE_1 };
+    let short = PairSize { length: 490, ..TIE_1 };
     let error = tie("asterpad__tie_x", &short).expect_err("an error").to_string();
     assert!(error.contains("poly.13"), "{error}");
-    assert!(inverter("asterpad__inv_x", &InverterSize { length: 505, ..INV_1 }).is_err());
+    assert!(inverter("asterpad__inv_x", &PairSize { length: 505, ..INV_1 }).is_err());
 }
 
 // ------------------------------------------------------------------------------

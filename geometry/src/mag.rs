@@ -163,33 +163,24 @@ const MASK_HINTS: [(Layer, &str); 6] = [
     (layer::AREAID_SC, "STDCELL"),
 ];
 
-// Label layers and the Magic type a label on them attaches to
-fn label_type(layer: Layer) -> Option<&'static str> {
-    let found = match layer {
-        layer::NWELL_LABEL => "nwell",
-        layer::PWELL_LABEL => "pwell",
-        layer::LI1_LABEL => "locali",
-        layer::MET1_LABEL => "metal1",
-        layer::MET2_LABEL => "metal2",
-        layer::MET3_LABEL => "metal3",
-        _ => return None,
-    };
-    Some(found)
+// Label layers, the Magic type a label on them attaches to, and the pin layer
+// whose rectangle makes it a port
+const LABELS: [(Layer, &str, Layer); 6] = [
+    (layer::NWELL_LABEL, "nwell", layer::NWELL_PIN),
+    (layer::PWELL_LABEL, "pwell", layer::PWELL_PIN),
+    (layer::LI1_LABEL, "locali", layer::LI1_PIN),
+    (layer::MET1_LABEL, "metal1", layer::MET1_PIN),
+    (layer::MET2_LABEL, "metal2", layer::MET2_PIN),
+    (layer::MET3_LABEL, "metal3", layer::MET3_PIN),
+];
+
+fn label_kind(layer: Layer) -> Option<(&'static str, Layer)> {
+    LABELS.iter().find(|(label, _, _)| *label == layer).map(|(_, magic_type, pin)| (*magic_type, *pin))
 }
 
-fn pin_layer_of_label(layer: Layer) -> Layer {
-    match layer {
-        layer::NWELL_LABEL => layer::NWELL_PIN,
-        layer::PWELL_LABEL => layer::PWELL_PIN,
-        layer::LI1_LABEL => layer::LI1_PIN,
-        layer::MET1_LABEL => layer::MET1_PIN,
-        layer::MET2_LABEL => layer::MET2_PIN,
-        _ => layer::MET3_PIN,
-    }
+fn is_pin_layer(layer: Layer) -> bool {
+    LABELS.iter().any(|(_, _, pin)| *pin == layer)
 }
-
-const PIN_LAYERS: [Layer; 6] =
-    [layer::NWELL_PIN, layer::PWELL_PIN, layer::LI1_PIN, layer::MET1_PIN, layer::MET2_PIN, layer::MET3_PIN];
 
 // ------------------------------------------------------------------------------
 // Planar grid
@@ -464,7 +455,7 @@ fn labels(cell: &Cell) -> Result<String, String> {
     let mut text = String::new();
 
     for label in &cell.labels {
-        let Some(magic_type) = label_type(label.layer) else {
+        let Some((magic_type, pin_layer)) = label_kind(label.layer) else {
             return Err(format!(
                 "label {} is on {}; labels are written on nwell, pwell, li1, met1, met2 and met3 label layers",
                 label.text, label.layer.name
@@ -473,7 +464,6 @@ fn labels(cell: &Cell) -> Result<String, String> {
         if label.text.is_empty() || label.text.chars().any(char::is_whitespace) {
             return Err(format!("label {:?} is empty or holds white space", label.text));
         }
-        let pin_layer = pin_layer_of_label(label.layer);
         let under: Vec<Rect> = cell
             .shapes_on(pin_layer)
             .filter(|rect| {
@@ -517,7 +507,7 @@ fn labels(cell: &Cell) -> Result<String, String> {
         }
     }
 
-    for pin_layer in PIN_LAYERS {
+    for pin_layer in LABELS.map(|(_, _, pin)| pin) {
         for rect in cell.shapes_on(pin_layer) {
             if !used_pins.contains(&(pin_layer, *rect)) {
                 return Err(format!("{} rectangle {} has no label at its centre", pin_layer.name, place(rect)));
@@ -545,7 +535,7 @@ fn supported(layer: Layer) -> bool {
     drawn_bit(layer).is_some()
         || CUT_RULES.iter().any(|rule| rule.layer == layer)
         || MASK_HINTS.iter().any(|(hinted, _)| *hinted == layer)
-        || PIN_LAYERS.contains(&layer)
+        || is_pin_layer(layer)
         || layer == layer::PR_BOUNDARY
 }
 
