@@ -25,7 +25,7 @@ MACRO asterpad__fill_2
         USE GROUND ;
         PORT
             LAYER pwell ;
-                RECT 0.000 0.000 0.960 2.035 ;
+                RECT 0.000 0.000 0.960 1.765 ;
         END
     END VNB
     PIN VPB
@@ -33,7 +33,7 @@ MACRO asterpad__fill_2
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT 0.000 2.035 0.960 4.070 ;
+                RECT 0.000 1.765 0.960 4.070 ;
         END
     END VPB
     PIN VPWR

@@ -25,7 +25,7 @@ MACRO asterpad__fill_4
         USE GROUND ;
         PORT
             LAYER pwell ;
-                RECT 0.000 0.000 1.920 2.035 ;
+                RECT 0.000 0.000 1.920 1.765 ;
         END
     END VNB
     PIN VPB
@@ -33,7 +33,7 @@ MACRO asterpad__fill_4
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT 0.000 2.035 1.920 4.070 ;
+                RECT 0.000 1.765 1.920 4.070 ;
         END
     END VPB
     PIN VPWR

@@ -9,7 +9,7 @@ MACRO asterpad__inv_1
     CLASS CORE ;
     FOREIGN asterpad__inv_1 ;
     ORIGIN 0.000 0.000 ;
-    SIZE 2.400 BY 4.070 ;
+    SIZE 1.440 BY 4.070 ;
     SYMMETRY X Y ;
     SITE asterpad_site ;
     PIN A
@@ -25,7 +25,7 @@ MACRO asterpad__inv_1
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.000 -0.240 2.400 0.240 ;
+                RECT 0.000 -0.240 1.440 0.240 ;
         END
     END VGND
     PIN VNB
@@ -33,7 +33,7 @@ MACRO asterpad__inv_1
         USE GROUND ;
         PORT
             LAYER pwell ;
-                RECT 0.000 0.000 2.400 2.035 ;
+                RECT 0.000 0.000 1.440 1.765 ;
         END
     END VNB
     PIN VPB
@@ -41,7 +41,7 @@ MACRO asterpad__inv_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT 0.000 2.035 2.400 4.070 ;
+                RECT 0.000 1.765 1.440 4.070 ;
         END
     END VPB
     PIN VPWR
@@ -49,7 +49,7 @@ MACRO asterpad__inv_1
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0.000 3.830 2.400 4.310 ;
+                RECT 0.000 3.830 1.440 4.310 ;
         END
     END VPWR
     PIN Y
@@ -57,16 +57,15 @@ MACRO asterpad__inv_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.975 0.585 1.285 3.175 ;
+                RECT 0.975 0.680 1.285 3.520 ;
         END
     END Y
     OBS
         LAYER li1 ;
-            RECT 0.000 -0.240 2.400 0.240 ;
-            RECT 0.000 3.830 2.400 4.310 ;
-            RECT 0.195 -0.240 0.365 1.255 ;
-            RECT 0.195 2.505 0.365 4.310 ;
-            RECT 1.755 2.505 1.925 4.310 ;
+            RECT 0.000 -0.240 1.440 0.240 ;
+            RECT 0.000 3.830 1.440 4.310 ;
+            RECT 0.195 -0.240 0.365 1.010 ;
+            RECT 0.195 2.170 0.365 4.310 ;
     END
 END asterpad__inv_1
 END LIBRARY

@@ -17,8 +17,8 @@ MACRO asterpad__tie_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.155 1.405 0.415 3.100 ;
-                RECT 0.155 1.405 0.805 1.735 ;
+                RECT 0.155 1.075 0.415 2.805 ;
+                RECT 0.155 1.075 0.805 1.405 ;
         END
     END HI
     PIN LO
@@ -26,8 +26,8 @@ MACRO asterpad__tie_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.025 0.585 1.285 2.235 ;
-                RECT 0.635 1.905 1.285 2.235 ;
+                RECT 1.025 0.590 1.285 1.905 ;
+                RECT 0.635 1.575 1.285 1.905 ;
         END
     END LO
     PIN VGND
@@ -43,7 +43,7 @@ MACRO asterpad__tie_1
         USE GROUND ;
         PORT
             LAYER pwell ;
-                RECT 0.000 0.000 1.440 2.035 ;
+                RECT 0.000 0.000 1.440 1.765 ;
         END
     END VNB
     PIN VPB
@@ -51,7 +51,7 @@ MACRO asterpad__tie_1
         USE POWER ;
         PORT
             LAYER nwell ;
-                RECT 0.000 2.035 1.440 4.070 ;
+                RECT 0.000 1.765 1.440 4.070 ;
         END
     END VPB
     PIN VPWR
@@ -66,8 +66,8 @@ MACRO asterpad__tie_1
         LAYER li1 ;
             RECT 0.000 -0.240 1.440 0.240 ;
             RECT 0.000 3.830 1.440 4.310 ;
-            RECT 0.165 -0.240 0.495 1.175 ;
-            RECT 0.945 2.510 1.275 4.310 ;
+            RECT 0.165 -0.240 0.495 0.840 ;
+            RECT 0.945 2.215 1.275 4.310 ;
     END
 END asterpad__tie_1
 END LIBRARY

@@ -9,6 +9,7 @@ pub enum CellError {
     Size(String),
     Geometry(String),
     Output(String),
+    Unknown(String),
 }
 
 impl fmt::Display for CellError {
@@ -17,6 +18,7 @@ impl fmt::Display for CellError {
             CellError::Size(message) => write!(formatter, "size: {message}"),
             CellError::Geometry(message) => write!(formatter, "layout: {message}"),
             CellError::Output(message) => write!(formatter, "output: {message}"),
+            CellError::Unknown(message) => write!(formatter, "{message}"),
         }
     }
 }

@@ -4,9 +4,10 @@
 
 use geometry::Cell;
 
+use crate::catalog::Entry;
 use crate::error::CellError;
 use crate::template::*;
 
-pub fn fill(name: &str, sites: i64) -> Result<Cell, CellError> {
-    RowCell::new(name, sites * SITE_WIDTH)?.finish("CORE SPACER", &[VGND, VNB, VPB, VPWR])
+pub fn fill(entry: &Entry, sites: i64) -> Result<Cell, CellError> {
+    RowCell::new(entry.name, sites * SITE_WIDTH)?.finish(entry)
 }

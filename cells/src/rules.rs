@@ -53,6 +53,7 @@ pub const POLY_ENCLOSE_LICON: i64            = 50;     // licon.8
 pub const POLY_ENCLOSE_LICON_ONE_WAY: i64    = 80;     // licon.8a
 pub const DIFF_LICON_TO_GATE: i64            = 55;     // licon.11
 pub const POLY_LICON_TO_DIFF: i64            = 190;    // licon.14
+pub const POLY_LICON_TO_PSDM: i64            = 110;    // licon.9, coded in neither kit deck
 pub const POLY_LICON_TO_PDIFF: i64           = 235;    // licon.9 + psdm.5a
 pub const NPC_ENCLOSE_POLY_LICON: i64        = 100;    // NPC that Magic grows around a poly contact
 pub const NPC_WIDTH: i64                     = 270;    // npc.1

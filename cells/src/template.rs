@@ -4,8 +4,9 @@
 
 use geometry::layer::{self, Layer};
 use geometry::lef::Site;
-use geometry::{Abstract, Cell, Direction, Pin, PinUse, Point, Rect, Shape};
+use geometry::{Abstract, Cell, Pin, Point, Rect, Shape};
 
+use crate::catalog::{Entry, Role};
 use crate::error::CellError;
 use crate::rules::*;
 
@@ -26,7 +27,7 @@ pub const MET1_TRACKS: usize     = 11;
 pub const VERTICAL_PITCH: i64    = SITE_WIDTH;
 pub const VERTICAL_OFFSET: i64   = SITE_WIDTH / 2;
 
-pub fn met1_track(index: usize) -> i64 {
+pub const fn met1_track(index: usize) -> i64 {
     MET1_OFFSET + MET1_PITCH * index as i64
 }
 
@@ -83,19 +84,36 @@ pub const NTAP_TOP: i64           = ROW_HEIGHT + TAP_HEIGHT / 2;
 // ptaps, and that case was not tried at exactly 700 nm.
 pub const HVNTM_BOTTOM: i64       = HVNTM_SPACE / 2 + 10;
 pub const NMOS_BOTTOM: i64        = HVNTM_BOTTOM + HVNTM_ENCLOSE_MVNDIFF;
-pub const NWELL_BOTTOM: i64       = ROW_HEIGHT / 2;
+
+// The nwell edge sits below mid-row so that the PMOS band holds a 1.5 um
+// finger. It may lie from 1655 to 1765 nm; the top of that range gives the
+// NMOS band the most room and a poly contact between the bands the most
+// distance from PSDM.
+pub const NWELL_BOTTOM: i64       = 1765;
 pub const NMOS_TOP: i64           = NWELL_BOTTOM - MVNDIFF_TO_NWELL;
 pub const HVNTM_TOP: i64          = NMOS_TOP + HVNTM_ENCLOSE_MVNDIFF;
 pub const PMOS_BOTTOM: i64        = NWELL_BOTTOM + NWELL_ENCLOSE_MVPDIFF;
 pub const PMOS_TOP: i64           = NTAP_BOTTOM - MVDIFF_TO_MVTAP;
 pub const NWELL_TOP: i64          = NTAP_TOP + NWELL_ENCLOSE_MVNTAP;
 
-// Implant bands, the same in every cell: psdm over the ptap, nsdm over the NMOS,
-// psdm over the PMOS and nsdm over the ntap
+// Implant bands, the same in every cell: psdm over the ptap, nsdm over the
+// NMOS, psdm over the PMOS and nsdm over the ntap. PSDM starts just one
+// enclosure below the PMOS band, and not at the nwell edge, to keep it away
+// from the poly contacts between the bands (licon.9, which neither kit deck
+// checks).
 pub const PSDM_LOW_BOTTOM: i64    = PTAP_BOTTOM - IMPLANT_ENCLOSE_DIFF;
 pub const IMPLANT_LOW_SPLIT: i64  = (PTAP_TOP + NMOS_BOTTOM) / 2;
+pub const IMPLANT_MIDDLE_SPLIT: i64 = PMOS_BOTTOM - IMPLANT_ENCLOSE_DIFF;
 pub const IMPLANT_HIGH_SPLIT: i64 = (PMOS_TOP + NTAP_BOTTOM) / 2;
 pub const NSDM_HIGH_TOP: i64      = NTAP_TOP + IMPLANT_ENCLOSE_DIFF;
+
+// Gate contacts between the bands lie on this met1 track. The NMOS below them
+// may be up to 750 nm wide.
+pub const GATE_TRACK: usize       = 4;
+pub const GATE_NMOS_WIDTH: i64    = 750;
+pub const GATE_CONTACT_BOTTOM: i64 = met1_track(GATE_TRACK) - LICON_SIZE / 2;
+pub const GATE_CONTACT_TOP: i64   = met1_track(GATE_TRACK) + LICON_SIZE / 2;
+
 // Magic grows the HVI of a lone ptap to 840 nm about its centre when it writes
 // GDS from a .mag, so the drawn HVI reaches that far below the row. Otherwise the
 // tap's grown strip sits outside the drawn band and leaves hvi.2a gaps beside a
@@ -137,6 +155,9 @@ const _: () = {
     assert!(NSDM_HIGH_TOP - IMPLANT_HIGH_SPLIT >= IMPLANT_WIDTH);
     assert!(IMPLANT_LOW_SPLIT - PTAP_TOP >= IMPLANT_ENCLOSE_DIFF);
     assert!(NMOS_BOTTOM - IMPLANT_LOW_SPLIT >= IMPLANT_ENCLOSE_DIFF);
+    assert!(IMPLANT_MIDDLE_SPLIT - IMPLANT_LOW_SPLIT >= IMPLANT_WIDTH);
+    assert!(IMPLANT_HIGH_SPLIT - IMPLANT_MIDDLE_SPLIT >= IMPLANT_WIDTH);
+    assert!(IMPLANT_MIDDLE_SPLIT - NMOS_TOP >= IMPLANT_ENCLOSE_DIFF);
     assert!(IMPLANT_HIGH_SPLIT - PMOS_TOP >= IMPLANT_ENCLOSE_DIFF);
     assert!(NTAP_BOTTOM - IMPLANT_HIGH_SPLIT >= IMPLANT_ENCLOSE_DIFF);
     assert!(BAND_OVERHANG >= IMPLANT_ENCLOSE_DIFF);
@@ -148,34 +169,13 @@ const _: () = {
     assert!((MV_GATE_LENGTH - LICON_SIZE) / 2 >= POLY_ENCLOSE_LICON_ONE_WAY);
     assert!(POLY_LICON_TO_DIFF >= POLY_ENCLOSE_LICON + POLY_TO_DIFF);
     assert!(LICON_SIZE + 2 * NPC_ENCLOSE_POLY_LICON >= NPC_WIDTH);
+    assert!(NWELL_BOTTOM >= 1655 && NWELL_BOTTOM <= 1765);
+    assert!(PMOS_TOP - PMOS_BOTTOM >= 1500);
+    assert!(NMOS_TOP - NMOS_BOTTOM >= GATE_NMOS_WIDTH);
+    assert!(GATE_CONTACT_BOTTOM - (NMOS_BOTTOM + GATE_NMOS_WIDTH) >= POLY_LICON_TO_DIFF);
+    assert!(IMPLANT_MIDDLE_SPLIT - GATE_CONTACT_TOP >= POLY_LICON_TO_PSDM);
+    assert!(PMOS_BOTTOM - GATE_CONTACT_TOP >= POLY_LICON_TO_PDIFF);
 };
-
-// Pwell as the technology LEF names it, for the VNB pin of the abstract only
-pub const PWELL: Layer = Layer { name: "pwell", gds_layer: 64, gds_datatype: 44 };
-
-// ------------------------------------------------------------------------------
-// Ports
-// ------------------------------------------------------------------------------
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct Port {
-    pub name: &'static str,
-    pub direction: Direction,
-    pub usage: PinUse,
-}
-
-pub const VGND: Port = Port { name: "VGND", direction: Direction::Inout, usage: PinUse::Ground };
-pub const VNB: Port  = Port { name: "VNB", direction: Direction::Inout, usage: PinUse::Ground };
-pub const VPB: Port  = Port { name: "VPB", direction: Direction::Inout, usage: PinUse::Power };
-pub const VPWR: Port = Port { name: "VPWR", direction: Direction::Inout, usage: PinUse::Power };
-
-pub fn input(name: &'static str) -> Port {
-    Port { name, direction: Direction::Input, usage: PinUse::Signal }
-}
-
-pub fn output(name: &'static str) -> Port {
-    Port { name, direction: Direction::Output, usage: PinUse::Signal }
-}
 
 // ------------------------------------------------------------------------------
 // Builder
@@ -222,8 +222,8 @@ impl RowCell {
         // Implant bands
         let band = |bottom: i64, top: i64| Rect::new(-BAND_OVERHANG, bottom, width + BAND_OVERHANG, top);
         row.add(layer::PSDM, band(PSDM_LOW_BOTTOM, IMPLANT_LOW_SPLIT))?;
-        row.add(layer::NSDM, band(IMPLANT_LOW_SPLIT, NWELL_BOTTOM))?;
-        row.add(layer::PSDM, band(NWELL_BOTTOM, IMPLANT_HIGH_SPLIT))?;
+        row.add(layer::NSDM, band(IMPLANT_LOW_SPLIT, IMPLANT_MIDDLE_SPLIT))?;
+        row.add(layer::PSDM, band(IMPLANT_MIDDLE_SPLIT, IMPLANT_HIGH_SPLIT))?;
         row.add(layer::NSDM, band(IMPLANT_HIGH_SPLIT, NSDM_HIGH_TOP))?;
         row.add(layer::HVNTM, band(HVNTM_BOTTOM, HVNTM_TOP))?;
 
@@ -280,22 +280,22 @@ impl RowCell {
         Ok(square)
     }
 
-    // The cell with its abstract. Ports are given in the order of the schematic's
-    // .subckt line; the supplies' li1 goes to OBS, as in the kit's abstracts.
-    pub fn finish(mut self, class: &str, ports: &[Port]) -> Result<Cell, CellError> {
+    // The cell with its abstract, pins in the catalogue's order. The supplies'
+    // li1 goes to OBS, as in the kit's abstracts.
+    pub fn finish(mut self, entry: &Entry) -> Result<Cell, CellError> {
+        self.check_poly_contacts()?;
         let width = self.width();
         let mut pins = Vec::new();
         let mut pinned: Vec<&Shape> = Vec::new();
-        for port in ports {
-            let shapes: Vec<Shape> = match port.name {
-                "VPB" => vec![Shape { layer: layer::NWELL, rect: Rect::new(0, NWELL_BOTTOM, width, ROW_HEIGHT) }],
-                "VNB" => vec![Shape { layer: PWELL, rect: Rect::new(0, 0, width, NWELL_BOTTOM) }],
-                name => {
-                    let supply = port.usage != PinUse::Signal;
+        for port in entry.ports {
+            let shapes: Vec<Shape> = match port.role {
+                Role::Nwell => vec![Shape { layer: layer::NWELL, rect: Rect::new(0, NWELL_BOTTOM, width, ROW_HEIGHT) }],
+                Role::Pwell => vec![Shape { layer: layer::PWELL, rect: Rect::new(0, 0, width, NWELL_BOTTOM) }],
+                _ => {
                     let found: Vec<&Shape> = self
                         .wires
                         .iter()
-                        .filter(|(net, shape)| net == name && (!supply || shape.layer == layer::MET1))
+                        .filter(|(net, shape)| net == port.name && (port.is_signal() || shape.layer == layer::MET1))
                         .map(|(_, shape)| shape)
                         .collect();
                     pinned.extend(found.iter().copied());
@@ -306,15 +306,15 @@ impl RowCell {
                 return Err(CellError::Geometry(format!("{}: port {} has no shape", self.cell.name, port.name)));
             }
             let shapes = uncovered(shapes);
-            pins.push(Pin { name: port.name.to_string(), direction: port.direction, usage: port.usage, shapes });
+            pins.push(Pin { name: port.name.to_string(), direction: port.direction(), usage: port.usage(), shapes });
         }
-        if let Some((net, _)) = self.wires.iter().find(|(net, _)| !ports.iter().any(|port| port.name == net)) {
+        if let Some((net, _)) = self.wires.iter().find(|(net, _)| entry.port(net).is_none()) {
             return Err(CellError::Geometry(format!("{}: net {net} is drawn but is no port", self.cell.name)));
         }
         let unpinned = self.wires.iter().map(|(_, shape)| shape).filter(|shape| !pinned.contains(shape));
         let obstructions = uncovered(unpinned.cloned().collect());
         self.cell.abstract_view = Some(Abstract {
-            class: class.to_string(),
+            class: entry.class.lef().to_string(),
             site: SITE.to_string(),
             symmetry: "X Y".to_string(),
             pins,
@@ -322,6 +322,38 @@ impl RowCell {
         });
         Ok(self.cell)
     }
+}
+
+impl RowCell {
+    // Neither kit deck checks licon.9, so every poly contact is held to the
+    // drawn PSDM here
+    pub fn check_poly_contacts(&self) -> Result<(), CellError> {
+        let poly: Vec<&Rect> = self.cell.shapes_on(layer::POLY).collect();
+        let psdm: Vec<&Rect> = self.cell.shapes_on(layer::PSDM).collect();
+        let contacts = self.cell.shapes_on(layer::LICON1).filter(|cut| poly.iter().any(|gate| gate.intersection(cut).is_some()));
+        for contact in contacts {
+            for implant in &psdm {
+                let (across, along) = separation(contact, implant);
+                if across * across + along * along < POLY_LICON_TO_PSDM * POLY_LICON_TO_PSDM {
+                    return Err(CellError::Geometry(format!(
+                        "{}: the poly contact at ({}, {}) nm lies {:.0} nm from PSDM, under the {POLY_LICON_TO_PSDM} nm of licon.9",
+                        self.cell.name,
+                        contact.left,
+                        contact.bottom,
+                        ((across * across + along * along) as f64).sqrt()
+                    )));
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+// Gaps between two rectangles in x and y, zero where they overlap in that axis
+fn separation(first: &Rect, second: &Rect) -> (i64, i64) {
+    let across = (second.left - first.right).max(first.left - second.right).max(0);
+    let along = (second.bottom - first.top).max(first.bottom - second.top).max(0);
+    (across, along)
 }
 
 // Shapes less those that another shape on the same layer covers

@@ -5,11 +5,10 @@
 use geometry::layer;
 use geometry::{Cell, Rect};
 
+use crate::catalog::Entry;
 use crate::error::CellError;
 use crate::rules::*;
 use crate::template::*;
-
-pub const TIE_1: PairSize = PairSize { nmos_width: 750, pmos_width: 750, length: 500 };
 
 const HIGH_COLUMN: usize = 0;
 const GATE_COLUMN: usize = 1;
@@ -21,8 +20,11 @@ const _: () = assert!(2 * LI_ENCLOSE_LICON_ONE_WAY + LI_SPACE - 2 * POLY_ENCLOSE
 // HI is the PMOS drain and LO the NMOS drain; each gate is driven by the other
 // output, so no gate is tied to a rail. Both gates lie on one column, the NMOS
 // gate contact (on HI) below the PMOS gate contact (on LO). HI runs down the left
-// column to its contact and LO up the right column to its own.
-pub fn tie(name: &str, size: &PairSize) -> Result<Cell, CellError> {
+// column to its contact and LO up the right column to its own. The two contacts
+// stacked between the bands keep licon.9 from PSDM only above an NMOS of about
+// 0.45 um.
+pub fn tie(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
+    let name = entry.name;
     let length = size.length;
     check_length(name, length)?;
     check_width(name, "NMOS", size.nmos_width, NMOS_TOP - NMOS_BOTTOM)?;
@@ -137,5 +139,5 @@ pub fn tie(name: &str, size: &PairSize) -> Result<Cell, CellError> {
     row.pin("HI", layer::LI1, HIGH_COLUMN, high_track)?;
     row.pin("LO", layer::LI1, LOW_COLUMN, low_track)?;
 
-    row.finish("CORE", &[output("HI"), output("LO"), VGND, VNB, VPB, VPWR])
+    row.finish(entry)
 }

@@ -5,14 +5,26 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use cells::inv::{inverter, INV_1};
+use cells::catalog::{self, Entry, Generator, CATALOGUE};
+use cells::inv::inverter;
 use cells::template::*;
-use cells::tie::{tie, TIE_1};
+use cells::tie::tie;
 use geometry::layer;
 use geometry::{Cell, PinUse, Rect};
 
 fn library() -> Vec<Cell> {
     cells::library().expect("the library builds")
+}
+
+fn entry(name: &str) -> &'static Entry {
+    catalog::find(name).expect("a cell of the catalogue")
+}
+
+fn pair_size(name: &str) -> PairSize {
+    match entry(name).generator {
+        Generator::Inverter(size) | Generator::Tie(size) => size,
+        other => panic!("{name} is drawn by {other:?}"),
+    }
 }
 
 fn repository() -> PathBuf {
@@ -60,7 +72,7 @@ fn cells_are_whole_sites_wide_and_one_row_high() {
 fn widths_are_as_drawn() {
     let widths: Vec<(String, i64)> = library().iter().map(|cell| (cell.name.clone(), cell.width() / 480)).collect();
     let expected = [
-        ("asterpad__inv_1", 5),
+        ("asterpad__inv_1", 3),
         ("asterpad__tie_1", 3),
         ("asterpad__tap_1", 1),
         ("asterpad__fill_1", 1),
@@ -178,6 +190,37 @@ fn classes_follow_the_cell_kind() {
     }
 }
 
+#[test]
+fn library_follows_the_catalogue() {
+    let names: Vec<String> = library().iter().map(|cell| cell.name.clone()).collect();
+    assert_eq!(names, CATALOGUE.iter().map(|entry| entry.name.to_string()).collect::<Vec<_>>());
+}
+
+#[test]
+fn unit_inverter_has_the_planned_devices() {
+    let size = pair_size("asterpad__inv_1");
+    assert_eq!((size.nmos_width, size.pmos_width, size.length), (600, 1500, 500));
+    let cell = entry("asterpad__inv_1").build().expect("the inverter");
+    let diffusion: Vec<&Rect> = cell.shapes_on(layer::DIFF).collect();
+    assert_eq!(diffusion.len(), 2);
+    assert!(diffusion.iter().any(|rect| rect.height() == 600 && rect.bottom < NWELL_BOTTOM));
+    assert!(diffusion.iter().any(|rect| rect.height() == 1500 && rect.bottom >= PMOS_BOTTOM));
+}
+
+// The sign-off configuration keeps its own list of cells
+#[test]
+fn signoff_configuration_lists_the_catalogue() {
+    let text = std::fs::read_to_string(repository().join("signoff/asterpad.toml")).expect("the configuration");
+    let document: toml::Value = text.parse().expect("a TOML configuration");
+    let listed: Vec<&str> = document["library"]["cells"]
+        .as_array()
+        .expect("a list of cells")
+        .iter()
+        .map(|name| name.as_str().expect("a cell name"))
+        .collect();
+    assert_eq!(listed, catalog::names());
+}
+
 // ------------------------------------------------------------------------------
 // Sizes that cannot be drawn
 // ------------------------------------------------------------------------------
@@ -192,25 +235,74 @@ fn width_off_the_site_grid_fails() {
 
 #[test]
 fn inverter_under_the_hv_width_fails() {
-    let narrow = PairSize { nmos_width: 415, ..INV_1 };
-    let error = inverter("asterpad__inv_x", &narrow).expect_err("an error").to_string();
+    let inv = entry("asterpad__inv_1");
+    let narrow = PairSize { nmos_width: 415, ..pair_size(inv.name) };
+    let error = inverter(inv, &narrow).expect_err("an error").to_string();
     assert!(error.contains("diff/tap.2"), "{error}");
-    assert!(inverter("asterpad__inv_x", &PairSize { nmos_width: 420, ..INV_1 }).is_ok());
+    assert!(inverter(inv, &PairSize { nmos_width: 420, ..pair_size(inv.name) }).is_ok());
 }
 
 #[test]
 fn inverter_too_wide_for_its_band_fails() {
-    let wide = PairSize { pmos_width: 2 * (PMOS_TOP - PMOS_BOTTOM) + 10, ..INV_1 };
-    let error = inverter("asterpad__inv_x", &wide).expect_err("an error").to_string();
+    let inv = entry("asterpad__inv_1");
+    let band = PMOS_TOP - PMOS_BOTTOM;
+    let wide = PairSize { pmos_width: band + 5, ..pair_size(inv.name) };
+    let error = inverter(inv, &wide).expect_err("an error").to_string();
     assert!(error.contains("does not fit"), "{error}");
+    assert!(inverter(inv, &PairSize { pmos_width: band, ..pair_size(inv.name) }).is_ok());
+    let deep = PairSize { nmos_width: GATE_NMOS_WIDTH + 5, ..pair_size(inv.name) };
+    assert!(inverter(inv, &deep).is_err());
 }
 
 #[test]
 fn short_gate_fails() {
-    let short = PairSize { length: 490, ..TIE_1 };
-    let error = tie("asterpad__tie_x", &short).expect_err("an error").to_string();
+    let short = PairSize { length: 490, ..pair_size("asterpad__tie_1") };
+    let error = tie(entry("asterpad__tie_1"), &short).expect_err("an error").to_string();
     assert!(error.contains("poly.13"), "{error}");
-    assert!(inverter("asterpad__inv_x", &PairSize { length: 505, ..INV_1 }).is_err());
+    assert!(inverter(entry("asterpad__inv_1"), &PairSize { length: 505, ..pair_size("asterpad__inv_1") }).is_err());
+}
+
+// A tie with a wider NMOS pushes its upper gate contact into PSDM
+#[test]
+fn tie_too_deep_for_licon_9_fails() {
+    let tie_entry = entry("asterpad__tie_1");
+    let deep = PairSize { nmos_width: 750, ..pair_size(tie_entry.name) };
+    let error = tie(tie_entry, &deep).expect_err("an error").to_string();
+    assert!(error.contains("licon.9"), "{error}");
+}
+
+// ------------------------------------------------------------------------------
+// Poly contact against PSDM (licon.9)
+// ------------------------------------------------------------------------------
+
+// A bare poly strip with one contact whose top lies this far under PSDM
+fn contact_below_psdm(gap: i64) -> Result<Cell, cells::CellError> {
+    let fill = entry("asterpad__fill_2");
+    let mut row = RowCell::new(fill.name, 960)?;
+    let top = IMPLANT_MIDDLE_SPLIT - gap;
+    row.add(layer::POLY, Rect::new(200, top - 300, 700, top + 100))?;
+    row.add(layer::LICON1, Rect::new(365, top - 170, 535, top))?;
+    row.finish(fill)
+}
+
+#[test]
+fn poly_contact_just_inside_licon_9_fails() {
+    let error = contact_below_psdm(105).expect_err("an error").to_string();
+    assert!(error.contains("licon.9") && error.contains("105 nm"), "{error}");
+    assert!(contact_below_psdm(110).is_ok());
+}
+
+#[test]
+fn poly_contact_past_psdm_corner_is_measured_diagonally() {
+    let fill = entry("asterpad__fill_2");
+    let mut row = RowCell::new(fill.name, 960).expect("a row");
+    row.add(layer::PSDM, Rect::new(700, 1000, 1100, 1400)).expect("psdm");
+    row.add(layer::POLY, Rect::new(300, 700, 630, 930)).expect("poly");
+    // 80 nm left of and under the corner, 113 nm apart; then 75 nm, 106 nm apart
+    row.add(layer::LICON1, Rect::new(450, 750, 620, 920)).expect("licon");
+    assert!(row.check_poly_contacts().is_ok());
+    row.add(layer::LICON1, Rect::new(455, 755, 625, 925)).expect("licon");
+    assert!(row.check_poly_contacts().is_err());
 }
 
 // ------------------------------------------------------------------------------
@@ -219,15 +311,23 @@ fn short_gate_fails() {
 
 fn scratch(name: &str) -> PathBuf {
     let path = std::env::temp_dir().join(format!("asterpad-cells-{}-{name}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&path);
+    if path.exists() {
+        std::fs::remove_dir_all(&path).expect("an empty scratch folder");
+    }
     path
+}
+
+fn write_views(out: &Path) {
+    if let Err(error) = cells::views::write(out, &library()) {
+        panic!("views of {}: {error}", out.display());
+    }
 }
 
 #[test]
 fn gds_and_mag_are_the_same_on_every_run() {
     let (first, second) = (scratch("first"), scratch("second"));
-    let _ = cells::views::write(&first, &library());
-    let _ = cells::views::write(&second, &library());
+    write_views(&first);
+    write_views(&second);
     for cell in library() {
         for (folder, suffix) in [("gds", "gds"), ("mag", "mag")] {
             let name = format!("{}/{}.{suffix}", folder, cell.name);
@@ -236,14 +336,14 @@ fn gds_and_mag_are_the_same_on_every_run() {
             assert_eq!(one, two, "{name} differs between runs");
         }
     }
-    let _ = std::fs::remove_dir_all(&first);
-    let _ = std::fs::remove_dir_all(&second);
+    std::fs::remove_dir_all(&first).expect("scratch removed");
+    std::fs::remove_dir_all(&second).expect("scratch removed");
 }
 
 #[test]
 fn gds_reads_back_as_drawn() {
     let out = scratch("readback");
-    let _ = cells::views::write(&out, &library());
+    write_views(&out);
     for cell in library() {
         let read = geometry::gds::read(&out.join(format!("gds/{}.gds", cell.name))).expect("a readable GDS");
         assert_eq!(read.len(), 1);
@@ -251,14 +351,13 @@ fn gds_reads_back_as_drawn() {
         assert_eq!(read[0].shapes, cell.shapes, "{}", cell.name);
         assert_eq!(read[0].labels, cell.labels, "{}", cell.name);
     }
-    let _ = std::fs::remove_dir_all(&out);
+    std::fs::remove_dir_all(&out).expect("scratch removed");
 }
 
 #[test]
 fn lef_holds_every_pin_of_each_cell() {
     let out = scratch("lef");
-    let result = cells::views::write(&out, &library());
-    assert!(result.is_ok(), "{:?}", result.err());
+    write_views(&out);
     for cell in library() {
         let macros = geometry::lef::read_macros(&out.join(format!("lef/{}.lef", cell.name))).expect("a readable LEF");
         assert_eq!(macros.len(), 1);
@@ -273,15 +372,48 @@ fn lef_holds_every_pin_of_each_cell() {
             .unwrap_or_default();
         assert_eq!(names, expected, "{}", cell.name);
     }
-    let _ = std::fs::remove_dir_all(&out);
+    std::fs::remove_dir_all(&out).expect("scratch removed");
 }
 
 #[test]
 fn command_refuses_a_bad_argument() {
     let command = env!("CARGO_BIN_EXE_asterpad-cells");
-    for arguments in [vec!["--outt", "x"], vec![], vec!["--out"], vec!["--out", "a", "--out", "b"]] {
+    for arguments in [vec!["--outt", "x"], vec![], vec!["--out"], vec!["--out", "a", "--out", "b"], vec!["--list", "--out", "a"]] {
         let result = Command::new(command).args(&arguments).output().expect("the command runs");
         assert_eq!(result.status.code(), Some(2), "{arguments:?}");
         assert!(String::from_utf8_lossy(&result.stderr).contains("usage: asterpad-cells --out DIR"), "{arguments:?}");
     }
+}
+
+#[test]
+fn command_lists_the_catalogue() {
+    let result = Command::new(env!("CARGO_BIN_EXE_asterpad-cells")).arg("--list").output().expect("the command runs");
+    assert!(result.status.success());
+    let listed: Vec<String> = String::from_utf8_lossy(&result.stdout).lines().map(str::to_string).collect();
+    assert_eq!(listed, catalog::names());
+}
+
+#[test]
+fn command_refuses_an_unknown_cell() {
+    let out = scratch("unknown");
+    let result = Command::new(env!("CARGO_BIN_EXE_asterpad-cells"))
+        .args(["--out", out.to_str().expect("a path"), "asterpad__inv_1", "asterpad__inv_9"])
+        .output()
+        .expect("the command runs");
+    assert_eq!(result.status.code(), Some(2));
+    assert!(String::from_utf8_lossy(&result.stderr).contains("asterpad__inv_9 is no cell of the catalogue"));
+    assert!(!out.join("gds/asterpad__inv_1.gds").exists(), "nothing is written for a bad request");
+}
+
+#[test]
+fn command_writes_only_the_named_cells() {
+    let out = scratch("named");
+    let result = Command::new(env!("CARGO_BIN_EXE_asterpad-cells"))
+        .args(["--out", out.to_str().expect("a path"), "asterpad__tie_1"])
+        .output()
+        .expect("the command runs");
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    assert!(out.join("gds/asterpad__tie_1.gds").is_file());
+    assert!(!out.join("gds/asterpad__inv_1.gds").exists());
+    std::fs::remove_dir_all(&out).expect("scratch removed");
 }
