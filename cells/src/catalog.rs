@@ -6,7 +6,7 @@ use geometry::{Cell, Direction, PinUse};
 
 use crate::error::CellError;
 use crate::template::PairSize;
-use crate::{fill, inv, tap, tie};
+use crate::{buf, fill, inv, tap, tie};
 
 // ------------------------------------------------------------------------------
 // Ports
@@ -88,6 +88,8 @@ impl Class {
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Generator {
     Inverter(PairSize),
+    // Sizes of the input stage and of each of the output stage's two fingers
+    Buffer { input: PairSize, output: PairSize },
     Tie(PairSize),
     Tap { sites: i64 },
     Fill { sites: i64 },
@@ -125,6 +127,7 @@ impl Entry {
     pub fn build(&self) -> Result<Cell, CellError> {
         match self.generator {
             Generator::Inverter(size) => inv::inverter(self, &size),
+            Generator::Buffer { input, output } => buf::buffer(self, &input, &output),
             Generator::Tie(size) => tie::tie(self, &size),
             Generator::Tap { sites } => tap::tap(self, sites),
             Generator::Fill { sites } => fill::fill(self, sites),
@@ -133,6 +136,9 @@ impl Entry {
 }
 
 const ROW_SUPPLIES: [Port; 4] = [VGND, VNB, VPB, VPWR];
+
+// The unit inverter, balanced at tt with a 0.2 ns input and 12 fF
+const UNIT: PairSize = PairSize { nmos_width: 600, pmos_width: 1500, length: 500 };
 
 const fn fill_entry(name: &'static str, sites: i64) -> Entry {
     Entry {
@@ -155,8 +161,18 @@ pub const CATALOGUE: &[Entry] = &[
         rows: 1,
         supplies: &["VPWR"],
         class: Class::Core,
-        generator: Generator::Inverter(PairSize { nmos_width: 600, pmos_width: 1500, length: 500 }),
+        generator: Generator::Inverter(UNIT),
         drive_ohms: 10e3,
+    },
+    Entry {
+        name: "asterpad__buf_2",
+        function: "X = A",
+        ports: &[input("A"), VGND, VNB, VPB, VPWR, output("X", "A")],
+        rows: 1,
+        supplies: &["VPWR"],
+        class: Class::Core,
+        generator: Generator::Buffer { input: UNIT, output: UNIT },
+        drive_ohms: 5e3,
     },
     Entry {
         name: "asterpad__tie_1",

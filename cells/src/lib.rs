@@ -2,6 +2,7 @@
 // lib.rs   asterpad row cells and their generators
 // ------------------------------------------------------------------------------
 
+pub mod buf;
 pub mod catalog;
 pub mod error;
 pub mod fill;

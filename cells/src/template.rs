@@ -187,6 +187,7 @@ const _: () = {
 pub struct RowCell {
     cell: Cell,
     wires: Vec<(String, Shape)>,
+    inner_nets: Vec<String>,
 }
 
 impl RowCell {
@@ -197,7 +198,7 @@ impl RowCell {
                 "{name}: width {width} nm is not a whole number of {SITE_WIDTH} nm sites"
             )));
         }
-        let mut row = RowCell { cell: Cell::new(name, Rect::new(0, 0, width, ROW_HEIGHT)), wires: Vec::new() };
+        let mut row = RowCell { cell: Cell::new(name, Rect::new(0, 0, width, ROW_HEIGHT)), wires: Vec::new(), inner_nets: Vec::new() };
         row.add(layer::PR_BOUNDARY, Rect::new(0, 0, width, ROW_HEIGHT))?;
 
         // Rails
@@ -254,6 +255,14 @@ impl RowCell {
         Ok(())
     }
 
+    // A wire of a net that is no port; the abstract holds it as an obstruction
+    pub fn inner(&mut self, net: &str, layer: Layer, rect: Rect) -> Result<(), CellError> {
+        if !self.inner_nets.iter().any(|known| known == net) {
+            self.inner_nets.push(net.to_string());
+        }
+        self.wire(net, layer, rect)
+    }
+
     // A labelled pin square on li1 or met1, centred where a vertical track crosses
     // a met1 track; the wire that it lies on is drawn by the caller
     pub fn pin(&mut self, net: &str, drawn: Layer, column: usize, track: usize) -> Result<Rect, CellError> {
@@ -308,7 +317,11 @@ impl RowCell {
             let shapes = uncovered(shapes);
             pins.push(Pin { name: port.name.to_string(), direction: port.direction(), usage: port.usage(), shapes });
         }
-        if let Some((net, _)) = self.wires.iter().find(|(net, _)| entry.port(net).is_none()) {
+        if let Some(net) = self.inner_nets.iter().find(|net| entry.port(net).is_some()) {
+            return Err(CellError::Geometry(format!("{}: inner net {net} is a port", self.cell.name)));
+        }
+        let stray = |net: &String| entry.port(net).is_none() && !self.inner_nets.contains(net);
+        if let Some((net, _)) = self.wires.iter().find(|(net, _)| stray(net)) {
             return Err(CellError::Geometry(format!("{}: net {net} is drawn but is no port", self.cell.name)));
         }
         let unpinned = self.wires.iter().map(|(_, shape)| shape).filter(|shape| !pinned.contains(shape));

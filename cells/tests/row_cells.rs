@@ -73,6 +73,7 @@ fn widths_are_as_drawn() {
     let widths: Vec<(String, i64)> = library().iter().map(|cell| (cell.name.clone(), cell.width() / 480)).collect();
     let expected = [
         ("asterpad__inv_1", 3),
+        ("asterpad__buf_2", 7),
         ("asterpad__tie_1", 3),
         ("asterpad__tap_1", 1),
         ("asterpad__fill_1", 1),
@@ -260,6 +261,28 @@ fn short_gate_fails() {
     let error = tie(entry("asterpad__tie_1"), &short).expect_err("an error").to_string();
     assert!(error.contains("poly.13"), "{error}");
     assert!(inverter(entry("asterpad__inv_1"), &PairSize { length: 505, ..pair_size("asterpad__inv_1") }).is_err());
+}
+
+#[test]
+fn buffer_output_is_twice_the_input_stage() {
+    let buffer = entry("asterpad__buf_2");
+    let Generator::Buffer { input, output } = buffer.generator else { panic!("buf_2 is drawn by the buffer generator") };
+    assert_eq!(input, pair_size("asterpad__inv_1"));
+    assert_eq!(output, input);
+    let cell = buffer.build().expect("the buffer");
+    let gates = cell.shapes_on(layer::POLY).filter(|rect| rect.height() > 3000).count();
+    assert_eq!(gates, 3, "one input gate and two output fingers");
+}
+
+#[test]
+fn buffer_with_a_deep_output_nmos_fails() {
+    let buffer = entry("asterpad__buf_2");
+    let unit = pair_size("asterpad__inv_1");
+    let deep = PairSize { nmos_width: GATE_NMOS_WIDTH, ..unit };
+    let error = cells::buf::buffer(buffer, &unit, &deep).expect_err("an error").to_string();
+    assert!(error.contains("middle strap misses"), "{error}");
+    let short = PairSize { length: 495, ..unit };
+    assert!(cells::buf::buffer(buffer, &unit, &short).expect_err("an error").to_string().contains("poly.13"));
 }
 
 // A tie with a wider NMOS pushes its upper gate contact into PSDM
