@@ -8,8 +8,10 @@ asterpad design review
 
 The architecture of asterpad was examined for failing cases before its level
 shifter, drivers, receiver, clamp and bank were designed. The first design
-review gave findings R1 to R11, and a second review (issue 4) raised two cases
-against the level shifter and the receiver. Every case is listed here with its
+review gave findings R1 to R11, and a second review raised two cases against
+the level shifter and the receiver. Both were reviewed again (C1 to C7), and
+the revised plan of the flip-flop, the routed block and the row template was
+reviewed in turn (D1 to D4, T1 and T2). Every case is listed here with its
 fix and with the test or run that covers it. A test that belongs to a part not
 built yet is named with that part, and its row stays in signoff/pending until
 the part and its bench exist.
@@ -67,8 +69,8 @@ names are those of the locked limits files.
        temperatures and gmin swept by alter inside it. The start count is
        reported with each run, and leakage has its own line in the budget.
      - The CI time on 2 cores, which the CI script prints, and the start
-       count printed by the characteriser. The characteriser is not built
-       yet.
+       count that the characteriser prints with each run (one deck for each
+       cell and corner).
    * - R5
      - A capacitance-only extraction makes VPWR and VGND single nodes, so
        eight slices read a few ps of skew whatever the straps are. A strap
@@ -456,3 +458,94 @@ description of that cell and into signoff/pending.
        drivers are off. An LVPWR-good detector (C1) would also remove it.
      - The datasheet, not written yet (plan:doc:datasheet), and the
        power-up bench.
+
+4 Review of the revised plan
+============================
+
+The revised plan moved the flip-flop into release 1, let the routed block grow
+with the library, gave the characterisation grid an interpolation target and
+moved the row template's nwell edge down. Two reviewers, each given only the
+requirements and the changed plan, worked cases at schematic level and with
+OpenROAD's tapcell. Their findings, the fixes now in the plan and the cover of
+each are listed below. Findings D2, T1 and T2 are covered by the revised
+template, inv_1, buf_2 and the characterisation grid. D1, D3 and D4 belong to
+the routed block and the flip-flop, which come later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A setup and hold search by bisection over the full slew grid takes
+       about 2,000 transients a corner (26 min), which with the rest of CI
+       reaches about 74 min on 2 cores.
+     - high
+     - Constraint tables get their own grid of 3 D slews by 3 CLK slews,
+       each search ends in 8 steps or fewer, and the flip-flop's decks are
+       split by corner and constraint over both cores.
+     - The CI time on 2 cores with the characteriser's start and transient
+       counts, in the closing note of the flip-flop step (order of work,
+       step 3). Not built yet (plan:cell:asterpad__dff_1).
+   * - D2
+     - Over the grid cell 3.0 to 6.0 ns by 1 to 4 fF the unit inverter's fall
+       delay runs from -68.2 to 126.4 ps. At the centre ngspice gives 44.9 ps
+       against 37.0 ps bilinear (17.6 %), and the delay crosses zero, where no
+       relative bound holds.
+     - medium
+     - The target is 3 % or 2 ps, whichever is larger, for delay and slew.
+       The grid has points enough to meet it.
+     - The characteriser's centre-of-cell test on the extracted inv_1 and
+       buf_2 at tt and ss (characterise/tests/interpolation.rs), and the unit
+       tests of its check, with cases just past each bound.
+   * - D3
+     - tapcell puts taps 2D apart in a row with alternate rows offset by D,
+       so taps 15 um apart in every row force D to 7.5 um or less, and an
+       11 um double-height cell cannot be placed.
+     - medium
+     - The rule is a distance of 15 um from any device to a tap (LU.2 and
+       LU.3), with tapcell's distance at 11.52 um, which leaves 11.04 um free
+       in two rows. Double-height cells tap their own wells.
+     - signoff's drc of the routed block and its tap distance (order of
+       work, step 2b), and the widest double-height cell placed in the block
+       (step 5). Not built yet (plan:block:routed,
+       plan:case:routed_double_height).
+   * - D4
+     - A D edge 125 ps ahead of CLK leaves Q low at ss, and ngspice's measure
+       fails. A search that stops on any failed measure would abort or need a
+       silent exception.
+     - low
+     - Each step of the search is judged by Q's final level and its delay
+       against 10 % over its clock-to-Q delay. The search stops with an error
+       only when the reference measure fails or its starting points do not
+       lie on both sides of the constraint.
+     - The characteriser's tests of the search (order of work, step 3). Not
+       built yet (plan:cell:asterpad__dff_1).
+   * - T1
+     - With PSDM starting at the nwell edge, a gate contact between the bands
+       lies 0.285 um from PSDM at E = 2.035 um, 0.075 um at E = 1.825 um and
+       overlaps it at E = 1.635 um. licon.9 asks 0.11 um, Magic checks only
+       0.235 um from p-diffusion and the kit's KLayout deck leaves licon.9
+       uncoded, so signoff would pass a cell that breaks it.
+     - high
+     - The nwell edge lies at 1.765 um and PSDM starts 0.125 um below the
+       PMOS band (1.970 um). The template holds licon.9 for the gate-contact
+       track by a compile-time assert, and every cell's poly contacts are
+       measured against its drawn PSDM before its abstract is made.
+     - The template's asserts, the tests poly_contact_just_inside_licon_9_fails
+       (a contact 105 nm from PSDM fails, 110 nm passes),
+       poly_contact_past_psdm_corner_is_measured_diagonally and
+       tie_too_deep_for_licon_9_fails in cells/tests/row_cells.rs.
+   * - T2
+     - N 0.75/P 1.5 gives tphl 141.6 and tplh 164.1 ps (16 % apart) at tt,
+       0.2 ns and 12 fF, and the smallest balanced pair that fits 3 sites is
+       22 % slower than N 0.6/P 1.5. No single ratio balances the whole grid.
+     - medium
+     - The unit is N 0.6/P 1.5 at L 0.5 um in 3 sites, balanced at tt,
+       0.2 ns and 12 fF, with its ratio at ss and ff given at that point.
+     - The inv_1 rows of the kit comparison at tt, ss and ff, and the test
+       unit_inverter_has_the_planned_devices in cells/tests/row_cells.rs.

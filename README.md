@@ -8,16 +8,17 @@
 
 asterpad is a tiled 3.3 V I/O macro for SKY130, built from its own standard cells. The bank holds eight bidirectional pad-side slices (level shifters, three-state drivers with matched edges, low-leakage Schmitt receivers) with rail clamps between them. Every cell is drawn by the project's Rust geometry core on a 4.07 um row with a 0.48 um site and a 0.37 um met1 pitch, with thick-oxide g5v0d10v5 devices at L of 0.5 um or more.
 
-The cells built so far are listed below. Every other cell, block and figure of the plan stands in signoff/pending with its reason.
+The cells built so far are listed below. They come from one catalogue in the cells crate (cells/src/catalog.rs), which the generators, the characteriser, the Makefile and the tests read. Every other cell, block and figure of the architecture stands in signoff/pending with its reason.
 
-| Cell             | Function                    | Devices (W/L, um)        | Width           |
-|------------------|-----------------------------|--------------------------|-----------------|
-| asterpad__inv_1  | Y = !A                      | N 0.75/0.5, P 2 x 0.95/0.5 | 2.40 um, 5 sites |
-| asterpad__tie_1  | HI = 1, LO = 0              | one N and one P, no gate on a rail | 1.44 um, 3 sites |
-| asterpad__tap_1  | ntap to VPWR, ptap to VGND  | none                     | 0.48 um, 1 site |
-| asterpad__fill_N | rails and wells only        | none                     | N sites, N = 1, 2, 4, 8 |
+| Cell             | Function                    | Devices (W/L, um)                          | Width            |
+|------------------|-----------------------------|--------------------------------------------|------------------|
+| asterpad__inv_1  | Y = !A                      | N 0.6/0.5, P 1.5/0.5                       | 1.44 um, 3 sites |
+| asterpad__buf_2  | X = A                       | input N 0.6, P 1.5; output 2 x N 0.6, 2 x P 1.5 | 3.36 um, 7 sites |
+| asterpad__tie_1  | HI = 1, LO = 0              | N 0.42/0.5, P 0.75/0.5, no gate on a rail  | 1.44 um, 3 sites |
+| asterpad__tap_1  | ntap to VPWR, ptap to VGND  | none                                       | 0.48 um, 1 site  |
+| asterpad__fill_N | rails and wells only        | none                                       | N sites, N = 1, 2, 4, 8 |
 
-The inverter's PMOS is drawn as two fingers because a single 1.9 um device does not fit the PMOS band of the row between the nwell enclosure and the ntap under the VPWR rail. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. doc/kit_comparison.rst sets the inverter beside the kit's own, and doc/design_review.rst lists the failing cases found in the plan.
+The row's nwell edge lies 1.765 um above its lower edge, so that the PMOS band holds a 1.5 um finger and the NMOS band 0.88 um. PSDM starts 0.125 um below the PMOS band, which keeps every poly contact between the bands 0.11 um or more from it (licon.9). Neither kit deck checks licon.9, so the template asserts it for the gate-contact track and every generated cell's poly contacts are measured against its drawn PSDM. The tie's two gate contacts are stacked between the bands, which leaves room for an NMOS of 0.42 um only. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. doc/kit_comparison.rst sets the inverter and the buffer beside the kit's own, and doc/design_review.rst lists the failing cases found in the architecture and its revisions.
 
 ## 2 Set-up
 
@@ -34,14 +35,14 @@ The committed views in lef/, lib/ and verilog/ must equal the rebuilt ones, whic
 
 ## 3 Crates
 
-The Rust crates below are taken from crates.io and locked in Cargo.lock. Each is served under the name and version that the plan names.
+The Rust crates below are taken from crates.io and locked in Cargo.lock. Each is served under the name and version given.
 
 | Crate      | Version     | Used for                                  |
 |------------|-------------|-------------------------------------------|
 | gds21      | 3.0.0-pre.2 | GDS writing and reading                    |
 | lef21      | 3.0.0-pre.2 | LEF writing and reading                    |
 | liberty-io | 0.0.4       | Liberty reading; the characteriser builds its tree and writes it with a writer of its own, because liberty-io has none, then reads the file back through liberty-io |
-| toml       | 0.5.11      | reading the locked limits                  |
+| toml       | 0.5.11      | reading the locked limits and the sign-off configuration |
 
 liberty-io is licensed AGPL-3.0-or-later, unlike the rest of the workspace (Apache-2.0).
 
@@ -52,9 +53,9 @@ The repository is laid out as follows.
 | Folder          | Contents                                                          |
 |-----------------|-------------------------------------------------------------------|
 | geometry/       | layers, shapes and cells, with GDS, LEF and Magic .mag writers     |
-| cells/          | the row template and cell generators; cells/NAME/NAME.spice holds each hand-written schematic |
+| cells/          | the cell catalogue, the row template and the cell generators; cells/NAME/NAME.spice holds each hand-written schematic |
 | characterise/   | ngspice decks and measurements, Liberty and Verilog writers         |
 | lef/, lib/, verilog/ | committed views                                             |
 | signoff/        | sign-off configurations, the locked limits and the pending list    |
 | doc/            | design review and reports                                         |
-| tests/          | own test inputs (cases), files from elsewhere (fixtures), deliberate test bugs (faults) |
+| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review |
