@@ -7,7 +7,7 @@
 // thick-oxide (MV) layout. The rule's name follows each value.
 
 // Grid
-pub const GRID: i64                          = 5;      // x.1b
+pub use geometry::shape::GRID;                         // x.1b
 
 // Wells and the HV marker
 pub const NWELL_WIDTH: i64                   = 840;    // nwell.1
@@ -44,7 +44,7 @@ pub const POLY_EXTEND_GATE: i64              = 130;    // poly.8
 pub const MV_GATE_LENGTH: i64                = 500;    // poly.13
 
 // Local interconnect contact
-pub const LICON_SIZE: i64                    = 170;    // licon.1
+pub use geometry::layer::LICON_SIZE;                   // licon.1
 pub const LICON_SPACE: i64                   = 170;    // licon.2
 pub const DIFF_ENCLOSE_LICON: i64            = 40;     // licon.5a
 pub const DIFF_ENCLOSE_LICON_ONE_WAY: i64    = 60;     // licon.5c
@@ -64,7 +64,7 @@ pub const LI_ENCLOSE_LICON_ONE_WAY: i64      = 80;     // li.5
 pub const LI_AREA: i64                       = 56_100; // li.6
 
 // Metal 1 and its contact
-pub const MCON_SIZE: i64                     = 170;    // ct.1
+pub use geometry::layer::MCON_SIZE;                    // ct.1
 pub const MCON_SPACE: i64                    = 190;    // ct.2
 pub const MET1_ENCLOSE_MCON: i64             = 30;     // m1.4
 pub const MET1_ENCLOSE_MCON_ONE_WAY: i64     = 60;     // m1.5

@@ -10,13 +10,13 @@ use gds21::{
 };
 
 use crate::cell::{Cell, Label, Orientation, Shape};
+use crate::date::FILE_DATE;
 use crate::error::GeometryError;
 use crate::layer::Layer;
 use crate::shape::{Point, Rect};
 
-// Fixed dates keep the written file the same from run to run
 fn fixed_dates() -> GdsDateTimes {
-    let date = GdsDateTime::from(&[126, 1, 1, 0, 0, 0]);
+    let date = GdsDateTime::from(&FILE_DATE.gds_fields());
     GdsDateTimes { modified: date.clone(), accessed: date }
 }
 
@@ -95,8 +95,8 @@ pub fn library(name: &str, cells: &[&Cell]) -> Result<GdsLibrary, GeometryError>
     Ok(library)
 }
 
-// Five points, closed, through the four corners of the bounding box, each edge
-// along an axis; a bow tie through the same corners is refused
+// Closed, axis-aligned, through all four corners. A bow tie through the same
+// corners passes the corner test alone, so the edges are checked too.
 fn is_rectangle(xs: &[i64], ys: &[i64], rect: &Rect) -> bool {
     if rect.is_empty() || xs.first() != xs.last() || ys.first() != ys.last() {
         return false;
@@ -118,7 +118,7 @@ pub fn write(path: &Path, name: &str, cells: &[&Cell]) -> Result<(), GeometryErr
         .map_err(|error| GeometryError::Gds { path: shown, message: format!("{error:?}") })
 }
 
-// Rectangles and labels of every structure; a polygon that is no rectangle is refused
+// Rectangles, labels and placements of every structure
 pub fn read(path: &Path) -> Result<Vec<Cell>, GeometryError> {
     let shown = path.display().to_string();
     if !path.exists() {

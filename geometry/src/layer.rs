@@ -61,6 +61,12 @@ pub const MET4_PIN: Layer = layer("met4.pin", 71, 16);
 pub const AREAID_SC: Layer = layer("areaid.sc", 81, 4);
 pub const PR_BOUNDARY: Layer = layer("prBoundary", 235, 4);
 
+// Contact and via cut sizes, nm
+pub const LICON_SIZE: i64 = 170; // licon.1
+pub const MCON_SIZE: i64  = 170; // ct.1
+pub const VIA_SIZE: i64   = 150; // via.1a
+pub const VIA2_SIZE: i64  = 200; // via2.1a
+
 pub const ALL: &[Layer] = &[
     NWELL, PWELL, DIFF, TAP, POLY, LICON1, NPC, NSDM, PSDM, HVI, HVNTM, LI1, MCON, MET1, VIA, MET2, VIA2, MET3,
     VIA3, MET4, VIA4, MET5, NWELL_LABEL, NWELL_PIN, PWELL_LABEL, PWELL_PIN, LI1_LABEL, LI1_PIN,
@@ -80,7 +86,7 @@ impl Layer {
         ALL.iter().copied().find(|found| found.name == name)
     }
 
-    // The label layer that names a net on this drawing layer
+    // Label layer of a drawing layer
     pub fn label(&self) -> Option<Layer> {
         match self.name {
             "nwell" => Some(NWELL_LABEL),
@@ -93,7 +99,7 @@ impl Layer {
         }
     }
 
-    // The pin layer drawn under a port on this drawing layer
+    // Pin layer of a drawing layer
     pub fn pin(&self) -> Option<Layer> {
         match self.name {
             "nwell" => Some(NWELL_PIN),
@@ -106,7 +112,7 @@ impl Layer {
         }
     }
 
-    // Name of the routing layer in the kit's technology LEF
+    // Name in the kit's technology LEF
     pub fn lef_name(&self) -> Option<&'static str> {
         match self.name {
             "li1" => Some("li1"),

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 
 pub mod cell;
+pub mod date;
 pub mod error;
 pub mod gds;
 pub mod layer;

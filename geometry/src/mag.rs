@@ -7,28 +7,28 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use crate::cell::{Cell, Direction, PinUse};
+use crate::date::FILE_DATE;
 use crate::error::GeometryError;
-use crate::layer::{self, Layer};
+use crate::layer::{self, Layer, LICON_SIZE, MCON_SIZE, VIA2_SIZE, VIA_SIZE};
 use crate::region::Region;
-use crate::shape::{um, Rect};
+use crate::shape::{um, Rect, GRID};
 
 // ------------------------------------------------------------------------------
 // Units and fixed values
 // ------------------------------------------------------------------------------
 
-// One unit of a .mag at magscale 1 2 is 5 nm, the kit's grid
+// Database unit at magscale 1 2, nm
 const UNIT_NM: i64 = 5;
 
-// 2026-01-01 00:00 UTC, the date the GDS writer also uses, keeps the file the same from run to run
-const TIMESTAMP: i64 = 1_767_225_600;
+const TIMESTAMP: i64 = FILE_DATE.unix_seconds();
 
 // ------------------------------------------------------------------------------
 // Contact cuts
 // ------------------------------------------------------------------------------
 
-// Magic draws a contact as one region and cuts it into squares on output
-// (cifoutput "squares-grid border size separation"). A region of the cut grown by
-// the border gives back exactly one cut of that size at the same place.
+// Magic draws a contact as a region and cuts squares from it on output
+// (cifoutput "squares-grid border size separation"). Each cut is painted as its
+// own region, the cut grown by the border, so Magic gives back exactly that cut.
 struct CutRule {
     layer: Layer,
     size: i64,
@@ -36,10 +36,10 @@ struct CutRule {
 }
 
 const CUT_RULES: [CutRule; 4] = [
-    CutRule { layer: layer::LICON1, size: 170, border: 0 },
-    CutRule { layer: layer::MCON, size: 170, border: 0 },
-    CutRule { layer: layer::VIA, size: 150, border: 55 },
-    CutRule { layer: layer::VIA2, size: 200, border: 40 },
+    CutRule { layer: layer::LICON1, size: LICON_SIZE, border: 0  },
+    CutRule { layer: layer::MCON,   size: MCON_SIZE,  border: 0  },
+    CutRule { layer: layer::VIA,    size: VIA_SIZE,   border: 55 },
+    CutRule { layer: layer::VIA2,   size: VIA2_SIZE,  border: 40 },
 ];
 
 // ------------------------------------------------------------------------------
@@ -119,7 +119,7 @@ fn describe(mask: u32) -> String {
 }
 
 // ------------------------------------------------------------------------------
-// Magic tile types, in the order of the technology file's types section
+// Magic tile types in technology file order
 // ------------------------------------------------------------------------------
 
 const TYPES: [&str; 21] = [
@@ -150,10 +150,10 @@ fn type_index(name: &str) -> usize {
     TYPES.iter().position(|found| *found == name).unwrap_or(usize::MAX)
 }
 
-// Layers written as MASKHINTS_<name> properties, in the order Magic writes them.
-// No tile type carries areaid.sc, and Magic rebuilds the other five from the tile
-// types on GDS output. Its gdsii output style ORs each hint into the layer it
-// generates, so the drawn shapes come back with whatever Magic adds around them.
+// Layers kept as MASKHINTS_<name> properties, in Magic's order. No tile type
+// carries areaid.sc, and Magic rebuilds the other five from the types. Its gdsii
+// style ORs each hint into the layer it generates, so the drawn shapes come back
+// along with whatever Magic adds around them.
 const MASK_HINTS: [(Layer, &str); 6] = [
     (layer::HVI, "HVI"),
     (layer::HVNTM, "HVNTM"),
@@ -163,8 +163,7 @@ const MASK_HINTS: [(Layer, &str); 6] = [
     (layer::AREAID_SC, "STDCELL"),
 ];
 
-// Label layers, the Magic type a label on them attaches to, and the pin layer
-// whose rectangle makes it a port
+// Label layer, Magic type, pin layer
 const LABELS: [(Layer, &str, Layer); 6] = [
     (layer::NWELL_LABEL, "nwell", layer::NWELL_PIN),
     (layer::PWELL_LABEL, "pwell", layer::PWELL_PIN),
@@ -183,18 +182,18 @@ fn is_pin_layer(layer: Layer) -> bool {
 }
 
 // ------------------------------------------------------------------------------
-// Planar grid
+// Plane cut at every rectangle edge
 // ------------------------------------------------------------------------------
 
-// The plane cut at every rectangle edge; each piece holds the bits of the layers over it
-struct Grid {
+// Layer bits of each piece, row by row
+struct Partition {
     xs: Vec<i64>,
     ys: Vec<i64>,
     masks: Vec<u32>,
 }
 
-impl Grid {
-    fn new(painted: &[(u32, Rect)]) -> Grid {
+impl Partition {
+    fn new(painted: &[(u32, Rect)]) -> Partition {
         let mut xs: Vec<i64> = painted.iter().flat_map(|(_, rect)| [rect.left, rect.right]).collect();
         let mut ys: Vec<i64> = painted.iter().flat_map(|(_, rect)| [rect.bottom, rect.top]).collect();
         xs.sort_unstable();
@@ -202,20 +201,20 @@ impl Grid {
         ys.sort_unstable();
         ys.dedup();
         let count = xs.len().saturating_sub(1) * ys.len().saturating_sub(1);
-        let mut grid = Grid { xs, ys, masks: vec![0; count] };
+        let mut partition = Partition { xs, ys, masks: vec![0; count] };
         for (value, rect) in painted {
-            for index in grid.indices(rect) {
-                grid.masks[index] |= value;
+            for index in partition.indices(rect) {
+                partition.masks[index] |= value;
             }
         }
-        grid
+        partition
     }
 
     fn columns(&self) -> usize {
         self.xs.len().saturating_sub(1)
     }
 
-    // Pieces inside a rectangle whose edges are grid lines
+    // Pieces under a rectangle whose edges are cut lines
     fn indices(&self, rect: &Rect) -> Vec<usize> {
         let find = |lines: &[i64], value: i64| lines.binary_search(&value).unwrap_or(0);
         let (x0, x1) = (find(&self.xs, rect.left), find(&self.xs, rect.right));
@@ -224,7 +223,7 @@ impl Grid {
         (y0..y1).flat_map(|row| (x0..x1).map(move |column| row * columns + column)).collect()
     }
 
-    // The pieces chosen, merged row by row into a region
+    // Chosen pieces merged into a region
     fn region(&self, chosen: impl Fn(usize) -> bool) -> Region {
         let columns = self.columns();
         let mut rows = Vec::new();
@@ -260,8 +259,7 @@ fn place(rect: &Rect) -> String {
 // Classification
 // ------------------------------------------------------------------------------
 
-// Active-plane type of one piece; the devices drawn are nfet_g5v0d10v5 and
-// pfet_g5v0d10v5 with their diffusions, HV taps and poly
+// Active-plane type of one piece, g5v0d10v5 only
 fn active_type(mask: u32) -> Result<Option<&'static str>, String> {
     let has = |value: u32| mask & value != 0;
     let (diff, tap, poly, licon) = (has(bit::DIFF), has(bit::TAP), has(bit::POLY), has(bit::LICON));
@@ -325,7 +323,7 @@ fn active_type(mask: u32) -> Result<Option<&'static str>, String> {
     Ok(Some(found))
 }
 
-// Types of one piece on the wiring planes (locali, metal1, metal2, metal3, well)
+// Well and wiring types of one piece
 fn wiring_types(mask: u32) -> Result<Vec<&'static str>, String> {
     let has = |value: u32| mask & value != 0;
     let mut found = Vec::new();
@@ -391,8 +389,8 @@ fn touch(first: &Rect, second: &Rect) -> bool {
     first.left <= second.right && second.left <= first.right && first.bottom <= second.top && second.bottom <= first.top
 }
 
-// Each cut gives one contact region; regions of one cut layer must stay apart,
-// because Magic merges touching regions and re-spaces the cuts in them
+// One contact region a cut. Regions of one cut layer must stay apart, because
+// Magic merges touching regions and re-spaces the cuts in them.
 fn contact_regions(cell: &Cell) -> Result<Vec<(u32, Rect)>, String> {
     let mut painted = Vec::new();
     for rule in &CUT_RULES {
@@ -445,9 +443,8 @@ fn port_class(direction: Direction) -> &'static str {
     }
 }
 
-// A label over a pin rectangle becomes a port label of that area; Magic writes its
-// text at the centre of the area, so the label must sit exactly there. A label on a
-// net that the abstract names as a pin is a port too, as a point.
+// A label over a pin rectangle must sit at its centre, because Magic writes a
+// port's text there. A label named as an abstract pin is a point port.
 fn labels(cell: &Cell) -> Result<String, String> {
     let abstract_pins = cell.abstract_view.as_ref().map(|view| view.pins.as_slice()).unwrap_or(&[]);
     let mut ports: Vec<String> = abstract_pins.iter().map(|pin| pin.name.clone()).collect();
@@ -521,9 +518,9 @@ fn labels(cell: &Cell) -> Result<String, String> {
 // Writer
 // ------------------------------------------------------------------------------
 
-// Pwell as Magic's own GDS reader paints it (cifinput "layer pwell"): diffusion
-// and taps outside nwell, grown by 130 nm, with pwell pins, closed by 420 nm.
-// Nwell is taken out of it, because pwell painted over nwell would erase it.
+// Pwell as Magic's GDS reader paints it (cifinput "layer pwell"), that is diffusion
+// and taps outside nwell grown by 130 nm, plus pwell pins, closed by 420 nm. Nwell
+// is cut out again, because pwell painted over nwell would erase it.
 fn pwell(cell: &Cell) -> Region {
     let nwell = Region::new(&cell.shapes_on(layer::NWELL).copied().collect::<Vec<_>>());
     let diffusion: Vec<Rect> = cell.shapes_on(layer::DIFF).chain(cell.shapes_on(layer::TAP)).copied().collect();
@@ -539,7 +536,7 @@ fn supported(layer: Layer) -> bool {
         || layer == layer::PR_BOUNDARY
 }
 
-// Mask hints of a cell, one property line a layer, merged and in .mag units
+// Mask hints, one property line a layer
 fn mask_hints(cell: &Cell) -> Result<String, String> {
     let mut text = String::new();
     for (hinted, name) in MASK_HINTS {
@@ -553,7 +550,6 @@ fn mask_hints(cell: &Cell) -> Result<String, String> {
     Ok(text)
 }
 
-// Nsdm, psdm and hvi also choose the tile types under them
 fn render(cell: &Cell) -> Result<String, String> {
     if !cell.instances.is_empty() {
         return Err("instances are not written; a .mag is written for a flat cell".to_string());
@@ -563,22 +559,22 @@ fn render(cell: &Cell) -> Result<String, String> {
             return Err(format!("layer {} has no Magic type or mask hint in this writer", shape.layer.name));
         }
         if shape.rect.is_empty() || !shape.rect.on_grid() {
-            return Err(format!("{} rectangle {} is empty or off the 5 nm grid", shape.layer.name, place(&shape.rect)));
+            return Err(format!("{} rectangle {} is empty or off the {GRID} nm grid", shape.layer.name, place(&shape.rect)));
         }
     }
 
-    // Pieces of the plane
+    // Pieces and their layers
     let mut painted: Vec<(u32, Rect)> =
         cell.shapes.iter().filter_map(|shape| drawn_bit(shape.layer).map(|value| (value, shape.rect))).collect();
     let cuts = contact_regions(cell)?;
     painted.extend_from_slice(&cuts);
-    let grid = Grid::new(&painted);
+    let partition = Partition::new(&painted);
 
     // Types of every piece, one bit a type
-    let mut types_of: Vec<u32> = vec![0; grid.masks.len()];
-    let mut active: Vec<Option<&'static str>> = vec![None; grid.masks.len()];
-    for (index, mask) in grid.masks.iter().enumerate() {
-        let problem = |message: String| format!("{} at {}: {message}", describe(*mask), place(&grid.piece(index)));
+    let mut types_of: Vec<u32> = vec![0; partition.masks.len()];
+    let mut active: Vec<Option<&'static str>> = vec![None; partition.masks.len()];
+    for (index, mask) in partition.masks.iter().enumerate() {
+        let problem = |message: String| format!("{} at {}: {message}", describe(*mask), place(&partition.piece(index)));
         active[index] = active_type(*mask).map_err(problem)?;
         let mut types = wiring_types(*mask).map_err(problem)?;
         types.extend(active[index]);
@@ -588,7 +584,7 @@ fn render(cell: &Cell) -> Result<String, String> {
     }
     let mut pieces: BTreeMap<usize, Region> = BTreeMap::new();
     for index in 0..TYPES.len() {
-        let found = grid.region(|piece| types_of[piece] & (1 << index) != 0);
+        let found = partition.region(|piece| types_of[piece] & (1 << index) != 0);
         if !found.is_empty() {
             pieces.insert(index, found);
         }
@@ -599,7 +595,7 @@ fn render(cell: &Cell) -> Result<String, String> {
         if *value != bit::LICON {
             continue;
         }
-        let mut found: Vec<&str> = grid.indices(region).iter().filter_map(|index| active[*index]).collect();
+        let mut found: Vec<&str> = partition.indices(region).iter().filter_map(|index| active[*index]).collect();
         found.sort_unstable();
         found.dedup();
         if found.len() != 1 {
@@ -627,7 +623,7 @@ fn render(cell: &Cell) -> Result<String, String> {
         text.push_str(&label_text);
     }
 
-    // Abutment box, written back on prBoundary, and mask hints
+    // Abutment box and mask hints
     let boundary: Vec<Rect> = cell.shapes_on(layer::PR_BOUNDARY).copied().collect();
     if boundary.len() > 1 {
         return Err("prBoundary holds more than one rectangle".to_string());

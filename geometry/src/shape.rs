@@ -4,9 +4,8 @@
 
 use crate::error::GeometryError;
 
-// Every coordinate is a whole number of nanometres. The kit's manufacturing
-// grid is 5 nm, which `Rect::on_grid` checks.
-pub const GRID_NM: i64 = 5;
+// Manufacturing grid, nm
+pub const GRID: i64 = 5; // x.1b
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub struct Point {
@@ -91,22 +90,22 @@ impl Rect {
     }
 
     pub fn on_grid(&self) -> bool {
-        [self.left, self.bottom, self.right, self.top].iter().all(|value| value % GRID_NM == 0)
+        [self.left, self.bottom, self.right, self.top].iter().all(|value| value % GRID == 0)
     }
 
-    // A drawn rectangle must have area and sit on the manufacturing grid
+    // Non-empty and on the grid
     pub fn checked(self) -> Result<Rect, GeometryError> {
         if self.is_empty() {
             return Err(GeometryError::Shape(format!("empty rectangle {self:?}")));
         }
         if !self.on_grid() {
-            return Err(GeometryError::Shape(format!("rectangle {self:?} is off the {GRID_NM} nm grid")));
+            return Err(GeometryError::Shape(format!("rectangle {self:?} is off the {GRID} nm grid")));
         }
         Ok(self)
     }
 }
 
-// Micrometres to nanometres, rounded to the nearest nanometre
+// Micrometres to nanometres, rounded
 pub fn nm(micrometres: f64) -> i64 {
     (micrometres * 1000.0).round() as i64
 }
