@@ -7,6 +7,7 @@ use std::process::Command;
 
 use cells::catalog::{self, Entry, Generator, CATALOGUE};
 use cells::inv::inverter;
+use cells::rules::GRID;
 use cells::template::*;
 use cells::tie::tie;
 use geometry::layer;
@@ -115,7 +116,7 @@ fn shapes_are_on_the_grid() {
             assert!(shape.rect.on_grid(), "{}: {} {:?} is off the 5 nm grid", cell.name, shape.layer.name, shape.rect);
         }
         for label in &cell.labels {
-            assert!(label.at.x % 5 == 0 && label.at.y % 5 == 0, "{}: label {} is off the grid", cell.name, label.text);
+            assert!(label.at.x % GRID == 0 && label.at.y % GRID == 0, "{}: label {} is off the grid", cell.name, label.text);
         }
     }
 }
