@@ -2,13 +2,11 @@
 # Makefile   build, characterise and sign off asterpad
 # ------------------------------------------------------------------------------
 
-CARGO   ?= cargo
-JOBS    ?= $(shell nproc)
-BUILD   := build
-RELEASE := $(CARGO) run --quiet --release
-
-CELLS := asterpad__inv_1 asterpad__tie_1 asterpad__tap_1 \
-         asterpad__fill_1 asterpad__fill_2 asterpad__fill_4 asterpad__fill_8
+CARGO     ?= cargo
+JOBS      ?= $(shell nproc)
+BUILD     := build
+RELEASE   := $(CARGO) run --quiet --release
+CATALOGUE := $(RELEASE) -p cells --bin asterpad-cells -- --list
 
 .PHONY: all cells extract characterise compare test signoff check views clean
 
@@ -21,8 +19,12 @@ all: characterise compare
 cells:
 	$(RELEASE) -p cells --bin asterpad-cells -- --out $(BUILD)
 
+# Cell names from the catalogue
 extract: cells
-	signoff extract signoff/asterpad.toml $(CELLS)
+	@names="$$($(CATALOGUE))" || { echo "make extract: asterpad-cells --list failed" >&2; exit 1; }; \
+	if [ -z "$$names" ]; then echo "make extract: asterpad-cells --list printed no cell" >&2; exit 1; fi; \
+	echo signoff extract signoff/asterpad.toml $$names; \
+	signoff extract signoff/asterpad.toml $$names
 
 # ------------------------------------------------------------------------------
 # Liberty, Verilog and the kit comparison

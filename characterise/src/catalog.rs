@@ -1,8 +1,16 @@
 // ------------------------------------------------------------------------------
-// catalog.rs   cells of the library, their pins and functions
+// catalog.rs   catalogue cells as the characteriser sees them
 // ------------------------------------------------------------------------------
 
-use crate::error::{fail, Result};
+use std::sync::OnceLock;
+
+use cells::catalog::{Entry, Port, Role, CATALOGUE};
+
+use crate::error::{fail, Error, Result};
+
+// ------------------------------------------------------------------------------
+// Pins
+// ------------------------------------------------------------------------------
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum PgType {
@@ -46,15 +54,17 @@ pub struct Output {
     pub function: &'static str,
 }
 
-// drive_ohms is an upper estimate of the output's resistance. It sets how
-// long each transient waits for the output to settle; the deck checks that
-// it did.
+// ------------------------------------------------------------------------------
+// Specs
+// ------------------------------------------------------------------------------
+
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct CellSpec {
     pub name: &'static str,
     pub inputs: &'static [&'static str],
     pub outputs: &'static [Output],
     pub power: &'static [PowerPin],
+    // Upper estimate of output resistance
     pub drive_ohms: f64,
 }
 
@@ -77,10 +87,9 @@ impl CellSpec {
     }
 }
 
-// ------------------------------------------------------------------------------
-// Row supplies
-// ------------------------------------------------------------------------------
+pub const LIBRARY: &str = "asterpad";
 
+// Row supplies for hand-built specs
 pub const ROW_POWER: &[PowerPin] = &[
     PowerPin { name: "VGND", pg_type: PgType::PrimaryGround, rail: Rail::Ground },
     PowerPin { name: "VNB",  pg_type: PgType::Pwell,         rail: Rail::Ground },
@@ -89,37 +98,54 @@ pub const ROW_POWER: &[PowerPin] = &[
 ];
 
 // ------------------------------------------------------------------------------
-// Cells
+// From the catalogue
 // ------------------------------------------------------------------------------
 
-pub const LIBRARY: &str = "asterpad";
+// Only VPWR has a rail here. Another supply, such as LVPWR, is refused
+// rather than set to vdd.
+fn power_pin(cell: &str, port: &Port) -> Result<Option<PowerPin>> {
+    let (pg_type, rail) = match port.role {
+        Role::Input | Role::Output(_) => return Ok(None),
+        Role::Power if port.name == "VPWR" => (PgType::PrimaryPower, Rail::Vdd),
+        Role::Power => return fail(format!("{cell}: supply {} has no rail in the characteriser", port.name)),
+        Role::Ground => (PgType::PrimaryGround, Rail::Ground),
+        Role::Nwell => (PgType::Nwell, Rail::Vdd),
+        Role::Pwell => (PgType::Pwell, Rail::Ground),
+    };
+    Ok(Some(PowerPin { name: port.name, pg_type, rail }))
+}
 
-pub const CELLS: &[CellSpec] = &[
-    CellSpec {
-        name:       "asterpad__inv_1",
-        inputs:     &["A"],
-        outputs:    &[Output { name: "Y", function: "!A" }],
-        power:      ROW_POWER,
-        drive_ohms: 10e3,
-    },
-    CellSpec {
-        name:       "asterpad__tie_1",
-        inputs:     &[],
-        outputs:    &[Output { name: "HI", function: "1" }, Output { name: "LO", function: "0" }],
-        power:      ROW_POWER,
-        drive_ohms: 10e3,
-    },
-    CellSpec { name: "asterpad__tap_1",  inputs: &[], outputs: &[], power: ROW_POWER, drive_ohms: 0.0 },
-    CellSpec { name: "asterpad__fill_1", inputs: &[], outputs: &[], power: ROW_POWER, drive_ohms: 0.0 },
-    CellSpec { name: "asterpad__fill_2", inputs: &[], outputs: &[], power: ROW_POWER, drive_ohms: 0.0 },
-    CellSpec { name: "asterpad__fill_4", inputs: &[], outputs: &[], power: ROW_POWER, drive_ohms: 0.0 },
-    CellSpec { name: "asterpad__fill_8", inputs: &[], outputs: &[], power: ROW_POWER, drive_ohms: 0.0 },
-];
+// Each spec is made once and lives as long as the process, so its slices are
+// leaked to be 'static like those of a spec written in the source.
+fn spec(entry: &Entry) -> Result<CellSpec> {
+    let inputs: Vec<&'static str> = entry.inputs().map(|port| port.name).collect();
+    let outputs: Vec<Output> = entry
+        .ports
+        .iter()
+        .filter_map(|port| match port.role {
+            Role::Output(function) => Some(Output { name: port.name, function }),
+            _ => None,
+        })
+        .collect();
+    let power = entry.ports.iter().filter_map(|port| power_pin(entry.name, port).transpose()).collect::<Result<Vec<_>>>()?;
+    Ok(CellSpec { name: entry.name, inputs: inputs.leak(), outputs: outputs.leak(), power: power.leak(), drive_ohms: entry.drive_ohms })
+}
+
+static SPECS: OnceLock<Result<Vec<CellSpec>>> = OnceLock::new();
+
+// Every cell in catalogue order
+pub fn all() -> Result<&'static [CellSpec]> {
+    match SPECS.get_or_init(|| CATALOGUE.iter().map(spec).collect()) {
+        Ok(specs) => Ok(specs),
+        Err(error) => Err(error.clone()),
+    }
+}
 
 pub fn find(name: &str) -> Result<&'static CellSpec> {
-    match CELLS.iter().find(|cell| cell.name == name) {
-        Some(cell) => Ok(cell),
-        None => fail(format!("{name} is not a cell of the characteriser's table")),
+    cells::catalog::find(name).map_err(|error| Error::new(error.to_string()))?;
+    match all()?.iter().find(|spec| spec.name == name) {
+        Some(spec) => Ok(spec),
+        None => fail(format!("{name} is in the catalogue but not among the characteriser's cells")),
     }
 }
 
@@ -128,23 +154,43 @@ mod tests {
     use super::*;
 
     #[test]
+    fn every_catalogue_cell_is_read() {
+        let specs = all().unwrap();
+        assert_eq!(specs.iter().map(|spec| spec.name).collect::<Vec<_>>(), cells::catalog::names());
+    }
+
+    #[test]
     fn every_cell_has_both_primary_supplies() {
-        for cell in CELLS {
-            assert!(cell.primary(PgType::PrimaryPower).is_some(), "{}", cell.name);
-            assert!(cell.primary(PgType::PrimaryGround).is_some(), "{}", cell.name);
+        for spec in all().unwrap() {
+            assert!(spec.primary(PgType::PrimaryPower).is_some(), "{}", spec.name);
+            assert!(spec.primary(PgType::PrimaryGround).is_some(), "{}", spec.name);
         }
     }
 
     #[test]
-    fn unknown_cell_is_refused() {
-        assert!(find("asterpad__inv_1").is_ok());
-        assert!(find("asterpad__inv_9").is_err());
+    fn inverter_pins_follow_its_entry() {
+        let spec = find("asterpad__inv_1").unwrap();
+        assert_eq!(spec.inputs, ["A"]);
+        assert_eq!(spec.outputs, [Output { name: "Y", function: "!A" }]);
+        assert_eq!(spec.power, ROW_POWER);
+        assert_eq!(spec.drive_ohms, cells::catalog::find("asterpad__inv_1").unwrap().drive_ohms);
+        let tie = find("asterpad__tie_1").unwrap();
+        assert!(tie.inputs.is_empty() && tie.outputs.len() == 2);
+        assert!(find("asterpad__fill_1").unwrap().is_physical());
     }
 
     #[test]
-    fn signal_cells_have_a_drive_estimate() {
-        for cell in CELLS.iter().filter(|cell| !cell.outputs.is_empty()) {
-            assert!(cell.drive_ohms > 0.0, "{}", cell.name);
-        }
+    fn unknown_cell_is_refused_by_name() {
+        let error = find("asterpad__inv_9").unwrap_err();
+        assert!(error.0.contains("asterpad__inv_9"), "{error}");
+    }
+
+    #[test]
+    fn supply_without_a_rail_is_refused() {
+        let low = Port { name: "LVPWR", role: Role::Power };
+        assert!(power_pin("asterpad__lsup_1", &low).is_err());
+        let well = Port { name: "VPB", role: Role::Nwell };
+        assert_eq!(power_pin("asterpad__inv_1", &well).unwrap(), Some(ROW_POWER[2]));
+        assert_eq!(power_pin("asterpad__inv_1", &Port { name: "A", role: Role::Input }).unwrap(), None);
     }
 }

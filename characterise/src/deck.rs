@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use crate::catalog::{CellSpec, Rail};
 use crate::corner::Corner;
 use crate::error::{fail, Result};
-use crate::grid::{Grid, THRESHOLDS};
+use crate::grid::{TableIndex, THRESHOLDS};
 use crate::logic::{self, Arc, State};
 use crate::netlist::Netlist;
 use crate::ngspice::{DONE, POINT};
@@ -21,10 +21,10 @@ pub const TRANSIENT_OPTIONS: &str = "klu method=gear reltol=1e-4 chgtol=1e-16 tr
 pub const LEAKAGE_GMIN: f64 = 1e-18;
 pub const LEAKAGE_OPTIONS: &str = "gmin=1e-18 abstol=1e-16 itl1=1000";
 
-// An output counts as settled within this share of its swing
+// Settling band, share of swing
 pub const SETTLED: f64 = 0.01;
 
-// The output's own load, added to the estimate of its edge
+// Own output load for estimates
 const OWN_LOAD: f64 = 5e-15;
 const LEAD: f64 = 0.2e-9;
 
@@ -39,7 +39,7 @@ pub fn rail_volts(rail: Rail, corner: &Corner) -> f64 {
     }
 }
 
-// Node of a port in the deck
+// Deck node of a port
 pub fn node(port: &str) -> String {
     let lower = port.to_ascii_lowercase();
     if lower == "0" || lower == "gnd" {
@@ -57,7 +57,7 @@ pub fn node(port: &str) -> String {
 pub struct Window {
     pub input_rises: bool,
     pub output_rises: bool,
-    // Input ramp start; the input crosses 50 % half a ramp later
+    // Start of the input ramp
     pub ramp_start: f64,
     pub start: f64,
     pub end: f64,
@@ -84,7 +84,7 @@ pub struct Static {
     pub prefix: String,
 }
 
-// A DC source: a supply or an input
+// Supply or input DC source
 #[derive(Debug, Clone, PartialEq)]
 pub struct Source {
     pub port: String,
@@ -96,7 +96,7 @@ pub struct Source {
 pub struct Plan {
     pub cell: String,
     pub corner: Corner,
-    pub grid: Grid,
+    pub table_index: TableIndex,
     pub arcs: Vec<Arc>,
     pub transients: Vec<Transient>,
     pub statics: Vec<Static>,
@@ -154,15 +154,15 @@ fn transient(spec: &CellSpec, arc: (usize, &Arc), side: usize, slew: (usize, f64
     }
 }
 
-pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, grid: &Grid, models: &Path) -> Result<Plan> {
-    grid.check()?;
+pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, table_index: &TableIndex, models: &Path) -> Result<Plan> {
+    table_index.check()?;
     netlist.check(spec)?;
     let arcs = logic::arcs(spec)?;
     let mut transients = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         for side in 0..arc.sides.len() {
-            for (slew_index, slew) in grid.slews.iter().enumerate() {
-                for (load_index, load) in grid.loads.iter().enumerate() {
+            for (slew_index, slew) in table_index.slews.iter().enumerate() {
+                for (load_index, load) in table_index.loads.iter().enumerate() {
                     transients.push(transient(spec, (index, arc), side, (slew_index, *slew), (load_index, *load)));
                 }
             }
@@ -184,7 +184,7 @@ pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, grid: &Grid, mo
     let mut plan = Plan {
         cell: spec.name.to_string(),
         corner: corner.clone(),
-        grid: grid.clone(),
+        table_index: table_index.clone(),
         arcs,
         transients,
         statics,
@@ -272,7 +272,7 @@ fn write_deck(plan: &mut Plan, spec: &CellSpec, netlist: &Netlist, models: &Path
             writeln!(deck, "alter @v{}[pwl] = [ {} ]", node(pin), pwl(&[(0.0, volts), (run.stop * 2.0, volts)])).unwrap();
         }
         for pin in spec.outputs {
-            writeln!(deck, "alter cload_{} = {:.6e}", node(pin.name), plan.grid.loads[run.load]).unwrap();
+            writeln!(deck, "alter cload_{} = {:.6e}", node(pin.name), plan.table_index.loads[run.load]).unwrap();
         }
         writeln!(deck, "tran {:.6e} {:.6e} 0 {:.6e}", run.step, run.stop, run.step).unwrap();
         for (edge, window) in run.windows.iter().enumerate() {
@@ -366,11 +366,11 @@ mod tests {
     }
 
     #[test]
-    fn inverter_deck_covers_the_grid() {
+    fn inverter_deck_covers_the_index() {
         let spec = crate::catalog::find("asterpad__inv_1").unwrap();
-        let grid = Grid::library();
-        let plan = plan(spec, &corner(), &inverter(), &grid, Path::new("models.lib")).unwrap();
-        assert_eq!(plan.transients.len(), grid.slews.len() * grid.loads.len());
+        let table_index = TableIndex::library();
+        let plan = plan(spec, &corner(), &inverter(), &table_index, Path::new("models.lib")).unwrap();
+        assert_eq!(plan.transients.len(), table_index.slews.len() * table_index.loads.len());
         assert_eq!(plan.statics.len(), 2);
         assert_eq!(plan.deck.matches("\ntran ").count(), plan.transients.len());
         assert_eq!(plan.deck.matches("\nop\n").count(), 2);
@@ -385,7 +385,7 @@ mod tests {
     #[test]
     fn edges_follow_the_sense() {
         let spec = crate::catalog::find("asterpad__inv_1").unwrap();
-        let plan = plan(spec, &corner(), &inverter(), &Grid::library(), Path::new("models.lib")).unwrap();
+        let plan = plan(spec, &corner(), &inverter(), &TableIndex::library(), Path::new("models.lib")).unwrap();
         let run = &plan.transients[0];
         assert!(run.windows[0].input_rises && !run.windows[0].output_rises);
         assert!(!run.windows[1].input_rises && run.windows[1].output_rises);
@@ -395,7 +395,7 @@ mod tests {
     #[test]
     fn windows_grow_with_load() {
         let spec = crate::catalog::find("asterpad__inv_1").unwrap();
-        let plan = plan(spec, &corner(), &inverter(), &Grid::library(), Path::new("models.lib")).unwrap();
+        let plan = plan(spec, &corner(), &inverter(), &TableIndex::library(), Path::new("models.lib")).unwrap();
         let light = plan.transients.iter().find(|run| run.slew == 0 && run.load == 0).unwrap();
         let heavy = plan.transients.iter().find(|run| run.slew == 0 && run.load == 5).unwrap();
         assert!(heavy.stop > 10.0 * light.stop);
@@ -404,6 +404,6 @@ mod tests {
     #[test]
     fn netlist_with_other_ports_is_refused() {
         let spec = crate::catalog::find("asterpad__tie_1").unwrap();
-        assert!(plan(spec, &corner(), &inverter(), &Grid::library(), Path::new("models.lib")).is_err());
+        assert!(plan(spec, &corner(), &inverter(), &TableIndex::library(), Path::new("models.lib")).is_err());
     }
 }

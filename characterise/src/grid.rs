@@ -30,14 +30,14 @@ pub const SLEWS_NS: [f64; 7] = [0.03, 0.08, 0.2, 0.5, 1.2, 3.0, 6.0];
 pub const LOADS_PF: [f64; 6] = [0.001, 0.004, 0.012, 0.035, 0.1, 0.25];
 
 #[derive(Debug, Clone, PartialEq)]
-pub struct Grid {
+pub struct TableIndex {
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
 }
 
-impl Grid {
-    pub fn library() -> Grid {
-        Grid {
+impl TableIndex {
+    pub fn library() -> TableIndex {
+        TableIndex {
             slews: SLEWS_NS.iter().map(|ns| ns * 1e-9).collect(),
             loads: LOADS_PF.iter().map(|pf| pf * 1e-12).collect(),
         }
@@ -60,22 +60,22 @@ impl Grid {
 
     pub fn slew_index(&self, slew: f64) -> Result<usize> {
         position(&self.slews, slew).ok_or_else(|| {
-            crate::Error::new(format!("slew {:.4} ns is not a point of the grid ({})", slew * 1e9, listed(&self.slews, 1e9)))
+            crate::Error::new(format!("slew {:.4} ns is not a point of the slew index ({})", slew * 1e9, listed(&self.slews, 1e9)))
         })
     }
 
     pub fn load_index(&self, load: f64) -> Result<usize> {
         position(&self.loads, load).ok_or_else(|| {
-            crate::Error::new(format!("load {:.4} pF is not a point of the grid ({})", load * 1e12, listed(&self.loads, 1e12)))
+            crate::Error::new(format!("load {:.4} pF is not a point of the load index ({})", load * 1e12, listed(&self.loads, 1e12)))
         })
     }
 
     pub fn largest_slew(&self) -> f64 {
-        *self.slews.last().expect("checked grid")
+        *self.slews.last().expect("checked index")
     }
 
     pub fn largest_load(&self) -> f64 {
-        *self.loads.last().expect("checked grid")
+        *self.loads.last().expect("checked index")
     }
 }
 
@@ -97,11 +97,11 @@ mod tests {
     use super::*;
 
     #[test]
-    fn library_grid_is_sound() {
-        let grid = Grid::library();
-        grid.check().unwrap();
-        assert!((5..=7).contains(&grid.slews.len()));
-        assert!((5..=7).contains(&grid.loads.len()));
+    fn library_index_is_sound() {
+        let table_index = TableIndex::library();
+        table_index.check().unwrap();
+        assert!((5..=7).contains(&table_index.slews.len()));
+        assert!((5..=7).contains(&table_index.loads.len()));
     }
 
     #[test]
@@ -110,25 +110,25 @@ mod tests {
     }
 
     #[test]
-    fn grid_points_are_found_and_others_refused() {
-        let grid = Grid::library();
-        assert_eq!(grid.slew_index(0.2e-9).unwrap(), 2);
-        assert!(grid.slew_index(0.2001e-9).is_err());
-        assert!(grid.slew_index(6.01e-9).is_err());
-        assert_eq!(grid.load_index(0.25e-12).unwrap(), 5);
-        assert!(grid.load_index(0.26e-12).is_err());
+    fn index_points_are_found_and_others_refused() {
+        let table_index = TableIndex::library();
+        assert_eq!(table_index.slew_index(0.2e-9).unwrap(), 2);
+        assert!(table_index.slew_index(0.2001e-9).is_err());
+        assert!(table_index.slew_index(6.01e-9).is_err());
+        assert_eq!(table_index.load_index(0.25e-12).unwrap(), 5);
+        assert!(table_index.load_index(0.26e-12).is_err());
     }
 
     #[test]
     fn bad_index_is_refused() {
-        let mut grid = Grid::library();
-        grid.slews.swap(0, 1);
-        assert!(grid.check().is_err());
-        let mut grid = Grid::library();
-        grid.loads[0] = 0.0;
-        assert!(grid.check().is_err());
-        let mut grid = Grid::library();
-        grid.loads.clear();
-        assert!(grid.check().is_err());
+        let mut table_index = TableIndex::library();
+        table_index.slews.swap(0, 1);
+        assert!(table_index.check().is_err());
+        let mut table_index = TableIndex::library();
+        table_index.loads[0] = 0.0;
+        assert!(table_index.check().is_err());
+        let mut table_index = TableIndex::library();
+        table_index.loads.clear();
+        assert!(table_index.check().is_err());
     }
 }

@@ -11,7 +11,7 @@ use crate::catalog::{CellSpec, PgType};
 use crate::corner::Corner;
 use crate::deck::rail_volts;
 use crate::error::{fail, read_text, write_text, Error, Result};
-use crate::grid::{Grid, THRESHOLDS};
+use crate::grid::{TableIndex, THRESHOLDS};
 use crate::logic;
 use crate::measure::{CellFigures, Table};
 
@@ -36,7 +36,7 @@ fn word(text: &str) -> Value {
     Value::String(text.to_string())
 }
 
-// Rounded to a micro-unit, so that index ends and supplies read plainly
+// Rounded to a micro-unit
 fn float(value: f64) -> Value {
     Value::Float(round(value, 6))
 }
@@ -64,11 +64,11 @@ fn table_group(kind: &str, template: &str, table: &Table, scale: f64, digits: us
 }
 
 fn sci(value: f64) -> f64 {
-    // Six significant figures, so that what is written reads back exactly
+    // Six figures, read back exactly
     format!("{value:.5e}").parse().expect("formatted number")
 }
 
-pub fn library_group(corner: &Corner, grid: &Grid, library: &str, cells: &[(&CellSpec, f64, CellFigures)]) -> Group {
+pub fn library_group(corner: &Corner, table_index: &TableIndex, library: &str, cells: &[(&CellSpec, f64, CellFigures)]) -> Group {
     let name = corner.library_name(library);
     let mut lib = group("library", vec![quoted(&name)]);
     push(&mut lib, "technology", vec![word("cmos")]);
@@ -96,7 +96,7 @@ pub fn library_group(corner: &Corner, grid: &Grid, library: &str, cells: &[(&Cel
         }
     }
     set(&mut lib, "slew_derate_from_library", float(1.0));
-    set(&mut lib, "default_max_transition", float(grid.largest_slew() * 1e9));
+    set(&mut lib, "default_max_transition", float(table_index.largest_slew() * 1e9));
     set(&mut lib, "default_cell_leakage_power", float(0.0));
     set(&mut lib, "default_input_pin_cap", float(0.0));
     set(&mut lib, "default_output_pin_cap", float(0.0));
@@ -126,17 +126,17 @@ pub fn library_group(corner: &Corner, grid: &Grid, library: &str, cells: &[(&Cel
         let mut template = group(kind, vec![quoted(name)]);
         set(&mut template, "variable_1", quoted(first));
         set(&mut template, "variable_2", quoted("total_output_net_capacitance"));
-        push(&mut template, "index_1", vec![quoted(&row(&grid.slews, 1e9, 5))]);
-        push(&mut template, "index_2", vec![quoted(&row(&grid.loads, 1e12, 5))]);
+        push(&mut template, "index_1", vec![quoted(&row(&table_index.slews, 1e9, 5))]);
+        push(&mut template, "index_2", vec![quoted(&row(&table_index.loads, 1e12, 5))]);
         lib.groups.push(template);
     }
     for (spec, area, figures) in cells {
-        lib.groups.push(cell_group(spec, *area, figures, grid));
+        lib.groups.push(cell_group(spec, *area, figures, table_index));
     }
     lib
 }
 
-fn cell_group(spec: &CellSpec, area: f64, figures: &CellFigures, grid: &Grid) -> Group {
+fn cell_group(spec: &CellSpec, area: f64, figures: &CellFigures, table_index: &TableIndex) -> Group {
     let mut cell = group("cell", vec![quoted(spec.name)]);
     set(&mut cell, "area", float(area));
     set(&mut cell, "cell_leakage_power", Value::Float(sci(figures.mean_leakage() * 1e9)));
@@ -180,7 +180,7 @@ fn cell_group(spec: &CellSpec, area: f64, figures: &CellFigures, grid: &Grid) ->
             set(&mut pin, "rise_capacitance", float(capacitance.rise * 1e12));
             set(&mut pin, "fall_capacitance", float(capacitance.fall * 1e12));
         }
-        set(&mut pin, "max_transition", float(grid.largest_slew() * 1e9));
+        set(&mut pin, "max_transition", float(table_index.largest_slew() * 1e9));
         related(&mut pin);
         cell.groups.push(pin);
     }
@@ -191,7 +191,7 @@ fn cell_group(spec: &CellSpec, area: f64, figures: &CellFigures, grid: &Grid) ->
         related(&mut pin);
         let arcs: Vec<_> = figures.arcs.iter().filter(|arc| arc.output == output.name).collect();
         if !arcs.is_empty() {
-            set(&mut pin, "max_capacitance", float(grid.largest_load() * 1e12));
+            set(&mut pin, "max_capacitance", float(table_index.largest_load() * 1e12));
         }
         for arc in arcs {
             let mut timing = group("timing", vec![]);
@@ -306,7 +306,7 @@ fn same_value(left: &Value, right: &Value) -> bool {
     }
 }
 
-// The same tree, attribute for attribute and group for group
+// Same tree, attribute for attribute
 pub fn same(left: &Group, right: &Group) -> bool {
     left.name == right.name
         && left.arguments.len() == right.arguments.len()
@@ -379,7 +379,7 @@ pub struct LookUp {
     pub values: Vec<Vec<f64>>,
 }
 
-// A two-axis table of a timing or internal_power group, in library units
+// Two-axis table in library units
 pub fn look_up(library: &Group, owner: &Group, kind: &str) -> Result<LookUp> {
     let table = owner.groups.iter().find(|group| group.name == kind).ok_or_else(|| Error::new(format!("{} has no {kind}", owner.name)))?;
     let template_name = argument(table).unwrap_or("");
@@ -433,8 +433,8 @@ mod tests {
         Corner { name: "tt".into(), process: "tt".into(), temp: 25.0, vdd: 3.3, params: BTreeMap::new() }
     }
 
-    fn figures(grid: &Grid) -> CellFigures {
-        let table = |base: f64| (0..grid.slews.len()).map(|s| (0..grid.loads.len()).map(|l| base * (1.0 + s as f64 + 2.0 * l as f64)).collect()).collect();
+    fn figures(table_index: &TableIndex) -> CellFigures {
+        let table = |base: f64| (0..table_index.slews.len()).map(|s| (0..table_index.loads.len()).map(|l| base * (1.0 + s as f64 + 2.0 * l as f64)).collect()).collect();
         let edge = |base: f64| EdgeTables { delay: table(base * 1e-11), slew: table(base * 2e-11), energy: table(base * 1e-15) };
         let mut capacitance = BTreeMap::new();
         capacitance.insert("A".to_string(), PinCapacitance { rise: 4.4e-15, fall: 4.3e-15 });
@@ -451,9 +451,9 @@ mod tests {
 
     #[test]
     fn written_library_reads_back_the_same() {
-        let grid = Grid::library();
+        let table_index = TableIndex::library();
         let spec = crate::catalog::find("asterpad__inv_1").unwrap();
-        let library = library_group(&corner(), &grid, "asterpad", &[(spec, 5.8608, figures(&grid))]);
+        let library = library_group(&corner(), &table_index, "asterpad", &[(spec, 5.8608, figures(&table_index))]);
         let written = text(&library, "header line").unwrap();
         let back = parse(&written, "test").unwrap();
         assert!(same(&library, &back));
@@ -462,7 +462,7 @@ mod tests {
         assert!((number(cell, "cell_leakage_power").unwrap() - 3.5e-3).abs() < 1e-12);
         let pin = child(cell, "pin", "Y").unwrap();
         let rise = look_up(&back, timing(pin, "A").unwrap(), "cell_rise").unwrap();
-        assert_eq!(rise.index_1.len(), grid.slews.len());
+        assert_eq!(rise.index_1.len(), table_index.slews.len());
         assert!((rise.values[0][0] - 0.013).abs() < 1e-9);
         let fall = look_up(&back, timing(pin, "A").unwrap(), "cell_fall").unwrap();
         assert!((fall.values[0][0] - 0.01).abs() < 1e-9);
@@ -470,9 +470,9 @@ mod tests {
 
     #[test]
     fn changed_tree_is_told_apart() {
-        let grid = Grid::library();
+        let table_index = TableIndex::library();
         let spec = crate::catalog::find("asterpad__inv_1").unwrap();
-        let library = library_group(&corner(), &grid, "asterpad", &[(spec, 5.8608, figures(&grid))]);
+        let library = library_group(&corner(), &table_index, "asterpad", &[(spec, 5.8608, figures(&table_index))]);
         let mut other = library.clone();
         set(&mut other, "nom_voltage", float(3.0));
         assert!(!same(&library, &other));

@@ -13,7 +13,7 @@ use crate::logic::{Sense, State};
 // device reads as no leakage rather than a negative one.
 pub const LEAKAGE_FLOOR: f64 = 1e-21;
 
-// Figures of one transient, by input edge (0: input rises, 1: input falls)
+// By input edge, rising first
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Point {
     pub delay: [f64; 2],
@@ -127,8 +127,18 @@ pub struct ArcTables {
     pub input: String,
     pub output: String,
     pub sense: Sense,
-    // Index 0: the output falls, 1: it rises
+    // By output edge, falling first
     pub edges: [EdgeTables; 2],
+}
+
+impl ArcTables {
+    pub fn rise(&self) -> &EdgeTables {
+        &self.edges[1]
+    }
+
+    pub fn fall(&self) -> &EdgeTables {
+        &self.edges[0]
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -158,7 +168,7 @@ impl CellFigures {
     }
 }
 
-// The index of the slowest: the greatest delay, the first of equals
+// Slowest index, first of equals
 pub fn slowest(delays: &[f64]) -> Option<usize> {
     let mut best: Option<usize> = None;
     for (index, delay) in delays.iter().enumerate() {
@@ -174,14 +184,14 @@ pub fn greatest(values: &[f64]) -> Option<f64> {
 }
 
 pub fn assemble(plan: &Plan, measured: &Measured) -> Result<CellFigures> {
-    let grid = &plan.grid;
+    let table_index = &plan.table_index;
     let mut arcs = Vec::new();
     let mut capacitance: BTreeMap<String, PinCapacitance> = BTreeMap::new();
     for (index, arc) in plan.arcs.iter().enumerate() {
-        let empty = || vec![vec![f64::NAN; grid.loads.len()]; grid.slews.len()];
+        let empty = || vec![vec![f64::NAN; table_index.loads.len()]; table_index.slews.len()];
         let mut edges = [0, 1].map(|_| EdgeTables { delay: empty(), slew: empty(), energy: empty() });
-        for slew in 0..grid.slews.len() {
-            for load in 0..grid.loads.len() {
+        for slew in 0..table_index.slews.len() {
+            for load in 0..table_index.loads.len() {
                 let runs: Vec<(&Transient, &Point)> = plan
                     .transients
                     .iter()
@@ -195,8 +205,8 @@ pub fn assemble(plan: &Plan, measured: &Measured) -> Result<CellFigures> {
                         arc.output,
                         runs.len(),
                         arc.sides.len(),
-                        tidy(grid.slews[slew] * 1e9),
-                        tidy(grid.loads[load] * 1e12)
+                        tidy(table_index.slews[slew] * 1e9),
+                        tidy(table_index.loads[load] * 1e12)
                     ));
                 }
                 for (edge, window) in runs[0].0.windows.iter().enumerate() {
@@ -224,7 +234,7 @@ pub fn assemble(plan: &Plan, measured: &Measured) -> Result<CellFigures> {
         arcs.push(ArcTables { input: arc.input.clone(), output: arc.output.clone(), sense: arc.sense, edges });
     }
     for arc in &arcs {
-        check_tables(arc, grid)?;
+        check_tables(arc, table_index)?;
     }
     let leakage = plan.statics.iter().zip(&measured.leakage).map(|(state, watts)| (state.state.clone(), *watts)).collect();
     Ok(CellFigures { cell: plan.cell.clone(), corner: plan.corner.name.clone(), arcs, capacitance, leakage })
@@ -232,12 +242,12 @@ pub fn assemble(plan: &Plan, measured: &Measured) -> Result<CellFigures> {
 
 // No hole, and no output slew beyond the slew index, so that a cell driven by
 // another never reads its tables past their end.
-pub fn check_tables(arc: &ArcTables, grid: &crate::grid::Grid) -> Result<()> {
+pub fn check_tables(arc: &ArcTables, table_index: &crate::grid::TableIndex) -> Result<()> {
     for (edge, tables) in arc.edges.iter().enumerate() {
         let way = if edge == 1 { "rise" } else { "fall" };
         for (kind, table) in [("delay", &tables.delay), ("slew", &tables.slew), ("energy", &tables.energy)] {
-            if table.len() != grid.slews.len() || table.iter().any(|row| row.len() != grid.loads.len()) {
-                return fail(format!("{} to {} {way} {kind} table is not {} by {}", arc.input, arc.output, grid.slews.len(), grid.loads.len()));
+            if table.len() != table_index.slews.len() || table.iter().any(|row| row.len() != table_index.loads.len()) {
+                return fail(format!("{} to {} {way} {kind} table is not {} by {}", arc.input, arc.output, table_index.slews.len(), table_index.loads.len()));
             }
             for (slew, row) in table.iter().enumerate() {
                 for (load, figure) in row.iter().enumerate() {
@@ -246,8 +256,8 @@ pub fn check_tables(arc: &ArcTables, grid: &crate::grid::Grid) -> Result<()> {
                             "{} to {} {way} {kind} has no value at slew {} ns, load {} pF",
                             arc.input,
                             arc.output,
-                            tidy(grid.slews[slew] * 1e9),
-                            tidy(grid.loads[load] * 1e12)
+                            tidy(table_index.slews[slew] * 1e9),
+                            tidy(table_index.loads[load] * 1e12)
                         ));
                     }
                 }
@@ -255,15 +265,15 @@ pub fn check_tables(arc: &ArcTables, grid: &crate::grid::Grid) -> Result<()> {
         }
         for (slew, row) in tables.slew.iter().enumerate() {
             for (load, figure) in row.iter().enumerate() {
-                if *figure > grid.largest_slew() {
+                if *figure > table_index.largest_slew() {
                     return fail(format!(
                         "{} to {} {way} slew is {:.4} ns at slew {} ns, load {} pF, beyond the slew index's {} ns",
                         arc.input,
                         arc.output,
                         figure * 1e9,
-                        tidy(grid.slews[slew] * 1e9),
-                        tidy(grid.loads[load] * 1e12),
-                        tidy(grid.largest_slew() * 1e9)
+                        tidy(table_index.slews[slew] * 1e9),
+                        tidy(table_index.loads[load] * 1e12),
+                        tidy(table_index.largest_slew() * 1e9)
                     ));
                 }
             }
@@ -277,7 +287,7 @@ mod tests {
     use super::*;
     use crate::catalog::{CellSpec, Output, ROW_POWER};
     use crate::corner::Corner;
-    use crate::grid::Grid;
+    use crate::grid::TableIndex;
     use crate::netlist::Netlist;
     use std::path::{Path, PathBuf};
 
@@ -288,8 +298,8 @@ mod tests {
         Corner { name: "tt".into(), process: "tt".into(), temp: 25.0, vdd: 3.3, params: BTreeMap::new() }
     }
 
-    fn grid() -> Grid {
-        Grid { slews: vec![0.1e-9, 1e-9], loads: vec![1e-15, 10e-15] }
+    fn table_index() -> TableIndex {
+        TableIndex { slews: vec![0.1e-9, 1e-9], loads: vec![1e-15, 10e-15] }
     }
 
     fn make_plan(spec: &CellSpec, ports: &[&str]) -> Plan {
@@ -299,7 +309,7 @@ mod tests {
             ports: ports.iter().map(|port| port.to_string()).collect(),
             devices: 4,
         };
-        deck::plan(spec, &corner(), &netlist, &grid(), Path::new("models.lib")).unwrap()
+        deck::plan(spec, &corner(), &netlist, &table_index(), Path::new("models.lib")).unwrap()
     }
 
     fn inverter() -> Plan {
@@ -321,7 +331,7 @@ mod tests {
                 put("ii", 0.0);
                 put("qvpb", 0.0);
                 put("ivpb", 0.0);
-                let load = grid().loads[run.load] * 3.3;
+                let load = table_index().loads[run.load] * 3.3;
                 put("qvpwr", if window.output_rises { -(load + 10e-15) } else { 2e-15 });
                 put("ivpwr", 0.0);
                 put("ql", if window.output_rises { load } else { -load });
@@ -356,7 +366,7 @@ mod tests {
         let plan = inverter();
         let measured = read(&plan, &values(&plan)).unwrap();
         let point = measured.points.last().unwrap();
-        // Output falls on the first edge: the supply took 2 fC back
+        // Supply takes 2 fC back on the fall
         assert!((point.energy[0] + 3.3 * 2e-15).abs() < 1e-22);
         assert!((point.energy[1] - 3.3 * 10e-15).abs() < 1e-22);
     }
@@ -377,7 +387,7 @@ mod tests {
 
     #[test]
     fn delay_past_its_window_is_refused() {
-        // 102.9 read where 102.9 ps was meant lies far past any window
+        // Seconds where picoseconds were meant
         let plan = inverter();
         let mut outside = values(&plan);
         set(&mut outside, &deck::measure(&plan.transients[1].prefix, "d", 1), 102.9);
@@ -418,9 +428,9 @@ mod tests {
     fn energy_over_a_cycle_must_be_positive() {
         let plan = inverter();
         let run = &plan.transients[0];
-        let load = grid().loads[run.load] * 3.3;
+        let load = table_index().loads[run.load] * 3.3;
         let mut edge = values(&plan);
-        // The fall gives back 2 fC; a rise with 2 fC beyond the load leaves nothing
+        // The fall gives back 2 fC, so a rise of 2 fC beyond the load nets zero.
         set(&mut edge, &deck::measure(&run.prefix, "qvpwr", 1), -(load + 2.01e-15));
         assert!(read(&plan, &edge).is_ok());
         set(&mut edge, &deck::measure(&run.prefix, "qvpwr", 1), -(load + 1.99e-15));
@@ -531,7 +541,7 @@ mod tests {
     #[test]
     fn output_slew_past_the_slew_index_is_refused() {
         let plan = inverter();
-        let largest = grid().largest_slew();
+        let largest = table_index().largest_slew();
         for (factor, ok) in [(0.999, true), (1.001, false)] {
             let mut values = values(&plan);
             set(&mut values, &deck::measure(&plan.transients[3].prefix, "s", 0), largest * factor);
@@ -544,8 +554,8 @@ mod tests {
         let plan = inverter();
         let mut figures = assemble(&plan, &read(&plan, &values(&plan)).unwrap()).unwrap();
         figures.arcs[0].edges[1].energy[1][0] = f64::NAN;
-        assert!(check_tables(&figures.arcs[0], &grid()).is_err());
+        assert!(check_tables(&figures.arcs[0], &table_index()).is_err());
         figures.arcs[0].edges[1].energy[1].pop();
-        assert!(check_tables(&figures.arcs[0], &grid()).is_err());
+        assert!(check_tables(&figures.arcs[0], &table_index()).is_err());
     }
 }

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// run.rs   decks of every cell and corner over a pool of workers
+// run.rs   cell and corner decks over a worker pool
 // ------------------------------------------------------------------------------
 
 use std::path::{Path, PathBuf};
@@ -10,7 +10,7 @@ use crate::catalog::CellSpec;
 use crate::corner::Corner;
 use crate::deck;
 use crate::error::{Error, Result};
-use crate::grid::Grid;
+use crate::grid::TableIndex;
 use crate::measure::{self, CellFigures};
 use crate::netlist::{self, Netlist};
 use crate::ngspice;
@@ -25,13 +25,17 @@ pub struct Job {
 #[derive(Debug, Clone)]
 pub struct Outcome {
     pub figures: CellFigures,
-    // None where no ngspice run was needed
+    // None without an ngspice run
     pub seconds: Option<f64>,
 }
 
 pub fn netlist_path(folder: &Path, cell: &str) -> PathBuf {
     folder.join(format!("{cell}.spice"))
 }
+
+// ------------------------------------------------------------------------------
+// One deck
+// ------------------------------------------------------------------------------
 
 // A cell whose netlist holds no device other than capacitors draws no DC
 // current, so its one state leaks nothing and needs no run.
@@ -45,17 +49,17 @@ fn quiet(job: &Job, netlist: &Netlist) -> Option<CellFigures> {
     })
 }
 
-pub fn characterise(job: &Job, grid: &Grid, models: &Path, folder: &Path) -> Result<Outcome> {
+pub fn characterise(job: &Job, table_index: &TableIndex, models: &Path, folder: &Path) -> Result<Outcome> {
     let place = format!("{} at {}", job.spec.name, job.corner.name);
     let inner = || -> Result<Outcome> {
-        // ngspice runs in the worker's folder, so every path in the deck is whole
+        // Absolute paths for ngspice
         let whole = |path: &Path| std::fs::canonicalize(path).map_err(|error| Error::new(format!("{}: {error}", path.display())));
         let netlist = netlist::read(&whole(&job.netlist)?, job.spec.name)?;
         netlist.check(job.spec)?;
         if let Some(figures) = quiet(job, &netlist) {
             return Ok(Outcome { figures, seconds: None });
         }
-        let plan = deck::plan(job.spec, &job.corner, &netlist, grid, &whole(models)?)?;
+        let plan = deck::plan(job.spec, &job.corner, &netlist, table_index, &whole(models)?)?;
         std::fs::create_dir_all(folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
         let run = ngspice::run(&whole(folder)?, &format!("{}.{}", job.spec.name, job.corner.name), &plan.deck)?;
         let values = ngspice::read_values(&run.text, &plan.expected)?;
@@ -66,13 +70,17 @@ pub fn characterise(job: &Job, grid: &Grid, models: &Path, folder: &Path) -> Res
     inner().map_err(|error| error.context(&place))
 }
 
+// ------------------------------------------------------------------------------
+// Worker pool
+// ------------------------------------------------------------------------------
+
 pub fn default_jobs() -> usize {
     std::thread::available_parallelism().map(usize::from).unwrap_or(1)
 }
 
-// Results in the order of the jobs. After the first error no worker takes a
-// new deck, and every error is returned.
-pub fn run_all(jobs: &[Job], grid: &Grid, models: &Path, work: &Path, workers: usize) -> std::result::Result<Vec<Outcome>, Vec<Error>> {
+// After the first error no worker takes a new deck. Every error is returned,
+// and the results come in job order.
+pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Path, workers: usize) -> std::result::Result<Vec<Outcome>, Vec<Error>> {
     let next = AtomicUsize::new(0);
     let stop = AtomicBool::new(false);
     let results: Mutex<Vec<Option<Result<Outcome>>>> = Mutex::new(vec![None; jobs.len()]);
@@ -87,7 +95,7 @@ pub fn run_all(jobs: &[Job], grid: &Grid, models: &Path, work: &Path, workers: u
                 }
                 let index = next.fetch_add(1, Ordering::SeqCst);
                 let Some(job) = jobs.get(index) else { break };
-                let outcome = characterise(job, grid, models, &folder);
+                let outcome = characterise(job, table_index, models, &folder);
                 match &outcome {
                     Ok(Outcome { seconds: Some(seconds), .. }) => {
                         println!("{:<22} {:<4} {:>7.1} s  worker {worker}", job.spec.name, job.corner.name, seconds)

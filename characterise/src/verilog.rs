@@ -9,7 +9,7 @@ use crate::error::{fail, Result};
 use crate::liberty;
 use crate::logic::{self, Expr};
 
-// The grid point whose delays go into every specify block
+// Specify point of the tables
 pub const SPECIFY_SLEW: f64 = 0.2e-9;
 pub const SPECIFY_LOAD: f64 = 0.012e-12;
 
@@ -53,7 +53,7 @@ pub struct PathDelay {
     pub fall: f64,
 }
 
-// Delays in ns at the named grid point of the library's tables
+// Table delays in ns at one point
 pub fn path_delays(spec: &CellSpec, library: &Group, slew_index: usize, load_index: usize) -> Result<Vec<PathDelay>> {
     let cell = liberty::child(library, "cell", spec.name)?;
     let mut found = Vec::new();

@@ -6,12 +6,12 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-use characterise::catalog::{self, CellSpec, CELLS, LIBRARY};
-use characterise::compare;
+use characterise::catalog::{self, CellSpec, LIBRARY};
+use characterise::compare::{self, Comparison, Side};
 use characterise::corner::{self, Corner};
 use characterise::deck;
 use characterise::error::{fail, write_text, Error, Result};
-use characterise::grid::{tidy, Grid, THRESHOLDS};
+use characterise::grid::{tidy, TableIndex, THRESHOLDS};
 use characterise::lef;
 use characterise::liberty;
 use characterise::measure::CellFigures;
@@ -24,12 +24,13 @@ usage: asterpad-characterise [compare] [options]
 
 Characterises the library's cells at every corner of the limits file and
 writes one Liberty file for each corner and one Verilog model for each cell.
-With compare, characterises the inverter and the kit's hvsbt_inv_x1 at one
-grid point and corner and prints them side by side.
+With compare, prints asterpad__inv_1 beside the kit's hvsbt_inv_x1, and
+asterpad__buf_2 beside hvsbt_inv_x1 driving hvsbt_inv_x2, at one corner,
+input slew and load.
 
 options:
   --limits FILE     corners, from [[corner]]      (signoff/asterpad.limits.toml)
-  --cells LIST      cells, comma-separated        (every cell of the table)
+  --cells LIST      cells, comma-separated        (the whole catalogue)
   --corners LIST    corners, comma-separated      (every corner)
   --netlists DIR    extracted CELL.spice          (build/extracted)
   --lef DIR         CELL.lef, for the area        (build/lef)
@@ -144,7 +145,7 @@ fn header(corner: &Corner) -> String {
 
 fn chosen_cells(names: &[String]) -> Result<Vec<&'static CellSpec>> {
     if names.is_empty() {
-        return Ok(CELLS.iter().collect());
+        return Ok(catalog::all()?.iter().collect());
     }
     names.iter().map(|name| catalog::find(name)).collect()
 }
@@ -159,16 +160,16 @@ fn area(folder: &Path, cell: &str) -> Result<f64> {
 
 fn characterise(options: &Options) -> Result<()> {
     let started = Instant::now();
+    let cells = chosen_cells(&options.cells)?;
     let root = pdk_root()?;
     let models = deck::models(&root);
     if !models.is_file() {
         return fail(format!("{} is missing", models.display()));
     }
     let corners = corner::select(&corner::read_corners(&options.limits)?, &options.corners)?;
-    let cells = chosen_cells(&options.cells)?;
     let areas = cells.iter().map(|spec| area(&options.lef, spec.name)).collect::<Result<Vec<_>>>()?;
-    let grid = Grid::library();
-    grid.check()?;
+    let table_index = TableIndex::library();
+    table_index.check()?;
     let jobs: Vec<Job> = corners
         .iter()
         .flat_map(|corner| {
@@ -176,7 +177,7 @@ fn characterise(options: &Options) -> Result<()> {
         })
         .collect();
     println!("{} decks on {} workers", jobs.len(), options.jobs.min(jobs.len()));
-    let outcomes = match run::run_all(&jobs, &grid, &models, &options.work, options.jobs) {
+    let outcomes = match run::run_all(&jobs, &table_index, &models, &options.work, options.jobs) {
         Ok(outcomes) => outcomes,
         Err(errors) => {
             println!("ngspice starts: {}", ngspice::starts());
@@ -184,7 +185,7 @@ fn characterise(options: &Options) -> Result<()> {
         }
     };
 
-    // Liberty, one file for each corner
+    // Liberty, one file a corner
     let mut typical = None;
     for corner in &corners {
         let entries: Vec<(&CellSpec, f64, CellFigures)> = jobs
@@ -196,7 +197,7 @@ fn characterise(options: &Options) -> Result<()> {
                 (job.spec, areas[index], outcome.figures.clone())
             })
             .collect();
-        let library = liberty::library_group(corner, &grid, LIBRARY, &entries);
+        let library = liberty::library_group(corner, &table_index, LIBRARY, &entries);
         let path = options.lib.join(format!("{}.lib", corner.library_name(LIBRARY)));
         liberty::save(&path, &library, &header(corner))?;
         println!("wrote {}", path.display());
@@ -205,10 +206,10 @@ fn characterise(options: &Options) -> Result<()> {
         }
     }
 
-    // Verilog, delays from the typical corner's Liberty
+    // Verilog from the typical Liberty
     let (corner, path) = typical.expect("a corner");
     let library = liberty::read(&path)?;
-    let (slew_index, load_index) = (grid.slew_index(verilog::SPECIFY_SLEW)?, grid.load_index(verilog::SPECIFY_LOAD)?);
+    let (slew_index, load_index) = (table_index.slew_index(verilog::SPECIFY_SLEW)?, table_index.load_index(verilog::SPECIFY_LOAD)?);
     let source = format!(
         "{}\nat input slew {} ns and load {} pF (row {}, column {})",
         corner.library_name(LIBRARY),
@@ -237,11 +238,23 @@ fn compare_run(options: &Options) -> Result<()> {
     let models = deck::models(&root);
     let corners = corner::read_corners(&options.limits)?;
     let corner = corner::select(&corners, std::slice::from_ref(&options.corner))?.remove(0);
-    let own = catalog::find("asterpad__inv_1")?;
-    let own_area = area(&options.lef, own.name)?;
-    let netlist = run::netlist_path(&options.netlists, own.name);
-    let setting = compare::Setting { corner: &corner, slew: options.slew, load: options.load, models: &models, work: &options.work };
-    let rows = compare::rows((own, &netlist, own_area), &root, &setting)?;
+    let own = |name: &str| -> Result<Side> {
+        let spec = catalog::find(name)?;
+        Ok(Side { label: name.to_string(), spec, netlist: run::netlist_path(&options.netlists, name), area: area(&options.lef, name)? })
+    };
+    let comparisons = [
+        Comparison { own: own("asterpad__inv_1")?, kit: compare::kit_inverter(&root) },
+        Comparison { own: own("asterpad__buf_2")?, kit: compare::kit_buffer(&root, &options.work)? },
+    ];
+    let setting = compare::Setting {
+        corner: &corner,
+        slew: options.slew,
+        load: options.load,
+        models: &models,
+        work: &options.work,
+        jobs: options.jobs,
+    };
+    let rows = compare::rows(&comparisons, &setting)?;
     print!("\n{}", compare::table(&rows, &corner.name, options.slew, options.load));
     println!("\nngspice starts: {}", ngspice::starts());
     Ok(())
