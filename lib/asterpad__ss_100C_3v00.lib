@@ -62,14 +62,14 @@ library ("asterpad__ss_100C_3v00") {
         variable_2 : "total_output_net_capacitance";
     }
     cell ("asterpad__inv_1") {
-        area : 9.768;
-        cell_leakage_power : 0.0813573;
+        area : 5.8608;
+        cell_leakage_power : 0.0689943;
         leakage_power () {
-            value : 0.158009;
+            value : 0.135833;
             when : "!A";
         }
         leakage_power () {
-            value : 0.00470587;
+            value : 0.00215598;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -93,13 +93,13 @@ library ("asterpad__ss_100C_3v00") {
             voltage_name : "VPWR";
         }
         pin ("A") {
-            capacitance : 0.005232;
+            capacitance : 0.003982;
             direction : "input";
-            fall_capacitance : 0.005229;
+            fall_capacitance : 0.003981;
             max_transition : 6.0;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.005232;
+            rise_capacitance : 0.003982;
         }
         pin ("Y") {
             direction : "output";
@@ -112,61 +112,171 @@ library ("asterpad__ss_100C_3v00") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
-                    values ("0.04775, 0.07393, 0.13909, 0.32175, 0.83533, 2.01944", \
-                        "0.06424, 0.08967, 0.15487, 0.33811, 0.85217, 2.03536", \
-                        "0.08466, 0.12438, 0.19590, 0.37873, 0.89297, 2.07609", \
-                        "0.11606, 0.17243, 0.28009, 0.48424, 0.99656, 2.18068", \
-                        "0.16069, 0.24182, 0.39388, 0.69191, 1.24462, 2.42461", \
-                        "0.22772, 0.34743, 0.57171, 1.00186, 1.81037, 3.06582", \
-                        "0.29863, 0.45770, 0.75895, 1.33582, 2.40344, 4.07693");
+                    values ("0.05348, 0.08588, 0.16766, 0.39845, 1.04903, 2.54922", \
+                        "0.07019, 0.10175, 0.18387, 0.41548, 1.06614, 2.56641", \
+                        "0.09564, 0.14089, 0.22521, 0.45655, 1.10774, 2.60804", \
+                        "0.13371, 0.19871, 0.32197, 0.56312, 1.21340, 2.71216", \
+                        "0.19066, 0.28377, 0.45832, 0.79892, 1.46367, 2.96042", \
+                        "0.28322, 0.42084, 0.67707, 1.17025, 2.09237, 3.60756", \
+                        "0.39083, 0.57383, 0.91798, 1.57726, 2.80326, 4.70032");
                 }
                 rise_transition ("delay_template") {
-                    values ("0.03477, 0.06958, 0.16253, 0.42924, 1.18408, 2.92331", \
-                        "0.04241, 0.07083, 0.16239, 0.42942, 1.18354, 2.92683", \
-                        "0.06879, 0.10016, 0.17211, 0.42937, 1.18357, 2.92645", \
-                        "0.10951, 0.15441, 0.24302, 0.45412, 1.18351, 2.92410", \
-                        "0.18989, 0.25207, 0.37007, 0.61366, 1.22859, 2.92715", \
-                        "0.35713, 0.45292, 0.62439, 0.95619, 1.61438, 3.04269", \
-                        "0.59890, 0.72995, 0.96976, 1.40581, 2.24756, 3.65258");
+                    values ("0.04181, 0.08533, 0.20160, 0.53508, 1.47899, 3.65651", \
+                        "0.04722, 0.08544, 0.20165, 0.53570, 1.47825, 3.65490", \
+                        "0.07585, 0.10975, 0.20624, 0.53569, 1.47908, 3.65540", \
+                        "0.11912, 0.17085, 0.26935, 0.54778, 1.47971, 3.65416", \
+                        "0.20397, 0.27361, 0.40955, 0.68663, 1.49677, 3.65666", \
+                        "0.37929, 0.48582, 0.67718, 1.05940, 1.82474, 3.70884", \
+                        "0.62881, 0.77668, 1.04297, 1.53330, 2.50185, 4.19965");
                 }
                 cell_fall ("delay_template") {
-                    values ("0.05434, 0.08444, 0.15837, 0.36418, 0.94228, 2.27497", \
-                        "0.06759, 0.09670, 0.17119, 0.37812, 0.95681, 2.28961", \
-                        "0.08551, 0.12747, 0.20607, 0.41291, 0.99211, 2.32536", \
-                        "0.10951, 0.16816, 0.28219, 0.50564, 1.08293, 2.41558", \
-                        "0.13810, 0.22122, 0.37888, 0.69478, 1.30324, 2.63021", \
-                        "0.16676, 0.28748, 0.51568, 0.96143, 1.81947, 3.20238", \
-                        "0.17552, 0.33433, 0.63729, 1.22790, 2.33980, 4.12889");
+                    values ("0.06014, 0.09629, 0.18688, 0.44187, 1.15970, 2.81519", \
+                        "0.07287, 0.10854, 0.19990, 0.45585, 1.17408, 2.82985", \
+                        "0.09374, 0.14158, 0.23440, 0.49052, 1.20927, 2.86522", \
+                        "0.11938, 0.18686, 0.31771, 0.58176, 1.29910, 2.95454", \
+                        "0.14814, 0.24334, 0.42450, 0.78718, 1.51558, 3.16636", \
+                        "0.17038, 0.30868, 0.57013, 1.08250, 2.06703, 3.72814", \
+                        "0.16124, 0.34515, 0.69220, 1.36745, 2.65051, 4.69119");
                 }
                 fall_transition ("delay_template") {
-                    values ("0.03400, 0.06996, 0.16586, 0.44162, 1.21964, 3.01800", \
-                        "0.03882, 0.07015, 0.16575, 0.44162, 1.22098, 3.01921", \
-                        "0.06427, 0.09569, 0.17254, 0.44162, 1.22103, 3.01894", \
-                        "0.10774, 0.15230, 0.24049, 0.46151, 1.22052, 3.01935", \
-                        "0.19121, 0.25386, 0.37195, 0.61716, 1.25799, 3.01876", \
-                        "0.36351, 0.46120, 0.63482, 0.96850, 1.63520, 3.11885", \
-                        "0.61027, 0.74597, 0.99034, 1.43210, 2.27891, 3.70645");
+                    values ("0.04139, 0.08616, 0.20572, 0.54926, 1.51943, 3.75915", \
+                        "0.04494, 0.08617, 0.20573, 0.54924, 1.51999, 3.75912", \
+                        "0.07208, 0.10768, 0.20901, 0.54938, 1.52015, 3.75968", \
+                        "0.11773, 0.17022, 0.27095, 0.55965, 1.51937, 3.76056", \
+                        "0.20419, 0.27599, 0.41524, 0.69911, 1.53704, 3.76155", \
+                        "0.38034, 0.49181, 0.68922, 1.08147, 1.86595, 3.80799", \
+                        "0.62884, 0.78378, 1.05997, 1.56626, 2.56337, 4.30353");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_template") {
-                    values ("0.038417, 0.039929, 0.041115, 0.041733, 0.041979, 0.049779", \
-                        "0.037921, 0.038860, 0.040202, 0.041263, 0.044001, 0.044353", \
-                        "0.039998, 0.039710, 0.040011, 0.041838, 0.042584, 0.042752", \
-                        "0.048281, 0.046395, 0.044188, 0.042628, 0.042155, 0.042581", \
-                        "0.070708, 0.067118, 0.061158, 0.053677, 0.047824, 0.045005", \
-                        "0.131697, 0.125728, 0.114526, 0.097003, 0.076640, 0.061675", \
-                        "0.235041, 0.227451, 0.212165, 0.183920, 0.144380, 0.107906");
+                    values ("0.030406, 0.031521, 0.032303, 0.032689, 0.032845, 0.036779", \
+                        "0.029829, 0.030659, 0.031671, 0.032388, 0.032721, 0.035005", \
+                        "0.031162, 0.031034, 0.031411, 0.032096, 0.033190, 0.033488", \
+                        "0.037253, 0.035707, 0.034082, 0.033128, 0.033217, 0.033172", \
+                        "0.054326, 0.050929, 0.046009, 0.040680, 0.036672, 0.034734", \
+                        "0.101474, 0.095827, 0.086001, 0.071444, 0.056031, 0.045464", \
+                        "0.181816, 0.174563, 0.160416, 0.135718, 0.103856, 0.076583");
                 }
                 fall_power ("energy_template") {
-                    values ("-0.014144, -0.012369, -0.010914, -0.010170, -0.009878, -0.009779", \
-                        "-0.015294, -0.013925, -0.012117, -0.010754, -0.010107, -0.009875", \
-                        "-0.013968, -0.013824, -0.012878, -0.011434, -0.010446, -0.010027", \
-                        "-0.006266, -0.007949, -0.009639, -0.010381, -0.010196, -0.009956", \
-                        "0.015828, 0.011960, 0.006109, -0.000535, -0.005394, -0.007710", \
-                        "0.076549, 0.070327, 0.058853, 0.041004, 0.021459, 0.007556", \
-                        "0.179863, 0.171896, 0.155924, 0.126601, 0.086723, 0.051228");
+                    values ("-0.007623, -0.006372, -0.005440, -0.004979, -0.004798, -0.004737", \
+                        "-0.008676, -0.007557, -0.006253, -0.005352, -0.004945, -0.004797", \
+                        "-0.007913, -0.007693, -0.006862, -0.005815, -0.005159, -0.004892", \
+                        "-0.002248, -0.003566, -0.004770, -0.005168, -0.005001, -0.004842", \
+                        "0.014622, 0.011327, 0.006623, 0.001607, -0.001816, -0.003374", \
+                        "0.061645, 0.056119, 0.046245, 0.031811, 0.016888, 0.006872", \
+                        "0.142039, 0.134829, 0.120706, 0.095844, 0.064067, 0.037236");
+                }
+            }
+        }
+    }
+    cell ("asterpad__buf_2") {
+        area : 13.6752;
+        cell_leakage_power : 0.206081;
+        leakage_power () {
+            value : 0.139973;
+            when : "!A";
+        }
+        leakage_power () {
+            value : 0.272189;
+            when : "A";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.00416;
+            direction : "input";
+            fall_capacitance : 0.00416;
+            max_transition : 6.0;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.00416;
+        }
+        pin ("X") {
+            direction : "output";
+            function : "A";
+            max_capacitance : 0.25;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+                cell_rise ("delay_template") {
+                    values ("0.19021, 0.21624, 0.26953, 0.39303, 0.72037, 1.47121", \
+                        "0.20238, 0.22837, 0.28156, 0.40504, 0.73256, 1.48304", \
+                        "0.23743, 0.26315, 0.31591, 0.43926, 0.76704, 1.51828", \
+                        "0.30885, 0.33623, 0.39180, 0.51648, 0.84387, 1.59496", \
+                        "0.40068, 0.43133, 0.49311, 0.62445, 0.95320, 1.70379", \
+                        "0.52893, 0.56541, 0.63770, 0.78690, 1.12216, 1.87229", \
+                        "0.63712, 0.67956, 0.76369, 0.93614, 1.29754, 2.06412");
+                }
+                rise_transition ("delay_template") {
+                    values ("0.05268, 0.07571, 0.12920, 0.28622, 0.75366, 1.84231", \
+                        "0.05269, 0.07570, 0.12924, 0.28662, 0.75318, 1.84260", \
+                        "0.05286, 0.07599, 0.12960, 0.28674, 0.75386, 1.84199", \
+                        "0.06457, 0.08765, 0.13971, 0.29039, 0.75392, 1.84343", \
+                        "0.08439, 0.10805, 0.16150, 0.30527, 0.75745, 1.84346", \
+                        "0.12382, 0.14859, 0.20545, 0.34514, 0.77440, 1.84760", \
+                        "0.17382, 0.20125, 0.26157, 0.40891, 0.82450, 1.87692");
+                }
+                cell_fall ("delay_template") {
+                    values ("0.18861, 0.21605, 0.27355, 0.40977, 0.77176, 1.60039", \
+                        "0.20434, 0.23169, 0.28903, 0.42528, 0.78734, 1.61621", \
+                        "0.24595, 0.27293, 0.32974, 0.46592, 0.82829, 1.65752", \
+                        "0.33243, 0.36039, 0.41895, 0.55565, 0.91781, 1.74717", \
+                        "0.45602, 0.48674, 0.54949, 0.69059, 1.05479, 1.88332", \
+                        "0.65846, 0.69487, 0.76724, 0.92077, 1.28835, 2.11778", \
+                        "0.88373, 0.92617, 1.01030, 1.18450, 1.57267, 2.41571");
+                }
+                fall_transition ("delay_template") {
+                    values ("0.04984, 0.07330, 0.12913, 0.29277, 0.77405, 1.89243", \
+                        "0.04981, 0.07329, 0.12910, 0.29264, 0.77358, 1.89391", \
+                        "0.05002, 0.07365, 0.12957, 0.29281, 0.77442, 1.89275", \
+                        "0.05968, 0.08321, 0.13767, 0.29578, 0.77403, 1.89362", \
+                        "0.07848, 0.10188, 0.15592, 0.30869, 0.77884, 1.89427", \
+                        "0.11612, 0.14121, 0.19699, 0.34140, 0.79309, 1.90003", \
+                        "0.16433, 0.19227, 0.25258, 0.39927, 0.83951, 1.92665");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("energy_template") {
+                    values ("0.050008, 0.050088, 0.051395, 0.053337, 0.054529, 0.054994", \
+                        "0.048789, 0.048840, 0.050073, 0.052024, 0.053255, 0.053737", \
+                        "0.048561, 0.048385, 0.049198, 0.051010, 0.052486, 0.053124", \
+                        "0.055507, 0.054143, 0.053512, 0.054202, 0.055558, 0.056384", \
+                        "0.076157, 0.073048, 0.070404, 0.069072, 0.069412, 0.070144", \
+                        "0.134406, 0.128743, 0.122256, 0.117095, 0.114428, 0.113949", \
+                        "0.232388, 0.224981, 0.213777, 0.203526, 0.196372, 0.193333");
+                }
+                fall_power ("energy_template") {
+                    values ("0.082288, 0.083003, 0.085131, 0.087788, 0.089381, 0.089994", \
+                        "0.081415, 0.082062, 0.084083, 0.086756, 0.088410, 0.089057", \
+                        "0.081380, 0.081737, 0.083297, 0.085919, 0.088658, 0.088744", \
+                        "0.087818, 0.087046, 0.087152, 0.088790, 0.091270, 0.092420", \
+                        "0.107639, 0.105185, 0.103342, 0.102801, 0.104254, 0.105528", \
+                        "0.164247, 0.159154, 0.153709, 0.149502, 0.147846, 0.148181", \
+                        "0.260910, 0.253961, 0.243927, 0.234865, 0.228695, 0.226581");
                 }
             }
         }

@@ -31,7 +31,7 @@ module asterpad__inv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.16065, 0.16134);
+        (A => Y) = (0.18406, 0.18032);
     endspecify
 endmodule
 `endcelldefine
