@@ -233,16 +233,18 @@ pub fn assemble(plan: &Plan, measured: &Measured) -> Result<CellFigures> {
         }
         arcs.push(ArcTables { input: arc.input.clone(), output: arc.output.clone(), sense: arc.sense, edges });
     }
+    let ceiling = crate::grid::TableIndex::library().largest_slew();
     for arc in &arcs {
-        check_tables(arc, table_index)?;
+        check_tables(arc, table_index, ceiling)?;
     }
     let leakage = plan.statics.iter().zip(&measured.leakage).map(|(state, watts)| (state.state.clone(), *watts)).collect();
     Ok(CellFigures { cell: plan.cell.clone(), corner: plan.corner.name.clone(), arcs, capacitance, leakage })
 }
 
-// No hole, and no output slew beyond the slew index, so that a cell driven by
-// another never reads its tables past their end.
-pub fn check_tables(arc: &ArcTables, table_index: &crate::grid::TableIndex) -> Result<()> {
+// No hole, and no output slew beyond the library's largest input slew, so that
+// a cell driven by another never reads its tables past their end. The ceiling
+// is the library's even where a deck runs other points (the kit comparison).
+pub fn check_tables(arc: &ArcTables, table_index: &crate::grid::TableIndex, ceiling: f64) -> Result<()> {
     for (edge, tables) in arc.edges.iter().enumerate() {
         let way = if edge == 1 { "rise" } else { "fall" };
         for (kind, table) in [("delay", &tables.delay), ("slew", &tables.slew), ("energy", &tables.energy)] {
@@ -265,15 +267,15 @@ pub fn check_tables(arc: &ArcTables, table_index: &crate::grid::TableIndex) -> R
         }
         for (slew, row) in tables.slew.iter().enumerate() {
             for (load, figure) in row.iter().enumerate() {
-                if *figure > table_index.largest_slew() {
+                if *figure > ceiling {
                     return fail(format!(
-                        "{} to {} {way} slew is {:.4} ns at slew {} ns, load {} pF, beyond the slew index's {} ns",
+                        "{} to {} {way} slew is {:.4} ns at slew {} ns, load {} pF, beyond the library's largest slew of {} ns",
                         arc.input,
                         arc.output,
                         figure * 1e9,
                         tidy(table_index.slews[slew] * 1e9),
                         tidy(table_index.loads[load] * 1e12),
-                        tidy(table_index.largest_slew() * 1e9)
+                        tidy(ceiling * 1e9)
                     ));
                 }
             }
@@ -539,13 +541,14 @@ mod tests {
     }
 
     #[test]
-    fn output_slew_past_the_slew_index_is_refused() {
+    fn output_slew_past_the_library_index_is_refused() {
         let plan = inverter();
-        let largest = table_index().largest_slew();
+        let figures = assemble(&plan, &read(&plan, &values(&plan)).unwrap()).unwrap();
+        let ceiling = TableIndex::library().largest_slew();
         for (factor, ok) in [(0.999, true), (1.001, false)] {
-            let mut values = values(&plan);
-            set(&mut values, &deck::measure(&plan.transients[3].prefix, "s", 0), largest * factor);
-            assert_eq!(assemble(&plan, &read(&plan, &values).unwrap()).is_ok(), ok, "{factor}");
+            let mut arc = figures.arcs[0].clone();
+            arc.edges[0].slew[1][1] = ceiling * factor;
+            assert_eq!(check_tables(&arc, &table_index(), ceiling).is_ok(), ok, "{factor}");
         }
     }
 
@@ -554,8 +557,9 @@ mod tests {
         let plan = inverter();
         let mut figures = assemble(&plan, &read(&plan, &values(&plan)).unwrap()).unwrap();
         figures.arcs[0].edges[1].energy[1][0] = f64::NAN;
-        assert!(check_tables(&figures.arcs[0], &table_index()).is_err());
+        let ceiling = TableIndex::library().largest_slew();
+        assert!(check_tables(&figures.arcs[0], &table_index(), ceiling).is_err());
         figures.arcs[0].edges[1].energy[1].pop();
-        assert!(check_tables(&figures.arcs[0], &table_index()).is_err());
+        assert!(check_tables(&figures.arcs[0], &table_index(), ceiling).is_err());
     }
 }
