@@ -397,7 +397,7 @@ mod tests {
         let spec = crate::catalog::find("asterpad__inv_1").unwrap();
         let plan = plan(spec, &corner(), &inverter(), &Grid::library(), Path::new("models.lib")).unwrap();
         let light = plan.transients.iter().find(|run| run.slew == 0 && run.load == 0).unwrap();
-        let heavy = plan.transients.iter().find(|run| run.slew == 0 && run.load == 5).unwrap();
+        let heavy = plan.transients.iter().find(|run| run.slew == 0 && run.load == plan.grid.loads.len() - 1).unwrap();
         assert!(heavy.stop > 10.0 * light.stop);
     }
 

@@ -26,8 +26,16 @@ impl Thresholds {
 // The inverter's 20 to 80 % output slew at ss (100 C, 3.00 V) is about
 // 12 ns/pF, so 0.25 pF gives some 3.5 ns with the slowest input; the slew
 // index reaches 6 ns to hold it.
-pub const SLEWS_NS: [f64; 7] = [0.03, 0.08, 0.2, 0.5, 1.2, 3.0, 6.0];
-pub const LOADS_PF: [f64; 6] = [0.001, 0.004, 0.012, 0.035, 0.1, 0.25];
+//
+// The points are spaced so that the bilinear value at the centre of every
+// grid cell lies within 3 % or 2 ps of ngspice. With the schematic inv_1 and
+// buf_2 at tt and ss the worst centre reached 0.94 of that bound (the
+// inverter's fall delay at tt), and the best grids of 10 by 9 and 9 by 10
+// points that were run went just past it. 0.2 ns and 12 fF must stay points,
+// because the Verilog specify blocks and the kit comparison read the tables
+// there.
+pub const SLEWS_NS: [f64; 10] = [0.03, 0.0647, 0.125, 0.2, 0.438, 0.887, 1.65, 2.78, 4.29, 6.0];
+pub const LOADS_PF: [f64; 10] = [0.001, 0.00179, 0.00273, 0.00393, 0.00642, 0.012, 0.0233, 0.0479, 0.106, 0.25];
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
@@ -96,12 +104,21 @@ fn listed(index: &[f64], scale: f64) -> String {
 mod tests {
     use super::*;
 
+    // Every point is a transient of every deck
     #[test]
     fn library_grid_is_sound() {
         let grid = Grid::library();
         grid.check().unwrap();
-        assert!((5..=7).contains(&grid.slews.len()));
-        assert!((5..=7).contains(&grid.loads.len()));
+        assert!((9..=11).contains(&grid.slews.len()));
+        assert!((9..=11).contains(&grid.loads.len()));
+        assert!(grid.slews.len() * grid.loads.len() <= 100);
+    }
+
+    #[test]
+    fn specify_point_is_on_the_grid() {
+        let grid = Grid::library();
+        assert!(grid.slew_index(crate::verilog::SPECIFY_SLEW).is_ok());
+        assert!(grid.load_index(crate::verilog::SPECIFY_LOAD).is_ok());
     }
 
     #[test]
@@ -112,10 +129,10 @@ mod tests {
     #[test]
     fn grid_points_are_found_and_others_refused() {
         let grid = Grid::library();
-        assert_eq!(grid.slew_index(0.2e-9).unwrap(), 2);
+        assert_eq!(grid.slew_index(0.2e-9).unwrap(), 3);
         assert!(grid.slew_index(0.2001e-9).is_err());
         assert!(grid.slew_index(6.01e-9).is_err());
-        assert_eq!(grid.load_index(0.25e-12).unwrap(), 5);
+        assert_eq!(grid.load_index(0.25e-12).unwrap(), 9);
         assert!(grid.load_index(0.26e-12).is_err());
     }
 

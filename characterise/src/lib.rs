@@ -8,6 +8,7 @@ pub mod corner;
 pub mod deck;
 pub mod error;
 pub mod grid;
+pub mod interpolation;
 pub mod lef;
 pub mod liberty;
 pub mod logic;

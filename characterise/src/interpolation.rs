@@ -1,0 +1,324 @@
+// ------------------------------------------------------------------------------
+// interpolation.rs   bilinear error at the centre of every grid cell
+// ------------------------------------------------------------------------------
+
+use crate::error::{fail, Result};
+use crate::grid::{tidy, Grid};
+use crate::measure::Table;
+
+// Bound at a centre: this share of ngspice's figure, or the floor, whichever
+// is larger. The floor is needed where a delay crosses zero, at long slews
+// and small loads, because no share of a figure near zero can hold there.
+pub const SHARE: f64 = 0.03;
+pub const FLOOR: f64 = 2e-12;
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Centre {
+    // Grid cell between slews slew, slew + 1 and loads load, load + 1
+    pub slew: usize,
+    pub load: usize,
+    pub bilinear: f64,
+    pub simulated: f64,
+}
+
+impl Centre {
+    pub fn error(&self) -> f64 {
+        (self.bilinear - self.simulated).abs()
+    }
+
+    pub fn bound(&self) -> f64 {
+        (SHARE * self.simulated.abs()).max(FLOOR)
+    }
+
+    // Error over bound; above 1 the centre fails
+    pub fn ratio(&self) -> f64 {
+        self.error() / self.bound()
+    }
+
+    pub fn holds(&self) -> bool {
+        self.error() <= self.bound()
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Grid of centres
+// ------------------------------------------------------------------------------
+
+fn midpoints(index: &[f64]) -> Vec<f64> {
+    index.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect()
+}
+
+pub fn centres_of(grid: &Grid) -> Result<Grid> {
+    grid.check()?;
+    if grid.slews.len() < 2 || grid.loads.len() < 2 {
+        return fail(format!("a grid of {} slews by {} loads has no grid cell", grid.slews.len(), grid.loads.len()));
+    }
+    Ok(Grid { slews: midpoints(&grid.slews), loads: midpoints(&grid.loads) })
+}
+
+// ------------------------------------------------------------------------------
+// Bilinear value
+// ------------------------------------------------------------------------------
+
+fn bracket(index: &[f64], value: f64) -> (usize, f64) {
+    let below = index.windows(2).position(|pair| value <= pair[1]).unwrap_or(index.len() - 2);
+    let share = (value - index[below]) / (index[below + 1] - index[below]);
+    (below, share)
+}
+
+// The table's value at (slew, load) by straight lines in both indices, as a
+// timing tool reads a Liberty table
+pub fn bilinear(grid: &Grid, table: &Table, slew: f64, load: f64) -> f64 {
+    let (row, down) = bracket(&grid.slews, slew);
+    let (column, across) = bracket(&grid.loads, load);
+    let near = table[row][column] * (1.0 - across) + table[row][column + 1] * across;
+    let far = table[row + 1][column] * (1.0 - across) + table[row + 1][column + 1] * across;
+    near * (1.0 - down) + far * down
+}
+
+// ------------------------------------------------------------------------------
+// Comparison
+// ------------------------------------------------------------------------------
+
+fn shape(name: &str, what: &str, table: &Table, rows: usize, columns: usize) -> Result<()> {
+    if table.len() != rows || table.iter().any(|row| row.len() != columns) {
+        let found = table.iter().map(|row| row.len().to_string()).collect::<Vec<_>>().join(", ");
+        return fail(format!("{name}: the {what} table is not {rows} by {columns} (rows of [{found}])"));
+    }
+    for (slew, row) in table.iter().enumerate() {
+        if let Some(load) = row.iter().position(|value| !value.is_finite()) {
+            return fail(format!("{name}: the {what} table has no figure at slew {slew}, load {load}"));
+        }
+    }
+    Ok(())
+}
+
+// Every centre, by slew and then load. The points table is [slew][load] on
+// the grid and the simulated one [slew][load] on its centres.
+pub fn compare(name: &str, grid: &Grid, points: &Table, simulated: &Table) -> Result<Vec<Centre>> {
+    let centres = centres_of(grid).map_err(|error| error.context(name))?;
+    shape(name, "grid", points, grid.slews.len(), grid.loads.len())?;
+    shape(name, "centre", simulated, centres.slews.len(), centres.loads.len())?;
+    let mut found = Vec::new();
+    for (slew, at_slew) in centres.slews.iter().enumerate() {
+        for (load, at_load) in centres.loads.iter().enumerate() {
+            found.push(Centre { slew, load, bilinear: bilinear(grid, points, *at_slew, *at_load), simulated: simulated[slew][load] });
+        }
+    }
+    Ok(found)
+}
+
+// The centre with the largest error over its bound, the first of equals
+pub fn worst(centres: &[Centre]) -> Option<Centre> {
+    let mut found: Option<Centre> = None;
+    for centre in centres {
+        if found.is_none_or(|best| centre.ratio() > best.ratio()) {
+            found = Some(*centre);
+        }
+    }
+    found
+}
+
+pub fn describe(grid: &Grid, centre: &Centre) -> String {
+    format!(
+        "slew {} to {} ns by load {} to {} pF: bilinear {:.2} ps, ngspice {:.2} ps, off by {:.2} ps against a bound of {:.2} ps",
+        tidy(grid.slews[centre.slew] * 1e9),
+        tidy(grid.slews[centre.slew + 1] * 1e9),
+        tidy(grid.loads[centre.load] * 1e12),
+        tidy(grid.loads[centre.load + 1] * 1e12),
+        centre.bilinear * 1e12,
+        centre.simulated * 1e12,
+        centre.error() * 1e12,
+        centre.bound() * 1e12
+    )
+}
+
+// The worst centre when every centre holds its bound
+pub fn check(name: &str, grid: &Grid, points: &Table, simulated: &Table) -> Result<Centre> {
+    let centres = compare(name, grid, points, simulated)?;
+    let worst = worst(&centres).expect("a checked grid has a centre");
+    let outside = centres.iter().filter(|centre| !centre.holds()).count();
+    if outside > 0 {
+        return fail(format!(
+            "{name}: {outside} of {} centres lie outside {} % or {} ps of ngspice; the worst, at {}",
+            centres.len(),
+            SHARE * 100.0,
+            FLOOR * 1e12,
+            describe(grid, &worst)
+        ));
+    }
+    Ok(worst)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const PS: f64 = 1e-12;
+
+    fn grid() -> Grid {
+        Grid { slews: vec![0.1e-9, 1e-9, 3e-9], loads: vec![1e-15, 10e-15, 100e-15] }
+    }
+
+    // Points of a plane, whose bilinear value at a centre is exact
+    fn plane() -> Table {
+        let grid = grid();
+        grid.slews.iter().map(|slew| grid.loads.iter().map(|load| 100.0 * PS + 0.05 * slew + 2000.0 * load).collect()).collect()
+    }
+
+    fn exact() -> Table {
+        let centres = centres_of(&grid()).unwrap();
+        centres.slews.iter().map(|slew| centres.loads.iter().map(|load| 100.0 * PS + 0.05 * slew + 2000.0 * load).collect()).collect()
+    }
+
+    // Simulated centres with one of them moved to the given value
+    fn moved(slew: usize, load: usize, value: f64) -> Table {
+        let mut table = exact();
+        table[slew][load] = value;
+        table
+    }
+
+    #[test]
+    fn centres_are_midpoints() {
+        let centres = centres_of(&grid()).unwrap();
+        assert_eq!(centres.slews.len(), 2);
+        assert!((centres.slews[1] - 2e-9).abs() < 1e-21);
+        assert!((centres.loads[0] - 5.5e-15).abs() < 1e-27);
+    }
+
+    #[test]
+    fn plane_is_exact() {
+        let worst = check("plane", &grid(), &plane(), &exact()).unwrap();
+        assert!(worst.error() < 1e-6 * PS, "{worst:?}");
+    }
+
+    #[test]
+    fn share_bound_just_past_and_just_inside() {
+        let bilinear = exact()[1][1];
+        // ngspice at s gives an error of |b - s| against 3 % of s
+        let edge = bilinear / (1.0 + SHARE);
+        assert!(edge * SHARE > FLOOR);
+        assert!(check("share", &grid(), &plane(), &moved(1, 1, edge * 1.0001)).is_ok());
+        let error = check("share", &grid(), &plane(), &moved(1, 1, edge * 0.9999)).unwrap_err();
+        assert!(error.0.starts_with("share: 1 of 4 centres") && error.0.contains("slew 1 to 3 ns by load 0.01 to 0.1 pF"), "{error}");
+    }
+
+    #[test]
+    fn floor_just_past_and_just_inside() {
+        let mut points = plane();
+        let mut simulated = exact();
+        // A small figure, where 3 % is far below the floor
+        for row in points.iter_mut() {
+            for value in row.iter_mut() {
+                *value = 10.0 * PS;
+            }
+        }
+        for row in simulated.iter_mut() {
+            for value in row.iter_mut() {
+                *value = 10.0 * PS;
+            }
+        }
+        simulated[0][1] = 10.0 * PS + 1.99 * PS;
+        assert!(check("floor", &grid(), &points, &simulated).is_ok());
+        simulated[0][1] = 10.0 * PS - 1.99 * PS;
+        assert!(check("floor", &grid(), &points, &simulated).is_ok());
+        simulated[0][1] = 10.0 * PS + 2.01 * PS;
+        assert!(check("floor", &grid(), &points, &simulated).is_err());
+        simulated[0][1] = 10.0 * PS - 2.01 * PS;
+        assert!(check("floor", &grid(), &points, &simulated).is_err());
+    }
+
+    #[test]
+    fn delay_across_zero_holds_only_the_floor() {
+        // Corners 25.4, 126.4, -68.2 and 64.3 ps, whose mean is 37 ps
+        let grid = Grid { slews: vec![3e-9, 6e-9], loads: vec![1e-15, 4e-15] };
+        let points = vec![vec![25.4 * PS, 126.4 * PS], vec![-68.2 * PS, 64.3 * PS]];
+        let centre = compare("zero", &grid, &points, &vec![vec![37.0 * PS]]).unwrap()[0];
+        assert!((centre.bilinear - 36.975 * PS).abs() < 1e-6 * PS);
+        assert!(check("zero", &grid, &points, &vec![vec![38.9 * PS]]).is_ok());
+        assert!(check("zero", &grid, &points, &vec![vec![44.9 * PS]]).is_err());
+
+        // Near zero the bound is the floor alone, whatever the sign
+        let flat = vec![vec![-PS, PS], vec![-PS, PS]];
+        assert!(check("zero", &grid, &flat, &vec![vec![-1.9 * PS]]).is_ok());
+        assert!(check("zero", &grid, &flat, &vec![vec![-2.1 * PS]]).is_err());
+        assert!(check("zero", &grid, &flat, &vec![vec![2.1 * PS]]).is_err());
+    }
+
+    #[test]
+    fn worst_is_found_in_either_order() {
+        let small = Centre { slew: 0, load: 0, bilinear: 101.0 * PS, simulated: 100.0 * PS };
+        let large = Centre { slew: 1, load: 1, bilinear: 102.0 * PS, simulated: 100.0 * PS };
+        assert_eq!(worst(&[small, large]).unwrap(), large);
+        assert_eq!(worst(&[large, small]).unwrap(), large);
+        assert_eq!(worst(&[]), None);
+
+        // By error over bound: 3 ps of 500 ps is less than 2.5 ps of 10 ps
+        let wide = Centre { slew: 0, load: 1, bilinear: 503.0 * PS, simulated: 500.0 * PS };
+        let narrow = Centre { slew: 1, load: 0, bilinear: 12.5 * PS, simulated: 10.0 * PS };
+        assert_eq!(worst(&[wide, narrow]).unwrap(), narrow);
+        assert_eq!(worst(&[narrow, wide]).unwrap(), narrow);
+    }
+
+    #[test]
+    fn check_reports_the_worst_whichever_comes_first() {
+        let bilinear = exact();
+        let cell = |simulated: &Table| {
+            let worst = check("x", &grid(), &plane(), simulated).unwrap();
+            (worst.slew, worst.load)
+        };
+        let mut both = moved(0, 0, bilinear[0][0] * 1.02);
+        both[1][1] = bilinear[1][1] * 1.01;
+        assert_eq!(cell(&both), (0, 0));
+        let mut both = moved(1, 1, bilinear[1][1] * 1.02);
+        both[0][0] = bilinear[0][0] * 1.01;
+        assert_eq!(cell(&both), (1, 1));
+
+        // Two centres outside: the message names the worse
+        let mut outside = moved(0, 0, bilinear[0][0] * 1.05);
+        outside[1][0] = bilinear[1][0] * 1.20;
+        let error = check("x", &grid(), &plane(), &outside).unwrap_err();
+        assert!(error.0.contains("2 of 4") && error.0.contains("slew 1 to 3 ns by load 0.001 to 0.01 pF"), "{error}");
+        let mut outside = moved(0, 0, bilinear[0][0] * 1.20);
+        outside[1][0] = bilinear[1][0] * 1.05;
+        let error = check("x", &grid(), &plane(), &outside).unwrap_err();
+        assert!(error.0.contains("slew 0.1 to 1 ns by load 0.001 to 0.01 pF"), "{error}");
+    }
+
+    #[test]
+    fn mis_sized_tables_are_refused() {
+        let mut short_row = plane();
+        short_row[1].pop();
+        assert!(check("x", &grid(), &short_row, &exact()).is_err());
+        let mut extra_row = plane();
+        extra_row.push(vec![0.0; 3]);
+        assert!(check("x", &grid(), &extra_row, &exact()).is_err());
+        assert!(check("x", &grid(), &plane(), &plane()).is_err());
+        let mut short_centres = exact();
+        short_centres.pop();
+        let error = check("x", &grid(), &plane(), &short_centres).unwrap_err();
+        assert!(error.0.contains("centre table is not 2 by 2"), "{error}");
+    }
+
+    #[test]
+    fn empty_tables_and_grids_are_refused() {
+        assert!(check("x", &grid(), &vec![], &exact()).is_err());
+        assert!(check("x", &grid(), &plane(), &vec![]).is_err());
+        assert!(check("x", &grid(), &vec![vec![]; 3], &exact()).is_err());
+        let single = Grid { slews: vec![1e-9], loads: vec![1e-15, 2e-15] };
+        assert!(check("x", &single, &vec![vec![1.0, 2.0]], &vec![]).is_err());
+        let empty = Grid { slews: vec![], loads: vec![] };
+        assert!(check("x", &empty, &vec![], &vec![]).is_err());
+    }
+
+    #[test]
+    fn missing_figures_are_refused() {
+        for bad in [f64::NAN, f64::INFINITY] {
+            let mut points = plane();
+            points[2][0] = bad;
+            let error = check("x", &grid(), &points, &exact()).unwrap_err();
+            assert!(error.0.contains("grid table has no figure at slew 2, load 0"), "{error}");
+            assert!(check("x", &grid(), &plane(), &moved(0, 1, bad)).is_err());
+        }
+    }
+}
