@@ -547,5 +547,7 @@ the routed block and the flip-flop, which come later.
      - medium
      - The unit is N 0.6/P 1.5 at L 0.5 um in 3 sites, balanced at tt,
        0.2 ns and 12 fF, with its ratio at ss and ff given at that point.
-     - The inv_1 rows of the kit comparison at tt, ss and ff, and the test
+     - The test unit_inverter_is_balanced_at_tt
+       (characterise/tests/balance.rs) on the shipped tt Liberty, the inv_1
+       rows of the kit comparison at tt, ss and ff, and the test
        unit_inverter_has_the_planned_devices in cells/tests/row_cells.rs.

@@ -50,14 +50,14 @@ library ("asterpad__ss_100C_3v00") {
         voltage : 3.0;
     }
     lu_table_template ("delay_template") {
-        index_1 ("0.03000, 0.08000, 0.20000, 0.50000, 1.20000, 3.00000, 6.00000");
-        index_2 ("0.00100, 0.00400, 0.01200, 0.03500, 0.10000, 0.25000");
+        index_1 ("0.03000, 0.06470, 0.12500, 0.20000, 0.43800, 0.88700, 1.65000, 2.78000, 4.29000, 6.00000");
+        index_2 ("0.00100, 0.00179, 0.00273, 0.00393, 0.00642, 0.01200, 0.02330, 0.04790, 0.10600, 0.25000");
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
     }
     power_lut_template ("energy_template") {
-        index_1 ("0.03000, 0.08000, 0.20000, 0.50000, 1.20000, 3.00000, 6.00000");
-        index_2 ("0.00100, 0.00400, 0.01200, 0.03500, 0.10000, 0.25000");
+        index_1 ("0.03000, 0.06470, 0.12500, 0.20000, 0.43800, 0.88700, 1.65000, 2.78000, 4.29000, 6.00000");
+        index_2 ("0.00100, 0.00179, 0.00273, 0.00393, 0.00642, 0.01200, 0.02330, 0.04790, 0.10600, 0.25000");
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
     }
@@ -112,61 +112,79 @@ library ("asterpad__ss_100C_3v00") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
-                    values ("0.05348, 0.08588, 0.16766, 0.39845, 1.04903, 2.54922", \
-                        "0.07019, 0.10175, 0.18387, 0.41548, 1.06614, 2.56641", \
-                        "0.09564, 0.14089, 0.22521, 0.45655, 1.10774, 2.60804", \
-                        "0.13371, 0.19871, 0.32197, 0.56312, 1.21340, 2.71216", \
-                        "0.19066, 0.28377, 0.45832, 0.79892, 1.46367, 2.96042", \
-                        "0.28322, 0.42084, 0.67707, 1.17025, 2.09237, 3.60756", \
-                        "0.39083, 0.57383, 0.91798, 1.57726, 2.80326, 4.70032");
+                    values ("0.05348, 0.06227, 0.07245, 0.08514, 0.11097, 0.16766, 0.28125, 0.52776, 1.10889, 2.54922", \
+                        "0.06476, 0.07325, 0.08330, 0.09595, 0.12180, 0.17879, 0.29287, 0.53955, 1.12080, 2.56030", \
+                        "0.08190, 0.09289, 0.10437, 0.11665, 0.14217, 0.19903, 0.31327, 0.56023, 1.14177, 2.58163", \
+                        "0.09564, 0.10919, 0.12358, 0.13998, 0.16893, 0.22521, 0.33904, 0.58605, 1.16770, 2.60804", \
+                        "0.12703, 0.14527, 0.16483, 0.18754, 0.22913, 0.30526, 0.42408, 0.66988, 1.25062, 2.69069", \
+                        "0.16822, 0.19257, 0.21861, 0.24848, 0.30317, 0.40505, 0.56814, 0.83199, 1.41104, 2.84914", \
+                        "0.21817, 0.24979, 0.28381, 0.32256, 0.39333, 0.52378, 0.73318, 1.08205, 1.68656, 3.12015", \
+                        "0.27385, 0.31318, 0.35573, 0.40425, 0.49243, 0.65482, 0.91329, 1.34547, 2.09152, 3.52861", \
+                        "0.33327, 0.38051, 0.43140, 0.48969, 0.59584, 0.79195, 1.10134, 1.61532, 2.51596, 4.07988", \
+                        "0.39083, 0.44462, 0.50283, 0.57018, 0.69211, 0.91798, 1.27611, 1.86637, 2.89746, 4.70032");
                 }
                 rise_transition ("delay_template") {
-                    values ("0.04181, 0.08533, 0.20160, 0.53508, 1.47899, 3.65651", \
-                        "0.04722, 0.08544, 0.20165, 0.53570, 1.47825, 3.65490", \
-                        "0.07585, 0.10975, 0.20624, 0.53569, 1.47908, 3.65540", \
-                        "0.11912, 0.17085, 0.26935, 0.54778, 1.47971, 3.65416", \
-                        "0.20397, 0.27361, 0.40955, 0.68663, 1.49677, 3.65666", \
-                        "0.37929, 0.48582, 0.67718, 1.05940, 1.82474, 3.70884", \
-                        "0.62881, 0.77668, 1.04297, 1.53330, 2.50185, 4.19965");
+                    values ("0.04181, 0.05326, 0.06694, 0.08429, 0.12056, 0.20160, 0.36533, 0.72287, 1.56535, 3.65651", \
+                        "0.04379, 0.05380, 0.06696, 0.08436, 0.12045, 0.20149, 0.36560, 0.72293, 1.56550, 3.65468", \
+                        "0.06000, 0.06738, 0.07732, 0.09123, 0.12290, 0.20162, 0.36585, 0.72306, 1.56549, 3.65408", \
+                        "0.07585, 0.08683, 0.09746, 0.10909, 0.13629, 0.20624, 0.36575, 0.72265, 1.56492, 3.65540", \
+                        "0.11067, 0.12510, 0.14090, 0.15930, 0.19306, 0.25407, 0.38686, 0.72328, 1.56664, 3.65618", \
+                        "0.16816, 0.18630, 0.20583, 0.22869, 0.27146, 0.35349, 0.48446, 0.77099, 1.56559, 3.65737", \
+                        "0.25123, 0.27581, 0.30104, 0.33025, 0.38282, 0.48244, 0.64996, 0.93424, 1.63095, 3.65850", \
+                        "0.35949, 0.39054, 0.42301, 0.46038, 0.52703, 0.64734, 0.84450, 1.19121, 1.84259, 3.68774", \
+                        "0.49005, 0.52811, 0.56801, 0.61439, 0.69608, 0.84278, 1.07315, 1.47254, 2.19813, 3.87511", \
+                        "0.62881, 0.67256, 0.71999, 0.77292, 0.86968, 1.04297, 1.30855, 1.75364, 2.57753, 4.19965");
                 }
                 cell_fall ("delay_template") {
-                    values ("0.06014, 0.09629, 0.18688, 0.44187, 1.15970, 2.81519", \
-                        "0.07287, 0.10854, 0.19990, 0.45585, 1.17408, 2.82985", \
-                        "0.09374, 0.14158, 0.23440, 0.49052, 1.20927, 2.86522", \
-                        "0.11938, 0.18686, 0.31771, 0.58176, 1.29910, 2.95454", \
-                        "0.14814, 0.24334, 0.42450, 0.78718, 1.51558, 3.16636", \
-                        "0.17038, 0.30868, 0.57013, 1.08250, 2.06703, 3.72814", \
-                        "0.16124, 0.34515, 0.69220, 1.36745, 2.65051, 4.69119");
+                    values ("0.06014, 0.06997, 0.08133, 0.09547, 0.12411, 0.18688, 0.31240, 0.58440, 1.22584, 2.81519", \
+                        "0.06853, 0.07817, 0.08947, 0.10366, 0.13254, 0.19581, 0.32183, 0.59423, 1.23598, 2.82546", \
+                        "0.08300, 0.09460, 0.10669, 0.12055, 0.14914, 0.21243, 0.33878, 0.61157, 1.25344, 2.84307", \
+                        "0.09374, 0.10792, 0.12317, 0.14062, 0.17172, 0.23440, 0.36059, 0.63345, 1.27562, 2.86522", \
+                        "0.11524, 0.13409, 0.15447, 0.17824, 0.22215, 0.30354, 0.43342, 0.70501, 1.34665, 2.93586", \
+                        "0.13818, 0.16310, 0.18981, 0.22068, 0.27731, 0.38436, 0.55837, 0.84590, 1.48384, 3.07127", \
+                        "0.15787, 0.18991, 0.22423, 0.26388, 0.33659, 0.47127, 0.69095, 1.06374, 1.72428, 3.30500", \
+                        "0.16946, 0.20907, 0.25162, 0.30092, 0.39054, 0.55700, 0.82400, 1.27926, 2.08068, 3.65843", \
+                        "0.17057, 0.21801, 0.26868, 0.32754, 0.43511, 0.63342, 0.95156, 1.48543, 2.44199, 4.14196", \
+                        "0.16124, 0.21543, 0.27401, 0.34157, 0.46484, 0.69220, 1.05769, 1.66574, 2.75042, 4.69119");
                 }
                 fall_transition ("delay_template") {
-                    values ("0.04139, 0.08616, 0.20572, 0.54926, 1.51943, 3.75915", \
-                        "0.04494, 0.08617, 0.20573, 0.54924, 1.51999, 3.75912", \
-                        "0.07208, 0.10768, 0.20901, 0.54938, 1.52015, 3.75968", \
-                        "0.11773, 0.17022, 0.27095, 0.55965, 1.51937, 3.76056", \
-                        "0.20419, 0.27599, 0.41524, 0.69911, 1.53704, 3.76155", \
-                        "0.38034, 0.49181, 0.68922, 1.08147, 1.86595, 3.80799", \
-                        "0.62884, 0.78378, 1.05997, 1.56626, 2.56337, 4.30353");
+                    values ("0.04139, 0.05319, 0.06721, 0.08516, 0.12233, 0.20572, 0.37450, 0.74170, 1.60934, 3.75915", \
+                        "0.04223, 0.05316, 0.06721, 0.08515, 0.12232, 0.20563, 0.37453, 0.74195, 1.60921, 3.75987", \
+                        "0.05620, 0.06450, 0.07536, 0.09024, 0.12378, 0.20571, 0.37453, 0.74196, 1.60978, 3.75955", \
+                        "0.07208, 0.08300, 0.09443, 0.10683, 0.13589, 0.20901, 0.37456, 0.74161, 1.60923, 3.75968", \
+                        "0.10898, 0.12360, 0.13958, 0.15825, 0.19236, 0.25530, 0.39370, 0.74209, 1.60847, 3.76117", \
+                        "0.16781, 0.18652, 0.20664, 0.22990, 0.27353, 0.35756, 0.49230, 0.78725, 1.61017, 3.75901", \
+                        "0.25238, 0.27741, 0.30375, 0.33375, 0.38787, 0.48994, 0.66188, 0.95313, 1.67124, 3.76055", \
+                        "0.36068, 0.39308, 0.42719, 0.46566, 0.53405, 0.65860, 0.86143, 1.21719, 1.88486, 3.78800", \
+                        "0.49089, 0.53105, 0.57313, 0.62085, 0.70574, 0.85735, 1.09472, 1.50626, 2.25231, 3.97618", \
+                        "0.62884, 0.67519, 0.72459, 0.78068, 0.88085, 1.05997, 1.33464, 1.79321, 2.64059, 4.30353");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_template") {
-                    values ("0.030406, 0.031521, 0.032303, 0.032689, 0.032845, 0.036779", \
-                        "0.029829, 0.030659, 0.031671, 0.032388, 0.032721, 0.035005", \
-                        "0.031162, 0.031034, 0.031411, 0.032096, 0.033190, 0.033488", \
-                        "0.037253, 0.035707, 0.034082, 0.033128, 0.033217, 0.033172", \
-                        "0.054326, 0.050929, 0.046009, 0.040680, 0.036672, 0.034734", \
-                        "0.101474, 0.095827, 0.086001, 0.071444, 0.056031, 0.045464", \
-                        "0.181816, 0.174563, 0.160416, 0.135718, 0.103856, 0.076583");
+                    values ("0.030406, 0.030826, 0.031185, 0.031505, 0.031904, 0.032303, 0.032580, 0.032753, 0.036526, 0.036779", \
+                        "0.029852, 0.030161, 0.030473, 0.030791, 0.031258, 0.031817, 0.032271, 0.032581, 0.032766, 0.032857", \
+                        "0.030119, 0.030224, 0.030365, 0.030547, 0.030884, 0.031413, 0.031950, 0.032381, 0.033547, 0.034110", \
+                        "0.031162, 0.031078, 0.031031, 0.031031, 0.031126, 0.031411, 0.031841, 0.032270, 0.033258, 0.033488", \
+                        "0.035870, 0.035420, 0.034998, 0.034585, 0.033993, 0.033736, 0.032873, 0.033097, 0.032772, 0.033141", \
+                        "0.046702, 0.045844, 0.044744, 0.043816, 0.042558, 0.040156, 0.038072, 0.035829, 0.034624, 0.033797", \
+                        "0.066011, 0.064757, 0.063437, 0.061826, 0.059291, 0.055368, 0.050401, 0.044979, 0.040103, 0.036506", \
+                        "0.095568, 0.094048, 0.092253, 0.090283, 0.086856, 0.080727, 0.072709, 0.062837, 0.052340, 0.043752", \
+                        "0.135879, 0.134006, 0.131961, 0.129576, 0.125224, 0.117378, 0.106068, 0.091148, 0.073725, 0.057260", \
+                        "0.181816, 0.179723, 0.177421, 0.174714, 0.169699, 0.160416, 0.146387, 0.126670, 0.101992, 0.076583");
                 }
                 fall_power ("energy_template") {
-                    values ("-0.007623, -0.006372, -0.005440, -0.004979, -0.004798, -0.004737", \
-                        "-0.008676, -0.007557, -0.006253, -0.005352, -0.004945, -0.004797", \
-                        "-0.007913, -0.007693, -0.006862, -0.005815, -0.005159, -0.004892", \
-                        "-0.002248, -0.003566, -0.004770, -0.005168, -0.005001, -0.004842", \
-                        "0.014622, 0.011327, 0.006623, 0.001607, -0.001816, -0.003374", \
-                        "0.061645, 0.056119, 0.046245, 0.031811, 0.016888, 0.006872", \
-                        "0.142039, 0.134829, 0.120706, 0.095844, 0.064067, 0.037236");
+                    values ("-0.007623, -0.007163, -0.006758, -0.006390, -0.005919, -0.005440, -0.005108, -0.004905, -0.004793, -0.004737", \
+                        "-0.008537, -0.008140, -0.007744, -0.007342, -0.006755, -0.006053, -0.005490, -0.005112, -0.004892, -0.004780", \
+                        "-0.008662, -0.008445, -0.008191, -0.007897, -0.007389, -0.006651, -0.005932, -0.005376, -0.005026, -0.004840", \
+                        "-0.007913, -0.007890, -0.007822, -0.007700, -0.007415, -0.006862, -0.006185, -0.005571, -0.005135, -0.004892", \
+                        "-0.003583, -0.003960, -0.004300, -0.004629, -0.005054, -0.005447, -0.005543, -0.005360, -0.005086, -0.004885", \
+                        "0.006821, 0.005998, 0.005171, 0.004294, 0.002905, 0.000934, -0.001057, -0.002664, -0.003702, -0.004243", \
+                        "0.026154, 0.024917, 0.023615, 0.022158, 0.019667, 0.015703, 0.010941, 0.005893, 0.001466, -0.001587", \
+                        "0.055811, 0.054232, 0.052532, 0.050575, 0.047084, 0.041055, 0.033024, 0.023383, 0.013387, 0.005212", \
+                        "0.096082, 0.094216, 0.092190, 0.089819, 0.085476, 0.077621, 0.066275, 0.051412, 0.034277, 0.018333", \
+                        "0.142039, 0.139958, 0.137671, 0.134980, 0.129992, 0.120706, 0.106584, 0.086777, 0.062252, 0.037236");
                 }
             }
         }
@@ -222,61 +240,79 @@ library ("asterpad__ss_100C_3v00") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
-                    values ("0.19021, 0.21624, 0.26953, 0.39303, 0.72037, 1.47121", \
-                        "0.20238, 0.22837, 0.28156, 0.40504, 0.73256, 1.48304", \
-                        "0.23743, 0.26315, 0.31591, 0.43926, 0.76704, 1.51828", \
-                        "0.30885, 0.33623, 0.39180, 0.51648, 0.84387, 1.59496", \
-                        "0.40068, 0.43133, 0.49311, 0.62445, 0.95320, 1.70379", \
-                        "0.52893, 0.56541, 0.63770, 0.78690, 1.12216, 1.87229", \
-                        "0.63712, 0.67956, 0.76369, 0.93614, 1.29754, 2.06412");
+                    values ("0.19021, 0.19768, 0.20593, 0.21569, 0.23400, 0.26953, 0.33227, 0.45859, 0.75056, 1.47121", \
+                        "0.19840, 0.20586, 0.21410, 0.22385, 0.24213, 0.27762, 0.34036, 0.46669, 0.75865, 1.47917", \
+                        "0.21493, 0.22238, 0.23061, 0.24032, 0.25853, 0.29393, 0.35661, 0.48294, 0.77489, 1.49569", \
+                        "0.23743, 0.24482, 0.25297, 0.26261, 0.28069, 0.31591, 0.37848, 0.50491, 0.79704, 1.51828", \
+                        "0.29728, 0.30505, 0.31358, 0.32368, 0.34260, 0.37899, 0.44211, 0.56825, 0.86043, 1.58203", \
+                        "0.36544, 0.37395, 0.38325, 0.39420, 0.41477, 0.45425, 0.52079, 0.64900, 0.94111, 1.66181", \
+                        "0.44194, 0.45136, 0.46162, 0.47365, 0.49610, 0.53917, 0.61051, 0.74145, 1.03347, 1.75380", \
+                        "0.51731, 0.52774, 0.53912, 0.55248, 0.57719, 0.62436, 0.70278, 0.84093, 1.13527, 1.85506", \
+                        "0.58475, 0.59618, 0.60870, 0.62334, 0.65055, 0.70202, 0.78763, 0.93642, 1.23921, 1.96274", \
+                        "0.63712, 0.64938, 0.66286, 0.67867, 0.70803, 0.76369, 0.85550, 1.01518, 1.32887, 2.06412");
                 }
                 rise_transition ("delay_template") {
-                    values ("0.05268, 0.07571, 0.12920, 0.28622, 0.75366, 1.84231", \
-                        "0.05269, 0.07570, 0.12924, 0.28662, 0.75318, 1.84260", \
-                        "0.05286, 0.07599, 0.12960, 0.28674, 0.75386, 1.84199", \
-                        "0.06457, 0.08765, 0.13971, 0.29039, 0.75392, 1.84343", \
-                        "0.08439, 0.10805, 0.16150, 0.30527, 0.75745, 1.84346", \
-                        "0.12382, 0.14859, 0.20545, 0.34514, 0.77440, 1.84760", \
-                        "0.17382, 0.20125, 0.26157, 0.40891, 0.82450, 1.87692");
+                    values ("0.05268, 0.05919, 0.06647, 0.07522, 0.09230, 0.12920, 0.20521, 0.37782, 0.79725, 1.84231", \
+                        "0.05273, 0.05918, 0.06646, 0.07519, 0.09234, 0.12922, 0.20515, 0.37780, 0.79730, 1.84255", \
+                        "0.05271, 0.05920, 0.06647, 0.07525, 0.09241, 0.12930, 0.20518, 0.37780, 0.79734, 1.84207", \
+                        "0.05286, 0.05940, 0.06671, 0.07550, 0.09273, 0.12960, 0.20536, 0.37804, 0.79744, 1.84199", \
+                        "0.06223, 0.06871, 0.07597, 0.08469, 0.10169, 0.13695, 0.20973, 0.37916, 0.79748, 1.84289", \
+                        "0.07625, 0.08270, 0.09016, 0.09926, 0.11690, 0.15274, 0.22299, 0.38698, 0.79927, 1.84342", \
+                        "0.09542, 0.10189, 0.10943, 0.11860, 0.13684, 0.17359, 0.24191, 0.39810, 0.80376, 1.84429", \
+                        "0.11962, 0.12644, 0.13417, 0.14355, 0.16221, 0.20071, 0.27006, 0.42038, 0.81366, 1.84626", \
+                        "0.14689, 0.15414, 0.16238, 0.17236, 0.19143, 0.23127, 0.30373, 0.45267, 0.83553, 1.85625", \
+                        "0.17382, 0.18142, 0.19006, 0.20067, 0.22060, 0.26157, 0.33709, 0.48729, 0.86516, 1.87692");
                 }
                 cell_fall ("delay_template") {
-                    values ("0.18861, 0.21605, 0.27355, 0.40977, 0.77176, 1.60039", \
-                        "0.20434, 0.23169, 0.28903, 0.42528, 0.78734, 1.61621", \
-                        "0.24595, 0.27293, 0.32974, 0.46592, 0.82829, 1.65752", \
-                        "0.33243, 0.36039, 0.41895, 0.55565, 0.91781, 1.74717", \
-                        "0.45602, 0.48674, 0.54949, 0.69059, 1.05479, 1.88332", \
-                        "0.65846, 0.69487, 0.76724, 0.92077, 1.28835, 2.11778", \
-                        "0.88373, 0.92617, 1.01030, 1.18450, 1.57267, 2.41571");
+                    values ("0.18861, 0.19644, 0.20514, 0.21547, 0.23501, 0.27355, 0.34257, 0.48231, 0.80491, 1.60039", \
+                        "0.19935, 0.20716, 0.21583, 0.22614, 0.24564, 0.28413, 0.35315, 0.49293, 0.81556, 1.61105", \
+                        "0.21959, 0.22737, 0.23599, 0.24626, 0.26566, 0.30402, 0.37300, 0.51287, 0.83563, 1.63149", \
+                        "0.24595, 0.25365, 0.26220, 0.27236, 0.29159, 0.32974, 0.39863, 0.53855, 0.86152, 1.65752", \
+                        "0.31779, 0.32568, 0.33445, 0.34487, 0.36464, 0.40336, 0.47226, 0.61201, 0.93489, 1.73124", \
+                        "0.40710, 0.41561, 0.42496, 0.43601, 0.45686, 0.49765, 0.56904, 0.71072, 1.03378, 1.82947", \
+                        "0.51639, 0.52579, 0.53604, 0.54805, 0.57054, 0.61403, 0.68828, 0.83099, 1.15473, 1.95053", \
+                        "0.63801, 0.64840, 0.65976, 0.67311, 0.69776, 0.74517, 0.82473, 0.97213, 1.29661, 2.09306", \
+                        "0.76518, 0.77659, 0.78908, 0.80371, 0.83082, 0.88242, 0.96876, 1.12377, 1.45537, 2.25326", \
+                        "0.88373, 0.89606, 0.90948, 0.92532, 0.95464, 1.01030, 1.10284, 1.26641, 1.60706, 2.41571");
                 }
                 fall_transition ("delay_template") {
-                    values ("0.04984, 0.07330, 0.12913, 0.29277, 0.77405, 1.89243", \
-                        "0.04981, 0.07329, 0.12910, 0.29264, 0.77358, 1.89391", \
-                        "0.05002, 0.07365, 0.12957, 0.29281, 0.77442, 1.89275", \
-                        "0.05968, 0.08321, 0.13767, 0.29578, 0.77403, 1.89362", \
-                        "0.07848, 0.10188, 0.15592, 0.30869, 0.77884, 1.89427", \
-                        "0.11612, 0.14121, 0.19699, 0.34140, 0.79309, 1.90003", \
-                        "0.16433, 0.19227, 0.25258, 0.39927, 0.83951, 1.92665");
+                    values ("0.04984, 0.05645, 0.06380, 0.07279, 0.09056, 0.12913, 0.20833, 0.38703, 0.81811, 1.89243", \
+                        "0.04983, 0.05646, 0.06386, 0.07280, 0.09055, 0.12911, 0.20832, 0.38718, 0.81894, 1.89304", \
+                        "0.04987, 0.05647, 0.06389, 0.07285, 0.09057, 0.12921, 0.20863, 0.38718, 0.81907, 1.89301", \
+                        "0.05002, 0.05667, 0.06412, 0.07314, 0.09094, 0.12957, 0.20878, 0.38698, 0.81919, 1.89275", \
+                        "0.05763, 0.06424, 0.07164, 0.08068, 0.09816, 0.13529, 0.21181, 0.38793, 0.81880, 1.89294", \
+                        "0.07072, 0.07725, 0.08462, 0.09366, 0.11132, 0.14851, 0.22340, 0.39531, 0.82040, 1.89273", \
+                        "0.08897, 0.09549, 0.10299, 0.11213, 0.12984, 0.16642, 0.23816, 0.40457, 0.82562, 1.89508", \
+                        "0.11202, 0.11907, 0.12683, 0.13628, 0.15477, 0.19221, 0.26280, 0.42210, 0.83401, 1.89985", \
+                        "0.13816, 0.14582, 0.15415, 0.16421, 0.18339, 0.22253, 0.29403, 0.45040, 0.85372, 1.90954", \
+                        "0.16433, 0.17215, 0.18104, 0.19170, 0.21201, 0.25258, 0.32638, 0.48166, 0.88145, 1.92665");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_template") {
-                    values ("0.050008, 0.050088, 0.051395, 0.053337, 0.054529, 0.054994", \
-                        "0.048789, 0.048840, 0.050073, 0.052024, 0.053255, 0.053737", \
-                        "0.048561, 0.048385, 0.049198, 0.051010, 0.052486, 0.053124", \
-                        "0.055507, 0.054143, 0.053512, 0.054202, 0.055558, 0.056384", \
-                        "0.076157, 0.073048, 0.070404, 0.069072, 0.069412, 0.070144", \
-                        "0.134406, 0.128743, 0.122256, 0.117095, 0.114428, 0.113949", \
-                        "0.232388, 0.224981, 0.213777, 0.203526, 0.196372, 0.193333");
+                    values ("0.050008, 0.049935, 0.049954, 0.050079, 0.050471, 0.051395, 0.052637, 0.053789, 0.054570, 0.054994", \
+                        "0.049054, 0.048971, 0.048989, 0.049104, 0.049479, 0.050376, 0.051618, 0.052788, 0.053588, 0.054015", \
+                        "0.048346, 0.048255, 0.048257, 0.048345, 0.048661, 0.049465, 0.050659, 0.051889, 0.052770, 0.053257", \
+                        "0.048561, 0.048421, 0.048362, 0.048382, 0.048573, 0.049198, 0.050274, 0.051534, 0.052541, 0.053124", \
+                        "0.053858, 0.053393, 0.053027, 0.052725, 0.052412, 0.052313, 0.052731, 0.053662, 0.054712, 0.055452", \
+                        "0.066580, 0.065684, 0.064903, 0.064193, 0.063275, 0.062317, 0.061803, 0.061977, 0.062714, 0.063489", \
+                        "0.090437, 0.089086, 0.087804, 0.086557, 0.084833, 0.082795, 0.081076, 0.080062, 0.079958, 0.080467", \
+                        "0.127206, 0.125474, 0.123708, 0.121858, 0.119103, 0.115692, 0.112526, 0.109981, 0.108581, 0.108331", \
+                        "0.176645, 0.174643, 0.172511, 0.170145, 0.166334, 0.161265, 0.156403, 0.152074, 0.148986, 0.147601", \
+                        "0.232388, 0.230209, 0.227839, 0.225128, 0.220497, 0.213777, 0.207148, 0.201004, 0.196092, 0.193333");
                 }
                 fall_power ("energy_template") {
-                    values ("0.082288, 0.083003, 0.085131, 0.087788, 0.089381, 0.089994", \
-                        "0.081415, 0.082062, 0.084083, 0.086756, 0.088410, 0.089057", \
-                        "0.081380, 0.081737, 0.083297, 0.085919, 0.088658, 0.088744", \
-                        "0.087818, 0.087046, 0.087152, 0.088790, 0.091270, 0.092420", \
-                        "0.107639, 0.105185, 0.103342, 0.102801, 0.104254, 0.105528", \
-                        "0.164247, 0.159154, 0.153709, 0.149502, 0.147846, 0.148181", \
-                        "0.260910, 0.253961, 0.243927, 0.234865, 0.228695, 0.226581");
+                    values ("0.082288, 0.082410, 0.082640, 0.082980, 0.083721, 0.085131, 0.086848, 0.088394, 0.089436, 0.089994", \
+                        "0.081597, 0.081709, 0.081924, 0.082246, 0.082956, 0.084335, 0.086055, 0.087624, 0.088696, 0.089263", \
+                        "0.081129, 0.081216, 0.081393, 0.081672, 0.082298, 0.083563, 0.085253, 0.086904, 0.088079, 0.089800", \
+                        "0.081380, 0.081414, 0.081526, 0.081727, 0.082212, 0.083297, 0.084896, 0.086632, 0.088740, 0.088744", \
+                        "0.086277, 0.086002, 0.085813, 0.085702, 0.085685, 0.086050, 0.087045, 0.089000, 0.090133, 0.091553", \
+                        "0.098305, 0.097613, 0.097255, 0.096765, 0.096170, 0.095456, 0.095520, 0.096360, 0.097954, 0.099152", \
+                        "0.121253, 0.120197, 0.119009, 0.118005, 0.116782, 0.115245, 0.114092, 0.113666, 0.114423, 0.115512", \
+                        "0.157112, 0.155526, 0.154021, 0.152406, 0.150090, 0.147281, 0.144693, 0.142832, 0.142245, 0.142723", \
+                        "0.205798, 0.203923, 0.201957, 0.199800, 0.196431, 0.192073, 0.187869, 0.184196, 0.181917, 0.181361", \
+                        "0.260910, 0.258844, 0.256615, 0.254095, 0.249870, 0.243927, 0.238084, 0.232605, 0.228485, 0.226581");
                 }
             }
         }

@@ -50,14 +50,14 @@ library ("asterpad__tt_025C_3v30") {
         voltage : 3.3;
     }
     lu_table_template ("delay_template") {
-        index_1 ("0.03000, 0.08000, 0.20000, 0.50000, 1.20000, 3.00000, 6.00000");
-        index_2 ("0.00100, 0.00400, 0.01200, 0.03500, 0.10000, 0.25000");
+        index_1 ("0.03000, 0.06470, 0.12500, 0.20000, 0.43800, 0.88700, 1.65000, 2.78000, 4.29000, 6.00000");
+        index_2 ("0.00100, 0.00179, 0.00273, 0.00393, 0.00642, 0.01200, 0.02330, 0.04790, 0.10600, 0.25000");
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
     }
     power_lut_template ("energy_template") {
-        index_1 ("0.03000, 0.08000, 0.20000, 0.50000, 1.20000, 3.00000, 6.00000");
-        index_2 ("0.00100, 0.00400, 0.01200, 0.03500, 0.10000, 0.25000");
+        index_1 ("0.03000, 0.06470, 0.12500, 0.20000, 0.43800, 0.88700, 1.65000, 2.78000, 4.29000, 6.00000");
+        index_2 ("0.00100, 0.00179, 0.00273, 0.00393, 0.00642, 0.01200, 0.02330, 0.04790, 0.10600, 0.25000");
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
     }
@@ -112,61 +112,79 @@ library ("asterpad__tt_025C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
-                    values ("0.04121, 0.06538, 0.12668, 0.29913, 0.78405, 1.90247", \
-                        "0.05670, 0.08155, 0.14251, 0.31519, 0.80048, 1.91797", \
-                        "0.07858, 0.11550, 0.18406, 0.35563, 0.84076, 1.95961", \
-                        "0.11723, 0.16909, 0.26800, 0.46173, 0.94335, 2.06048", \
-                        "0.18060, 0.25588, 0.39505, 0.66910, 1.19233, 2.30190", \
-                        "0.30051, 0.41166, 0.61805, 1.01124, 1.75631, 2.94498", \
-                        "0.46416, 0.61121, 0.88881, 1.41842, 2.39161, 3.94925");
+                    values ("0.04121, 0.04772, 0.05532, 0.06483, 0.08418, 0.12668, 0.21162, 0.39547, 0.82833, 1.90247", \
+                        "0.05291, 0.05919, 0.06649, 0.07579, 0.09498, 0.13748, 0.22260, 0.40656, 0.84016, 1.91424", \
+                        "0.06589, 0.07511, 0.08493, 0.09610, 0.11568, 0.15761, 0.24259, 0.42652, 0.86046, 1.93439", \
+                        "0.07858, 0.08940, 0.10111, 0.11472, 0.13941, 0.18406, 0.26819, 0.45177, 0.88541, 1.95961", \
+                        "0.11031, 0.12487, 0.14044, 0.15837, 0.19134, 0.25369, 0.35296, 0.53460, 0.96639, 2.03887", \
+                        "0.15474, 0.17443, 0.19542, 0.21945, 0.26304, 0.34371, 0.47521, 0.69556, 1.12409, 2.19380", \
+                        "0.21402, 0.23970, 0.26712, 0.29850, 0.35549, 0.45967, 0.62581, 0.90745, 1.40008, 2.46069", \
+                        "0.28730, 0.31931, 0.35349, 0.39281, 0.46399, 0.59464, 0.80136, 1.14351, 1.75490, 2.86501", \
+                        "0.37382, 0.41190, 0.45277, 0.49999, 0.58567, 0.74337, 0.99244, 1.40131, 2.11998, 3.41273", \
+                        "0.46416, 0.50745, 0.55405, 0.60815, 0.70689, 0.88881, 1.17684, 1.64894, 2.46590, 3.94925");
                 }
                 rise_transition ("delay_template") {
-                    values ("0.03014, 0.06226, 0.14789, 0.39415, 1.09100, 2.69821", \
-                        "0.04028, 0.06535, 0.14794, 0.39454, 1.09104, 2.69796", \
-                        "0.06201, 0.09339, 0.15981, 0.39434, 1.09111, 2.69865", \
-                        "0.10225, 0.14264, 0.22570, 0.42257, 1.09095, 2.69852", \
-                        "0.17970, 0.23759, 0.34413, 0.57318, 1.14212, 2.69729", \
-                        "0.34092, 0.43052, 0.58945, 0.89057, 1.51333, 2.83058", \
-                        "0.57705, 0.69812, 0.92151, 1.32460, 2.09071, 3.41880");
+                    values ("0.03014, 0.03863, 0.04865, 0.06151, 0.08822, 0.14789, 0.26914, 0.53284, 1.15511, 2.69821", \
+                        "0.03602, 0.04246, 0.05087, 0.06231, 0.08814, 0.14795, 0.26916, 0.53274, 1.15446, 2.69868", \
+                        "0.05086, 0.05852, 0.06506, 0.07428, 0.09551, 0.14929, 0.26893, 0.53279, 1.15482, 2.69854", \
+                        "0.06201, 0.07126, 0.08124, 0.09282, 0.11218, 0.15981, 0.27003, 0.53278, 1.15542, 2.69865", \
+                        "0.09435, 0.10558, 0.11782, 0.13244, 0.16015, 0.21284, 0.30598, 0.53933, 1.15543, 2.69845", \
+                        "0.14712, 0.16214, 0.17807, 0.19623, 0.22955, 0.29470, 0.40542, 0.61073, 1.16525, 2.69698", \
+                        "0.22287, 0.24332, 0.26483, 0.28884, 0.33235, 0.41104, 0.54310, 0.77996, 1.27265, 2.69828", \
+                        "0.32257, 0.34849, 0.37571, 0.40731, 0.46275, 0.56248, 0.71821, 0.99446, 1.51231, 2.79892", \
+                        "0.44499, 0.47602, 0.50935, 0.54803, 0.61691, 0.73977, 0.92896, 1.24076, 1.83689, 3.05784", \
+                        "0.57705, 0.61253, 0.65119, 0.69578, 0.77667, 0.92151, 1.14292, 1.49863, 2.15274, 3.41880");
                 }
                 cell_fall ("delay_template") {
-                    values ("0.04420, 0.07043, 0.13625, 0.32088, 0.84000, 2.03710", \
-                        "0.05500, 0.08215, 0.14802, 0.33328, 0.85282, 2.05004", \
-                        "0.06644, 0.10573, 0.18032, 0.36465, 0.88415, 2.08133", \
-                        "0.07795, 0.13258, 0.23829, 0.44920, 0.96531, 2.16112", \
-                        "0.07939, 0.15676, 0.30317, 0.59673, 1.16484, 2.35269", \
-                        "0.04265, 0.15485, 0.36614, 0.77908, 1.57861, 2.87006", \
-                        "-0.05401, 0.09323, 0.37341, 0.91914, 1.94906, 3.62986");
+                    values ("0.04420, 0.05131, 0.05955, 0.06984, 0.09067, 0.13625, 0.22720, 0.42399, 0.88789, 2.03710", \
+                        "0.05248, 0.05945, 0.06749, 0.07766, 0.09848, 0.14428, 0.23556, 0.43266, 0.89678, 2.04602", \
+                        "0.06040, 0.07016, 0.08066, 0.09275, 0.11425, 0.15962, 0.25086, 0.44810, 0.91231, 2.06183", \
+                        "0.06644, 0.07792, 0.09037, 0.10492, 0.13155, 0.18032, 0.27090, 0.46790, 0.93206, 2.08133", \
+                        "0.07655, 0.09188, 0.10832, 0.12740, 0.16259, 0.22949, 0.33773, 0.53344, 0.99607, 2.14452", \
+                        "0.08098, 0.10138, 0.12306, 0.14819, 0.19400, 0.27975, 0.42058, 0.66085, 1.12160, 2.26633", \
+                        "0.07348, 0.09966, 0.12752, 0.15974, 0.21839, 0.32753, 0.50367, 0.80596, 1.34440, 2.47906", \
+                        "0.04853, 0.08062, 0.11509, 0.15507, 0.22753, 0.36217, 0.57817, 0.94220, 1.60191, 2.80523", \
+                        "0.00431, 0.04214, 0.08317, 0.13052, 0.21748, 0.37764, 0.63515, 1.06563, 1.83303, 3.24214", \
+                        "-0.05401, -0.01048, 0.03616, 0.09023, 0.18941, 0.37341, 0.66847, 1.16045, 2.02838, 3.62986");
                 }
                 fall_transition ("delay_template") {
-                    values ("0.02843, 0.05990, 0.14380, 0.38510, 1.06728, 2.63854", \
-                        "0.03724, 0.06249, 0.14384, 0.38496, 1.06674, 2.64083", \
-                        "0.05980, 0.09029, 0.15593, 0.38521, 1.06685, 2.64142", \
-                        "0.10256, 0.14345, 0.22576, 0.41643, 1.06682, 2.64097", \
-                        "0.18235, 0.24231, 0.35132, 0.58051, 1.12722, 2.64055", \
-                        "0.34784, 0.44157, 0.60659, 0.91408, 1.53912, 2.79933", \
-                        "0.58884, 0.71679, 0.94904, 1.36659, 2.14286, 3.46124");
+                    values ("0.02843, 0.03671, 0.04658, 0.05914, 0.08527, 0.14380, 0.26229, 0.52053, 1.12917, 2.63854", \
+                        "0.03325, 0.03979, 0.04829, 0.05972, 0.08526, 0.14382, 0.26231, 0.52044, 1.12994, 2.64072", \
+                        "0.04715, 0.05466, 0.06217, 0.07135, 0.09229, 0.14501, 0.26224, 0.52045, 1.13028, 2.64043", \
+                        "0.05980, 0.06874, 0.07849, 0.08972, 0.10960, 0.15593, 0.26390, 0.52037, 1.12986, 2.64142", \
+                        "0.09437, 0.10581, 0.11812, 0.13262, 0.15998, 0.21223, 0.30271, 0.52851, 1.12952, 2.64122", \
+                        "0.14880, 0.16458, 0.18105, 0.19976, 0.23380, 0.29891, 0.40933, 0.60807, 1.14304, 2.64098", \
+                        "0.22706, 0.24827, 0.27059, 0.29565, 0.34047, 0.42134, 0.55443, 0.79146, 1.26596, 2.64550", \
+                        "0.32905, 0.35620, 0.38494, 0.41765, 0.47523, 0.57826, 0.73826, 1.01626, 1.53382, 2.76566", \
+                        "0.45415, 0.48738, 0.52252, 0.56253, 0.63421, 0.76147, 0.95676, 1.27595, 1.87507, 3.05467", \
+                        "0.58884, 0.62653, 0.66703, 0.71419, 0.79815, 0.94904, 1.17863, 1.54422, 2.20524, 3.46124");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_template") {
-                    values ("0.036385, 0.037788, 0.039026, 0.039730, 0.044865, 0.045000", \
-                        "0.036584, 0.037118, 0.038210, 0.039256, 0.039822, 0.040035", \
-                        "0.040689, 0.039708, 0.039111, 0.039314, 0.040448, 0.039987", \
-                        "0.054355, 0.051349, 0.047411, 0.044098, 0.041577, 0.041214", \
-                        "0.089857, 0.084522, 0.075720, 0.064009, 0.053145, 0.046545", \
-                        "0.183803, 0.176099, 0.161060, 0.135639, 0.104026, 0.078051", \
-                        "0.342871, 0.333133, 0.313299, 0.274746, 0.217078, 0.159474");
+                    values ("0.036385, 0.036872, 0.037327, 0.037767, 0.038363, 0.039026, 0.039525, 0.039848, 0.045293, 0.045000", \
+                        "0.036299, 0.036518, 0.036779, 0.037088, 0.037610, 0.038345, 0.039038, 0.039559, 0.039886, 0.042876", \
+                        "0.037882, 0.037776, 0.037720, 0.037727, 0.037843, 0.038216, 0.038772, 0.040445, 0.039753, 0.041322", \
+                        "0.040689, 0.040330, 0.040014, 0.039721, 0.039362, 0.039111, 0.039163, 0.039450, 0.039769, 0.039987", \
+                        "0.051376, 0.050505, 0.049646, 0.048748, 0.047333, 0.045344, 0.043887, 0.041873, 0.041426, 0.040850", \
+                        "0.073629, 0.072248, 0.070802, 0.069193, 0.066470, 0.062459, 0.056968, 0.051432, 0.046617, 0.043580", \
+                        "0.113120, 0.111300, 0.109335, 0.107067, 0.103003, 0.096012, 0.086642, 0.075093, 0.062685, 0.052693", \
+                        "0.172227, 0.170106, 0.167619, 0.164779, 0.159579, 0.150197, 0.136317, 0.117649, 0.095157, 0.073280", \
+                        "0.252244, 0.249502, 0.246792, 0.243595, 0.237379, 0.225798, 0.207792, 0.181571, 0.147292, 0.109814", \
+                        "0.342871, 0.340207, 0.336975, 0.333458, 0.326642, 0.313299, 0.292010, 0.259233, 0.213483, 0.159474");
                 }
                 fall_power ("energy_template") {
-                    values ("-0.010599, -0.009019, -0.007663, -0.006925, -0.006625, -0.006524", \
-                        "-0.011113, -0.010132, -0.008663, -0.007447, -0.006837, -0.006614", \
-                        "-0.007870, -0.008435, -0.008375, -0.007638, -0.006986, -0.006686", \
-                        "0.005123, 0.002183, -0.001323, -0.004162, -0.005559, -0.006071", \
-                        "0.039983, 0.034342, 0.025247, 0.014033, 0.004384, -0.001065", \
-                        "0.133847, 0.125389, 0.109248, 0.082535, 0.051462, 0.027332", \
-                        "0.292628, 0.282076, 0.260522, 0.219119, 0.159074, 0.102809");
+                    values ("-0.010599, -0.010044, -0.009532, -0.009043, -0.008382, -0.007663, -0.007139, -0.006805, -0.006617, -0.006524", \
+                        "-0.011208, -0.010844, -0.010450, -0.010023, -0.009350, -0.008461, -0.007676, -0.007111, -0.006767, -0.006591", \
+                        "-0.010243, -0.010195, -0.010093, -0.009924, -0.009553, -0.008885, -0.008096, -0.007402, -0.006926, -0.006664", \
+                        "-0.007870, -0.008108, -0.008294, -0.008433, -0.008521, -0.008375, -0.007948, -0.007410, -0.006960, -0.006686", \
+                        "0.002224, 0.001378, 0.000555, -0.000280, -0.001537, -0.003171, -0.004596, -0.005550, -0.006057, -0.006285", \
+                        "0.024100, 0.022649, 0.021142, 0.019480, 0.016693, 0.012458, 0.007615, 0.002790, -0.001201, -0.003848", \
+                        "0.063185, 0.061222, 0.059110, 0.056688, 0.052387, 0.045047, 0.035524, 0.024431, 0.013224, 0.004255", \
+                        "0.122271, 0.119879, 0.117271, 0.114217, 0.108633, 0.098544, 0.083815, 0.064805, 0.043138, 0.022964", \
+                        "0.201962, 0.199208, 0.196187, 0.192616, 0.185961, 0.173494, 0.154222, 0.126641, 0.092256, 0.056550", \
+                        "0.292628, 0.289613, 0.286267, 0.282302, 0.274810, 0.260522, 0.237710, 0.202597, 0.155468, 0.102809");
                 }
             }
         }
@@ -222,61 +240,79 @@ library ("asterpad__tt_025C_3v30") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template") {
-                    values ("0.13931, 0.15754, 0.19573, 0.28659, 0.53037, 1.09039", \
-                        "0.15077, 0.16897, 0.20704, 0.29785, 0.54172, 1.10169", \
-                        "0.18305, 0.20095, 0.23853, 0.32890, 0.57281, 1.13280", \
-                        "0.23162, 0.25129, 0.29197, 0.38413, 0.62752, 1.18741", \
-                        "0.28989, 0.31226, 0.35735, 0.45455, 0.69746, 1.25626", \
-                        "0.34683, 0.37396, 0.42724, 0.53947, 0.79272, 1.35377", \
-                        "0.35400, 0.38557, 0.44843, 0.57730, 0.85241, 1.43638");
+                    values ("0.13931, 0.14450, 0.15027, 0.15715, 0.17016, 0.19573, 0.24164, 0.33537, 0.55293, 1.09039", \
+                        "0.14699, 0.15217, 0.15793, 0.16480, 0.17779, 0.20331, 0.24917, 0.34291, 0.56041, 1.09783", \
+                        "0.16275, 0.16791, 0.17365, 0.18047, 0.19336, 0.21875, 0.26451, 0.35823, 0.57591, 1.11352", \
+                        "0.18305, 0.18815, 0.19381, 0.20057, 0.21334, 0.23853, 0.28406, 0.37760, 0.59522, 1.13280", \
+                        "0.22388, 0.22944, 0.23558, 0.24286, 0.25663, 0.28344, 0.33014, 0.42391, 0.64095, 1.17827", \
+                        "0.26881, 0.27499, 0.28169, 0.28959, 0.30438, 0.33325, 0.38217, 0.47643, 0.69353, 1.23006", \
+                        "0.31190, 0.31885, 0.32645, 0.33525, 0.35167, 0.38322, 0.43663, 0.53427, 0.75100, 1.28714", \
+                        "0.34326, 0.35101, 0.35949, 0.36939, 0.38768, 0.42234, 0.48088, 0.58548, 0.80723, 1.34446", \
+                        "0.35757, 0.36606, 0.37537, 0.38630, 0.40659, 0.44477, 0.50823, 0.62136, 0.85099, 1.39889", \
+                        "0.35400, 0.36308, 0.37311, 0.38494, 0.40690, 0.44843, 0.51660, 0.63759, 0.87620, 1.43638");
                 }
                 rise_transition ("delay_template") {
-                    values ("0.03717, 0.05378, 0.09297, 0.20952, 0.55505, 1.35821", \
-                        "0.03715, 0.05380, 0.09303, 0.20954, 0.55501, 1.35757", \
-                        "0.03906, 0.05527, 0.09405, 0.20982, 0.55515, 1.35859", \
-                        "0.04995, 0.06644, 0.10470, 0.21517, 0.55546, 1.35875", \
-                        "0.06804, 0.08433, 0.12352, 0.22755, 0.55908, 1.35914", \
-                        "0.10322, 0.12114, 0.16175, 0.26676, 0.58228, 1.36791", \
-                        "0.14774, 0.16770, 0.21133, 0.32105, 0.63202, 1.41197");
+                    values ("0.03717, 0.04182, 0.04708, 0.05341, 0.06590, 0.09297, 0.14922, 0.27730, 0.58666, 1.35821", \
+                        "0.03717, 0.04183, 0.04708, 0.05344, 0.06594, 0.09301, 0.14915, 0.27730, 0.58691, 1.35904", \
+                        "0.03718, 0.04187, 0.04715, 0.05353, 0.06604, 0.09316, 0.14930, 0.27721, 0.58691, 1.35895", \
+                        "0.03906, 0.04357, 0.04868, 0.05492, 0.06728, 0.09405, 0.14983, 0.27747, 0.58692, 1.35859", \
+                        "0.04810, 0.05259, 0.05785, 0.06428, 0.07673, 0.10286, 0.15609, 0.27994, 0.58731, 1.35871", \
+                        "0.06033, 0.06476, 0.06985, 0.07628, 0.08915, 0.11532, 0.16621, 0.28557, 0.58964, 1.35906", \
+                        "0.07802, 0.08267, 0.08781, 0.09422, 0.10705, 0.13433, 0.18499, 0.29853, 0.59381, 1.36010", \
+                        "0.09938, 0.10444, 0.11002, 0.11678, 0.12978, 0.15767, 0.20985, 0.32139, 0.60926, 1.36599", \
+                        "0.12367, 0.12889, 0.13492, 0.14220, 0.15597, 0.18420, 0.23847, 0.35034, 0.63448, 1.38501", \
+                        "0.14774, 0.15314, 0.15944, 0.16727, 0.18201, 0.21133, 0.26675, 0.38014, 0.66196, 1.41197");
                 }
                 cell_fall ("delay_template") {
-                    values ("0.13869, 0.15832, 0.19975, 0.29822, 0.55987, 1.15923", \
-                        "0.15445, 0.17395, 0.21519, 0.31364, 0.57536, 1.17476", \
-                        "0.19588, 0.21493, 0.25551, 0.35362, 0.61557, 1.21520", \
-                        "0.27032, 0.29080, 0.33354, 0.43335, 0.69486, 1.29432", \
-                        "0.38804, 0.41119, 0.45774, 0.56045, 0.82239, 1.42149", \
-                        "0.59554, 0.62339, 0.67863, 0.79477, 1.06538, 1.66539", \
-                        "0.85014, 0.88254, 0.94749, 1.08128, 1.37158, 1.99583");
+                    values ("0.13869, 0.14427, 0.15049, 0.15790, 0.17195, 0.19975, 0.24964, 0.35067, 0.58390, 1.15923", \
+                        "0.14939, 0.15495, 0.16114, 0.16852, 0.18252, 0.21024, 0.26009, 0.36116, 0.59443, 1.16976", \
+                        "0.16989, 0.17541, 0.18156, 0.18887, 0.20275, 0.23031, 0.28008, 0.38120, 0.61462, 1.19008", \
+                        "0.19588, 0.20129, 0.20731, 0.21452, 0.22821, 0.25551, 0.30506, 0.40610, 0.63959, 1.21520", \
+                        "0.25730, 0.26312, 0.26950, 0.27708, 0.29150, 0.31991, 0.37048, 0.47162, 0.70471, 1.28036", \
+                        "0.34039, 0.34680, 0.35376, 0.36192, 0.37725, 0.40707, 0.45888, 0.56083, 0.79469, 1.36938", \
+                        "0.44802, 0.45518, 0.46298, 0.47211, 0.48909, 0.52168, 0.57691, 0.68103, 0.91396, 1.48944", \
+                        "0.57368, 0.58164, 0.59036, 0.60054, 0.61945, 0.65546, 0.71587, 0.82567, 1.06326, 1.63837", \
+                        "0.71293, 0.72162, 0.73115, 0.74244, 0.76327, 0.80299, 0.86887, 0.98616, 1.23171, 1.81597", \
+                        "0.85014, 0.85949, 0.86974, 0.88186, 0.90456, 0.94749, 1.01841, 1.14367, 1.39712, 1.99583");
                 }
                 fall_transition ("delay_template") {
-                    values ("0.03526, 0.05172, 0.09085, 0.20552, 0.54320, 1.33091", \
-                        "0.03526, 0.05178, 0.09085, 0.20557, 0.54360, 1.32999", \
-                        "0.03632, 0.05278, 0.09172, 0.20568, 0.54338, 1.33093", \
-                        "0.04683, 0.06302, 0.10105, 0.21067, 0.54396, 1.32970", \
-                        "0.06430, 0.08077, 0.11796, 0.22150, 0.54813, 1.33147", \
-                        "0.09886, 0.11766, 0.15782, 0.25845, 0.56929, 1.33971", \
-                        "0.14274, 0.16391, 0.20895, 0.31383, 0.61957, 1.38297");
+                    values ("0.03526, 0.03985, 0.04505, 0.05137, 0.06382, 0.09085, 0.14635, 0.27155, 0.57485, 1.33091", \
+                        "0.03524, 0.03986, 0.04505, 0.05137, 0.06385, 0.09083, 0.14629, 0.27153, 0.57485, 1.32998", \
+                        "0.03530, 0.03993, 0.04516, 0.05152, 0.06400, 0.09103, 0.14639, 0.27152, 0.57485, 1.32970", \
+                        "0.03632, 0.04089, 0.04611, 0.05242, 0.06483, 0.09172, 0.14681, 0.27174, 0.57485, 1.33093", \
+                        "0.04507, 0.04951, 0.05460, 0.06084, 0.07317, 0.09937, 0.15236, 0.27423, 0.57508, 1.33069", \
+                        "0.05681, 0.06132, 0.06636, 0.07258, 0.08485, 0.11022, 0.16129, 0.27999, 0.57773, 1.33026", \
+                        "0.07409, 0.07892, 0.08436, 0.09080, 0.10323, 0.12903, 0.17801, 0.29060, 0.58254, 1.33211", \
+                        "0.09511, 0.10048, 0.10637, 0.11332, 0.12660, 0.15349, 0.20301, 0.31249, 0.59605, 1.33654", \
+                        "0.11899, 0.12450, 0.13094, 0.13864, 0.15297, 0.18124, 0.23268, 0.34068, 0.62139, 1.35310", \
+                        "0.14274, 0.14865, 0.15525, 0.16343, 0.17897, 0.20895, 0.26226, 0.37069, 0.64971, 1.38297");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_template") {
-                    values ("0.060809, 0.060486, 0.061670, 0.064040, 0.065685, 0.066350", \
-                        "0.059509, 0.059144, 0.060156, 0.062466, 0.064235, 0.064977", \
-                        "0.062424, 0.061398, 0.061325, 0.062864, 0.064772, 0.065757", \
-                        "0.078666, 0.075747, 0.073513, 0.072914, 0.074010, 0.075051", \
-                        "0.122169, 0.116531, 0.111020, 0.106866, 0.105380, 0.105684", \
-                        "0.238516, 0.229881, 0.217783, 0.207077, 0.199643, 0.196707", \
-                        "0.430144, 0.419952, 0.401384, 0.381711, 0.365887, 0.357182");
+                    values ("0.060809, 0.060577, 0.060468, 0.060482, 0.060758, 0.061670, 0.063133, 0.064652, 0.065747, 0.066350", \
+                        "0.059724, 0.059486, 0.059370, 0.059368, 0.059611, 0.060452, 0.061872, 0.063418, 0.064572, 0.065217", \
+                        "0.059654, 0.059383, 0.059224, 0.059160, 0.059267, 0.059890, 0.061140, 0.062714, 0.064039, 0.064823", \
+                        "0.062424, 0.061990, 0.061660, 0.061408, 0.061193, 0.061325, 0.062117, 0.063482, 0.064855, 0.065757", \
+                        "0.075109, 0.074118, 0.073287, 0.072545, 0.071577, 0.070624, 0.070242, 0.070715, 0.071786, 0.072772", \
+                        "0.102244, 0.100635, 0.099143, 0.097733, 0.095821, 0.093523, 0.091576, 0.090495, 0.090548, 0.091229", \
+                        "0.151213, 0.149055, 0.146855, 0.144544, 0.141197, 0.137065, 0.133112, 0.129808, 0.127926, 0.127565", \
+                        "0.224318, 0.221809, 0.219102, 0.216055, 0.211076, 0.204483, 0.198066, 0.192060, 0.187487, 0.185220", \
+                        "0.321341, 0.318590, 0.315559, 0.312007, 0.305775, 0.296362, 0.286958, 0.277826, 0.269963, 0.265040", \
+                        "0.430144, 0.427266, 0.424023, 0.420172, 0.413155, 0.401384, 0.388807, 0.376522, 0.365168, 0.357182");
                 }
                 fall_power ("energy_template") {
-                    values ("0.101032, 0.101445, 0.103592, 0.106610, 0.108520, 0.114018", \
-                        "0.100092, 0.100357, 0.102268, 0.105287, 0.107349, 0.108186", \
-                        "0.102919, 0.102519, 0.103382, 0.105911, 0.109289, 0.110358", \
-                        "0.118753, 0.116481, 0.115170, 0.115756, 0.118203, 0.119131", \
-                        "0.161499, 0.156492, 0.151751, 0.148828, 0.148645, 0.149821", \
-                        "0.276650, 0.268492, 0.257408, 0.247855, 0.241904, 0.240143", \
-                        "0.467414, 0.457556, 0.439909, 0.421368, 0.407056, 0.399739");
+                    values ("0.101032, 0.101020, 0.101152, 0.101428, 0.102124, 0.103592, 0.105519, 0.107326, 0.108590, 0.114018", \
+                        "0.100220, 0.100182, 0.100278, 0.100516, 0.101141, 0.102520, 0.104420, 0.106283, 0.107616, 0.110572", \
+                        "0.100347, 0.100255, 0.100283, 0.100435, 0.100907, 0.102061, 0.103851, 0.105826, 0.107364, 0.108246", \
+                        "0.102919, 0.102676, 0.102551, 0.102516, 0.102672, 0.103382, 0.104831, 0.106731, 0.108407, 0.110358", \
+                        "0.115292, 0.114512, 0.113880, 0.113343, 0.112757, 0.112373, 0.112719, 0.114442, 0.116057, 0.116810", \
+                        "0.142017, 0.140327, 0.139039, 0.138122, 0.136328, 0.134862, 0.133678, 0.133469, 0.134344, 0.135548", \
+                        "0.189958, 0.187963, 0.186110, 0.183886, 0.181077, 0.177544, 0.174149, 0.171926, 0.171081, 0.171494", \
+                        "0.262480, 0.260158, 0.257608, 0.254680, 0.250121, 0.244219, 0.238480, 0.233367, 0.229935, 0.228725", \
+                        "0.358965, 0.356348, 0.353417, 0.350072, 0.344202, 0.335413, 0.326718, 0.318396, 0.311750, 0.308051", \
+                        "0.467414, 0.464560, 0.461407, 0.457773, 0.451085, 0.439909, 0.428079, 0.416570, 0.406440, 0.399739");
                 }
             }
         }

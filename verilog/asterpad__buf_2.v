@@ -5,7 +5,7 @@
 // Written by asterpad-characterise; rebuild with make views.
 
 // Path delays are the Liberty tables' entries of asterpad__tt_025C_3v30
-// at input slew 0.2 ns and load 0.012 pF (row 3, column 3).
+// at input slew 0.2 ns and load 0.012 pF (row 4, column 6).
 
 `timescale 1ns / 1ps
 `default_nettype none
