@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// rules.rs   SKY130 rule values that the row cells are drawn to
+// rules.rs   SKY130 rule values of the row cells
 // ------------------------------------------------------------------------------
 
 // Lengths in nm and areas in nm2, as the kit's Magic technology (sky130A, its drc

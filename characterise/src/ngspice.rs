@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// ngspice.rs   batch runs of ngspice and the reading of their output
+// ngspice.rs   ngspice batch runs and their output
 // ------------------------------------------------------------------------------
 
 use std::collections::{BTreeMap, BTreeSet};

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# gds_to_mag.tcl   read a GDS into Magic and save its cell as imported.mag
+# gds_to_mag.tcl   a GDS read into Magic and saved as imported.mag
 # ------------------------------------------------------------------------------
 
 # Mask hints on, so that the drawn layers that Magic would not generate are

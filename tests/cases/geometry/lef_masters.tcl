@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# lef_masters.tcl   read technology, site and macro LEF and list the masters
+# lef_masters.tcl   masters of technology, site and macro LEF
 # ------------------------------------------------------------------------------
 
 read_lef $::env(TECH_LEF)
