@@ -13,11 +13,10 @@ use crate::template::*;
 const INPUT_COLUMN: usize = 1;
 const INNER_NET: &str = "middle";
 
-// One diffusion strip of each type holds both stages, from left to right:
-// middle (the input stage's drain), gate A, supply, gate, X, gate, supply. The
-// input stage shares its source with the output stage's first finger. The two
-// output gates are joined by a poly bar between the bands, whose contact takes
-// middle from the left column along a strap that passes under the input pad.
+// Both stages share one diffusion strip of each type, from left to right: middle,
+// gate A, supply, gate, X, gate, supply. A poly bar between the bands joins the
+// output gates, and its contact takes middle from the left column along a strap
+// under the input pad.
 pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -> Result<Cell, CellError> {
     let name = entry.name;
     for size in [input_stage, output_finger] {
@@ -54,7 +53,7 @@ pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -
 
     let mut row = RowCell::new(name, width)?;
 
-    // Diffusion, widest at each column's own stage
+    // Diffusion per stage
     let stage_width = |left: i64, right: i64, size: &PairSize, nmos: bool| {
         let top = if nmos { nmos_top(size) } else { pmos_top(size) };
         let bottom = if nmos { NMOS_BOTTOM } else { PMOS_BOTTOM };
@@ -88,13 +87,13 @@ pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -
     );
     row.add(layer::POLY, bar)?;
 
-    // Gate contacts under one npc, which would otherwise leave npc.2 gaps
+    // Both gate contacts sit under one npc, because two would leave npc.2 gaps.
     let input_contact = Rect::new(input_pad.0, GATE_CONTACT_BOTTOM, input_pad.1, GATE_CONTACT_TOP);
     row.add(layer::LICON1, input_contact)?;
     row.add(layer::LICON1, middle_contact)?;
     row.add(layer::NPC, input_contact.union(&middle_contact).grown(NPC_ENCLOSE_POLY_LICON))?;
 
-    // Input pad, one grid step beyond the li.5 enclosure for li.6
+    // The input pad reaches one grid step beyond the li.5 enclosure to meet li.6.
     let pad_reach = LICON_SIZE / 2 + LI_ENCLOSE_LICON_ONE_WAY + GRID;
     let input_wire = Rect::new(input_pad.0, input_y - pad_reach, input_pad.1, input_y + pad_reach);
     row.wire("A", layer::LI1, input_wire)?;
@@ -122,7 +121,7 @@ pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -
         row.add(layer::LICON1, *cut)?;
     }
 
-    // Middle: the left column, a strap under the input pad, the bar's contact
+    // Middle net and its strap
     let strap_top = input_wire.bottom - LI_SPACE;
     let strap = Rect::new(middle_column, strap_top - LI_WIDTH, middle_contact.right, strap_top);
     let middle_pad = Rect::new(middle_contact.left, middle_contact.bottom - reach, middle_contact.right, middle_contact.top + reach);
@@ -134,7 +133,8 @@ pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -
         row.inner(INNER_NET, layer::LI1, rect)?;
     }
 
-    // Supplies, enclosing their NMOS contacts sideways so that they stop below the strap
+    // The supplies enclose their NMOS contacts sideways so that they stop below
+    // the strap.
     for (index, left) in [(1, inner_supply), (3, outer_supply)] {
         let ground = Rect::new(left - reach, GROUND_RAIL_BOTTOM, left + LICON_SIZE + reach, top_of(&nmos_cuts[index]));
         if ground.top + LI_SPACE > strap.bottom && index == 1 {
@@ -145,7 +145,7 @@ pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -
         row.wire("VPWR", layer::LI1, power)?;
     }
 
-    // Output on the vertical track nearest its column that keeps clear of middle
+    // Output pin clear of middle
     let pin_column = (0..vertical_tracks(width).len())
         .filter(|column| {
             let x = vertical_track(*column);

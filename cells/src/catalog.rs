@@ -88,7 +88,7 @@ impl Class {
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Generator {
     Inverter(PairSize),
-    // Sizes of the input stage and of each of the output stage's two fingers
+    // Input stage and output finger
     Buffer { input: PairSize, output: PairSize },
     Tie(PairSize),
     Tap { sites: i64 },
@@ -102,7 +102,7 @@ pub enum Generator {
 pub struct Entry {
     pub name: &'static str,
     pub function: &'static str,
-    // In the order of the schematic's .subckt line
+    // In .subckt order
     pub ports: &'static [Port],
     pub rows: u32,
     pub supplies: &'static [&'static str],
@@ -137,7 +137,7 @@ impl Entry {
 
 const ROW_SUPPLIES: [Port; 4] = [VGND, VNB, VPB, VPWR];
 
-// The unit inverter, balanced at tt with a 0.2 ns input and 12 fF
+// The unit inverter is balanced at tt with a 0.2 ns input and 12 fF.
 const UNIT: PairSize = PairSize { nmos_width: 600, pmos_width: 1500, length: 500 };
 
 const fn fill_entry(name: &'static str, sites: i64) -> Entry {
@@ -210,7 +210,7 @@ pub fn find(name: &str) -> Result<&'static Entry, CellError> {
     })
 }
 
-// Every cell of the catalogue, drawn, in the catalogue's order
+// Drawn cells in catalogue order
 pub fn library() -> Result<Vec<Cell>, CellError> {
     CATALOGUE.iter().map(Entry::build).collect()
 }

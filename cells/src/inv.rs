@@ -15,8 +15,7 @@ const INPUT_COLUMN: usize = 1;
 // The input pad meets li.6
 const _: () = assert!(PIN_SIZE * 2 * (LICON_SIZE / 2 + LI_ENCLOSE_LICON_ONE_WAY + GRID) >= LI_AREA);
 
-// One NMOS and one PMOS finger on a straight gate, source on the left and
-// drain on the right. The input contact sits on the gate between the bands.
+// One straight-gate finger pair
 pub fn inverter(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     let name = entry.name;
     let length = size.length;
@@ -57,7 +56,7 @@ pub fn inverter(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     let contact = Rect::new(input_pad.0, GATE_CONTACT_BOTTOM, input_pad.1, GATE_CONTACT_TOP);
     row.add(layer::LICON1, contact)?;
     row.add(layer::NPC, contact.grown(NPC_ENCLOSE_POLY_LICON))?;
-    // One grid step beyond the li.5 enclosure, for li.6
+    // Input pad one grid past li.5
     let pad_reach = LICON_SIZE / 2 + LI_ENCLOSE_LICON_ONE_WAY + GRID;
     row.wire("A", layer::LI1, Rect::new(input_pad.0, input_y - pad_reach, input_pad.1, input_y + pad_reach))?;
     row.pin("A", layer::LI1, INPUT_COLUMN, GATE_TRACK)?;
@@ -78,7 +77,7 @@ pub fn inverter(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     row.wire("VGND", layer::LI1, Rect::new(source, GROUND_RAIL_BOTTOM, source + LICON_SIZE, top_of(&nmos_source) + reach))?;
     row.wire("VPWR", layer::LI1, Rect::new(source, bottom_of(&pmos_source) - reach, source + LICON_SIZE, POWER_RAIL_TOP))?;
 
-    // Output on the vertical track nearest the drain that keeps clear of the input
+    // Output pin clear of input
     let output_column = (0..vertical_tracks(width).len())
         .filter(|column| {
             let x = vertical_track(*column);

@@ -33,7 +33,7 @@ pub const IMPLANT_ENCLOSE_DIFF: i64          = 125;    // nsd.5a, psd.5a
 pub const HVNTM_WIDTH: i64                   = 700;    // hvntm.1
 pub const HVNTM_SPACE: i64                   = 700;    // hvntm.2
 pub const HVNTM_ENCLOSE_MVNDIFF: i64         = 185;    // hvntm.3
-pub const HVNTM_TO_MVPTAP: i64               = 185;    // HVNTM kept off p-taps in Magic's DRC style
+pub const HVNTM_TO_MVPTAP: i64               = 185;    // from Magic's DRC style
 
 // Poly
 pub const POLY_SPACE: i64                    = 210;    // poly.2
@@ -55,7 +55,7 @@ pub const DIFF_LICON_TO_GATE: i64            = 55;     // licon.11
 pub const POLY_LICON_TO_DIFF: i64            = 190;    // licon.14
 pub const POLY_LICON_TO_PSDM: i64            = 110;    // licon.9, coded in neither kit deck
 pub const POLY_LICON_TO_PDIFF: i64           = 235;    // licon.9 + psdm.5a
-pub const NPC_ENCLOSE_POLY_LICON: i64        = 100;    // NPC that Magic grows around a poly contact
+pub const NPC_ENCLOSE_POLY_LICON: i64        = 100;    // Magic's NPC growth
 pub const NPC_WIDTH: i64                     = 270;    // npc.1
 
 // Local interconnect

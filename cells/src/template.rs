@@ -20,7 +20,7 @@ pub const SITE_WIDTH: i64        = 480;
 pub const SITE: &str             = "asterpad_site";
 pub const DOUBLE_SITE: &str      = "asterpad_site_dbl";
 
-// met1 runs horizontally, li1 and met2 vertically on the site grid
+// Routing tracks, met1 horizontal
 pub const MET1_PITCH: i64        = 370;
 pub const MET1_OFFSET: i64       = 185;
 pub const MET1_TRACKS: usize     = 11;
@@ -39,7 +39,6 @@ pub fn met1_tracks() -> Vec<i64> {
     (0..MET1_TRACKS).map(met1_track).collect()
 }
 
-// Vertical tracks of a cell of this width
 pub fn vertical_tracks(width: i64) -> Vec<i64> {
     (0..(width / VERTICAL_PITCH).max(0) as usize).map(vertical_track).collect()
 }
@@ -61,34 +60,31 @@ pub fn sites() -> Vec<Site> {
 // Vertical plan of a row
 // ------------------------------------------------------------------------------
 
-// Rails on li1 and met1, centred on the cell's lower and upper edges
+// Rails centred on the edges
 pub const RAIL_WIDTH: i64         = 480;
 pub const GROUND_RAIL_BOTTOM: i64 = -RAIL_WIDTH / 2;
 pub const GROUND_RAIL_TOP: i64    = RAIL_WIDTH / 2;
 pub const POWER_RAIL_BOTTOM: i64  = ROW_HEIGHT - RAIL_WIDTH / 2;
 pub const POWER_RAIL_TOP: i64     = ROW_HEIGHT + RAIL_WIDTH / 2;
 
-// The tap cell's substrate and well ties lie under the rails, centred on the edges,
-// so that every cell carries the same HVNTM band. A tie in the NMOS band would need
-// a gap in that band, and a one-site filler between two tap cells would then hold
-// a piece of HVNTM narrower than hvntm.1.
+// The tap cell's ties lie under the rails so that every cell carries the same
+// HVNTM band. A tie in the NMOS band would cut that band, and a one-site filler
+// between two tap cells would then hold HVNTM narrower than hvntm.1.
 pub const TAP_HEIGHT: i64         = LICON_SIZE + 2 * DIFF_ENCLOSE_LICON_ONE_WAY;
 pub const PTAP_BOTTOM: i64        = -TAP_HEIGHT / 2;
 pub const PTAP_TOP: i64           = TAP_HEIGHT / 2;
 pub const NTAP_BOTTOM: i64        = ROW_HEIGHT - TAP_HEIGHT / 2;
 pub const NTAP_TOP: i64           = ROW_HEIGHT + TAP_HEIGHT / 2;
 
-// HVNTM is one band in every cell, clear of the ptap. Two rows that share VGND
-// keep their bands 20 nm more than hvntm.2 apart. The margin is there because
+// Two rows that share VGND keep their HVNTM bands 20 nm more than hvntm.2 apart.
 // Magic's own HVNTM bridges gaps near 700 nm and is then cut back around the
 // ptaps, and that case was not tried at exactly 700 nm.
 pub const HVNTM_BOTTOM: i64       = HVNTM_SPACE / 2 + 10;
 pub const NMOS_BOTTOM: i64        = HVNTM_BOTTOM + HVNTM_ENCLOSE_MVNDIFF;
 
-// The nwell edge sits below mid-row so that the PMOS band holds a 1.5 um
-// finger. It may lie from 1655 to 1765 nm; the top of that range gives the
-// NMOS band the most room and a poly contact between the bands the most
-// distance from PSDM.
+// The nwell edge sits below mid-row so that the PMOS band holds a 1.5 um finger.
+// Of the allowed 1655 to 1765 nm, the top gives the NMOS band the most room and
+// the poly contacts between the bands the most distance from PSDM.
 pub const NWELL_BOTTOM: i64       = 1765;
 pub const NMOS_TOP: i64           = NWELL_BOTTOM - MVNDIFF_TO_NWELL;
 pub const HVNTM_TOP: i64          = NMOS_TOP + HVNTM_ENCLOSE_MVNDIFF;
@@ -96,37 +92,33 @@ pub const PMOS_BOTTOM: i64        = NWELL_BOTTOM + NWELL_ENCLOSE_MVPDIFF;
 pub const PMOS_TOP: i64           = NTAP_BOTTOM - MVDIFF_TO_MVTAP;
 pub const NWELL_TOP: i64          = NTAP_TOP + NWELL_ENCLOSE_MVNTAP;
 
-// Implant bands, the same in every cell: psdm over the ptap, nsdm over the
-// NMOS, psdm over the PMOS and nsdm over the ntap. PSDM starts just one
-// enclosure below the PMOS band, and not at the nwell edge, to keep it away
-// from the poly contacts between the bands (licon.9, which neither kit deck
-// checks).
+// The upper PSDM starts one enclosure below the PMOS band, not at the nwell edge,
+// to keep it away from the poly contacts between the bands (licon.9, which
+// neither kit deck checks).
 pub const PSDM_LOW_BOTTOM: i64    = PTAP_BOTTOM - IMPLANT_ENCLOSE_DIFF;
 pub const IMPLANT_LOW_SPLIT: i64  = (PTAP_TOP + NMOS_BOTTOM) / 2;
 pub const IMPLANT_MIDDLE_SPLIT: i64 = PMOS_BOTTOM - IMPLANT_ENCLOSE_DIFF;
 pub const IMPLANT_HIGH_SPLIT: i64 = (PMOS_TOP + NTAP_BOTTOM) / 2;
 pub const NSDM_HIGH_TOP: i64      = NTAP_TOP + IMPLANT_ENCLOSE_DIFF;
 
-// Gate contacts between the bands lie on this met1 track. The NMOS below them
-// may be up to 750 nm wide.
+// Gate contacts between the bands
 pub const GATE_TRACK: usize       = 4;
 pub const GATE_NMOS_WIDTH: i64    = 750;
 pub const GATE_CONTACT_BOTTOM: i64 = met1_track(GATE_TRACK) - LICON_SIZE / 2;
 pub const GATE_CONTACT_TOP: i64   = met1_track(GATE_TRACK) + LICON_SIZE / 2;
 
 // Magic grows the HVI of a lone ptap to 840 nm about its centre when it writes
-// GDS from a .mag, so the drawn HVI reaches that far below the row. Otherwise the
-// tap's grown strip sits outside the drawn band and leaves hvi.2a gaps beside a
-// narrow filler.
+// GDS, so the drawn HVI reaches that far below the row. Otherwise the grown strip
+// sits outside the drawn band and leaves hvi.2a gaps beside a narrow filler.
 pub const HVI_GROWN_PTAP: i64     = 840;
 pub const HVI_BOTTOM: i64         = -HVI_GROWN_PTAP / 2;
 pub const HVI_TOP: i64            = NWELL_TOP;
 
-// Beyond a cell's sides, so that a tap or a device at the end of a row is enclosed
+// Overhang beyond the sides
 pub const WELL_OVERHANG: i64      = NWELL_ENCLOSE_MVNTAP;
 pub const BAND_OVERHANG: i64      = HVNTM_ENCLOSE_MVNDIFF;
 
-// Least distances of a cell's own shapes from its sides, half the spacing rule
+// Margins from the sides
 pub const DIFF_MARGIN: i64        = MVDIFF_SPACE / 2;
 pub const POLY_MARGIN: i64        = POLY_SPACE / 2;
 pub const LI_MARGIN: i64          = LI_SPACE / 2;
@@ -134,7 +126,7 @@ pub const LI_MARGIN: i64          = LI_SPACE / 2;
 // Pin squares on li1 and met1
 pub const PIN_SIZE: i64           = LI_WIDTH;
 
-// Rules that the plan above holds in every cell and between rows
+// Row rules, checked at compile time
 const _: () = {
     assert!(NMOS_BOTTOM - PTAP_TOP >= MVNDIFF_TO_MVPTAP);
     assert!(HVNTM_BOTTOM - PTAP_TOP >= HVNTM_TO_MVPTAP);
@@ -181,8 +173,8 @@ const _: () = {
 // Builder
 // ------------------------------------------------------------------------------
 
-// A row cell in the making. Every li1 and met1 shape is drawn on a named net, so
-// that the abstract can be made from the drawing.
+// Every li1 and met1 shape is drawn on a named net so that the abstract can be
+// made from the drawing.
 #[derive(Debug)]
 pub struct RowCell {
     cell: Cell,
@@ -191,7 +183,7 @@ pub struct RowCell {
 }
 
 impl RowCell {
-    // Boundary, rails, wells, implant bands and the labels of the supplies
+    // Bare row with supplies
     pub fn new(name: &str, width: i64) -> Result<RowCell, CellError> {
         if width <= 0 || width % SITE_WIDTH != 0 {
             return Err(CellError::Size(format!(
@@ -228,7 +220,7 @@ impl RowCell {
         row.add(layer::NSDM, band(IMPLANT_HIGH_SPLIT, NSDM_HIGH_TOP))?;
         row.add(layer::HVNTM, band(HVNTM_BOTTOM, HVNTM_TOP))?;
 
-        // Body labels on the wells, as the kit's cells have them
+        // Body labels on the wells
         let middle = width / 2;
         row.add(layer::NWELL_PIN, Rect::centred(middle, ROW_HEIGHT, PIN_SIZE, PIN_SIZE))?;
         row.cell.label(layer::NWELL_LABEL, Point::new(middle, ROW_HEIGHT), "VPB");
@@ -245,7 +237,7 @@ impl RowCell {
         self.cell.add(layer, rect).map_err(|error| CellError::Geometry(format!("{}: {error}", self.cell.name)))
     }
 
-    // An li1 or met1 shape on a net
+    // Wiring shape on a net
     pub fn wire(&mut self, net: &str, layer: Layer, rect: Rect) -> Result<(), CellError> {
         if layer != layer::LI1 && layer != layer::MET1 {
             return Err(CellError::Geometry(format!("{}: {} is no wiring layer", self.cell.name, layer.name)));
@@ -255,7 +247,7 @@ impl RowCell {
         Ok(())
     }
 
-    // A wire of a net that is no port; the abstract holds it as an obstruction
+    // Wire of a non-port net
     pub fn inner(&mut self, net: &str, layer: Layer, rect: Rect) -> Result<(), CellError> {
         if !self.inner_nets.iter().any(|known| known == net) {
             self.inner_nets.push(net.to_string());
@@ -263,8 +255,7 @@ impl RowCell {
         self.wire(net, layer, rect)
     }
 
-    // A labelled pin square on li1 or met1, centred where a vertical track crosses
-    // a met1 track; the wire that it lies on is drawn by the caller
+    // The caller draws the wire that a pin square lies on.
     pub fn pin(&mut self, net: &str, drawn: Layer, column: usize, track: usize) -> Result<Rect, CellError> {
         let (pin_layer, label_layer) = match (drawn.pin(), drawn.label()) {
             (Some(pin), Some(label)) if drawn == layer::LI1 || drawn == layer::MET1 => (pin, label),
@@ -289,8 +280,7 @@ impl RowCell {
         Ok(square)
     }
 
-    // The cell with its abstract, pins in the catalogue's order. The supplies'
-    // li1 goes to OBS, as in the kit's abstracts.
+    // The supplies' li1 goes to OBS, as in the kit's abstracts.
     pub fn finish(mut self, entry: &Entry) -> Result<Cell, CellError> {
         self.check_poly_contacts()?;
         let width = self.width();
@@ -338,8 +328,8 @@ impl RowCell {
 }
 
 impl RowCell {
-    // Neither kit deck checks licon.9, so every poly contact is held to the
-    // drawn PSDM here
+    // Neither kit deck checks licon.9, so every poly contact is held to the drawn
+    // PSDM here.
     pub fn check_poly_contacts(&self) -> Result<(), CellError> {
         let poly: Vec<&Rect> = self.cell.shapes_on(layer::POLY).collect();
         let psdm: Vec<&Rect> = self.cell.shapes_on(layer::PSDM).collect();
@@ -362,14 +352,14 @@ impl RowCell {
     }
 }
 
-// Gaps between two rectangles in x and y, zero where they overlap in that axis
+// Axis gaps, zero on overlap
 fn separation(first: &Rect, second: &Rect) -> (i64, i64) {
     let across = (second.left - first.right).max(first.left - second.right).max(0);
     let along = (second.bottom - first.top).max(first.bottom - second.top).max(0);
     (across, along)
 }
 
-// Shapes less those that another shape on the same layer covers
+// Drop covered shapes
 fn uncovered(shapes: Vec<Shape>) -> Vec<Shape> {
     let covered = |index: usize, shape: &Shape| {
         shapes.iter().enumerate().any(|(other, cover)| {
@@ -390,8 +380,7 @@ fn down_to_grid(value: i64) -> i64 {
     value.div_euclid(GRID) * GRID
 }
 
-// Licon cuts up a column from bottom to top, as many as fit at the least pitch,
-// the group centred
+// Centred column of licon cuts
 pub fn licon_column(left: i64, bottom: i64, top: i64) -> Result<Vec<Rect>, CellError> {
     let pitch = LICON_SIZE + LICON_SPACE;
     let count = (top - bottom + LICON_SPACE) / pitch;
@@ -413,7 +402,7 @@ pub fn span(rects: &[Rect]) -> Option<Rect> {
     Some(found.fold(first, |sum, rect| sum.union(rect)))
 }
 
-// Upper and lower edges of a column of cuts
+// Edges of a cut column
 pub fn top_of(cuts: &[Rect]) -> i64 {
     span(cuts).map(|found| found.top).unwrap_or_default()
 }
@@ -426,7 +415,7 @@ pub fn bottom_of(cuts: &[Rect]) -> i64 {
 // Sizes
 // ------------------------------------------------------------------------------
 
-// Widths and gate length of a cell's NMOS and PMOS
+// Transistor pair sizes
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct PairSize {
     pub nmos_width: i64,
@@ -445,7 +434,7 @@ pub fn check_length(cell: &str, length: i64) -> Result<(), CellError> {
     Ok(())
 }
 
-// A transistor (or one finger of it) that must fit a band of the given height
+// Device or finger width
 pub fn check_width(cell: &str, device: &str, width: i64, band: i64) -> Result<(), CellError> {
     if width < MV_TRANSISTOR_WIDTH {
         return Err(CellError::Size(format!(
@@ -464,14 +453,13 @@ pub fn check_width(cell: &str, device: &str, width: i64, band: i64) -> Result<()
     Ok(())
 }
 
-// The least whole number of sites that holds a diffusion ending at this x
+// Sites to hold a diffusion
 pub fn width_for(diff_right: i64) -> i64 {
     let needed = diff_right + DIFF_MARGIN;
     (needed + SITE_WIDTH - 1) / SITE_WIDTH * SITE_WIDTH
 }
 
-// The met1 track nearest the middle of a wire from bottom to top whose pin square
-// lies inside the wire
+// Middle track for a pin
 pub fn track_within(bottom: i64, top: i64) -> Option<usize> {
     let middle = (bottom + top) / 2;
     (0..MET1_TRACKS)

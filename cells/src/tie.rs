@@ -14,15 +14,12 @@ const HIGH_COLUMN: usize = 0;
 const GATE_COLUMN: usize = 1;
 const LOW_COLUMN: usize = 2;
 
-// The two gate contacts' li1 pads keep li.3, and then their poly keeps poly.2
+// Pads at li.3 keep poly.2
 const _: () = assert!(2 * LI_ENCLOSE_LICON_ONE_WAY + LI_SPACE - 2 * POLY_ENCLOSE_LICON >= POLY_SPACE);
 
-// HI is the PMOS drain and LO the NMOS drain; each gate is driven by the other
-// output, so no gate is tied to a rail. Both gates lie on one column, the NMOS
-// gate contact (on HI) below the PMOS gate contact (on LO). HI runs down the left
-// column to its contact and LO up the right column to its own. The two contacts
-// stacked between the bands keep licon.9 from PSDM only above an NMOS of about
-// 0.45 um.
+// HI is the PMOS drain and LO the NMOS drain, and each drives the other's gate,
+// so no gate is tied to a rail. The two gate contacts stacked between the bands
+// keep licon.9 from PSDM only above an NMOS of about 0.45 um.
 pub fn tie(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     let name = entry.name;
     let length = size.length;
@@ -44,7 +41,7 @@ pub fn tie(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     let reach = LI_ENCLOSE_LICON_ONE_WAY;
     let pad = (gate_x - LICON_SIZE / 2, gate_x + LICON_SIZE / 2);
 
-    // Rows: NMOS, its gate contact, the PMOS gate contact, PMOS
+    // Rows, bottom to top
     let nmos_top = NMOS_BOTTOM + size.nmos_width;
     let low_contact_bottom = nmos_top + POLY_LICON_TO_DIFF;
     let low_contact = Rect::new(pad.0, low_contact_bottom, pad.1, low_contact_bottom + LICON_SIZE);
@@ -87,7 +84,7 @@ pub fn tie(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
         row.add(layer::LICON1, *cut)?;
     }
 
-    // Supplies, enclosing their contacts sideways so that they can stop at them
+    // Supplies, stopping at their contacts
     let ground =
         Rect::new(left_contact - reach, GROUND_RAIL_BOTTOM, left_contact + LICON_SIZE + reach, top_of(&nmos_source));
     let power =
@@ -95,7 +92,7 @@ pub fn tie(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     row.wire("VGND", layer::LI1, ground)?;
     row.wire("VPWR", layer::LI1, power)?;
 
-    // HI: left column from the PMOS drain down to the NMOS gate contact
+    // HI down the left column
     let high_x = vertical_track(HIGH_COLUMN);
     let low_pad = Rect::new(pad.0, low_contact.bottom - reach, pad.1, low_contact.top + reach);
     let high_column = Rect::new(
@@ -106,7 +103,7 @@ pub fn tie(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     );
     let high_jog = Rect::new(high_column.left, low_pad.bottom, pad.1, low_pad.top);
 
-    // LO: right column from the NMOS drain up to the PMOS gate contact
+    // LO up the right column
     let low_x = vertical_track(LOW_COLUMN);
     let high_pad = Rect::new(pad.0, high_contact.bottom - reach, pad.1, high_contact.top + reach);
     let low_column = Rect::new(

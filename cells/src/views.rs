@@ -17,8 +17,8 @@ fn folder(out: &Path, name: &str) -> Result<PathBuf, CellError> {
     Ok(path)
 }
 
-// Each view of each cell, one file a cell. Every GDS is written before any other
-// view, and a view that fails stops no other; the failures are returned together.
+// Every GDS is written before any other view. A failed view stops no other, and
+// the failures are returned together.
 pub fn write(out: &Path, cells: &[Cell]) -> Result<Vec<PathBuf>, CellError> {
     let (gds_folder, mag_folder, lef_folder) = (folder(out, "gds")?, folder(out, "mag")?, folder(out, "lef")?);
     let mut written = Vec::new();

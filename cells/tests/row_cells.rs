@@ -162,7 +162,7 @@ fn supply_and_body_labels_lie_on_the_edges() {
     }
 }
 
-// The abstract lists its pins in the order of the hand-written schematic's ports
+// Abstract pins in schematic order
 #[test]
 fn abstract_pins_follow_the_schematic() {
     for cell in library() {
@@ -209,7 +209,7 @@ fn unit_inverter_has_the_planned_devices() {
     assert!(diffusion.iter().any(|rect| rect.height() == 1500 && rect.bottom >= PMOS_BOTTOM));
 }
 
-// The sign-off configuration keeps its own list of cells
+// Sign-off list matches the catalogue
 #[test]
 fn signoff_configuration_lists_the_catalogue() {
     let text = std::fs::read_to_string(repository().join("signoff/asterpad.toml")).expect("the configuration");
@@ -286,7 +286,7 @@ fn buffer_with_a_deep_output_nmos_fails() {
     assert!(cells::buf::buffer(buffer, &unit, &short).expect_err("an error").to_string().contains("poly.13"));
 }
 
-// A tie with a wider NMOS pushes its upper gate contact into PSDM
+// A tie with a wider NMOS pushes its upper gate contact into PSDM.
 #[test]
 fn tie_too_deep_for_licon_9_fails() {
     let tie_entry = entry("asterpad__tie_1");
@@ -299,7 +299,7 @@ fn tie_too_deep_for_licon_9_fails() {
 // Poly contact against PSDM (licon.9)
 // ------------------------------------------------------------------------------
 
-// A bare poly strip with one contact whose top lies this far under PSDM
+// Lone contact below PSDM
 fn contact_below_psdm(gap: i64) -> Result<Cell, cells::CellError> {
     let fill = entry("asterpad__fill_2");
     let mut row = RowCell::new(fill.name, 960)?;
@@ -322,7 +322,8 @@ fn poly_contact_past_psdm_corner_is_measured_diagonally() {
     let mut row = RowCell::new(fill.name, 960).expect("a row");
     row.add(layer::PSDM, Rect::new(700, 1000, 1100, 1400)).expect("psdm");
     row.add(layer::POLY, Rect::new(300, 700, 630, 930)).expect("poly");
-    // 80 nm left of and under the corner, 113 nm apart; then 75 nm, 106 nm apart
+    // The first contact sits 80 nm left of and under the corner (113 nm apart),
+    // the second 75 nm (106 nm apart).
     row.add(layer::LICON1, Rect::new(450, 750, 620, 920)).expect("licon");
     assert!(row.check_poly_contacts().is_ok());
     row.add(layer::LICON1, Rect::new(455, 755, 625, 925)).expect("licon");

@@ -14,7 +14,7 @@ impl Error {
         Error(message.into())
     }
 
-    // Prefix with where it happened, for example "asterpad__inv_1 at ss"
+    // Prefix the place of failure
     pub fn context(self, place: impl fmt::Display) -> Error {
         Error(format!("{place}: {}", self.0))
     }

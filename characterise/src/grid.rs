@@ -4,8 +4,8 @@
 
 use crate::error::{fail, Result};
 
-// Shares of the swing. The input edge is a straight ramp from rail to rail
-// whose time between the slew thresholds equals the slew.
+// The input edge is a straight rail-to-rail ramp whose time between the slew
+// thresholds equals the slew.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Thresholds {
     pub slew_lower: f64,
@@ -17,23 +17,22 @@ pub struct Thresholds {
 pub const THRESHOLDS: Thresholds = Thresholds { slew_lower: 0.20, slew_upper: 0.80, input: 0.50, output: 0.50 };
 
 impl Thresholds {
-    // Rail-to-rail time of an input ramp of this slew
+    // Rail-to-rail ramp time
     pub fn ramp(&self, slew: f64) -> f64 {
         slew / (self.slew_upper - self.slew_lower)
     }
 }
 
-// The inverter's 20 to 80 % output slew at ss (100 C, 3.00 V) is about
-// 12 ns/pF, so 0.25 pF gives some 3.5 ns with the slowest input; the slew
-// index reaches 6 ns to hold it.
+// The inverter's 20 to 80 % output slew at ss (100 C, 3.00 V) is about 12 ns/pF,
+// so 0.25 pF gives some 3.5 ns with the slowest input and the slew index reaches
+// 6 ns to hold it.
 //
-// The points are spaced so that the bilinear value at the centre of every
-// grid cell lies within 3 % or 2 ps of ngspice. With the schematic inv_1 and
-// buf_2 at tt and ss the worst centre reached 0.94 of that bound (the
-// inverter's fall delay at tt), and the best grids of 10 by 9 and 9 by 10
-// points that were run went just past it. 0.2 ns and 12 fF must stay points,
-// because the Verilog specify blocks and the kit comparison read the tables
-// there.
+// The points keep the bilinear value at every grid cell's centre within 3 % or
+// 2 ps of ngspice. With the schematic inv_1 and buf_2 at tt and ss the worst
+// centre reached 0.94 of that bound (the inverter's fall delay at tt), and the
+// best 10 by 9 and 9 by 10 grids that were run went just past it. 0.2 ns and
+// 12 fF must stay points, because the Verilog specify blocks and the kit
+// comparison read the tables there.
 pub const SLEWS_NS: [f64; 10] = [0.03, 0.0647, 0.125, 0.2, 0.438, 0.887, 1.65, 2.78, 4.29, 6.0];
 pub const LOADS_PF: [f64; 10] = [0.001, 0.00179, 0.00273, 0.00393, 0.00642, 0.012, 0.0233, 0.0479, 0.106, 0.25];
 
@@ -87,7 +86,7 @@ impl TableIndex {
     }
 }
 
-// A figure rounded for messages, such as 0.012 for 0.011999999999999999
+// Rounded for messages
 pub fn tidy(value: f64) -> f64 {
     (value * 1e6).round() / 1e6
 }
@@ -104,7 +103,7 @@ fn listed(index: &[f64], scale: f64) -> String {
 mod tests {
     use super::*;
 
-    // Every point is a transient of every deck
+    // Every point costs a transient in every deck, so the grid is held to 100.
     #[test]
     fn library_index_is_sound() {
         let table_index = TableIndex::library();

@@ -6,15 +6,15 @@ use crate::error::{fail, Result};
 use crate::grid::{tidy, TableIndex};
 use crate::measure::Table;
 
-// Bound at a centre: this share of ngspice's figure, or the floor, whichever
-// is larger. The floor is needed where a delay crosses zero, at long slews
-// and small loads, because no share of a figure near zero can hold there.
+// A centre's bound is this share of ngspice's figure or the floor, whichever is
+// larger. The floor is needed where a delay crosses zero (long slews, small
+// loads), because no share of a figure near zero can hold there.
 pub const SHARE: f64 = 0.03;
 pub const FLOOR: f64 = 2e-12;
 
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Centre {
-    // Grid cell between slews slew, slew + 1 and loads load, load + 1
+    // Lower corner of the grid cell
     pub slew: usize,
     pub load: usize,
     pub bilinear: f64,
@@ -30,7 +30,7 @@ impl Centre {
         (SHARE * self.simulated.abs()).max(FLOOR)
     }
 
-    // Error over bound; above 1 the centre fails
+    // Error over bound
     pub fn ratio(&self) -> f64 {
         self.error() / self.bound()
     }
@@ -66,8 +66,7 @@ fn bracket(index: &[f64], value: f64) -> (usize, f64) {
     (below, share)
 }
 
-// The table's value at (slew, load) by straight lines in both indices, as a
-// timing tool reads a Liberty table
+// Liberty-style table lookup
 pub fn bilinear(table_index: &TableIndex, table: &Table, slew: f64, load: f64) -> f64 {
     let (row, down) = bracket(&table_index.slews, slew);
     let (column, across) = bracket(&table_index.loads, load);
@@ -93,8 +92,8 @@ fn shape(name: &str, what: &str, table: &Table, rows: usize, columns: usize) -> 
     Ok(())
 }
 
-// Every centre, by slew and then load. The points table is [slew][load] on
-// the grid and the simulated one [slew][load] on its centres.
+// Both tables are [slew][load], the points on the grid and the simulated values
+// on its centres.
 pub fn compare(name: &str, table_index: &TableIndex, points: &Table, simulated: &Table) -> Result<Vec<Centre>> {
     let centres = centres_of(table_index).map_err(|error| error.context(name))?;
     shape(name, "grid", points, table_index.slews.len(), table_index.loads.len())?;
@@ -108,7 +107,7 @@ pub fn compare(name: &str, table_index: &TableIndex, points: &Table, simulated: 
     Ok(found)
 }
 
-// The centre with the largest error over its bound, the first of equals
+// Worst ratio, first of equals
 pub fn worst(centres: &[Centre]) -> Option<Centre> {
     let mut found: Option<Centre> = None;
     for centre in centres {
@@ -133,7 +132,7 @@ pub fn describe(table_index: &TableIndex, centre: &Centre) -> String {
     )
 }
 
-// The worst centre when every centre holds its bound
+// Worst centre if all hold
 pub fn check(name: &str, table_index: &TableIndex, points: &Table, simulated: &Table) -> Result<Centre> {
     let centres = compare(name, table_index, points, simulated)?;
     let worst = worst(&centres).expect("a checked grid has a centre");
@@ -160,7 +159,7 @@ mod tests {
         TableIndex { slews: vec![0.1e-9, 1e-9, 3e-9], loads: vec![1e-15, 10e-15, 100e-15] }
     }
 
-    // Points of a plane, whose bilinear value at a centre is exact
+    // Plane, exact under bilinear interpolation
     fn plane() -> Table {
         let table_index = table_index();
         table_index.slews.iter().map(|slew| table_index.loads.iter().map(|load| 100.0 * PS + 0.05 * slew + 2000.0 * load).collect()).collect()
@@ -171,7 +170,7 @@ mod tests {
         centres.slews.iter().map(|slew| centres.loads.iter().map(|load| 100.0 * PS + 0.05 * slew + 2000.0 * load).collect()).collect()
     }
 
-    // Simulated centres with one of them moved to the given value
+    // Exact centres, one moved
     fn moved(slew: usize, load: usize, value: f64) -> Table {
         let mut table = exact();
         table[slew][load] = value;
@@ -195,7 +194,7 @@ mod tests {
     #[test]
     fn share_bound_just_past_and_just_inside() {
         let bilinear = exact()[1][1];
-        // ngspice at s gives an error of |b - s| against 3 % of s
+        // The edge is where |b - s| equals 3 % of s.
         let edge = bilinear / (1.0 + SHARE);
         assert!(edge * SHARE > FLOOR);
         assert!(check("share", &table_index(), &plane(), &moved(1, 1, edge * 1.0001)).is_ok());
@@ -207,7 +206,7 @@ mod tests {
     fn floor_just_past_and_just_inside() {
         let mut points = plane();
         let mut simulated = exact();
-        // A small figure, where 3 % is far below the floor
+        // Figures where the floor rules
         for row in points.iter_mut() {
             for value in row.iter_mut() {
                 *value = 10.0 * PS;
@@ -230,7 +229,7 @@ mod tests {
 
     #[test]
     fn delay_across_zero_holds_only_the_floor() {
-        // Corners 25.4, 126.4, -68.2 and 64.3 ps, whose mean is 37 ps
+        // Corners averaging 37 ps
         let table_index = TableIndex { slews: vec![3e-9, 6e-9], loads: vec![1e-15, 4e-15] };
         let points = vec![vec![25.4 * PS, 126.4 * PS], vec![-68.2 * PS, 64.3 * PS]];
         let centre = compare("zero", &table_index, &points, &vec![vec![37.0 * PS]]).unwrap()[0];
@@ -238,7 +237,7 @@ mod tests {
         assert!(check("zero", &table_index, &points, &vec![vec![38.9 * PS]]).is_ok());
         assert!(check("zero", &table_index, &points, &vec![vec![44.9 * PS]]).is_err());
 
-        // Near zero the bound is the floor alone, whatever the sign
+        // Floor alone near zero
         let flat = vec![vec![-PS, PS], vec![-PS, PS]];
         assert!(check("zero", &table_index, &flat, &vec![vec![-1.9 * PS]]).is_ok());
         assert!(check("zero", &table_index, &flat, &vec![vec![-2.1 * PS]]).is_err());
@@ -253,7 +252,7 @@ mod tests {
         assert_eq!(worst(&[large, small]).unwrap(), large);
         assert_eq!(worst(&[]), None);
 
-        // By error over bound: 3 ps of 500 ps is less than 2.5 ps of 10 ps
+        // Ranked by ratio, not error
         let wide = Centre { slew: 0, load: 1, bilinear: 503.0 * PS, simulated: 500.0 * PS };
         let narrow = Centre { slew: 1, load: 0, bilinear: 12.5 * PS, simulated: 10.0 * PS };
         assert_eq!(worst(&[wide, narrow]).unwrap(), narrow);
@@ -274,7 +273,7 @@ mod tests {
         both[0][0] = bilinear[0][0] * 1.01;
         assert_eq!(cell(&both), (1, 1));
 
-        // Two centres outside: the message names the worse
+        // Message names the worse miss
         let mut outside = moved(0, 0, bilinear[0][0] * 1.05);
         outside[1][0] = bilinear[1][0] * 1.20;
         let error = check("x", &table_index(), &plane(), &outside).unwrap_err();

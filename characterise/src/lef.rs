@@ -6,7 +6,7 @@ use std::path::Path;
 
 use crate::error::{fail, read_text, Result};
 
-// (width, height) in um of MACRO cell
+// Macro width and height, um
 pub fn parse_size(text: &str, cell: &str, source: &str) -> Result<(f64, f64)> {
     let words: Vec<&str> = text.split_whitespace().collect();
     let start = words

@@ -227,7 +227,7 @@ fn value_text(value: &Value) -> Result<String> {
     Ok(match value {
         Value::Float(number) => {
             if !number.is_finite() || *number < 0.0 {
-                // liberty-io reads a leading minus sign as a word
+                // liberty-io reads a leading minus sign as a word.
                 if *number < 0.0 {
                     return fail(format!("the attribute value {number} is negative, which liberty-io cannot read back"));
                 }

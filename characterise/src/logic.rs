@@ -150,7 +150,7 @@ impl Expr {
 // States and arcs
 // ------------------------------------------------------------------------------
 
-// Every input vector, the first input as the most significant bit
+// Input vectors, first input MSB
 pub fn states(inputs: &[&str]) -> Vec<State> {
     (0..1usize << inputs.len())
         .map(|bits| {
@@ -163,7 +163,7 @@ pub fn states(inputs: &[&str]) -> Vec<State> {
         .collect()
 }
 
-// A Liberty when string, such as "A&!B"
+// Liberty when string
 pub fn when(state: &State) -> String {
     state.iter().map(|(pin, high)| if *high { pin.clone() } else { format!("!{pin}") }).collect::<Vec<_>>().join("&")
 }
@@ -182,7 +182,6 @@ impl Sense {
         }
     }
 
-    // Whether the output rises when the input rises
     pub fn output_rises(self, input_rises: bool) -> bool {
         match self {
             Sense::Positive => input_rises,
@@ -196,7 +195,7 @@ pub struct Arc {
     pub input: String,
     pub output: String,
     pub sense: Sense,
-    // The other inputs' levels under which the input moves the output
+    // Side-input states for the arc
     pub sides: Vec<State>,
 }
 

@@ -318,7 +318,7 @@ mod tests {
         make_plan(crate::catalog::find("asterpad__inv_1").unwrap(), &["A", "VGND", "VNB", "VPB", "VPWR", "Y"])
     }
 
-    // Plausible values of every measure: 0.1 ns edges, 5 fF of input
+    // Plausible measure values
     fn values(plan: &Plan) -> BTreeMap<String, f64> {
         let mut found = BTreeMap::new();
         for run in &plan.transients {
@@ -368,7 +368,7 @@ mod tests {
         let plan = inverter();
         let measured = read(&plan, &values(&plan)).unwrap();
         let point = measured.points.last().unwrap();
-        // Supply takes 2 fC back on the fall
+        // The supply takes 2 fC back on the fall.
         assert!((point.energy[0] + 3.3 * 2e-15).abs() < 1e-22);
         assert!((point.energy[1] - 3.3 * 10e-15).abs() < 1e-22);
     }
@@ -479,7 +479,7 @@ mod tests {
         make_plan(&AND2, &["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"])
     }
 
-    // A's arc passes in three side states of B and C
+    // Three side states for A
     static OR_OUTPUTS: [Output; 1] = [Output { name: "Y", function: "A & (B | C)" }];
     static AO: CellSpec = CellSpec { name: "ao", inputs: &["A", "B", "C"], outputs: &OR_OUTPUTS, power: ROW_POWER, drive_ohms: 10e3 };
 

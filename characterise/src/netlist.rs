@@ -14,7 +14,7 @@ pub struct Netlist {
     pub path: PathBuf,
     pub name: String,
     pub ports: Vec<String>,
-    // Elements other than capacitors; a cell with none cannot leak
+    // Non-capacitor elements
     pub devices: usize,
 }
 
@@ -80,7 +80,7 @@ pub fn read(path: &Path, cell: &str) -> Result<Netlist> {
 // Elements
 // ------------------------------------------------------------------------------
 
-// A subcircuit call, such as a transistor of the kit
+// Subcircuit call
 #[derive(Debug, Clone, PartialEq)]
 pub struct Device {
     pub name: String,
@@ -110,7 +110,7 @@ pub struct Elements {
     pub capacitors: Vec<Capacitor>,
 }
 
-// The X and C cards of a subcircuit
+// X and C cards
 pub fn elements(text: &str, cell: &str) -> Result<Elements> {
     let mut found = Elements::default();
     let mut inside = false;
@@ -151,7 +151,7 @@ pub fn elements(text: &str, cell: &str) -> Result<Elements> {
 }
 
 impl Netlist {
-    // Every port is a pin of the cell's table row, and every pin a port
+    // Ports and pins match
     pub fn check(&self, spec: &CellSpec) -> Result<()> {
         for port in &self.ports {
             if !spec.is_signal(port) && spec.power_pin(port).is_none() {

@@ -14,7 +14,7 @@ use crate::error::{fail, read_text, write_text, Error, Result};
 pub const DONE: &str = "characterise-done";
 pub const POINT: &str = "point";
 
-// Every run that starts ngspice counts, failed or not
+// Runs started, failed or not
 static STARTS: AtomicUsize = AtomicUsize::new(0);
 
 pub fn starts() -> usize {
@@ -135,8 +135,8 @@ fn is_error(line: &str) -> bool {
     lower.starts_with("error") || lower.contains("error:") || ERRORS.iter().any(|text| lower.contains(text))
 }
 
-// The values of the named measures and prints, each printed exactly once.
-// expected pairs each name with the point it belongs to, for the message.
+// Every named measure and print must appear exactly once. The expected pairs
+// give each name's point for the message.
 pub fn read_values(text: &str, expected: &[(String, String)]) -> Result<BTreeMap<String, f64>> {
     let points: BTreeMap<&str, &str> = expected.iter().map(|(name, point)| (name.as_str(), point.as_str())).collect();
     let mut values: BTreeMap<String, f64> = BTreeMap::new();

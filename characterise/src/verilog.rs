@@ -53,7 +53,7 @@ pub struct PathDelay {
     pub fall: f64,
 }
 
-// Table delays in ns at one point
+// Table delays at one point
 pub fn path_delays(spec: &CellSpec, library: &Group, slew_index: usize, load_index: usize) -> Result<Vec<PathDelay>> {
     let cell = liberty::child(library, "cell", spec.name)?;
     let mut found = Vec::new();

@@ -9,7 +9,7 @@ use characterise::liberty;
 use characterise::verilog::{SPECIFY_LOAD, SPECIFY_SLEW};
 
 // The unit is sized so that its delays agree within 10 % at tt with a 0.2 ns
-// input and 12 fF, which is also the Verilog models' point
+// input and 12 fF, which is also the Verilog models' point.
 #[test]
 fn unit_inverter_is_balanced_at_tt() {
     let corner = common::corner("tt");

@@ -33,8 +33,8 @@ fn touches(device: &Device, net: &str) -> bool {
     device.nodes[0] == net || device.nodes[2] == net
 }
 
-// Capacitance from the netlist's capacitors on a net; a capacitor to the
-// other side of the inverter moves by twice the swing
+// A capacitor to the other side of the inverter counts twice, because it sees
+// twice the swing.
 fn wiring(elements: &Elements, net: &str, opposite: &str) -> f64 {
     elements
         .capacitors
@@ -54,8 +54,7 @@ fn ratio_within(name: &str, measured: f64, hand: f64, low: f64, high: f64) {
 // Delay and slew against C dV / I of the devices
 // ------------------------------------------------------------------------------
 
-// t = C * integral of dV / I(V) over part of the output's swing, with the
-// pull-up's current for the rise and the pull-down's for the fall
+// Integrated C dV / I
 fn swing_time(sweep: &[(f64, f64)], load: f64, from: f64, to: f64) -> f64 {
     let inside: Vec<(f64, f64)> = sweep.iter().copied().filter(|(volts, _)| *volts >= from - 1e-9 && *volts <= to + 1e-9).collect();
     assert!(inside.len() > 20, "the sweep has too few points between {from} and {to} V");
@@ -74,7 +73,7 @@ fn inverter_delay_and_slew_match_the_devices_current() {
     let column = rise.index_2.len() - 1;
     let load = rise.index_2[column] * 1e-12;
 
-    // Output held by a source and swept, input at each rail
+    // Output current sweep
     let netlist = netlist::read(&path, CELL).unwrap();
     let nodes: Vec<String> = netlist.ports.iter().map(|port| port.to_ascii_lowercase()).collect();
     let mut deck = common::header(&corner, &path, "inverter output current against output voltage");
@@ -94,12 +93,12 @@ fn inverter_delay_and_slew_match_the_devices_current() {
     ratio_within("rise delay", table_rise, hand_rise, 0.95, 1.07);
     ratio_within("fall delay", table_fall, hand_fall, 0.95, 1.07);
 
-    // A swapped edge would sit nearer the other device's estimate
+    // Rise and fall not swapped
     assert!((table_rise / hand_rise - 1.0).abs() < (table_rise / hand_fall - 1.0).abs());
     assert!((table_fall / hand_fall - 1.0).abs() < (table_fall / hand_rise - 1.0).abs());
 
-    // Slew between the library's thresholds, 20 % and 80 %. The two devices'
-    // estimates lie about 1 % apart here, so only the delays can show a swap.
+    // The two devices' slew estimates lie about 1 % apart here, so only the
+    // delays can show a swap.
     let rise_slew = liberty::look_up(&library, timing, "rise_transition").unwrap().values[0][column] * 1e-9;
     let fall_slew = liberty::look_up(&library, timing, "fall_transition").unwrap().values[0][column] * 1e-9;
     let hand_rise_slew = swing_time(&up, load, 0.2 * vdd, 0.8 * vdd);
@@ -120,7 +119,7 @@ fn inverter_leakage_matches_its_off_devices() {
     let (_, elements) = inverter();
     let vdd = corner.vdd;
 
-    // Each off device alone at VDS = vdd, by its own W and L
+    // Off devices at full VDS
     let off_n: Vec<&Device> = elements.devices.iter().filter(|device| is_n(device) && gate_on(device, "A")).collect();
     let off_p: Vec<&Device> = elements.devices.iter().filter(|device| is_p(device) && gate_on(device, "A")).collect();
     assert!(!off_n.is_empty() && !off_p.is_empty(), "the netlist has no NMOS or no PMOS on A");
@@ -156,7 +155,7 @@ fn inverter_leakage_matches_its_off_devices() {
     let (n_off, p_off) = (sum("in"), sum("ip"));
     assert!(n_off > 0.0 && p_off > 0.0, "device bench currents {n_off:e} and {p_off:e} A");
 
-    // A low: the NMOS is off; A high: the PMOS is off
+    // Off device per input state
     ratio_within("leakage when !A", liberty::leakage_when(cell, "!A").unwrap() * 1e-9, vdd * n_off, 0.8, 1.25);
     ratio_within("leakage when A", liberty::leakage_when(cell, "A").unwrap() * 1e-9, vdd * p_off, 0.8, 1.25);
 }
@@ -165,8 +164,7 @@ fn inverter_leakage_matches_its_off_devices() {
 // Capacitance against the gate oxide
 // ------------------------------------------------------------------------------
 
-// Oxide thickness of the g5v0d10v5 devices: toxe of the kit's cards
-// nhv_model.1 and phv_model.1 in libs.tech/combined/continuous/models_fet.spice
+// g5v0d10v5 oxide capacitance
 fn oxide(device: &Device) -> f64 {
     let model = if is_n(device) { "nhv_model.1" } else { "phv_model.1" };
     EPSILON_OX / common::model_parameter(model, "toxe")

@@ -12,10 +12,10 @@ use characterise::measure::Table;
 use characterise::ngspice;
 use characterise::run::{self, Job, Outcome};
 
-// ngspice runs at once, to share the machine
+// Parallel ngspice runs
 const WORKERS: usize = 2;
 
-// The extracted netlists that the Liberty files were characterised on
+// Extracted netlists, as characterised
 fn jobs() -> Vec<Job> {
     let mut jobs = Vec::new();
     for name in ["asterpad__inv_1", "asterpad__buf_2"] {
@@ -27,7 +27,7 @@ fn jobs() -> Vec<Job> {
     jobs
 }
 
-// A table of the built Liberty file in seconds, on the library's own index
+// Built Liberty table, seconds
 fn shipped(job: &Job, output: &str, input: &str, kind: &str) -> Table {
     let library = common::built_library(&job.corner);
     let cell = liberty::child(&library, "cell", job.spec.name).unwrap();

@@ -65,7 +65,7 @@ fn buffer() -> &'static CellSpec {
     catalog::find("asterpad__buf_2").unwrap_or(&BUFFER)
 }
 
-// A hand netlist has no outline, so its area is left at zero
+// A hand netlist has no outline, so its area is left at zero.
 fn hand_side(spec: &'static CellSpec) -> Side {
     Side { label: spec.name.to_string(), spec, netlist: common::case(&format!("{}.spice", spec.name)), area: 0.0 }
 }

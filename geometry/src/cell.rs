@@ -19,7 +19,7 @@ pub struct Label {
     pub text: String,
 }
 
-// Orientations as LEF and DEF name them
+// LEF and DEF orientations
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Orientation {
     N,
@@ -59,7 +59,7 @@ pub struct Pin {
     pub shapes: Vec<Shape>,
 }
 
-// What the LEF abstract says of a cell beyond its shapes
+// LEF abstract beyond shapes
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Abstract {
     pub class: String,

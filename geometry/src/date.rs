@@ -61,13 +61,13 @@ mod tests {
         FileDate { year, month, day }
     }
 
-    // GDS date record to seconds since 1970
+    // GDS date to Unix seconds
     fn gds_instant(fields: [i16; 6]) -> i64 {
         let [year, month, day, hour, minute, second] = fields.map(i64::from);
         date(1900 + year, month, day).unix_seconds() + hour * 3600 + minute * 60 + second
     }
 
-    // Values as `date -u +%s` gives them
+    // Values from `date -u +%s`
     #[test]
     fn unix_seconds_of_known_days() {
         assert_eq!(date(1970, 1, 1).unix_seconds(), 0);

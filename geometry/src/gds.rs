@@ -84,7 +84,7 @@ pub fn to_struct(cell: &Cell) -> Result<GdsStruct, GeometryError> {
     Ok(structure)
 }
 
-// One library, database unit 1 nm, user unit 1 um
+// One library, 1 nm units
 pub fn library(name: &str, cells: &[&Cell]) -> Result<GdsLibrary, GeometryError> {
     let mut library = GdsLibrary::new(name);
     library.dates = fixed_dates();
@@ -118,7 +118,7 @@ pub fn write(path: &Path, name: &str, cells: &[&Cell]) -> Result<(), GeometryErr
         .map_err(|error| GeometryError::Gds { path: shown, message: format!("{error:?}") })
 }
 
-// Rectangles, labels and placements of every structure
+// Contents of every structure
 pub fn read(path: &Path) -> Result<Vec<Cell>, GeometryError> {
     let shown = path.display().to_string();
     if !path.exists() {

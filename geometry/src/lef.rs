@@ -47,7 +47,7 @@ pub struct MacroSummary {
 // Units
 // ------------------------------------------------------------------------------
 
-// Database unit of the written files, as in the kit's technology LEF
+// Database units, as the kit's LEF
 const DBU_PER_MICRON: u32 = 1000;
 
 fn microns(nanometres: i64) -> LefDecimal {
@@ -93,7 +93,7 @@ fn repaired(text: &str) -> String {
     lines.join("\n") + "\n"
 }
 
-// First line of every LEF written here
+// First line of every LEF
 const GENERATED: &str = "# Written by the asterpad geometry core (asterpad-cells); rebuild with make views.\n";
 
 fn save(path: &Path, library: &LefLibrary) -> Result<(), GeometryError> {
@@ -114,7 +114,7 @@ fn save(path: &Path, library: &LefLibrary) -> Result<(), GeometryError> {
 // Names of the kit's technology LEF
 // ------------------------------------------------------------------------------
 
-// A pin or label layer is named as the routing layer it marks
+// Pin layers by routing name
 fn lef_layer(layer: Layer) -> Option<&'static str> {
     layer.lef_name().or_else(|| {
         layer::ALL
@@ -187,7 +187,7 @@ pub fn write_sites(path: &Path, sites: &[Site]) -> Result<(), GeometryError> {
     save(path, &library)
 }
 
-// Shapes grouped by layer, in the order each layer first appears
+// Shapes by layer, first-seen order
 fn layer_geometries(shapes: &[Shape]) -> Result<Vec<LefLayerGeometries>, String> {
     let mut groups: Vec<LefLayerGeometries> = Vec::new();
     for shape in shapes {

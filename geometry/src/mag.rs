@@ -17,7 +17,7 @@ use crate::shape::{um, Rect, GRID};
 // Units and fixed values
 // ------------------------------------------------------------------------------
 
-// Database unit at magscale 1 2, nm
+// Magscale 1 2 unit, nm
 const UNIT_NM: i64 = 5;
 
 const TIMESTAMP: i64 = FILE_DATE.unix_seconds();
@@ -185,7 +185,7 @@ fn is_pin_layer(layer: Layer) -> bool {
 // Plane cut at every rectangle edge
 // ------------------------------------------------------------------------------
 
-// Layer bits of each piece, row by row
+// Piece layer bits, row-major
 struct Partition {
     xs: Vec<i64>,
     ys: Vec<i64>,
@@ -214,7 +214,7 @@ impl Partition {
         self.xs.len().saturating_sub(1)
     }
 
-    // Pieces under a rectangle whose edges are cut lines
+    // The rectangle's edges must lie on cut lines.
     fn indices(&self, rect: &Rect) -> Vec<usize> {
         let find = |lines: &[i64], value: i64| lines.binary_search(&value).unwrap_or(0);
         let (x0, x1) = (find(&self.xs, rect.left), find(&self.xs, rect.right));
@@ -259,7 +259,7 @@ fn place(rect: &Rect) -> String {
 // Classification
 // ------------------------------------------------------------------------------
 
-// Active-plane type of one piece, g5v0d10v5 only
+// Active-plane type, g5v0d10v5 only
 fn active_type(mask: u32) -> Result<Option<&'static str>, String> {
     let has = |value: u32| mask & value != 0;
     let (diff, tap, poly, licon) = (has(bit::DIFF), has(bit::TAP), has(bit::POLY), has(bit::LICON));
@@ -323,7 +323,7 @@ fn active_type(mask: u32) -> Result<Option<&'static str>, String> {
     Ok(Some(found))
 }
 
-// Well and wiring types of one piece
+// Well and wiring types
 fn wiring_types(mask: u32) -> Result<Vec<&'static str>, String> {
     let has = |value: u32| mask & value != 0;
     let mut found = Vec::new();
@@ -536,7 +536,7 @@ fn supported(layer: Layer) -> bool {
         || layer == layer::PR_BOUNDARY
 }
 
-// Mask hints, one property line a layer
+// Mask hint properties
 fn mask_hints(cell: &Cell) -> Result<String, String> {
     let mut text = String::new();
     for (hinted, name) in MASK_HINTS {
@@ -570,7 +570,7 @@ fn render(cell: &Cell) -> Result<String, String> {
     painted.extend_from_slice(&cuts);
     let partition = Partition::new(&painted);
 
-    // Types of every piece, one bit a type
+    // Types of every piece
     let mut types_of: Vec<u32> = vec![0; partition.masks.len()];
     let mut active: Vec<Option<&'static str>> = vec![None; partition.masks.len()];
     for (index, mask) in partition.masks.iter().enumerate() {
@@ -590,7 +590,7 @@ fn render(cell: &Cell) -> Result<String, String> {
         }
     }
 
-    // One active type under each licon1 cut
+    // One active type per cut
     for (value, region) in &cuts {
         if *value != bit::LICON {
             continue;

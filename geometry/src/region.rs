@@ -31,10 +31,10 @@ impl Operation {
     }
 }
 
-// A horizontal slab from bottom to top and the x intervals covered in it
+// Slab with its x spans
 pub(crate) type Slab = (i64, i64, Vec<(i64, i64)>);
 
-// Merged x intervals of the rectangles that span the slab from y0 to y1
+// Merged spans across a slab
 fn cross_section(rects: &[Rect], y0: i64, y1: i64) -> Vec<(i64, i64)> {
     let mut spans: Vec<(i64, i64)> = rects
         .iter()
@@ -79,7 +79,7 @@ fn slab_edges(rects: &[Rect]) -> Vec<i64> {
     edges
 }
 
-// Slabs with their spans, neighbours of equal spans merged, back to rectangles
+// Slabs back to rectangles
 fn from_slabs(slabs: Vec<Slab>) -> Vec<Rect> {
     let mut merged: Vec<Slab> = Vec::new();
     for (bottom, top, spans) in slabs {
@@ -104,7 +104,7 @@ impl Region {
         Region { rects: from_slabs(slabs) }
     }
 
-    // Rows from the bottom up, each with its sorted spans, neighbouring spans joined
+    // Rows must come from the bottom up, each with its spans sorted.
     pub(crate) fn from_rows(rows: Vec<Slab>) -> Region {
         Region { rects: from_slabs(rows) }
     }
@@ -158,7 +158,6 @@ impl Region {
         self.apply(other, Operation::Xor)
     }
 
-    // True when every point of other lies in self
     pub fn covers(&self, other: &Region) -> bool {
         other.difference(self).is_empty()
     }
@@ -167,13 +166,13 @@ impl Region {
         !self.intersection(other).is_empty()
     }
 
-    // Grows every edge outwards by a square of side 2 by, as a CIF "grow" does
+    // Outward grow, as in CIF
     pub fn grown(&self, by: i64) -> Region {
         let rects: Vec<Rect> = self.rects.iter().map(|rect| rect.grown(by)).collect();
         Region::new(&rects)
     }
 
-    // Keeps the points whose square of side 2 by lies inside the region
+    // Inward shrink, as in CIF
     pub fn shrunk(&self, by: i64) -> Region {
         let Some(frame) = self.bounding_box() else {
             return Region::default();
@@ -182,7 +181,7 @@ impl Region {
         self.difference(&outside.grown(by))
     }
 
-    // Grow then shrink, which fills gaps and notches narrower than 2 by
+    // Grow then shrink
     pub fn closed(&self, by: i64) -> Region {
         self.grown(by).shrunk(by)
     }

@@ -24,7 +24,7 @@ fn sorted_labels(cell: &Cell) -> Vec<(&'static str, Point, String)> {
     labels
 }
 
-// A library of one structure holding the given elements, in nm
+// One-structure library, nm
 fn save_elements(path: &Path, elements: Vec<GdsElement>) {
     let mut library = GdsLibrary::new("refused");
     library.units = GdsUnits::new(1e-3, 1e-9);

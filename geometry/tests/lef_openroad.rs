@@ -153,7 +153,7 @@ fn openroad_reads_the_sites_and_macros() {
     );
     let master = parse_masters(&output, &cell.name);
 
-    // The kit's technology LEF has 1000 database units a micrometre, so units are nm
+    // Kit LEF units are nm
     assert_eq!((master.width, master.height), (cell.width(), cell.height()));
     assert_eq!(master.site, "asterpad_site_dbl");
     let expected_pins: Vec<(String, String, String)> = view

@@ -40,7 +40,7 @@ const EXACT: [Layer; 23] = [
     PR_BOUNDARY,
 ];
 
-// Layers that Magic generates from the tile types and ORs with the mask hints
+// Generated layers, ORed with hints
 const HINTED: [Layer; 5] = [NSDM, PSDM, HVI, HVNTM, NPC];
 
 fn region(cell: &Cell, layer: Layer) -> Region {
@@ -84,8 +84,7 @@ fn through_magic(cell: &Cell, folder: &Path) -> MagicRun {
     MagicRun { cell: found, netlist: read("spice"), extraction: read("ext") }
 }
 
-// The rule where Magic may add to a hinted layer: Magic's layer holds every
-// drawn piece, and what it adds lies inside the cell's abutment box
+// Additions only inside the outline
 fn comes_back_within_outline(ours: &Cell, magic: &Cell, layer: Layer) {
     let drawn = region(ours, layer);
     let theirs = region(magic, layer);
@@ -106,12 +105,12 @@ fn magic_writes_back_the_drawn_layers() {
     let run = through_magic(&cell, &folder);
     let magic = &run.cell;
 
-    // Every layer of Magic's GDS is accounted for
+    // No unexpected layers
     for shape in &magic.shapes {
         assert!(EXACT.contains(&shape.layer), "Magic wrote a shape on {}", shape.layer.name);
     }
 
-    // Drawn layers and mask hints, exactly
+    // Drawn layers and hints, exactly
     for layer in EXACT {
         let ours = region(&direct, layer);
         let theirs = region(magic, layer);
@@ -122,9 +121,9 @@ fn magic_writes_back_the_drawn_layers() {
     assert_eq!(labels(magic), labels(&direct));
 }
 
-// A lone p-tap whose thick-oxide area is lower than 840 nm: Magic grows the HVI
-// it generates there to that minimum width, 150 nm below the drawn HVI and the
-// abutment box, as it does for the row cells' tap
+// Magic grows the HVI of a lone p-tap, whose thick-oxide area is under 840 nm,
+// to that minimum width. The HVI then reaches 150 nm below the drawn HVI and the
+// abutment box, as it does for the row cells' tap.
 #[test]
 #[ignore = "miss: Magic grows the HVI of a lone p-tap 150 nm past the drawn HVI and the abutment box"]
 fn magic_adds_nothing_outside_a_tap_cell() {
@@ -147,7 +146,7 @@ fn magic_extracts_the_ports_and_devices() {
     let folder = common::scratch("mag_extract");
     let run = through_magic(&cell, &folder);
 
-    // Port lines of the extraction: name and number in the order of the abstract
+    // Ports in abstract order
     let mut ports: Vec<(String, u32)> = run
         .extraction
         .lines()
@@ -165,7 +164,7 @@ fn magic_extracts_the_ports_and_devices() {
         .collect();
     assert_eq!(ports, expected, "{}", run.extraction);
 
-    // One nfet and one pfet, gate A, drain Y, at W 1 um and L 0.5 um
+    // One nfet and one pfet
     let devices: Vec<&str> = run.netlist.lines().filter(|line| line.starts_with('X')).collect();
     assert_eq!(devices.len(), 2, "{}", run.netlist);
     for model in ["sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"] {
@@ -178,8 +177,7 @@ fn magic_extracts_the_ports_and_devices() {
     }
 }
 
-// Paint of a .mag by tile type, in nm, its labels as type, area and text, and
-// its mask hints by name
+// Parsed .mag contents
 struct MagFile {
     paint: BTreeMap<String, Region>,
     labels: Vec<(String, Rect, String)>,
@@ -280,7 +278,7 @@ fn written_mag_is_the_same_from_run_to_run() {
     }
 }
 
-// Hints in 5 nm units, merged, one line a layer and in the order Magic writes them
+// Hints merged, in Magic's order
 #[test]
 fn drawn_implants_and_markers_are_written_as_mask_hints() {
     let text = mag::to_text(&common::inverter()).expect("write .mag");
@@ -295,13 +293,13 @@ fn drawn_implants_and_markers_are_written_as_mask_hints() {
     ];
     assert_eq!(hints, expected);
 
-    // Overlapping rectangles of one layer are merged first
+    // Overlaps merged first
     let mut cell = common::inverter();
     add(&mut cell, NPC, 1300, 2350, 1700, 2720);
     let text = mag::to_text(&cell).expect("write .mag");
     assert!(text.lines().any(|line| line == "string MASKHINTS_NPC 243 470 340 544"), "{text}");
 
-    // No hint line for a layer the cell does not draw
+    // No line for undrawn layers
     let mut cell = common::inverter();
     cell.shapes.retain(|shape| shape.layer != NPC);
     let text = mag::to_text(&cell).expect("write .mag");
@@ -386,7 +384,8 @@ fn contact_cut_of_the_wrong_size_is_refused() {
     refused(|cell| add(cell, VIA, 1950, 2925, 2105, 3075), "not 150 nm square");
 }
 
-// Vias 110 nm apart have touching regions in Magic, which merge; 115 nm apart they stay two
+// Vias 110 nm apart have touching regions in Magic and merge, while 115 nm apart
+// they stay two.
 #[test]
 fn contact_cuts_that_would_merge_are_refused() {
     refused(|cell| add(cell, MCON, 690, 1585, 860, 1755), "closer than");
@@ -420,7 +419,7 @@ fn hint_off_the_grid_is_refused() {
     );
 }
 
-// Drawn pwell is neither a tile type nor a mask hint of this writer
+// Drawn pwell has no type
 #[test]
 fn layer_without_mask_hint_is_refused() {
     refused(|cell| add(cell, PWELL, 0, 0, 3840, 3500), "layer pwell has no Magic type or mask hint");

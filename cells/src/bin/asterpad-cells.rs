@@ -61,7 +61,7 @@ fn main() -> ExitCode {
         }
     };
 
-    // Every cell of the catalogue, or those named
+    // All cells, or those named
     let entries = if names.is_empty() {
         Ok(catalog::CATALOGUE.iter().collect())
     } else {

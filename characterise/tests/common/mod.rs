@@ -30,7 +30,7 @@ pub fn corner(name: &str) -> Corner {
     corners.into_iter().find(|corner| corner.name == name).expect("corner in the limits file")
 }
 
-// Built views must be there: a test never passes for want of them
+// A missing built view fails the test rather than skipping it.
 pub fn built_library(corner: &Corner) -> Group {
     let path = root().join("build/lib").join(format!("{}.lib", corner.library_name(LIBRARY)));
     assert!(path.is_file(), "{} is missing: run asterpad-characterise first", path.display());
@@ -47,7 +47,7 @@ pub fn case(path: &str) -> PathBuf {
     root().join("tests/cases/characterise").join(path)
 }
 
-// A run folder of the test's own
+// Run folder per test
 pub fn folder(test: &str) -> PathBuf {
     let folder = root().join("build/characterise-work/tests").join(test);
     std::fs::create_dir_all(&folder).expect("run folder");
@@ -64,7 +64,7 @@ pub fn header(corner: &Corner, netlist: &Path, title: &str) -> String {
     )
 }
 
-// ngspice's output, with every error, failed measure and missing value refused
+// ngspice run, misses refused
 pub fn simulate(test: &str, deck: &str, expected: &[&str]) -> (PathBuf, std::collections::BTreeMap<String, f64>) {
     let folder = folder(test);
     let run = ngspice::run(&folder, test, deck).expect("ngspice run");
@@ -73,7 +73,7 @@ pub fn simulate(test: &str, deck: &str, expected: &[&str]) -> (PathBuf, std::col
     (folder, values)
 }
 
-// Columns of wrdata: the sweep and one vector
+// Two-column wrdata file
 pub fn wrdata(path: &Path) -> Vec<(f64, f64)> {
     let text = read_text(path).expect("wrdata file");
     let numbers: Vec<f64> = text.split_whitespace().map(|word| word.parse().expect("wrdata number")).collect();
@@ -100,13 +100,13 @@ pub fn model_parameter(model: &str, key: &str) -> f64 {
     leading_number(value).unwrap_or_else(|| panic!("{model} {key} = {value}"))
 }
 
-// The longest start of the text that reads as a number
+// Longest numeric prefix
 fn leading_number(text: &str) -> Option<f64> {
     let number: String = text.chars().take_while(|c| c.is_ascii_digit() || matches!(c, '.' | 'e' | 'E' | '-' | '+')).collect();
     (1..=number.len()).rev().find_map(|length| number[..length].parse().ok())
 }
 
-// .param NAME = {0.0007408+corner_factor*0.0} ...: the value at tt
+// Corner .param at tt
 fn corner_parameter(path: &Path, name: &str) -> f64 {
     let text = read_text(path).expect("kit parameter file");
     let line = text.lines().find(|line| line.split_whitespace().nth(1) == Some(name)).unwrap_or_else(|| panic!("no .param {name}"));

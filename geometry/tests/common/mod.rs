@@ -15,9 +15,7 @@ use geometry::{Abstract, Cell, Direction, Pin, PinUse, Point, Rect, Shape};
 // Test cell
 // ------------------------------------------------------------------------------
 
-// An HV inverter: nfet and pfet g5v0d10v5 (W 1 um, L 0.5 um) with diffusion
-// contacts, both taps, a poly contact, li1, mcon stacked on licon1, met1, a via
-// stacked on an mcon, met2, via2 and met3
+// HV inverter through met3
 pub fn inverter() -> Cell {
     let mut cell = Cell::new("geometry_test_inv", Rect::new(0, 0, 3840, 8140));
     let mut draw = |layer: Layer, left: i64, bottom: i64, right: i64, top: i64| {
@@ -105,9 +103,7 @@ pub fn inverter() -> Cell {
     cell
 }
 
-// A well tap one site wide: a p-tap under the bottom rail and an n-tap under the
-// top rail, each with one licon1 and li1, in an hvi band that ends 270 nm below
-// the cell
+// A one-site well tap whose hvi band ends 270 nm below the cell.
 pub fn tap() -> Cell {
     let mut cell = Cell::new("geometry_test_tap", Rect::new(0, 0, 480, 4070));
     let mut draw = |layer: Layer, left: i64, bottom: i64, right: i64, top: i64| {
@@ -143,7 +139,7 @@ pub fn case(name: &str) -> PathBuf {
     repository().join("tests/cases/geometry").join(name)
 }
 
-// An empty scratch folder under the build's own temporary folder
+// Empty scratch folder
 pub fn scratch(name: &str) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("geometry").join(name);
     if folder.exists() {
@@ -164,8 +160,7 @@ pub fn pdk_root() -> PathBuf {
 // Tool runs
 // ------------------------------------------------------------------------------
 
-// Runs a tool in a folder and returns its output; a missing tool, a non-zero exit
-// or a run past the limit fails the test
+// A missing tool, a non-zero exit or a run past the limit fails the test.
 pub fn run(folder: &Path, program: &str, arguments: &[&str], environment: &[(&str, &str)], limit: Duration) -> String {
     let log = folder.join(format!("{program}.log"));
     let output = std::fs::File::create(&log).expect("tool log");
