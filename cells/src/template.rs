@@ -14,18 +14,18 @@ use crate::rules::*;
 // Row, site and tracks
 // ------------------------------------------------------------------------------
 
-pub const ROW_HEIGHT: i64        = 4070;
-pub const DOUBLE_ROW_HEIGHT: i64 = 2 * ROW_HEIGHT;
-pub const SITE_WIDTH: i64        = 480;
+pub const ROW_HEIGHT: i64            = 4070;
+pub const DOUBLE_ROW_HEIGHT: i64     = 2 * ROW_HEIGHT;
+pub const SITE_WIDTH: i64            = 480;
 pub const SITE: &str             = "asterpad_site";
 pub const DOUBLE_SITE: &str      = "asterpad_site_dbl";
 
 // Routing tracks, met1 horizontal
-pub const MET1_PITCH: i64        = 370;
-pub const MET1_OFFSET: i64       = 185;
-pub const MET1_TRACKS: usize     = 11;
-pub const VERTICAL_PITCH: i64    = SITE_WIDTH;
-pub const VERTICAL_OFFSET: i64   = SITE_WIDTH / 2;
+pub const MET1_PITCH: i64            = 370;
+pub const MET1_OFFSET: i64           = 185;
+pub const MET1_TRACKS: usize         = 11;
+pub const VERTICAL_PITCH: i64        = SITE_WIDTH;
+pub const VERTICAL_OFFSET: i64       = SITE_WIDTH / 2;
 
 pub const fn met1_track(index: usize) -> i64 {
     MET1_OFFSET + MET1_PITCH * index as i64
@@ -61,70 +61,70 @@ pub fn sites() -> Vec<Site> {
 // ------------------------------------------------------------------------------
 
 // Rails centred on the edges
-pub const RAIL_WIDTH: i64         = 480;
-pub const GROUND_RAIL_BOTTOM: i64 = -RAIL_WIDTH / 2;
-pub const GROUND_RAIL_TOP: i64    = RAIL_WIDTH / 2;
-pub const POWER_RAIL_BOTTOM: i64  = ROW_HEIGHT - RAIL_WIDTH / 2;
-pub const POWER_RAIL_TOP: i64     = ROW_HEIGHT + RAIL_WIDTH / 2;
+pub const RAIL_WIDTH: i64            = 480;
+pub const GROUND_RAIL_BOTTOM: i64    = -RAIL_WIDTH / 2;
+pub const GROUND_RAIL_TOP: i64       = RAIL_WIDTH / 2;
+pub const POWER_RAIL_BOTTOM: i64     = ROW_HEIGHT - RAIL_WIDTH / 2;
+pub const POWER_RAIL_TOP: i64        = ROW_HEIGHT + RAIL_WIDTH / 2;
 
 // The tap cell's ties lie under the rails so that every cell carries the same
 // HVNTM band. A tie in the NMOS band would cut that band, and a one-site filler
 // between two tap cells would then hold HVNTM narrower than hvntm.1.
-pub const TAP_HEIGHT: i64         = LICON_SIZE + 2 * DIFF_ENCLOSE_LICON_ONE_WAY;
-pub const PTAP_BOTTOM: i64        = -TAP_HEIGHT / 2;
-pub const PTAP_TOP: i64           = TAP_HEIGHT / 2;
-pub const NTAP_BOTTOM: i64        = ROW_HEIGHT - TAP_HEIGHT / 2;
-pub const NTAP_TOP: i64           = ROW_HEIGHT + TAP_HEIGHT / 2;
+pub const TAP_HEIGHT: i64            = LICON_SIZE + 2 * DIFF_ENCLOSE_LICON_ONE_WAY;
+pub const PTAP_BOTTOM: i64           = -TAP_HEIGHT / 2;
+pub const PTAP_TOP: i64              = TAP_HEIGHT / 2;
+pub const NTAP_BOTTOM: i64           = ROW_HEIGHT - TAP_HEIGHT / 2;
+pub const NTAP_TOP: i64              = ROW_HEIGHT + TAP_HEIGHT / 2;
 
 // Two rows that share VGND keep their HVNTM bands 20 nm more than hvntm.2 apart.
 // Magic's own HVNTM bridges gaps near 700 nm and is then cut back around the
 // ptaps, and that case was not tried at exactly 700 nm.
-pub const HVNTM_BOTTOM: i64       = HVNTM_SPACE / 2 + 10;
-pub const NMOS_BOTTOM: i64        = HVNTM_BOTTOM + HVNTM_ENCLOSE_MVNDIFF;
+pub const HVNTM_BOTTOM: i64          = HVNTM_SPACE / 2 + 10;
+pub const NMOS_BOTTOM: i64           = HVNTM_BOTTOM + HVNTM_ENCLOSE_MVNDIFF;
 
 // The nwell edge sits below mid-row so that the PMOS band holds a 1.5 um finger.
 // Of the allowed 1655 to 1765 nm, the top gives the NMOS band the most room and
 // the poly contacts between the bands the most distance from PSDM.
-pub const NWELL_BOTTOM: i64       = 1765;
-pub const NMOS_TOP: i64           = NWELL_BOTTOM - MVNDIFF_TO_NWELL;
-pub const HVNTM_TOP: i64          = NMOS_TOP + HVNTM_ENCLOSE_MVNDIFF;
-pub const PMOS_BOTTOM: i64        = NWELL_BOTTOM + NWELL_ENCLOSE_MVPDIFF;
-pub const PMOS_TOP: i64           = NTAP_BOTTOM - MVDIFF_TO_MVTAP;
-pub const NWELL_TOP: i64          = NTAP_TOP + NWELL_ENCLOSE_MVNTAP;
+pub const NWELL_BOTTOM: i64          = 1765;
+pub const NMOS_TOP: i64              = NWELL_BOTTOM - MVNDIFF_TO_NWELL;
+pub const HVNTM_TOP: i64             = NMOS_TOP + HVNTM_ENCLOSE_MVNDIFF;
+pub const PMOS_BOTTOM: i64           = NWELL_BOTTOM + NWELL_ENCLOSE_MVPDIFF;
+pub const PMOS_TOP: i64              = NTAP_BOTTOM - MVDIFF_TO_MVTAP;
+pub const NWELL_TOP: i64             = NTAP_TOP + NWELL_ENCLOSE_MVNTAP;
 
 // The upper PSDM starts one enclosure below the PMOS band, not at the nwell edge,
 // to keep it away from the poly contacts between the bands (licon.9, which
 // neither kit deck checks).
-pub const PSDM_LOW_BOTTOM: i64    = PTAP_BOTTOM - IMPLANT_ENCLOSE_DIFF;
-pub const IMPLANT_LOW_SPLIT: i64  = (PTAP_TOP + NMOS_BOTTOM) / 2;
-pub const IMPLANT_MIDDLE_SPLIT: i64 = PMOS_BOTTOM - IMPLANT_ENCLOSE_DIFF;
-pub const IMPLANT_HIGH_SPLIT: i64 = (PMOS_TOP + NTAP_BOTTOM) / 2;
-pub const NSDM_HIGH_TOP: i64      = NTAP_TOP + IMPLANT_ENCLOSE_DIFF;
+pub const PSDM_LOW_BOTTOM: i64       = PTAP_BOTTOM - IMPLANT_ENCLOSE_DIFF;
+pub const IMPLANT_LOW_SPLIT: i64     = (PTAP_TOP + NMOS_BOTTOM) / 2;
+pub const IMPLANT_MIDDLE_SPLIT: i64  = PMOS_BOTTOM - IMPLANT_ENCLOSE_DIFF;
+pub const IMPLANT_HIGH_SPLIT: i64    = (PMOS_TOP + NTAP_BOTTOM) / 2;
+pub const NSDM_HIGH_TOP: i64         = NTAP_TOP + IMPLANT_ENCLOSE_DIFF;
 
 // Gate contacts between the bands
-pub const GATE_TRACK: usize       = 4;
-pub const GATE_NMOS_WIDTH: i64    = 750;
-pub const GATE_CONTACT_BOTTOM: i64 = met1_track(GATE_TRACK) - LICON_SIZE / 2;
-pub const GATE_CONTACT_TOP: i64   = met1_track(GATE_TRACK) + LICON_SIZE / 2;
+pub const GATE_TRACK: usize          = 4;
+pub const GATE_NMOS_WIDTH: i64       = 750;
+pub const GATE_CONTACT_BOTTOM: i64   = met1_track(GATE_TRACK) - LICON_SIZE / 2;
+pub const GATE_CONTACT_TOP: i64      = met1_track(GATE_TRACK) + LICON_SIZE / 2;
 
 // Magic grows the HVI of a lone ptap to 840 nm about its centre when it writes
 // GDS, so the drawn HVI reaches that far below the row. Otherwise the grown strip
 // sits outside the drawn band and leaves hvi.2a gaps beside a narrow filler.
-pub const HVI_GROWN_PTAP: i64     = 840;
-pub const HVI_BOTTOM: i64         = -HVI_GROWN_PTAP / 2;
-pub const HVI_TOP: i64            = NWELL_TOP;
+pub const HVI_GROWN_PTAP: i64        = 840;
+pub const HVI_BOTTOM: i64            = -HVI_GROWN_PTAP / 2;
+pub const HVI_TOP: i64               = NWELL_TOP;
 
 // Overhang beyond the sides
-pub const WELL_OVERHANG: i64      = NWELL_ENCLOSE_MVNTAP;
-pub const BAND_OVERHANG: i64      = HVNTM_ENCLOSE_MVNDIFF;
+pub const WELL_OVERHANG: i64         = NWELL_ENCLOSE_MVNTAP;
+pub const BAND_OVERHANG: i64         = HVNTM_ENCLOSE_MVNDIFF;
 
 // Margins from the sides
-pub const DIFF_MARGIN: i64        = MVDIFF_SPACE / 2;
-pub const POLY_MARGIN: i64        = POLY_SPACE / 2;
-pub const LI_MARGIN: i64          = LI_SPACE / 2;
+pub const DIFF_MARGIN: i64           = MVDIFF_SPACE / 2;
+pub const POLY_MARGIN: i64           = POLY_SPACE / 2;
+pub const LI_MARGIN: i64             = LI_SPACE / 2;
 
 // Pin squares on li1 and met1
-pub const PIN_SIZE: i64           = LI_WIDTH;
+pub const PIN_SIZE: i64              = LI_WIDTH;
 
 // Row rules, checked at compile time
 const _: () = {
