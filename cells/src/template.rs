@@ -17,8 +17,8 @@ use crate::rules::*;
 pub const ROW_HEIGHT: i64            = 4070;
 pub const DOUBLE_ROW_HEIGHT: i64     = 2 * ROW_HEIGHT;
 pub const SITE_WIDTH: i64            = 480;
-pub const SITE: &str                   = "asterpad_site";
-pub const DOUBLE_SITE: &str            = "asterpad_site_dbl";
+pub const SITE: &str                 = "asterpad_site";
+pub const DOUBLE_SITE: &str          = "asterpad_site_dbl";
 
 // Routing tracks, met1 horizontal
 pub const MET1_PITCH: i64            = 370;
