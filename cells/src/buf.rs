@@ -146,26 +146,8 @@ pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -
     }
 
     // Output pin clear of middle
-    let pin_column = (0..vertical_tracks(width).len())
-        .filter(|column| {
-            let x = vertical_track(*column);
-            let left = output_column.min(x - PIN_SIZE / 2);
-            let right = (output_column + LICON_SIZE).max(x + PIN_SIZE / 2);
-            left >= middle_pad.right + LI_SPACE && right + LI_SPACE <= outer_supply - reach
-        })
-        .min_by_key(|column| (vertical_track(*column) - (output_column + LICON_SIZE / 2)).abs())
-        .ok_or_else(|| CellError::Size(format!("{name}: no vertical track for the output")))?;
-    let pin_x = vertical_track(pin_column);
-    let output_wire = Rect::new(
-        output_column.min(pin_x - PIN_SIZE / 2),
-        bottom_of(&nmos_cuts[2]) - reach,
-        (output_column + LICON_SIZE).max(pin_x + PIN_SIZE / 2),
-        top_of(&pmos_cuts[2]) + reach,
-    );
-    row.wire("X", layer::LI1, output_wire)?;
-    let output_track = track_within(output_wire.bottom, output_wire.top)
-        .ok_or_else(|| CellError::Size(format!("{name}: no met1 track on the output")))?;
-    row.pin("X", layer::LI1, pin_column, output_track)?;
+    let limits = (middle_pad.right + LI_SPACE, outer_supply - reach - LI_SPACE);
+    row.output("X", output_column, (&nmos_cuts[2], &pmos_cuts[2]), limits)?;
 
     row.finish(entry)
 }

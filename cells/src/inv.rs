@@ -78,26 +78,7 @@ pub fn inverter(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     row.wire("VPWR", layer::LI1, Rect::new(source, bottom_of(&pmos_source) - reach, source + LICON_SIZE, POWER_RAIL_TOP))?;
 
     // Output pin clear of input
-    let output_column = (0..vertical_tracks(width).len())
-        .filter(|column| {
-            let x = vertical_track(*column);
-            let left = drain.min(x - PIN_SIZE / 2);
-            let right = (drain + LICON_SIZE).max(x + PIN_SIZE / 2);
-            left >= input_pad.1 + LI_SPACE && right + LI_MARGIN <= width
-        })
-        .min_by_key(|column| (vertical_track(*column) - (drain + LICON_SIZE / 2)).abs())
-        .ok_or_else(|| CellError::Size(format!("{name}: no vertical track for the output")))?;
-    let output_x = vertical_track(output_column);
-    let output_wire = Rect::new(
-        drain.min(output_x - PIN_SIZE / 2),
-        bottom_of(&nmos_drain) - reach,
-        (drain + LICON_SIZE).max(output_x + PIN_SIZE / 2),
-        top_of(&pmos_drain) + reach,
-    );
-    row.wire("Y", layer::LI1, output_wire)?;
-    let output_track = track_within(output_wire.bottom, output_wire.top)
-        .ok_or_else(|| CellError::Size(format!("{name}: no met1 track on the output")))?;
-    row.pin("Y", layer::LI1, output_column, output_track)?;
+    row.output("Y", drain, (&nmos_drain, &pmos_drain), (input_pad.1 + LI_SPACE, width - LI_MARGIN))?;
 
     row.finish(entry)
 }

@@ -280,6 +280,28 @@ impl RowCell {
         Ok(square)
     }
 
+    // An output's li1 column over its drain contacts, from the lowest to the
+    // highest cut, widened to the vertical track nearest it that keeps between
+    // the x limits given, with its pin on the met1 track nearest its middle
+    pub fn output(&mut self, net: &str, drain: i64, cuts: (&[Rect], &[Rect]), limits: (i64, i64)) -> Result<(), CellError> {
+        let name = self.cell.name.clone();
+        let span = |x: i64| (drain.min(x - PIN_SIZE / 2), (drain + LICON_SIZE).max(x + PIN_SIZE / 2));
+        let column = (0..vertical_tracks(self.width()).len())
+            .filter(|column| {
+                let (left, right) = span(vertical_track(*column));
+                left >= limits.0 && right <= limits.1
+            })
+            .min_by_key(|column| (vertical_track(*column) - (drain + LICON_SIZE / 2)).abs())
+            .ok_or_else(|| CellError::Size(format!("{name}: no vertical track for {net}")))?;
+        let (left, right) = span(vertical_track(column));
+        let reach = LI_ENCLOSE_LICON_ONE_WAY;
+        let wire = Rect::new(left, bottom_of(cuts.0) - reach, right, top_of(cuts.1) + reach);
+        self.wire(net, layer::LI1, wire)?;
+        let track = track_within(wire.bottom, wire.top).ok_or_else(|| CellError::Size(format!("{name}: no met1 track on {net}")))?;
+        self.pin(net, layer::LI1, column, track)?;
+        Ok(())
+    }
+
     // The supplies' li1 goes to OBS, as in the kit's abstracts.
     pub fn finish(mut self, entry: &Entry) -> Result<Cell, CellError> {
         self.check_poly_contacts()?;
