@@ -13,9 +13,8 @@ the level shifter and the receiver. The changes made for those two cases went
 to a fresh reviewer (C1 to C7), and the revised plan of the flip-flop, the
 routed block and the row template went to two more (D1 to D4, T1 and T2).
 Every case is listed here with its fix and with the test or run that covers
-it. A test that belongs to a part not
-built yet is named with that part, and its row stays in signoff/pending until
-the part and its bench exist.
+it. A test that belongs to a part not built yet is named with that part, and
+its row stays in signoff/pending until the part and its bench exist.
 
 1 Design review of the architecture
 ===================================
