@@ -49,7 +49,6 @@ pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -
     // Rows of each stage
     let nmos_top = |size: &PairSize| NMOS_BOTTOM + size.nmos_width;
     let pmos_top = |size: &PairSize| PMOS_BOTTOM + size.pmos_width;
-    let input_y = met1_track(GATE_TRACK);
 
     let mut row = RowCell::new(name, width)?;
 
@@ -88,27 +87,21 @@ pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -
     row.add(layer::POLY, bar)?;
 
     // Both gate contacts sit under one npc, because two would leave npc.2 gaps.
-    let input_contact = Rect::new(input_pad.0, GATE_CONTACT_BOTTOM, input_pad.1, GATE_CONTACT_TOP);
-    row.add(layer::LICON1, input_contact)?;
+    let (input_contact, input_wire) = row.gate_input("A", INPUT_COLUMN)?;
     row.add(layer::LICON1, middle_contact)?;
     row.add(layer::NPC, input_contact.union(&middle_contact).grown(NPC_ENCLOSE_POLY_LICON))?;
-
-    // The input pad reaches one grid step beyond the li.5 enclosure to meet li.6.
-    let pad_reach = LICON_SIZE / 2 + LI_ENCLOSE_LICON_ONE_WAY + GRID;
-    let input_wire = Rect::new(input_pad.0, input_y - pad_reach, input_pad.1, input_y + pad_reach);
-    row.wire("A", layer::LI1, input_wire)?;
-    row.pin("A", layer::LI1, INPUT_COLUMN, GATE_TRACK)?;
 
     // Source and drain contacts
     let reach = LI_ENCLOSE_LICON_ONE_WAY;
     let nmos_rows = |size: &PairSize| (NMOS_BOTTOM + DIFF_ENCLOSE_LICON_ONE_WAY, nmos_top(size) - DIFF_ENCLOSE_LICON_ONE_WAY);
     let pmos_rows = |size: &PairSize| (PMOS_BOTTOM + DIFF_ENCLOSE_LICON_ONE_WAY, pmos_top(size) - DIFF_ENCLOSE_LICON_ONE_WAY);
-    let columns = [
-        (middle_column, input_stage),
-        (inner_supply, if input_stage.nmos_width < output_finger.nmos_width { input_stage } else { output_finger }),
-        (output_column, output_finger),
-        (outer_supply, output_finger),
-    ];
+    // The shared supply column takes the narrower stage of each type
+    let shared = PairSize {
+        nmos_width: input_stage.nmos_width.min(output_finger.nmos_width),
+        pmos_width: input_stage.pmos_width.min(output_finger.pmos_width),
+        length: output_finger.length,
+    };
+    let columns = [(middle_column, input_stage), (inner_supply, &shared), (output_column, output_finger), (outer_supply, output_finger)];
     let mut nmos_cuts = Vec::new();
     let mut pmos_cuts = Vec::new();
     for (left, size) in columns {
@@ -137,7 +130,7 @@ pub fn buffer(entry: &Entry, input_stage: &PairSize, output_finger: &PairSize) -
     // the strap.
     for (index, left) in [(1, inner_supply), (3, outer_supply)] {
         let ground = Rect::new(left - reach, GROUND_RAIL_BOTTOM, left + LICON_SIZE + reach, top_of(&nmos_cuts[index]));
-        if ground.top + LI_SPACE > strap.bottom && index == 1 {
+        if ground.grown(LI_SPACE).intersection(&strap).is_some() {
             return Err(CellError::Size(format!("{name}: the ground column meets the middle strap")));
         }
         row.wire("VGND", layer::LI1, ground)?;

@@ -12,9 +12,6 @@ use crate::template::*;
 
 const INPUT_COLUMN: usize = 1;
 
-// The input pad meets li.6
-const _: () = assert!(PIN_SIZE * 2 * (LICON_SIZE / 2 + LI_ENCLOSE_LICON_ONE_WAY + GRID) >= LI_AREA);
-
 // One straight-gate finger pair
 pub fn inverter(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     let name = entry.name;
@@ -43,7 +40,6 @@ pub fn inverter(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     // Rows
     let nmos_top = NMOS_BOTTOM + size.nmos_width;
     let pmos_top = PMOS_BOTTOM + size.pmos_width;
-    let input_y = met1_track(GATE_TRACK);
 
     let mut row = RowCell::new(name, width)?;
 
@@ -53,13 +49,8 @@ pub fn inverter(entry: &Entry, size: &PairSize) -> Result<Cell, CellError> {
     row.add(layer::POLY, Rect::new(gate, NMOS_BOTTOM - POLY_EXTEND_GATE, gate + length, pmos_top + POLY_EXTEND_GATE))?;
 
     // Input contact
-    let contact = Rect::new(input_pad.0, GATE_CONTACT_BOTTOM, input_pad.1, GATE_CONTACT_TOP);
-    row.add(layer::LICON1, contact)?;
+    let (contact, _) = row.gate_input("A", INPUT_COLUMN)?;
     row.add(layer::NPC, contact.grown(NPC_ENCLOSE_POLY_LICON))?;
-    // Input pad one grid past li.5
-    let pad_reach = LICON_SIZE / 2 + LI_ENCLOSE_LICON_ONE_WAY + GRID;
-    row.wire("A", layer::LI1, Rect::new(input_pad.0, input_y - pad_reach, input_pad.1, input_y + pad_reach))?;
-    row.pin("A", layer::LI1, INPUT_COLUMN, GATE_TRACK)?;
 
     // Source and drain contacts
     let nmos_rows = (NMOS_BOTTOM + DIFF_ENCLOSE_LICON_ONE_WAY, nmos_top - DIFF_ENCLOSE_LICON_ONE_WAY);

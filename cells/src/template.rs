@@ -128,6 +128,8 @@ pub const PIN_SIZE: i64              = LI_WIDTH;
 
 // Row rules, checked at compile time
 const _: () = {
+    assert!(PIN_SIZE * 2 * (LICON_SIZE / 2 + LI_ENCLOSE_LICON_ONE_WAY + GRID) >= LI_AREA);
+    assert!(PIN_SIZE == LICON_SIZE);
     assert!(NMOS_BOTTOM - PTAP_TOP >= MVNDIFF_TO_MVPTAP);
     assert!(HVNTM_BOTTOM - PTAP_TOP >= HVNTM_TO_MVPTAP);
     assert!(2 * HVNTM_BOTTOM >= HVNTM_SPACE);
@@ -278,6 +280,21 @@ impl RowCell {
         self.add(pin_layer, square)?;
         self.cell.label(label_layer, centre, net);
         Ok(square)
+    }
+
+    // A gate contact on the gate track under an input pin at this column, with
+    // its li1 pad reaching one grid step beyond li.5 to meet li.6. The caller
+    // draws the NPC, which may have to cover other contacts too.
+    pub fn gate_input(&mut self, net: &str, column: usize) -> Result<(Rect, Rect), CellError> {
+        let x = vertical_track(column);
+        let contact = Rect::new(x - LICON_SIZE / 2, GATE_CONTACT_BOTTOM, x + LICON_SIZE / 2, GATE_CONTACT_TOP);
+        self.add(layer::LICON1, contact)?;
+        let reach = LICON_SIZE / 2 + LI_ENCLOSE_LICON_ONE_WAY + GRID;
+        let y = met1_track(GATE_TRACK);
+        let pad = Rect::new(x - PIN_SIZE / 2, y - reach, x + PIN_SIZE / 2, y + reach);
+        self.wire(net, layer::LI1, pad)?;
+        self.pin(net, layer::LI1, column, GATE_TRACK)?;
+        Ok((contact, pad))
     }
 
     // An output's li1 column over its drain contacts, from the lowest to the
