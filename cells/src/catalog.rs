@@ -5,7 +5,7 @@
 use geometry::{Cell, Direction, PinUse};
 
 use crate::error::CellError;
-use crate::template::PairSize;
+use crate::template::{PairSize, TAP_SITES};
 use crate::{buf, fill, inv, tap, tie};
 
 // ------------------------------------------------------------------------------
@@ -191,7 +191,7 @@ pub const CATALOGUE: &[Entry] = &[
         rows: 1,
         supplies: &["VPWR"],
         class: Class::WellTap,
-        generator: Generator::Tap { sites: 1 },
+        generator: Generator::Tap { sites: TAP_SITES },
         drive_ohms: 0.0,
     },
     fill_entry("asterpad__fill_1", 1),

@@ -9,6 +9,7 @@ pub enum CellError {
     Size(String),
     Geometry(String),
     Output(String),
+    Platform(String),
     Unknown(String),
 }
 
@@ -18,6 +19,7 @@ impl fmt::Display for CellError {
             CellError::Size(message) => write!(formatter, "size: {message}"),
             CellError::Geometry(message) => write!(formatter, "layout: {message}"),
             CellError::Output(message) => write!(formatter, "output: {message}"),
+            CellError::Platform(message) => write!(formatter, "platform: {message}"),
             CellError::Unknown(message) => write!(formatter, "{message}"),
         }
     }

@@ -7,6 +7,7 @@ pub mod catalog;
 pub mod error;
 pub mod fill;
 pub mod inv;
+pub mod platform;
 pub mod rules;
 pub mod tap;
 pub mod template;

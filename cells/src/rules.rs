@@ -71,3 +71,6 @@ pub const MET1_ENCLOSE_MCON: i64             = 30;     // m1.4
 pub const MET1_ENCLOSE_MCON_ONE_WAY: i64     = 60;     // m1.5
 pub const MET1_WIDTH: i64                    = 140;    // m1.1
 pub const MET1_AREA: i64                     = 83_000; // m1.6
+
+// Latch-up
+pub const LATCH_UP_DISTANCE: i64             = 15_000; // LU.2, LU.3

@@ -57,6 +57,41 @@ pub fn sites() -> Vec<Site> {
 }
 
 // ------------------------------------------------------------------------------
+// Tap columns
+// ------------------------------------------------------------------------------
+
+// tapcell places taps twice the distance apart in a row and offsets alternate
+// rows by the distance. No device is then farther than the distance from a tap,
+// and the distance less one tap is free in two rows at once, which is where the
+// double-height cells go.
+pub const TAP_SITES: i64             = 1;
+pub const TAP_DISTANCE: i64          = 11_520;
+pub const DOUBLE_CELL_SITES: i64     = 23;
+
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct TapDistanceFaults {
+    pub off_site_grid: bool,
+    pub beyond_latch_up: bool,
+    pub narrow_for_double_cells: bool,
+}
+
+impl TapDistanceFaults {
+    pub const fn is_clear(&self) -> bool {
+        !self.off_site_grid && !self.beyond_latch_up && !self.narrow_for_double_cells
+    }
+}
+
+pub const fn tap_distance_faults(distance: i64, tap_width: i64) -> TapDistanceFaults {
+    TapDistanceFaults {
+        off_site_grid: distance <= 0 || distance % SITE_WIDTH != 0,
+        beyond_latch_up: distance > LATCH_UP_DISTANCE,
+        narrow_for_double_cells: distance - tap_width < DOUBLE_CELL_SITES * SITE_WIDTH,
+    }
+}
+
+const _: () = assert!(tap_distance_faults(TAP_DISTANCE, TAP_SITES * SITE_WIDTH).is_clear());
+
+// ------------------------------------------------------------------------------
 // Vertical plan of a row
 // ------------------------------------------------------------------------------
 

@@ -9,7 +9,10 @@ use geometry::{gds, lef, mag, Cell};
 use crate::error::CellError;
 use crate::template;
 
-pub const SITE_LEF: &str = "asterpad_site.lef";
+pub const SITE_LEF: &str   = "asterpad_site.lef";
+pub const GDS_FOLDER: &str = "gds";
+pub const MAG_FOLDER: &str = "mag";
+pub const LEF_FOLDER: &str = "lef";
 
 fn folder(out: &Path, name: &str) -> Result<PathBuf, CellError> {
     let path = out.join(name);
@@ -20,7 +23,7 @@ fn folder(out: &Path, name: &str) -> Result<PathBuf, CellError> {
 // Every GDS is written before any other view. A failed view stops no other, and
 // the failures are returned together.
 pub fn write(out: &Path, cells: &[Cell]) -> Result<Vec<PathBuf>, CellError> {
-    let (gds_folder, mag_folder, lef_folder) = (folder(out, "gds")?, folder(out, "mag")?, folder(out, "lef")?);
+    let (gds_folder, mag_folder, lef_folder) = (folder(out, GDS_FOLDER)?, folder(out, MAG_FOLDER)?, folder(out, LEF_FOLDER)?);
     let mut written = Vec::new();
     let mut failed = Vec::new();
     let mut attempt = |path: PathBuf, result: Result<(), geometry::GeometryError>| match result {

@@ -55,6 +55,41 @@ fn sites_are_single_and_double_rows() {
     assert_eq!((sites[1].name.as_str(), sites[1].width, sites[1].height), ("asterpad_site_dbl", 480, 8140));
 }
 
+// Tap columns
+fn faults(off_site_grid: bool, beyond_latch_up: bool, narrow_for_double_cells: bool) -> TapDistanceFaults {
+    TapDistanceFaults { off_site_grid, beyond_latch_up, narrow_for_double_cells }
+}
+
+#[test]
+fn tap_distance_of_the_template_passes() {
+    assert_eq!(TAP_DISTANCE, 11_520);
+    assert!(tap_distance_faults(11_520, TAP_SITES * SITE_WIDTH).is_clear());
+    assert_eq!(TAP_SITES * SITE_WIDTH, 480);
+}
+
+#[test]
+fn tap_distance_past_latch_up_fails() {
+    assert_eq!(tap_distance_faults(15_005, 480), faults(true, true, false));
+    assert_eq!(tap_distance_faults(15_000, 480), faults(true, false, false));
+    assert_eq!(tap_distance_faults(15_360, 480), faults(false, true, false));
+    assert_eq!(tap_distance_faults(14_880, 480), faults(false, false, false));
+}
+
+#[test]
+fn tap_distance_too_narrow_for_double_cells_fails() {
+    assert_eq!(tap_distance_faults(11_520, 485), faults(false, false, true));
+    assert_eq!(tap_distance_faults(11_040, 0), faults(false, false, false));
+    assert_eq!(tap_distance_faults(11_040, 480), faults(false, false, true));
+}
+
+#[test]
+fn tap_distance_off_the_site_grid_fails() {
+    assert_eq!(tap_distance_faults(12_010, 480), faults(true, false, false));
+    assert_eq!(tap_distance_faults(12_000, 480), faults(false, false, false));
+    assert!(tap_distance_faults(0, 0).off_site_grid);
+    assert!(tap_distance_faults(-480, 0).off_site_grid);
+}
+
 // ------------------------------------------------------------------------------
 // Every cell
 // ------------------------------------------------------------------------------
