@@ -8,9 +8,17 @@ BUILD     := build
 RELEASE   := $(CARGO) run --quiet --release
 CATALOGUE := $(RELEASE) -p cells --bin asterpad-cells -- --list
 
-.PHONY: all cells extract characterise compare test signoff check views clean
+# Routed block
+BLOCK     := $(BUILD)/block
+FLOW_WORK := $(BLOCK)/flow
+RESULTS   := $(FLOW_WORK)/results/asterpad/asterpad_block/base
+LOGS      := $(FLOW_WORK)/logs/asterpad/asterpad_block/base
+TT_LIB    := $(BUILD)/lib/asterpad__tt_025C_3v30.lib
+SS_LIB    := $(BUILD)/lib/asterpad__ss_100C_3v00.lib
 
-all: characterise compare
+.PHONY: all cells extract characterise compare platform block timing picture test signoff check views clean
+
+all: characterise compare timing
 
 # ------------------------------------------------------------------------------
 # Layout, abstracts and extraction
@@ -35,6 +43,42 @@ characterise: extract
 
 compare: extract
 	$(RELEASE) -p characterise --bin asterpad-characterise -- compare
+
+# ------------------------------------------------------------------------------
+# Routed block through OpenROAD-flow-scripts
+# ------------------------------------------------------------------------------
+
+platform: characterise
+	$(RELEASE) -p cells --bin asterpad-cells -- --platform $(BUILD)/platform --views $(BUILD) --liberty $(TT_LIB)
+
+# The flow starts from an empty folder each time, so no stage is reused
+block: platform
+	@test -n "$(FLOW_HOME)" || { echo "make block: FLOW_HOME must name OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(BLOCK)
+	python3 block/netlist.py > $(BLOCK)/asterpad_block.v
+	@started=$$(date +%s); \
+	echo "make block: OpenROAD-flow-scripts, log in $(BLOCK)/flow.log"; \
+	if ! $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	        WORK_HOME=$(CURDIR)/$(FLOW_WORK) ASTERPAD_ROOT=$(CURDIR) NUM_CORES=$(JOBS) > $(BLOCK)/flow.log 2>&1; then \
+	    tail -40 $(BLOCK)/flow.log; echo "make block: the flow failed" >&2; exit 1; \
+	fi; \
+	echo "make block: flow took $$(( $$(date +%s) - started )) s"
+	ASTERPAD_RESULTS=$(RESULTS) ASTERPAD_LOGS=$(LOGS) openroad -exit -no_init block/summary.tcl > $(BLOCK)/summary.txt 2>&1 \
+	    || { cat $(BLOCK)/summary.txt; exit 1; }
+	sed -n '/^die/,$$p' $(BLOCK)/summary.txt
+
+# OpenSTA at tt and ss with the routed SPEF
+timing: block
+	ASTERPAD_CORNER=tt ASTERPAD_LIBERTY=$(TT_LIB) ASTERPAD_RESULTS=$(RESULTS) ASTERPAD_TIMING=$(BLOCK)/timing \
+	    sta -exit -no_init block/timing.tcl
+	ASTERPAD_CORNER=ss ASTERPAD_LIBERTY=$(SS_LIB) ASTERPAD_RESULTS=$(RESULTS) ASTERPAD_TIMING=$(BLOCK)/timing \
+	    sta -exit -no_init block/timing.tcl
+
+# Picture for doc/routed_block.rst, from the flow's own image of the final block
+picture: block
+	convert $(FLOW_WORK)/reports/asterpad/asterpad_block/base/final_all.webp.png \
+	    -resize 640x640 -colors 32 $(BLOCK)/routed_block.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -468,8 +468,8 @@ moved the row template's nwell edge down. Two reviewers, each given only the
 requirements and the changed plan, worked cases at schematic level and with
 OpenROAD's tapcell. Their findings, the fixes now in the plan and the cover of
 each are listed below. Findings D2, T1 and T2 are covered by the revised
-template, inv_1, buf_2 and the characterisation grid. D1, D3 and D4 belong to
-the routed block and the flip-flop, which come later.
+template, inv_1, buf_2 and the characterisation grid, and D3 in part by the
+routed block. D1 and D4 belong to the flip-flop, which comes later.
 
 .. list-table::
    :header-rows: 1
@@ -510,9 +510,12 @@ the routed block and the flip-flop, which come later.
      - The rule is a distance of 15 um from any device to a tap (LU.2 and
        LU.3), with tapcell's distance at 11.52 um, which leaves 11.04 um free
        in two rows. Double-height cells tap their own wells.
-     - signoff's drc of the routed block and its tap distance (order of
-       work, step 2b), and the widest double-height cell placed in the block
-       (step 5). Not built yet (plan:block:routed,
+     - tapcell's distance of 11.52 um in the block's platform, written from
+       the template's TAP_DISTANCE, whose assert and tests hold it within
+       15 um of every device and 23 free sites, and signoff's routed check
+       of the block (Magic and KLayout DRC), section 4 of the routed block
+       report. The widest double-height cell must still be placed in the
+       block between its tap columns (order of work, step 5;
        plan:case:routed_double_height).
    * - D4
      - A D edge 125 ps ahead of CLK leaves Q low at ss, and ngspice's measure

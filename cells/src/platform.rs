@@ -449,6 +449,7 @@ pub fn platform(entries: &[Entry], views: &Path, liberty: &Path, out: &Path) -> 
         ("GDS_FILES", gds.join(" ")),
         ("LIB_FILES", liberty),
         ("PLACE_SITE", template::SITE.to_string()),
+        ("ASTERPAD_ROW_HEIGHT", microns(template::ROW_HEIGHT)),
         ("TAP_CELL_NAME", roles.tap.to_string()),
         ("FILL_CELLS", roles.fills.join(" ")),
         ("TIEHI_CELL_AND_PORT", format!("{} {}", roles.tie_high.cell, roles.tie_high.port)),

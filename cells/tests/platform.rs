@@ -140,6 +140,7 @@ fn platform_holds_four_files_of_the_subset() {
         ("GDS_FILES", gds.join(" ")),
         ("LIB_FILES", canonical(&case("cells.lib"))),
         ("PLACE_SITE", "asterpad_site".to_string()),
+        ("ASTERPAD_ROW_HEIGHT", "4.070".to_string()),
         ("TAP_CELL_NAME", "asterpad__tap_1".to_string()),
         ("FILL_CELLS", "asterpad__fill_1 asterpad__fill_2".to_string()),
         ("TIEHI_CELL_AND_PORT", "asterpad__tie_1 HI".to_string()),

@@ -18,18 +18,18 @@ The cells built so far are listed below. They come from one catalogue in the cel
 | asterpad__tap_1  | ntap to VPWR, ptap to VGND  | none                                       | 0.48 um, 1 site  |
 | asterpad__fill_N | rails and wells only        | none                                       | N sites, N = 1, 2, 4, 8 |
 
-The row's nwell edge lies 1.765 um above its lower edge, so that the PMOS band holds a 1.5 um finger and the NMOS band 0.88 um. PSDM starts 0.125 um below the PMOS band, which keeps every poly contact between the bands 0.11 um or more from it (licon.9). Neither kit deck checks licon.9, so the template asserts it for the gate-contact track and every generated cell's poly contacts are measured against its drawn PSDM. The tie's two gate contacts are stacked between the bands, which leaves room for an NMOS of 0.42 um only. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. doc/kit_comparison.rst sets the inverter and the buffer beside the kit's own, and doc/design_review.rst lists the failing cases found in the architecture and its revisions.
+The row's nwell edge lies 1.765 um above its lower edge, so that the PMOS band holds a 1.5 um finger and the NMOS band 0.88 um. PSDM starts 0.125 um below the PMOS band, which keeps every poly contact between the bands 0.11 um or more from it (licon.9). Neither kit deck checks licon.9, so the template asserts it for the gate-contact track and every generated cell's poly contacts are measured against its drawn PSDM. The tie's two gate contacts are stacked between the bands, which leaves room for an NMOS of 0.42 um only. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. The routed block in block/ places and routes every row cell through OpenROAD-flow-scripts with a platform of the project's own, and doc/routed_block.rst gives its area, timing and sign-off result. doc/kit_comparison.rst sets the inverter and the buffer beside the kit's own, and doc/design_review.rst lists the failing cases found in the architecture and its revisions.
 
 ## 2 Set-up
 
-The project needs a machine with the SKY130 process kit under $PDK_ROOT, Magic, netgen, ngspice, KLayout, OpenROAD, Rust (cargo) and the sign-off command `signoff`. `signoff` judges every view and figure, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs a machine with the SKY130 process kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, Magic, netgen, ngspice, KLayout, OpenROAD, OpenSTA (sta), Yosys, Python 3, Rust (cargo) and the sign-off command `signoff`. `signoff` judges every view and figure, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands are used on a fresh machine.
 
 | Command      | What it does                                                                 |
 |--------------|------------------------------------------------------------------------------|
-| `make`       | builds every view into build/: GDS, .mag, LEF, extracted netlists, Liberty, Verilog and the kit comparison |
-| `make check` | runs the Rust tests and both sign-off configurations, then prints signoff/pending |
+| `make`       | builds every view into build/: GDS, .mag, LEF, extracted netlists, Liberty, Verilog, the kit comparison, and the routed block with its OpenSTA timing at tt and ss |
+| `make check` | runs the Rust tests (among them the ngspice second estimate of the block's worst path) and both sign-off configurations, then prints signoff/pending |
 
 The committed views in lef/, lib/ and verilog/ must equal the rebuilt ones, which `signoff run` checks. After a change to a cell, `make views` copies the rebuilt views over them to be committed.
 
@@ -56,6 +56,7 @@ The repository is laid out as follows.
 | cells/          | the cell catalogue, the row template and the cell generators; cells/NAME/NAME.spice holds each hand-written schematic |
 | characterise/   | ngspice decks and measurements, Liberty and Verilog writers         |
 | lef/, lib/, verilog/ | committed views                                             |
+| block/          | the routed block: its netlist generator, constraints, OpenROAD-flow-scripts configuration, hand-written platform files (block/platform/) and OpenSTA script |
 | signoff/        | sign-off configurations, the locked limits and the pending list    |
 | doc/            | design review and reports                                         |
 | tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review |
