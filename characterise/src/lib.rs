@@ -15,7 +15,11 @@ pub mod logic;
 pub mod measure;
 pub mod netlist;
 pub mod ngspice;
+pub mod routed;
 pub mod run;
+pub mod sdc;
+pub mod spef;
+pub mod sta;
 pub mod verilog;
 
 pub use error::{Error, Result};

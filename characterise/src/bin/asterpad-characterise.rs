@@ -16,17 +16,20 @@ use characterise::lef;
 use characterise::liberty;
 use characterise::measure::CellFigures;
 use characterise::ngspice;
+use characterise::routed;
 use characterise::run::{self, Job};
 use characterise::verilog;
 
 const USAGE: &str = "\
-usage: asterpad-characterise [compare] [options]
+usage: asterpad-characterise [compare | path] [options]
 
 Characterises the library's cells at every corner of the limits file and
 writes one Liberty file for each corner and one Verilog model for each cell.
 With compare, prints asterpad__inv_1 beside the kit's hvsbt_inv_x1, and
 asterpad__buf_2 beside hvsbt_inv_x1 driving hvsbt_inv_x2, at one corner,
-input slew and load.
+input slew and load. With path, simulates the routed block's reported path
+in ngspice at each corner and fails when either edge's delay differs from
+OpenSTA's by more than 10 %.
 
 options:
   --limits FILE     corners, from [[corner]]      (signoff/asterpad.limits.toml)
@@ -40,10 +43,24 @@ options:
   --jobs N          ngspice runs at once          (the number of cores)
 compare only:
   --corner NAME     (tt)   --slew NS (0.2)   --load PF (0.012)
+path only:
+  --report DIR      path_CORNER_rise.json, _fall  (build/block/timing)
+  --spef FILE       routed parasitics             (RESULTS/6_final.spef)
+  --sdc FILE        final constraints             (RESULTS/6_final.sdc)
+  RESULTS is build/block/flow/results/asterpad/asterpad_block/base, and each
+  corner runs in path-CORNER under --work.
 ";
 
+const BLOCK_RESULTS: &str = "build/block/flow/results/asterpad/asterpad_block/base";
+
+enum Mode {
+    Library,
+    Compare,
+    Path,
+}
+
 struct Options {
-    compare: bool,
+    mode: Mode,
     limits: PathBuf,
     cells: Vec<String>,
     corners: Vec<String>,
@@ -56,6 +73,9 @@ struct Options {
     corner: String,
     slew: f64,
     load: f64,
+    report: PathBuf,
+    spef: PathBuf,
+    sdc: PathBuf,
 }
 
 fn list(text: &str) -> Vec<String> {
@@ -64,7 +84,7 @@ fn list(text: &str) -> Vec<String> {
 
 fn options(arguments: &[String]) -> Result<Options> {
     let mut found = Options {
-        compare: false,
+        mode: Mode::Library,
         limits: PathBuf::from("signoff/asterpad.limits.toml"),
         cells: Vec::new(),
         corners: Vec::new(),
@@ -77,12 +97,16 @@ fn options(arguments: &[String]) -> Result<Options> {
         corner: "tt".to_string(),
         slew: 0.2e-9,
         load: 0.012e-12,
+        report: PathBuf::from("build/block/timing"),
+        spef: Path::new(BLOCK_RESULTS).join("6_final.spef"),
+        sdc: Path::new(BLOCK_RESULTS).join("6_final.sdc"),
     };
-    let mut at = 0;
-    if arguments.first().map(String::as_str) == Some("compare") {
-        found.compare = true;
-        at = 1;
-    }
+    let (mode, mut at) = match arguments.first().map(String::as_str) {
+        Some("compare") => (Mode::Compare, 1),
+        Some("path") => (Mode::Path, 1),
+        _ => (Mode::Library, 0),
+    };
+    found.mode = mode;
     while at < arguments.len() {
         let key = arguments[at].as_str();
         let value = arguments.get(at + 1).cloned().ok_or_else(|| Error::new(format!("{key} needs a value\n{USAGE}")))?;
@@ -102,6 +126,9 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--corner" => found.corner = value,
             "--slew" => found.slew = number(&value)? * 1e-9,
             "--load" => found.load = number(&value)? * 1e-12,
+            "--report" => found.report = value.into(),
+            "--spef" => found.spef = value.into(),
+            "--sdc" => found.sdc = value.into(),
             _ => return fail(format!("unknown option {key}\n{USAGE}")),
         }
         at += 2;
@@ -260,13 +287,41 @@ fn compare_run(options: &Options) -> Result<()> {
     Ok(())
 }
 
+// ------------------------------------------------------------------------------
+// Routed path
+// ------------------------------------------------------------------------------
+
+fn path_run(options: &Options) -> Result<()> {
+    let models = deck::models(&pdk_root()?);
+    let corners = corner::select(&corner::read_corners(&options.limits)?, &options.corners)?;
+    let setting = routed::Setting {
+        reports: &options.report,
+        spef: &options.spef,
+        sdc: &options.sdc,
+        netlists: &options.netlists,
+        models: &models,
+        work: &options.work,
+        corners: &corners,
+    };
+    let outcome = routed::run(&setting);
+    if let Ok(outcome) = &outcome {
+        print!("{}", routed::table(outcome));
+    }
+    println!("\nngspice starts: {}", ngspice::starts());
+    routed::judge(&outcome?.rows())
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     if arguments.iter().any(|argument| argument == "--help" || argument == "-h") {
         print!("{USAGE}");
         return ExitCode::SUCCESS;
     }
-    let result = options(&arguments).and_then(|options| if options.compare { compare_run(&options) } else { characterise(&options) });
+    let result = options(&arguments).and_then(|options| match options.mode {
+        Mode::Library => characterise(&options),
+        Mode::Compare => compare_run(&options),
+        Mode::Path => path_run(&options),
+    });
     match result {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {

@@ -42,6 +42,7 @@ The Rust crates below are taken from crates.io and locked in Cargo.lock. Each is
 | gds21      | 3.0.0-pre.2 | GDS writing and reading                    |
 | lef21      | 3.0.0-pre.2 | LEF writing and reading                    |
 | liberty-io | 0.0.4       | Liberty reading; the characteriser builds its tree and writes it with a writer of its own, because liberty-io has none, then reads the file back through liberty-io |
+| serde_json | 1.0.157     | reading OpenSTA's path reports in JSON     |
 | toml       | 0.5.11      | reading the locked limits and the sign-off configuration |
 
 liberty-io is licensed AGPL-3.0-or-later, unlike the rest of the workspace (Apache-2.0).
@@ -59,3 +60,4 @@ The repository is laid out as follows.
 | signoff/        | sign-off configurations, the locked limits and the pending list    |
 | doc/            | design review and reports                                         |
 | tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review |
+| tests/fixtures/ | files made by other tools: the routed block's SPEF, SDC and OpenSTA path reports |
