@@ -1,0 +1,282 @@
+.. ------------------------------------------------------------------------------
+.. routed_block.rst   the routed block of the row-cell library
+.. ------------------------------------------------------------------------------
+
+=======================
+asterpad routed block
+=======================
+
+1 Design
+========
+
+asterpad_block places and routes every row cell of the library through
+OpenROAD-flow-scripts, so that signoff's routed check sees each cell as now
+drawn in a real block. Its netlist is written by block/netlist.py and read by
+the flow in place of synthesis, because the library has no logic gate yet. It
+holds the instances listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Instances
+     - Ports
+   * - Inverter chains
+     - 8 chains of 10 asterpad__inv_1
+     - chain_in[7:0], chain_out[7:0]
+   * - Buffer fan-out tree
+     - 1 asterpad__buf_2 driving 4 asterpad__buf_2, each driving 4
+       asterpad__inv_1
+     - tree_in, tree_out[15:0]
+   * - Tie cells
+     - 4 asterpad__tie_1, each driving one asterpad__inv_1 from HI and one
+       asterpad__buf_2 from LO
+     - tie_out[7:0]
+
+The block is timed against a virtual clock of 10 ns, with 0.2 ns input
+transitions, 12 fF on every output and a largest fanout of 8
+(block/constraint.sdc). The flow's timing-driven placement removes the
+netlist's 9 buffers and buffers every port with asterpad__buf_2, and its
+repair step rebuilds the fan-out tree under the fanout limit. Its tie repair
+gives each tie output a cell of its own. The flow adds the taps and the fill.
+
+2 Platform
+==========
+
+The platform folder is written from the row template and the catalogue where
+its values come from, and by hand where they do not. `make platform` runs
+`asterpad-cells --platform`, which writes the generated files into
+build/platform and stops with an error naming the cell when a cell's LEF, GDS
+or Liberty group is missing. The parts of the platform are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Source
+   * - Site
+     - asterpad_site, 0.48 x 4.07 um
+     - row template
+   * - Tracks
+     - li1, met1 and met2 at 0.48 um from 0.24 um across and 0.37 um from
+       0.185 um up; met3 to met5 at the technology LEF's pitch
+     - row template
+   * - Taps
+     - asterpad__tap_1, tapcell distance 11.52 um (taps 23.04 um apart in a
+       row, alternate rows offset by 11.52 um)
+     - row template and catalogue
+   * - Buffer, clock buffer, tie
+     - asterpad__buf_2 (A, X), asterpad__tie_1 (HI, LO)
+     - catalogue
+   * - Fill and cells not to use
+     - the four fill cells; the tap and the fill cells are never used by the
+       resizer
+     - catalogue
+   * - Abstracts, layouts, Liberty
+     - one merged LEF of the site and every cell, each cell's GDS, the tt
+       Liberty file
+     - build
+   * - Technology LEF
+     - the kit's sky130_fd_sc_hd__nom.tlef, for layers and vias
+     - kit
+   * - Power grid
+     - VPWR and VGND on met1 followpins of 0.48 um, met4 straps of 1.6 um at
+       a 23.04 um pitch, met5 straps of 1.6 um at a 24.42 um pitch
+     - block/platform/pdn.tcl
+   * - Wire estimates
+     - per um of a minimum-width wire, from the technology LEF
+     - block/platform/setRC.tcl
+   * - Layer map and extraction rules
+     - the flow's sky130 layer map and OpenRCX rules
+     - block/platform/config.mk
+
+The core margin is one row (4.07 um), so the core's lower edge lies on a whole
+row and its left edge, snapped by the floorplan to 4.32 um, on a whole site.
+The cells' own track offsets therefore carry over to the block. The flow's
+only seed, OR_SEED, is 7.
+
+3 Result
+========
+
+The block's outline and instances are listed below, as printed by
+block/summary.tcl into build/block/summary.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 52.045 x 52.045 um
+   * - Core
+     - 43.200 x 40.700 um (10 rows), 1758.24 um2
+   * - Logic instances
+     - 143 (100 inverters, 35 buffers, 8 tie cells)
+   * - Utilisation
+     - 65.2 % (every instance but fill, over the core)
+   * - Wirelength after detailed routing
+     - 775 um, 427 vias
+   * - Detailed routing violations
+     - 0
+
+The instances by cell are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count
+     - Area each (um2)
+     - Area (um2)
+   * - asterpad__inv_1
+     - 100
+     - 5.861
+     - 586.080
+   * - asterpad__buf_2
+     - 35
+     - 13.675
+     - 478.632
+   * - asterpad__tie_1
+     - 8
+     - 5.861
+     - 46.886
+   * - asterpad__tap_1
+     - 18
+     - 1.954
+     - 35.165
+   * - asterpad__fill_1
+     - 43
+     - 1.954
+     - 84.005
+   * - asterpad__fill_2
+     - 33
+     - 3.907
+     - 128.938
+   * - asterpad__fill_4
+     - 19
+     - 7.814
+     - 148.474
+   * - asterpad__fill_8
+     - 16
+     - 15.629
+     - 250.061
+
+Of the 35 buffers, 33 buffer the ports and 2 were inserted by the fanout
+repair. The areas add up to 1146.763 um2 without fill, which over the core of
+1758.24 um2 gives the 65.2 % above, and to 1758.241 um2 with it, so the core
+is filled whole.
+
+The picture below is the flow's own image of the final block
+(final_all.webp.png), reduced by `make picture`. It shows the met1 rails, the
+met4 and met5 straps, the pins and the signal wires.
+
+.. image:: routed_block.png
+   :width: 400
+
+4 Sign-off
+==========
+
+`signoff run signoff/asterpad.toml` takes the final database and GDS of the
+flow as its [routed] block. Its routed check passed: every row cell is used as
+now drawn, LVS matched 426 devices, and Magic's and KLayout's DRC found no
+violation, LU.2 and LU.3 among Magic's rules. signoff's note says that the
+block's timing, antennas and density are not checked there. Timing is
+section 5, and antennas and density are not checked.
+
+5 Timing
+========
+
+OpenSTA reads the final netlist and SDC of the flow with the SPEF that
+OpenRCX extracted from the routed wires (block/timing.tcl), once with the tt
+Liberty file and once with the ss one. The SPEF is the same for both, at
+nominal wire RC. Every driver is annotated except the 8 tie outputs that are
+left unconnected. No slew, capacitance or fanout limit is violated. The worst
+paths are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst path (max)
+     - Arrival (ns)
+     - Setup slack (ns)
+     - Worst path (min)
+     - Arrival (ns)
+   * - tt, 25 C, 3.3 V
+     - tree_in to tree_out[6], falling at the input
+     - 1.2763
+     - 8.7237
+     - tree_in to tree_out[7], rising at the input
+     - 0.5367
+   * - ss, 100 C, 3.0 V
+     - tree_in to tree_out[6], falling at the input
+     - 1.7361
+     - 8.2639
+     - tree_in to tree_out[7], falling at the input
+     - 0.7290
+
+The worst path runs through the input buffer, the two buffers that the
+fanout repair inserted (each with a fanout of 8), a leaf inverter and the
+output buffer. The block holds no register yet, so it has no hold check.
+
+6 Second estimate
+=================
+
+The worst path is simulated again in ngspice by `asterpad-characterise path`,
+from the extracted netlists of its cells (`signoff extract`) and the wire
+capacitance of its nets in the SPEF. Each net on the path carries its SPEF
+total capacitance to ground, coupling included, and its other loads as real
+cells. The output port carries the SDC's 12 fF, and the input is a ramp of
+0.2 ns between 20 and 80 %. Wire resistance is left out, because OpenSTA's
+wire delays on this path are below 2 ps. The delay from the input's 50 % to
+the output's 50 % is compared with OpenSTA's arrival for each start edge in
+the table below. The test routed_path_agrees_with_opensta in `make check`
+fails when any of them differs by more than 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input edge
+     - OpenSTA (ns)
+     - ngspice (ns)
+     - Ratio
+   * - tt
+     - rise
+     - 1.2160
+     - 1.2350
+     - 1.016
+   * - tt
+     - fall
+     - 1.2760
+     - 1.2521
+     - 0.981
+   * - ss
+     - rise
+     - 1.6720
+     - 1.7069
+     - 1.021
+   * - ss
+     - fall
+     - 1.7360
+     - 1.7188
+     - 0.990
+
+Along the path, each buffer's arrival agrees within 40 ps at tt. The largest
+stage difference is the falling edge out of the two fanout-8 buffers, where
+ngspice is ahead of OpenSTA by 33 ps at place45 and 38 ps at place44. The
+inverter input takes less charge on a slow falling edge than its single
+Liberty pin capacitance, which the characteriser measures at the fastest slew
+and smallest load, so OpenSTA is pessimistic there.
+
+7 Runs
+======
+
+Every figure of sections 3 to 6 was printed by `make` (targets block, timing,
+picture) and `asterpad-characterise path` on the commit that added this
+report, on 2 cores: the flow took 34 s, OpenSTA a second at each corner and
+ngspice 5 s for both corners (2 starts). signoff's routed result is from
+`signoff run signoff/asterpad.toml --only routed` on the same build. The flow
+is seeded (OR_SEED) and starts from an empty folder, and two runs gave the
+same block.
