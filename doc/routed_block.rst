@@ -263,12 +263,15 @@ fails when any of them differs by more than 10 %.
      - 1.7188
      - 0.990
 
-Along the path, each buffer's arrival agrees within 40 ps at tt. The largest
-stage difference is the falling edge out of the two fanout-8 buffers, where
-ngspice is ahead of OpenSTA by 33 ps at place45 and 38 ps at place44. The
-inverter input takes less charge on a slow falling edge than its single
-Liberty pin capacitance, which the characteriser measures at the fastest slew
-and smallest load, so OpenSTA is pessimistic there.
+Along the path, every arrival agrees within 40 ps at tt. The largest
+difference in one stage is the falling edge out of place45, a buffer with a
+fanout of 8, which takes 295.5 ps in ngspice and 317.8 ps in OpenSTA. In an
+earlier run of the block, with 16 inverters on one buffer, the same edge was
+10 % early in ngspice. Replacing the 15 inverters off the path with
+capacitors of their Liberty pin capacitance brought that stage within 3 ps
+of OpenSTA. The inverter input therefore takes less charge on a slow falling
+edge than its one Liberty pin capacitance, which the characteriser measures
+at the fastest slew and the smallest load, and OpenSTA is pessimistic there.
 
 7 Runs
 ======
@@ -279,4 +282,4 @@ report, on 2 cores: the flow took 34 s, OpenSTA a second at each corner and
 ngspice 5 s for both corners (2 starts). signoff's routed result is from
 `signoff run signoff/asterpad.toml --only routed` on the same build. The flow
 is seeded (OR_SEED) and starts from an empty folder, and two runs gave the
-same block.
+same summary and timing reports.
