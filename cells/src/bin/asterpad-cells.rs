@@ -66,8 +66,8 @@ fn arguments() -> Result<Request, String> {
     }
 }
 
-fn write_platform(out: &Path, views: &Path, liberty: &Path) -> ExitCode {
-    match cells::platform::platform(catalog::CATALOGUE, views, liberty, out) {
+fn written<E: std::fmt::Display>(result: Result<Vec<PathBuf>, E>, out: &Path) -> ExitCode {
+    match result {
         Ok(written) => {
             println!("asterpad-cells: wrote {} files under {}", written.len(), out.display());
             ExitCode::SUCCESS
@@ -90,7 +90,9 @@ fn main() -> ExitCode {
             return ExitCode::SUCCESS;
         }
         Ok(Request::Write { out, names }) => (out, names),
-        Ok(Request::Platform { out, views, liberty }) => return write_platform(&out, &views, &liberty),
+        Ok(Request::Platform { out, views, liberty }) => {
+            return written(cells::platform::platform(catalog::CATALOGUE, &views, &liberty, &out), &out);
+        }
         Err(message) => {
             eprintln!("asterpad-cells: {message}\n{USAGE}");
             return ExitCode::from(2);
@@ -118,14 +120,5 @@ fn main() -> ExitCode {
         }
     };
 
-    match cells::views::write(&out, &cells) {
-        Ok(written) => {
-            println!("asterpad-cells: wrote {} files under {}", written.len(), out.display());
-            ExitCode::SUCCESS
-        }
-        Err(error) => {
-            eprintln!("asterpad-cells: {error}");
-            ExitCode::FAILURE
-        }
-    }
+    written(cells::views::write(&out, &cells), &out)
 }
