@@ -53,7 +53,7 @@ platform: characterise
 
 # The flow starts from an empty folder each time, so no stage is reused
 block: platform
-	@test -n "$(FLOW_HOME)" || { echo "make block: FLOW_HOME must name OpenROAD-flow-scripts' flow folder" >&2; exit 1; }
+	@test -n "$(FLOW_HOME)" || { echo "make block: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(BLOCK)
 	python3 block/netlist.py > $(BLOCK)/asterpad_block.v
