@@ -693,12 +693,16 @@ mod tests {
         sta::read(&fixture(name), edge).unwrap()
     }
 
+    fn spef_path() -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/cases/characterise/routed/block.spef")
+    }
+
     fn spef_text() -> String {
-        crate::error::read_text(&fixture("6_final.spef")).unwrap()
+        crate::error::read_text(&spef_path()).unwrap()
     }
 
     fn block() -> (Spef, Sdc) {
-        (spef::read(&fixture("6_final.spef")).unwrap(), sdc::read(&fixture("6_final.sdc")).unwrap())
+        (spef::read(&spef_path()).unwrap(), sdc::read(&fixture("6_final.sdc")).unwrap())
     }
 
     fn corner() -> Corner {
@@ -734,8 +738,8 @@ mod tests {
         assert_eq!(path.cells[0].spec.name, "asterpad__buf_2");
         assert_eq!(path.cells[0].sense, Sense::Positive);
         assert_eq!(path.cells[1].sense, Sense::Negative);
-        assert!((path.nets[0].wire - 1.34665e-15).abs() < 1e-24);
-        assert!((path.nets[2].wire - 0.103411e-15).abs() < 1e-24);
+        assert!((path.nets[0].wire - 1.0e-15).abs() < 1e-24);
+        assert!((path.nets[2].wire - 0.3e-15).abs() < 1e-24);
         assert!(path.nets.iter().all(|net| net.loads.is_empty()));
         assert!(path.nets[..12].iter().all(|net| net.ports.is_empty()));
         assert_eq!(path.nets[12].ports, vec![("chain_out[0]".to_string(), 0.012e-12)]);
@@ -753,7 +757,7 @@ mod tests {
         assert!(loads.iter().all(|load| load.spec.name == "asterpad__inv_1" && load.pin == "A"));
         assert!(!loads.iter().any(|load| load.instance == "tree_leaf_0_0"));
         assert!(loads.iter().any(|load| load.instance == "tree_leaf_3_3"));
-        assert!((path.nets[1].wire - 11.5068e-15).abs() < 1e-21);
+        assert!((path.nets[1].wire - 9.0e-15).abs() < 1e-21);
         assert_eq!(path.nets[3].ports, vec![("tree_out[0]".to_string(), 0.012e-12)]);
     }
 
@@ -765,13 +769,13 @@ mod tests {
         let error = routed_path(&chain, &spef, &sdc).unwrap_err();
         assert!(error.0.contains("asterpad__inv_9") && error.0.contains("chain_0_stage_3"), "{error}");
 
-        let text = spef_text().replace("*I *256:A I *D asterpad__inv_1", "*I *256:A I *D asterpad__inv_9");
-        let garbled = spef::parse(&text, "6_final.spef").unwrap();
+        let text = spef_text().replace("*I *41:A I *D asterpad__inv_1", "*I *41:A I *D asterpad__inv_9");
+        let garbled = spef::parse(&text, "block.spef").unwrap();
         let error = routed_path(&report("tree_tt_rise.json", Edge::Rise), &garbled, &sdc).unwrap_err();
         assert!(error.0.contains("asterpad__inv_9") && error.0.contains("tree_leaf_1_3"), "{error}");
 
-        let text = spef_text().replace("*I *256:A I *D asterpad__inv_1", "*I *256:A I");
-        let bare = spef::parse(&text, "6_final.spef").unwrap();
+        let text = spef_text().replace("*I *41:A I *D asterpad__inv_1", "*I *41:A I");
+        let bare = spef::parse(&text, "block.spef").unwrap();
         let error = routed_path(&report("tree_tt_rise.json", Edge::Rise), &bare, &sdc).unwrap_err();
         assert!(error.0.contains("names no cell"), "{error}");
     }
@@ -794,16 +798,16 @@ mod tests {
         chain.stages[6].input_net = "chain_1_4".into();
         let error = routed_path(&chain, &spef, &sdc).unwrap_err();
         assert!(error.0.contains("chain_1_4") && error.0.contains("chain_0_stage_4/Y"), "{error}");
-        let text = spef_text().replace("*I *154:A I *D asterpad__inv_1", "*I *154:A O *D asterpad__inv_1");
-        let driven = spef::parse(&text, "6_final.spef").unwrap();
+        let text = spef_text().replace("*I *21:A I *D asterpad__inv_1", "*I *21:A O *D asterpad__inv_1");
+        let driven = spef::parse(&text, "block.spef").unwrap();
         let error = routed_path(&report("path_tt_rise.json", Edge::Rise), &driven, &sdc).unwrap_err();
         assert!(error.0.contains("chain_0_stage_1/A"), "{error}");
-        let text = spef_text().replace("*I *154:A I *D asterpad__inv_1", "*I *154:A I *D asterpad__buf_2");
-        let other = spef::parse(&text, "6_final.spef").unwrap();
+        let text = spef_text().replace("*I *21:A I *D asterpad__inv_1", "*I *21:A I *D asterpad__buf_2");
+        let other = spef::parse(&text, "block.spef").unwrap();
         let error = routed_path(&report("path_tt_rise.json", Edge::Rise), &other, &sdc).unwrap_err();
         assert!(error.0.contains("chain_0_stage_1/A") && error.0.contains("asterpad__buf_2"), "{error}");
-        let text = spef_text().replace("*I *154:A I *D asterpad__inv_1\n", "");
-        let cut = spef::parse(&text, "6_final.spef").unwrap();
+        let text = spef_text().replace("*I *21:A I *D asterpad__inv_1\n", "");
+        let cut = spef::parse(&text, "block.spef").unwrap();
         let error = routed_path(&report("path_tt_rise.json", Edge::Rise), &cut, &sdc).unwrap_err();
         assert!(error.0.contains("chain_0_0") && error.0.contains("does not connect chain_0_stage_1/A"), "{error}");
     }
@@ -842,7 +846,7 @@ mod tests {
         assert!(deck.contains("\nxc2 n2 0 0 vpwr vpwr n3 asterpad__buf_2\n"));
         assert!(deck.contains("\nxl1_0 n1 0 0 vpwr vpwr xl1_0_y asterpad__inv_1\n"));
         assert_eq!(deck.matches("\nxl").count(), 15);
-        assert!(deck.contains("\ncw1 n1 0 1.150680e-14\n"));
+        assert!(deck.contains("\ncw1 n1 0 9.000000e-15\n"));
         assert!(deck.contains("\ncp3_0 n3 0 1.200000e-14\n"));
         assert_eq!(deck.matches(".include").count(), 2);
         assert!(deck.contains("\nset num_threads=1\n"));

@@ -321,8 +321,8 @@ pub fn read(path: &Path) -> Result<Spef> {
 mod tests {
     use super::*;
 
-    fn fixture() -> String {
-        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/fixtures/characterise/routed/6_final.spef");
+    fn block_text() -> String {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../tests/cases/characterise/routed/block.spef");
         read_text(&path).unwrap()
     }
 
@@ -379,20 +379,20 @@ out O
 
     #[test]
     fn routed_block_is_read() {
-        let spef = parse(&fixture(), "6_final.spef").unwrap();
-        assert_eq!(spef.nets.len(), 150);
+        let spef = parse(&block_text(), "block.spef").unwrap();
+        assert_eq!(spef.nets.len(), 18);
         let start = spef.net("chain_in[0]").unwrap();
-        assert!((start.capacitance - 1.34665e-15).abs() < 1e-24);
+        assert!((start.capacitance - 1.0e-15).abs() < 1e-24);
         assert_eq!(start.connections[0].terminal, Terminal::Port("chain_in[0]".into()));
         assert_eq!(start.connections[1].terminal, Terminal::Pin { instance: "input9".into(), pin: "A".into() });
         let inner = spef.net("chain_0_0").unwrap();
-        assert!((inner.capacitance - 0.103411e-15).abs() < 1e-24);
+        assert!((inner.capacitance - 0.3e-15).abs() < 1e-24);
         assert_eq!(inner.connections[1].terminal, Terminal::Pin { instance: "chain_0_stage_0".into(), pin: "Y".into() });
         let tree = spef.net("net16").unwrap();
         let inputs = tree.connections.iter().filter(|connection| connection.direction == Direction::Input).count();
         assert_eq!(inputs, 16);
         let error = spef.net("net999").unwrap_err();
-        assert!(error.0.contains("net999") && error.0.contains("6_final.spef"), "{error}");
+        assert!(error.0.contains("net999") && error.0.contains("block.spef"), "{error}");
     }
 
     #[test]
