@@ -60,5 +60,5 @@ The repository is laid out as follows.
 | block/          | the routed block: its netlist generator, constraints, OpenROAD-flow-scripts configuration, hand-written platform files (block/platform/) and OpenSTA script |
 | signoff/        | sign-off configurations, the locked limits and the pending list    |
 | doc/            | design review and reports                                         |
-| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review |
-| tests/fixtures/ | files made by other tools: the routed block's SPEF, SDC and OpenSTA path reports |
+| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review, platform LEF and Liberty pieces, a hand-written SPEF and path reports |
+| tests/fixtures/ | files made by other tools: the routed block's SDC and OpenSTA path reports |
