@@ -278,8 +278,10 @@ at the fastest slew and the smallest load, and OpenSTA is pessimistic there.
 
 Every figure of sections 3 to 6 was printed by `make` (targets block, timing,
 picture) and `asterpad-characterise path` on the commit that added this
-report, on 2 cores: the flow took 34 s, OpenSTA a second at each corner and
-ngspice 5 s for both corners (2 starts). signoff's routed result is from
+report, on 2 cores. A clean run of .ci/run on 2 cores printed the same
+figures, with the flow taking 24 s, OpenSTA about a second at each corner and
+the test routed_path_agrees_with_opensta 6 s for both corners (2 ngspice
+starts). signoff's routed result is from
 `signoff run signoff/asterpad.toml --only routed` on the same build. The flow
 is seeded (OR_SEED) and starts from an empty folder, and two runs gave the
 same summary and timing reports.
