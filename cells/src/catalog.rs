@@ -15,6 +15,8 @@ use crate::{buf, fill, inv, tap, tie};
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Role {
     Input,
+    // The clock of a sequential cell
+    Clock,
     // The Liberty function of the output
     Output(&'static str),
     Power,
@@ -32,7 +34,7 @@ pub struct Port {
 impl Port {
     pub fn direction(&self) -> Direction {
         match self.role {
-            Role::Input => Direction::Input,
+            Role::Input | Role::Clock => Direction::Input,
             Role::Output(_) => Direction::Output,
             _ => Direction::Inout,
         }
@@ -40,7 +42,7 @@ impl Port {
 
     pub fn usage(&self) -> PinUse {
         match self.role {
-            Role::Input | Role::Output(_) => PinUse::Signal,
+            Role::Input | Role::Clock | Role::Output(_) => PinUse::Signal,
             Role::Power | Role::Nwell => PinUse::Power,
             Role::Ground | Role::Pwell => PinUse::Ground,
         }
@@ -58,6 +60,10 @@ pub const VPWR: Port = Port { name: "VPWR", role: Role::Power };
 
 pub const fn input(name: &'static str) -> Port {
     Port { name, role: Role::Input }
+}
+
+pub const fn clock(name: &'static str) -> Port {
+    Port { name, role: Role::Clock }
 }
 
 pub const fn output(name: &'static str, function: &'static str) -> Port {
@@ -95,6 +101,16 @@ pub enum Generator {
     Fill { sites: i64 },
 }
 
+// Storage of a sequential cell, in Liberty's ff group terms. The outputs'
+// functions name state or inverse.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Flop {
+    pub state: &'static str,
+    pub inverse: &'static str,
+    pub clocked_on: &'static str,
+    pub next_state: &'static str,
+}
+
 // drive_ohms is an upper estimate of the output's resistance. It sets how long
 // each transient of the characteriser waits for the output to settle, and the
 // deck checks that it did.
@@ -109,11 +125,17 @@ pub struct Entry {
     pub class: Class,
     pub generator: Generator,
     pub drive_ohms: f64,
+    pub flop: Option<Flop>,
 }
 
 impl Entry {
+    // Data and clock inputs
     pub fn inputs(&self) -> impl Iterator<Item = &'static Port> {
-        self.ports.iter().filter(|port| port.role == Role::Input)
+        self.ports.iter().filter(|port| matches!(port.role, Role::Input | Role::Clock))
+    }
+
+    pub fn clocks(&self) -> impl Iterator<Item = &'static Port> {
+        self.ports.iter().filter(|port| port.role == Role::Clock)
     }
 
     pub fn outputs(&self) -> impl Iterator<Item = &'static Port> {
@@ -150,6 +172,7 @@ const fn fill_entry(name: &'static str, sites: i64) -> Entry {
         class: Class::Spacer,
         generator: Generator::Fill { sites },
         drive_ohms: 0.0,
+        flop: None,
     }
 }
 
@@ -163,6 +186,7 @@ pub const CATALOGUE: &[Entry] = &[
         class: Class::Core,
         generator: Generator::Inverter(UNIT),
         drive_ohms: 10e3,
+        flop: None,
     },
     Entry {
         name: "asterpad__buf_2",
@@ -173,6 +197,7 @@ pub const CATALOGUE: &[Entry] = &[
         class: Class::Core,
         generator: Generator::Buffer { input: UNIT, output: UNIT },
         drive_ohms: 5e3,
+        flop: None,
     },
     Entry {
         name: "asterpad__tie_1",
@@ -183,6 +208,7 @@ pub const CATALOGUE: &[Entry] = &[
         class: Class::Core,
         generator: Generator::Tie(PairSize { nmos_width: 420, pmos_width: 750, length: 500 }),
         drive_ohms: 10e3,
+        flop: None,
     },
     Entry {
         name: "asterpad__tap_1",
@@ -193,6 +219,7 @@ pub const CATALOGUE: &[Entry] = &[
         class: Class::WellTap,
         generator: Generator::Tap { sites: TAP_SITES },
         drive_ohms: 0.0,
+        flop: None,
     },
     fill_entry("asterpad__fill_1", 1),
     fill_entry("asterpad__fill_2", 2),

@@ -105,7 +105,7 @@ pub const ROW_POWER: &[PowerPin] = &[
 // rather than set to vdd.
 fn power_pin(cell: &str, port: &Port) -> Result<Option<PowerPin>> {
     let (pg_type, rail) = match port.role {
-        Role::Input | Role::Output(_) => return Ok(None),
+        Role::Input | Role::Clock | Role::Output(_) => return Ok(None),
         Role::Power if port.name == "VPWR" => (PgType::PrimaryPower, Rail::Vdd),
         Role::Power => return fail(format!("{cell}: supply {} has no rail in the characteriser", port.name)),
         Role::Ground => (PgType::PrimaryGround, Rail::Ground),
