@@ -6,7 +6,8 @@ use geometry::{Cell, Direction, PinUse};
 
 use crate::error::CellError;
 use crate::template::{PairSize, TAP_SITES};
-use crate::{buf, fill, inv, tap, tie};
+use crate::dff::FlopSize;
+use crate::{buf, dff, fill, inv, tap, tie};
 
 // ------------------------------------------------------------------------------
 // Ports
@@ -97,6 +98,7 @@ pub enum Generator {
     // Input stage and output finger
     Buffer { input: PairSize, output: PairSize },
     Tie(PairSize),
+    Flop(FlopSize),
     Tap { sites: i64 },
     Fill { sites: i64 },
 }
@@ -151,6 +153,7 @@ impl Entry {
             Generator::Inverter(size) => inv::inverter(self, &size),
             Generator::Buffer { input, output } => buf::buffer(self, &input, &output),
             Generator::Tie(size) => tie::tie(self, &size),
+            Generator::Flop(size) => dff::flop(self, &size),
             Generator::Tap { sites } => tap::tap(self, sites),
             Generator::Fill { sites } => fill::fill(self, sites),
         }
@@ -209,6 +212,23 @@ pub const CATALOGUE: &[Entry] = &[
         generator: Generator::Tie(PairSize { nmos_width: 420, pmos_width: 750, length: 500 }),
         drive_ohms: 10e3,
         flop: None,
+    },
+    Entry {
+        name: "asterpad__dff_1",
+        function: "Q = D on the rising CLK edge",
+        ports: &[clock("CLK"), input("D"), output("Q", "IQ"), VGND, VNB, VPB, VPWR],
+        rows: 1,
+        supplies: &["VPWR"],
+        class: Class::Core,
+        generator: Generator::Flop(FlopSize {
+            clock: UNIT,
+            pass: PairSize { nmos_width: 450, pmos_width: 1500, length: 500 },
+            forward: UNIT,
+            feedback: PairSize { nmos_width: 420, pmos_width: 750, length: 500 },
+            output: UNIT,
+        }),
+        drive_ohms: 10e3,
+        flop: Some(Flop { state: "IQ", inverse: "IQN", clocked_on: "CLK", next_state: "D" }),
     },
     Entry {
         name: "asterpad__tap_1",

@@ -4,6 +4,7 @@
 
 pub mod buf;
 pub mod catalog;
+pub mod dff;
 pub mod error;
 pub mod fill;
 pub mod inv;

@@ -70,6 +70,7 @@ pub const MCON_SPACE: i64                    = 190;    // ct.2
 pub const MET1_ENCLOSE_MCON: i64             = 30;     // m1.4
 pub const MET1_ENCLOSE_MCON_ONE_WAY: i64     = 60;     // m1.5
 pub const MET1_WIDTH: i64                    = 140;    // m1.1
+pub const MET1_SPACE: i64                    = 140;    // m1.2
 pub const MET1_AREA: i64                     = 83_000; // m1.6
 
 // Latch-up

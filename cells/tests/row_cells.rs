@@ -6,12 +6,13 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use cells::catalog::{self, Entry, Generator, CATALOGUE};
+use cells::dff::{flop, FlopSize};
 use cells::inv::inverter;
 use cells::rules::GRID;
 use cells::template::*;
 use cells::tie::tie;
 use geometry::layer;
-use geometry::{Cell, PinUse, Rect};
+use geometry::{Cell, Direction, PinUse, Rect};
 
 fn library() -> Vec<Cell> {
     cells::library().expect("the library builds")
@@ -111,6 +112,7 @@ fn widths_are_as_drawn() {
         ("asterpad__inv_1", 3),
         ("asterpad__buf_2", 7),
         ("asterpad__tie_1", 3),
+        ("asterpad__dff_1", 23),
         ("asterpad__tap_1", 1),
         ("asterpad__fill_1", 1),
         ("asterpad__fill_2", 2),
@@ -328,6 +330,132 @@ fn tie_too_deep_for_licon_9_fails() {
     let deep = PairSize { nmos_width: 750, ..pair_size(tie_entry.name) };
     let error = tie(tie_entry, &deep).expect_err("an error").to_string();
     assert!(error.contains("licon.9"), "{error}");
+}
+
+// ------------------------------------------------------------------------------
+// Flip-flop
+// ------------------------------------------------------------------------------
+
+fn flop_size() -> FlopSize {
+    match entry("asterpad__dff_1").generator {
+        Generator::Flop(size) => size,
+        other => panic!("asterpad__dff_1 is drawn by {other:?}"),
+    }
+}
+
+fn flop_cell() -> Cell {
+    entry("asterpad__dff_1").build().expect("the flip-flop")
+}
+
+#[test]
+fn flop_is_23_sites_wide() {
+    let cell = flop_cell();
+    assert_eq!(cell.width(), 23 * 480);
+    assert!(cell.width() <= 47 * 480, "wider than the space between two taps of a row");
+}
+
+#[test]
+fn flop_pins_are_clock_data_and_output() {
+    let cell = flop_cell();
+    let view = cell.abstract_view.as_ref().expect("an abstract");
+    let pins: Vec<(&str, Direction)> = view.pins.iter().map(|pin| (pin.name.as_str(), pin.direction)).collect();
+    assert_eq!(
+        pins,
+        [
+            ("CLK", Direction::Input),
+            ("D", Direction::Input),
+            ("Q", Direction::Output),
+            ("VGND", Direction::Inout),
+            ("VNB", Direction::Inout),
+            ("VPB", Direction::Inout),
+            ("VPWR", Direction::Inout),
+        ]
+    );
+    let at = |text: &str| cell.labels.iter().find(|label| label.text == text).map(|label| (label.layer, label.at.y));
+    assert_eq!(at("CLK"), Some((layer::LI1_LABEL, met1_track(GATE_TRACK))));
+    assert_eq!(at("D"), Some((layer::LI1_LABEL, met1_track(GATE_TRACK))));
+    assert_eq!(at("Q").map(|(drawn, _)| drawn), Some(layer::LI1_LABEL));
+    for pin in view.pins.iter().filter(|pin| pin.usage == PinUse::Signal) {
+        assert!(pin.shapes.iter().all(|shape| shape.layer == layer::LI1), "{} is on li1 only", pin.name);
+    }
+}
+
+// Two inverter gates in the clock strip, two in each latch and one at the
+// output take one contact; the four transmission gates take two each.
+#[test]
+fn flop_poly_contacts_keep_licon_9_from_psdm() {
+    let cell = flop_cell();
+    let poly: Vec<&Rect> = cell.shapes_on(layer::POLY).collect();
+    let psdm: Vec<&Rect> = cell.shapes_on(layer::PSDM).collect();
+    let contacts: Vec<&Rect> =
+        cell.shapes_on(layer::LICON1).filter(|cut| poly.iter().any(|gate| gate.intersection(cut).is_some())).collect();
+    assert_eq!(contacts.len(), 7 + 2 * 4);
+    for contact in contacts {
+        for implant in &psdm {
+            let across = (implant.left - contact.right).max(contact.left - implant.right).max(0);
+            let along = (implant.bottom - contact.top).max(contact.bottom - implant.top).max(0);
+            assert!(across * across + along * along >= 110 * 110, "the poly contact at {contact:?} is within licon.9 of PSDM");
+        }
+    }
+}
+
+// The upper of two stacked gate contacts reaches licon.9 from PSDM above a pass
+// NMOS of 0.455 um.
+#[test]
+fn flop_pass_gate_too_deep_for_licon_9_fails() {
+    let dff = entry("asterpad__dff_1");
+    let size = flop_size();
+    let at = |nmos_width: i64| FlopSize { pass: PairSize { nmos_width, ..size.pass }, ..size };
+    assert!(flop(dff, &at(455)).is_ok());
+    let error = flop(dff, &at(460)).expect_err("an error").to_string();
+    assert!(error.contains("licon.9") && error.contains("105 nm"), "{error}");
+    let feedback = FlopSize { feedback: PairSize { nmos_width: 460, ..size.feedback }, ..size };
+    assert!(flop(dff, &feedback).expect_err("an error").to_string().contains("licon.9"));
+}
+
+#[test]
+fn flop_with_short_or_narrow_devices_fails() {
+    let dff = entry("asterpad__dff_1");
+    let size = flop_size();
+    let short = FlopSize { forward: PairSize { length: 495, ..size.forward }, ..size };
+    assert!(flop(dff, &short).expect_err("an error").to_string().contains("poly.13"));
+    let narrow = FlopSize { feedback: PairSize { pmos_width: 415, ..size.feedback }, ..size };
+    assert!(flop(dff, &narrow).expect_err("an error").to_string().contains("diff/tap.2"));
+    let deep = FlopSize { clock: PairSize { nmos_width: GATE_NMOS_WIDTH + 5, ..size.clock }, ..size };
+    assert!(flop(dff, &deep).expect_err("an error").to_string().contains("does not fit"));
+}
+
+// Device widths of the hand-written schematic, as (kind, W in nm), against the
+// catalogue's sizes: two clock inverters, a pass gate, a forward inverter and
+// a feedback inverter and gate in each latch, and the output inverter.
+#[test]
+fn flop_sizes_follow_the_schematic() {
+    let path = repository().join("cells/asterpad__dff_1/asterpad__dff_1.spice");
+    let text = std::fs::read_to_string(path).expect("the schematic");
+    let micrometres = |line: &str, key: &str| -> i64 {
+        let value = line.split_whitespace().find_map(|word| word.strip_prefix(key)).expect("a size");
+        (value.parse::<f64>().expect("a number") * 1000.0).round() as i64
+    };
+    let mut drawn: Vec<(char, i64, i64)> = text
+        .lines()
+        .filter(|line| line.starts_with("XM"))
+        .map(|line| {
+            let kind = if line.contains("nfet_g5v0d10v5") { 'n' } else { 'p' };
+            (kind, micrometres(line, "w="), micrometres(line, "l="))
+        })
+        .collect();
+    let size = flop_size();
+    let pairs = [size.clock, size.clock, size.pass, size.pass, size.forward, size.forward, size.output];
+    let feedback = [size.feedback; 4];
+    let mut expected: Vec<(char, i64, i64)> = pairs
+        .iter()
+        .chain(&feedback)
+        .flat_map(|pair| [('n', pair.nmos_width, pair.length), ('p', pair.pmos_width, pair.length)])
+        .collect();
+    drawn.sort_unstable();
+    expected.sort_unstable();
+    assert_eq!(drawn.len(), 22);
+    assert_eq!(drawn, expected);
 }
 
 // ------------------------------------------------------------------------------

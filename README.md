@@ -15,10 +15,11 @@ The cells built so far are listed below. They come from one catalogue in the cel
 | asterpad__inv_1  | Y = !A                      | N 0.6/0.5, P 1.5/0.5                       | 1.44 um, 3 sites |
 | asterpad__buf_2  | X = A                       | input N 0.6, P 1.5; output 2 x N 0.6, 2 x P 1.5 | 3.36 um, 7 sites |
 | asterpad__tie_1  | HI = 1, LO = 0              | N 0.42/0.5, P 0.75/0.5, no gate on a rail  | 1.44 um, 3 sites |
+| asterpad__dff_1  | Q = D on the rising CLK edge | 22 at L 0.5: clock, latch and output inverters N 0.6, P 1.5; input transmission gates N 0.45, P 1.5; feedback inverters and gates N 0.42, P 0.75 | 11.04 um, 23 sites |
 | asterpad__tap_1  | ntap to VPWR, ptap to VGND  | none                                       | 0.48 um, 1 site  |
 | asterpad__fill_N | rails and wells only        | none                                       | N sites, N = 1, 2, 4, 8 |
 
-The row's nwell edge lies 1.765 um above its lower edge, so that the PMOS band holds a 1.5 um finger and the NMOS band 0.88 um. PSDM starts 0.125 um below the PMOS band, which keeps every poly contact between the bands 0.11 um or more from it (licon.9). Neither kit deck checks licon.9, so the template asserts it for the gate-contact track and every generated cell's poly contacts are measured against its drawn PSDM. The tie's two gate contacts are stacked between the bands, which leaves room for an NMOS of 0.42 um only. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. The routed block in block/ places and routes every row cell through OpenROAD-flow-scripts with a platform of the project's own, and doc/routed_block.rst gives its area, timing and sign-off result. doc/kit_comparison.rst sets the inverter and the buffer beside the kit's own, and doc/design_review.rst lists the failing cases found in the architecture and its revisions.
+The row's nwell edge lies 1.765 um above its lower edge, so that the PMOS band holds a 1.5 um finger and the NMOS band 0.88 um. PSDM starts 0.125 um below the PMOS band, which keeps every poly contact between the bands 0.11 um or more from it (licon.9). Neither kit deck checks licon.9, so the template asserts it for the gate-contact track and every generated cell's poly contacts are measured against its drawn PSDM. The tie's two gate contacts are stacked between the bands, which leaves room for an NMOS of 0.42 um only. The flip-flop's transmission gates stack their NMOS and PMOS gate contacts in the same way, so their NMOS is at most 0.455 um, and its clock nets run on two met1 tracks each, one below the stacked contacts and one above. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. The routed block in block/ places and routes every row cell through OpenROAD-flow-scripts with a platform of the project's own, and doc/routed_block.rst gives its area, timing and sign-off result. doc/kit_comparison.rst sets the inverter and the buffer beside the kit's own, and doc/design_review.rst lists the failing cases found in the architecture and its revisions.
 
 ## 2 Set-up
 
