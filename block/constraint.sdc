@@ -2,10 +2,9 @@
 # constraint.sdc   timing constraints of the routed block
 # ------------------------------------------------------------------------------
 
-# The block holds no register yet, so a virtual clock times port to port
-create_clock -name clk -period 10.0
+create_clock -name clk -period 10.0 [get_ports clk]
 
-set_input_delay  0.0 -clock clk [all_inputs]
+set_input_delay  0.0 -clock clk [all_inputs -no_clocks]
 set_output_delay 0.0 -clock clk [all_outputs]
 
 # Drive and load

@@ -16,6 +16,7 @@ CHAIN_LENGTH = 10
 BRANCHES     = 4
 LEAVES       = 4
 TIES         = 4
+SHIFT_BITS   = 8
 
 
 def instance(cell, name, pins):
@@ -62,14 +63,26 @@ def netlist():
         body.append(instance("asterpad__buf_2", f"tie_buffer_{tie}",
                              [("A", f"tie_low_{tie}"), ("X", f"tie_out[{2 * tie + 1}]")]))
 
+    # Shift register, clocked through the flow's clock tree
+    for bit in range(SHIFT_BITS):
+        source = "shift_in" if bit == 0 else f"shift_{bit - 1}"
+        target = "shift_out" if bit == SHIFT_BITS - 1 else f"shift_{bit}"
+        if bit < SHIFT_BITS - 1:
+            wires.append(target)
+        body.append(instance("asterpad__dff_1", f"shift_bit_{bit}",
+                             [("CLK", "clk"), ("D", source), ("Q", target)]))
+
     lines = [
         "// Written by block/netlist.py; do not edit.",
-        "module asterpad_block (chain_in, tree_in, chain_out, tree_out, tie_out);",
+        "module asterpad_block (clk, chain_in, tree_in, shift_in, chain_out, tree_out, tie_out, shift_out);",
+        "  input  clk;",
         f"  input  [{CHAINS - 1}:0] chain_in;",
         "  input  tree_in;",
+        "  input  shift_in;",
         f"  output [{CHAINS - 1}:0] chain_out;",
         f"  output [{BRANCHES * LEAVES - 1}:0] tree_out;",
         f"  output [{2 * TIES - 1}:0] tie_out;",
+        "  output shift_out;",
         "",
     ]
     lines += [f"  wire {wire};" for wire in wires]

@@ -34,14 +34,16 @@ close $channel
 report_parasitic_annotation -report_unannotated >> $report
 report_checks -path_delay max -fields {slew cap fanout} -digits 4 >> $report
 report_checks -path_delay min -fields {slew cap fanout} -digits 4 >> $report
-report_check_types -max_slew -max_capacitance -max_fanout -violators >> $report
+report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators >> $report
+report_clock_skew -digits 4 >> $report
 report_tns -digits 4 >> $report
 report_wns -digits 4 >> $report
 report_worst_slack -max -digits 4 >> $report
 report_worst_slack -min -digits 4 >> $report
 
-# Worst path from each start edge, for the second estimate
-set worst [lindex [find_timing_paths -path_delay max -sort_by_slack -group_path_count 1] 0]
+# Worst port-to-port path from each start edge, for the second estimate
+set worst [lindex [find_timing_paths -path_delay max -sort_by_slack -group_path_count 1 \
+  -from [all_inputs -no_clocks] -to [all_outputs]] 0]
 if {$worst eq ""} {
   puts stderr "timing.tcl: no timed path"
   exit 1
