@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------------
-.. architecture_changes.rst   changes to the plan after the second review
+.. architecture_changes.rst   changes to the plan after its reviews
 .. ------------------------------------------------------------------------------
 
 ================================
@@ -10,6 +10,8 @@ The level shifter and the receiver are changed from the architecture, section 4,
 as given below, after the two cases of the second review (design review,
 section 2). Neither cell is built yet. The figures come from the schematic
 decks in tests/cases/plan_review/ at tt, run as the design review names them.
+The flip-flop's device sizes are changed to what its layout can hold
+(section 3).
 
 1 Level shifter
 ===============
@@ -76,3 +78,33 @@ current is 8.1 pA with the change and 35.5 uA without it.
 
 The rx_sleep bench must start with IE and PAD high, lower IE, then lower PAD at
 1 V/s or slower, and report the largest current from all supplies.
+
+3 Flip-flop
+===========
+
+The architecture, section 4, gives asterpad__dff_1 unit devices at L 0.5 um.
+Each transmission gate's poly is split between the bands, so its NMOS and
+PMOS gates take two gate contacts stacked between the bands, as in the tie
+cell. Those contacts keep licon.9 from PSDM only above an NMOS of 0.455 um or
+less. The drawn cell (23 sites, 11.04 x 4.07 um) therefore uses the sizes
+below, all at L 0.5 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS (um)
+     - PMOS (um)
+   * - Clock inverters, latch inverters, output inverter
+     - 0.6
+     - 1.5
+   * - Input transmission gates of master and slave
+     - 0.45
+     - 1.5
+   * - Feedback inverters and their transmission gates
+     - 0.42
+     - 0.75
+
+The feedback devices are the weakest in each latch, so the input gate writes
+over them. The review of this change (design review, section 5) worked the
+write, hold and race cases on the schematic and the extracted netlist.
