@@ -6,6 +6,8 @@ use std::sync::OnceLock;
 
 use cells::catalog::{Entry, Port, Role, CATALOGUE};
 
+pub use cells::catalog::Flop;
+
 use crate::error::{fail, Error, Result};
 
 // ------------------------------------------------------------------------------
@@ -66,6 +68,7 @@ pub struct CellSpec {
     pub power: &'static [PowerPin],
     // Upper estimate of output resistance
     pub drive_ohms: f64,
+    pub flop: Option<Flop>,
 }
 
 impl CellSpec {
@@ -79,6 +82,10 @@ impl CellSpec {
 
     pub fn power_pin(&self, name: &str) -> Option<&'static PowerPin> {
         self.power.iter().find(|pin| pin.name.eq_ignore_ascii_case(name))
+    }
+
+    pub fn is_sequential(&self) -> bool {
+        self.flop.is_some()
     }
 
     pub fn is_signal(&self, name: &str) -> bool {
@@ -117,7 +124,7 @@ fn power_pin(cell: &str, port: &Port) -> Result<Option<PowerPin>> {
 
 // Each spec is made once and lives as long as the process, so its slices are
 // leaked to be 'static like those of a spec written in the source.
-fn spec(entry: &Entry) -> Result<CellSpec> {
+pub fn spec(entry: &Entry) -> Result<CellSpec> {
     let inputs: Vec<&'static str> = entry.inputs().map(|port| port.name).collect();
     let outputs: Vec<Output> = entry
         .ports
@@ -128,7 +135,14 @@ fn spec(entry: &Entry) -> Result<CellSpec> {
         })
         .collect();
     let power = entry.ports.iter().filter_map(|port| power_pin(entry.name, port).transpose()).collect::<Result<Vec<_>>>()?;
-    Ok(CellSpec { name: entry.name, inputs: inputs.leak(), outputs: outputs.leak(), power: power.leak(), drive_ohms: entry.drive_ohms })
+    Ok(CellSpec {
+        name: entry.name,
+        inputs: inputs.leak(),
+        outputs: outputs.leak(),
+        power: power.leak(),
+        drive_ohms: entry.drive_ohms,
+        flop: entry.flop,
+    })
 }
 
 static SPECS: OnceLock<Result<Vec<CellSpec>>> = OnceLock::new();

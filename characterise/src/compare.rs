@@ -26,6 +26,7 @@ pub static KIT_INVERTER: CellSpec = CellSpec {
     outputs:    &[Output { name: "OUT", function: "!IN" }],
     power:      KIT_POWER,
     drive_ohms: 10e3,
+    flop:       None,
 };
 
 // The kit has no thick-oxide buffer. Its hvsbt_inv_x1 driving hvsbt_inv_x2
@@ -36,6 +37,7 @@ pub static KIT_BUFFER: CellSpec = CellSpec {
     outputs:    &[Output { name: "OUT", function: "IN" }],
     power:      KIT_POWER,
     drive_ohms: 10e3,
+    flop:       None,
 };
 
 pub const KIT_BUFFER_LABEL: &str = "sky130_fd_io__hvsbt_inv_x1+x2";
@@ -149,7 +151,7 @@ pub fn rows(comparisons: &[Comparison], setting: &Setting) -> Result<Vec<[Row; 2
     let table_index = TableIndex { slews: vec![setting.slew], loads: vec![setting.load] };
     let sides: Vec<&Side> = comparisons.iter().flat_map(|comparison| [&comparison.own, &comparison.kit]).collect();
     let jobs: Vec<Job> =
-        sides.iter().map(|side| Job { spec: side.spec, corner: setting.corner.clone(), netlist: side.netlist.clone() }).collect();
+        sides.iter().map(|side| Job::new(side.spec, setting.corner.clone(), side.netlist.clone())).collect();
     let outcomes = run::run_all(&jobs, &table_index, setting.models, setting.work, setting.jobs).map_err(|errors| errors[0].clone())?;
     let mut found = Vec::new();
     for (pair, outcomes) in sides.chunks(2).zip(outcomes.chunks(2)) {
@@ -195,7 +197,7 @@ mod tests {
         let arc = ArcTables { input: "A".into(), output: "Y".into(), sense: crate::logic::Sense::Negative, edges: [edge(90e-12, 80e-12), edge(100e-12, 120e-12)] };
         let mut capacitance = BTreeMap::new();
         capacitance.insert("A".to_string(), PinCapacitance { rise: 4.4e-15, fall: 4.2e-15 });
-        CellFigures { cell: "x".into(), corner: "tt".into(), arcs: vec![arc; arcs], capacitance, leakage: vec![] }
+        CellFigures { cell: "x".into(), corner: "tt".into(), arcs: vec![arc; arcs], capacitance, leakage: vec![], flop: None }
     }
 
     // Figures of a one-point deck
@@ -232,9 +234,9 @@ mod tests {
     }
 
     static BUFFER: CellSpec =
-        CellSpec { name: "buf", inputs: &["A"], outputs: &[Output { name: "X", function: "A" }], power: ROW_POWER, drive_ohms: 10e3 };
+        CellSpec { name: "buf", inputs: &["A"], outputs: &[Output { name: "X", function: "A" }], power: ROW_POWER, drive_ohms: 10e3, flop: None };
     static INVERTER: CellSpec =
-        CellSpec { name: "inv", inputs: &["A"], outputs: &[Output { name: "Y", function: "!A" }], power: ROW_POWER, drive_ohms: 10e3 };
+        CellSpec { name: "inv", inputs: &["A"], outputs: &[Output { name: "Y", function: "!A" }], power: ROW_POWER, drive_ohms: 10e3, flop: None };
 
     #[test]
     fn rise_and_fall_follow_the_output_on_either_sense() {

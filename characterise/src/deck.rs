@@ -11,7 +11,7 @@ use crate::error::{fail, Result};
 use crate::grid::{TableIndex, THRESHOLDS};
 use crate::logic::{self, Arc, State};
 use crate::netlist::Netlist;
-use crate::ngspice::{DONE, POINT};
+use crate::ngspice::{self, DONE, POINT};
 
 // ------------------------------------------------------------------------------
 // Settings
@@ -26,7 +26,17 @@ pub const SETTLED: f64 = 0.01;
 
 // Own output load for estimates
 const OWN_LOAD: f64 = 5e-15;
-const LEAD: f64 = 0.2e-9;
+pub const LEAD: f64 = 0.2e-9;
+
+// Wait for an output to settle into a load
+pub fn settling(drive_ohms: f64, load: f64) -> f64 {
+    15.0 * drive_ohms * (load + OWN_LOAD) + 0.5e-9
+}
+
+// Time that an output takes for an edge
+pub fn edge_time(ramp: f64, drive_ohms: f64, load: f64) -> f64 {
+    ramp + 2.0 * drive_ohms * (load + OWN_LOAD)
+}
 
 pub fn models(pdk_root: &Path) -> PathBuf {
     pdk_root.join("sky130A/libs.tech/combined/sky130.lib.spice")
@@ -119,8 +129,8 @@ fn input_volts(spec: &CellSpec, corner: &Corner) -> f64 {
 
 fn transient(spec: &CellSpec, arc: (usize, &Arc), side: usize, slew: (usize, f64), load: (usize, f64)) -> Transient {
     let ramp = THRESHOLDS.ramp(slew.1);
-    let edge = ramp + 2.0 * spec.drive_ohms * (load.1 + OWN_LOAD);
-    let settle = 15.0 * spec.drive_ohms * (load.1 + OWN_LOAD) + 0.5e-9;
+    let edge = edge_time(ramp, spec.drive_ohms, load.1);
+    let settle = settling(spec.drive_ohms, load.1);
     let guard = (settle / 10.0).min(0.05e-9);
     let first = LEAD;
     let second = first + ramp + settle;
@@ -274,6 +284,7 @@ fn write_deck(plan: &mut Plan, spec: &CellSpec, netlist: &Netlist, models: &Path
         for pin in spec.outputs {
             writeln!(deck, "alter cload_{} = {:.6e}", node(pin.name), plan.table_index.loads[run.load]).unwrap();
         }
+        writeln!(deck, "{}", ngspice::transient_mark()).unwrap();
         writeln!(deck, "tran {:.6e} {:.6e} 0 {:.6e}", run.step, run.stop, run.step).unwrap();
         for (edge, window) in run.windows.iter().enumerate() {
             let way = |rises: bool| if rises { "rise" } else { "fall" };
@@ -373,6 +384,7 @@ mod tests {
         assert_eq!(plan.transients.len(), table_index.slews.len() * table_index.loads.len());
         assert_eq!(plan.statics.len(), 2);
         assert_eq!(plan.deck.matches("\ntran ").count(), plan.transients.len());
+        assert_eq!(ngspice::count_transients(&plan.deck.replace("echo \"", "").replace("\"\n", "\n")), plan.transients.len());
         assert_eq!(plan.deck.matches("\nop\n").count(), 2);
         assert!(plan.deck.contains(".lib \"models.lib\" tt"));
         assert!(plan.deck.contains("option gmin=1e-18"));

@@ -3,10 +3,13 @@
 // ------------------------------------------------------------------------------
 
 pub mod catalog;
+pub mod clocked;
 pub mod compare;
+pub mod constraint;
 pub mod corner;
 pub mod deck;
 pub mod error;
+pub mod flop;
 pub mod grid;
 pub mod interpolation;
 pub mod lef;
@@ -18,6 +21,7 @@ pub mod ngspice;
 pub mod routed;
 pub mod run;
 pub mod sdc;
+pub mod search;
 pub mod spef;
 pub mod sta;
 pub mod verilog;

@@ -13,6 +13,7 @@ use crate::deck::rail_volts;
 use crate::error::{fail, read_text, write_text, Error, Result};
 use crate::grid::{TableIndex, THRESHOLDS};
 use crate::logic;
+use crate::flop::FlopFigures;
 use crate::measure::{CellFigures, Table};
 
 // liberty-io 0.0.4 reads Liberty into its Group tree but writes none, so the
@@ -23,6 +24,11 @@ const COMPLEX: [&str; 7] = ["technology", "capacitive_load_unit", "voltage_map",
 
 pub const DELAY_TEMPLATE: &str = "delay_template";
 pub const ENERGY_TEMPLATE: &str = "energy_template";
+
+// Flip-flops only
+pub const CONSTRAINT_TEMPLATE: &str = "constraint_template";
+pub const PULSE_TEMPLATE: &str = "pulse_template";
+pub const CLOCK_ENERGY_TEMPLATE: &str = "clock_energy_template";
 
 // ------------------------------------------------------------------------------
 // Tree building
@@ -130,10 +136,28 @@ pub fn library_group(corner: &Corner, table_index: &TableIndex, library: &str, c
         push(&mut template, "index_2", vec![quoted(&row(&table_index.loads, 1e12, 5))]);
         lib.groups.push(template);
     }
+    if let Some(flop) = cells.iter().find_map(|(_, _, figures)| figures.flop.as_ref()) {
+        lib.groups.extend(flop_templates(flop, table_index));
+    }
     for (spec, area, figures) in cells {
         lib.groups.push(cell_group(spec, *area, figures, table_index));
     }
     lib
+}
+
+fn flop_templates(flop: &FlopFigures, table_index: &TableIndex) -> Vec<Group> {
+    let mut constraint = group("lu_table_template", vec![quoted(CONSTRAINT_TEMPLATE)]);
+    set(&mut constraint, "variable_1", quoted("related_pin_transition"));
+    set(&mut constraint, "variable_2", quoted("constrained_pin_transition"));
+    push(&mut constraint, "index_1", vec![quoted(&row(&flop.index.clock, 1e9, 5))]);
+    push(&mut constraint, "index_2", vec![quoted(&row(&flop.index.data, 1e9, 5))]);
+    let mut pulse = group("lu_table_template", vec![quoted(PULSE_TEMPLATE)]);
+    set(&mut pulse, "variable_1", quoted("related_pin_transition"));
+    push(&mut pulse, "index_1", vec![quoted(&row(&flop.index.clock, 1e9, 5))]);
+    let mut energy = group("power_lut_template", vec![quoted(CLOCK_ENERGY_TEMPLATE)]);
+    set(&mut energy, "variable_1", quoted("input_transition_time"));
+    push(&mut energy, "index_1", vec![quoted(&row(&table_index.slews, 1e9, 5))]);
+    vec![constraint, pulse, energy]
 }
 
 fn cell_group(spec: &CellSpec, area: f64, figures: &CellFigures, table_index: &TableIndex) -> Group {
@@ -172,6 +196,10 @@ fn cell_group(spec: &CellSpec, area: f64, figures: &CellFigures, table_index: &T
             set(pin, "related_ground_pin", quoted(name));
         }
     };
+    if let Some(flop) = &figures.flop {
+        flop_pins(&mut cell, spec, figures, flop, table_index, &related);
+        return cell;
+    }
     for input in spec.inputs {
         let mut pin = group("pin", vec![quoted(input)]);
         set(&mut pin, "direction", quoted("input"));
@@ -212,6 +240,87 @@ fn cell_group(spec: &CellSpec, area: f64, figures: &CellFigures, table_index: &T
         cell.groups.push(pin);
     }
     cell
+}
+
+// Storage, clock and data inputs with their constraints, and Q's arc from the
+// clock's rising edge
+fn flop_pins(cell: &mut Group, spec: &CellSpec, figures: &CellFigures, flop: &FlopFigures, table_index: &TableIndex, related: &dyn Fn(&mut Group)) {
+    let storage = &flop.pins.flop;
+    let mut ff = group("ff", vec![quoted(storage.state), quoted(storage.inverse)]);
+    set(&mut ff, "clocked_on", quoted(storage.clocked_on));
+    set(&mut ff, "next_state", quoted(storage.next_state));
+    cell.groups.push(ff);
+    let input = |name: &str, clock: bool| {
+        let mut pin = group("pin", vec![quoted(name)]);
+        set(&mut pin, "direction", quoted("input"));
+        // liberty-io reads true back as a word
+        if clock {
+            set(&mut pin, "clock", word("true"));
+        }
+        if let Some(capacitance) = figures.capacitance.get(name) {
+            set(&mut pin, "capacitance", float(capacitance.greatest() * 1e12));
+            set(&mut pin, "rise_capacitance", float(capacitance.rise * 1e12));
+            set(&mut pin, "fall_capacitance", float(capacitance.fall * 1e12));
+        }
+        set(&mut pin, "max_transition", float(table_index.largest_slew() * 1e9));
+        related(&mut pin);
+        pin
+    };
+
+    // Clock: its own energy, and the least pulses
+    let mut clock = input(&flop.pins.clock, true);
+    let mut power_group = group("internal_power", vec![]);
+    for (edge, way) in [(1, "rise"), (0, "fall")] {
+        power_group.groups.push(table_group(&format!("{way}_power"), CLOCK_ENERGY_TEMPLATE, &vec![flop.clock_energy[edge].clone()], 1e12, 6));
+    }
+    clock.groups.push(power_group);
+    let mut width = group("timing", vec![]);
+    set(&mut width, "related_pin", quoted(&flop.pins.clock));
+    set(&mut width, "timing_type", quoted("min_pulse_width"));
+    width.groups.push(table_group("rise_constraint", PULSE_TEMPLATE, &vec![flop.high.clone()], 1e9, 5));
+    width.groups.push(table_group("fall_constraint", PULSE_TEMPLATE, &vec![flop.low.clone()], 1e9, 5));
+    clock.groups.push(width);
+
+    // Data: setup and hold on the rising clock
+    let mut data = input(&flop.pins.data, false);
+    for (kind, tables) in [("setup_rising", &flop.setup), ("hold_rising", &flop.hold)] {
+        let mut timing = group("timing", vec![]);
+        set(&mut timing, "related_pin", quoted(&flop.pins.clock));
+        set(&mut timing, "timing_type", quoted(kind));
+        timing.groups.push(table_group("rise_constraint", CONSTRAINT_TEMPLATE, &tables[1], 1e9, 5));
+        timing.groups.push(table_group("fall_constraint", CONSTRAINT_TEMPLATE, &tables[0], 1e9, 5));
+        data.groups.push(timing);
+    }
+    let (clock_name, data_name) = (flop.pins.clock.as_str(), flop.pins.data.as_str());
+    for name in spec.inputs {
+        if *name == clock_name {
+            cell.groups.push(clock.clone());
+        } else if *name == data_name {
+            cell.groups.push(data.clone());
+        }
+    }
+
+    // Output
+    let mut pin = group("pin", vec![quoted(&flop.pins.output)]);
+    set(&mut pin, "direction", quoted("output"));
+    set(&mut pin, "function", quoted(storage.state));
+    related(&mut pin);
+    set(&mut pin, "max_capacitance", float(table_index.largest_load() * 1e12));
+    let mut timing = group("timing", vec![]);
+    set(&mut timing, "related_pin", quoted(&flop.pins.clock));
+    set(&mut timing, "timing_sense", quoted("non_unate"));
+    set(&mut timing, "timing_type", quoted("rising_edge"));
+    let mut power_group = group("internal_power", vec![]);
+    set(&mut power_group, "related_pin", quoted(&flop.pins.clock));
+    for (edge, way) in [(1, "rise"), (0, "fall")] {
+        let tables = &flop.clock_to_q[edge];
+        timing.groups.push(table_group(&format!("cell_{way}"), DELAY_TEMPLATE, &tables.delay, 1e9, 5));
+        timing.groups.push(table_group(&format!("{way}_transition"), DELAY_TEMPLATE, &tables.slew, 1e9, 5));
+        power_group.groups.push(table_group(&format!("{way}_power"), ENERGY_TEMPLATE, &tables.energy, 1e12, 6));
+    }
+    pin.groups.push(timing);
+    pin.groups.push(power_group);
+    cell.groups.push(pin);
 }
 
 fn round(value: f64, digits: i32) -> f64 {
@@ -392,9 +501,19 @@ pub fn look_up(library: &Group, owner: &Group, kind: &str) -> Result<LookUp> {
         let source = if table.attributes.contains_key(key) { table } else { template };
         numbers(attribute(source, key)?.as_str().unwrap_or(""))
     };
-    let (index_1, index_2) = (index("index_1")?, index("index_2")?);
+    let index_1 = index("index_1")?;
+    let one_axis = !table.attributes.contains_key("index_2") && !template.attributes.contains_key("index_2");
+    let index_2 = if one_axis { Vec::new() } else { index("index_2")? };
     let rows = table.attributes.get("values").and_then(|entries| entries.first()).ok_or_else(|| Error::new(format!("{kind} has no values")))?;
-    let values = rows.iter().map(|line| numbers(line.as_str().unwrap_or(""))).collect::<Result<Vec<_>>>()?;
+    let mut values = rows.iter().map(|line| numbers(line.as_str().unwrap_or(""))).collect::<Result<Vec<_>>>()?;
+    if one_axis {
+        // One row along index_1, kept as one value a row
+        if values.len() != 1 || values[0].len() != index_1.len() {
+            return fail(format!("{kind} is not one row of {}", index_1.len()));
+        }
+        values = values[0].iter().map(|value| vec![*value]).collect();
+        return Ok(LookUp { index_1, index_2, values });
+    }
     if values.len() != index_1.len() || values.iter().any(|line| line.len() != index_2.len()) {
         return fail(format!("{kind} is not {} by {}", index_1.len(), index_2.len()));
     }
@@ -406,6 +525,14 @@ pub fn timing<'a>(pin: &'a Group, related: &str) -> Result<&'a Group> {
         .iter()
         .find(|group| group.name == "timing" && attribute(group, "related_pin").ok().and_then(Value::as_str) == Some(related))
         .ok_or_else(|| Error::new(format!("pin {} has no timing from {related}", argument(pin).unwrap_or(""))))
+}
+
+pub fn timing_of<'a>(pin: &'a Group, related: &str, kind: &str) -> Result<&'a Group> {
+    let text = |group: &Group, key: &str| attribute(group, key).ok().and_then(Value::as_str).map(str::to_string);
+    pin.groups
+        .iter()
+        .find(|group| group.name == "timing" && text(group, "related_pin").as_deref() == Some(related) && text(group, "timing_type").as_deref() == Some(kind))
+        .ok_or_else(|| Error::new(format!("pin {} has no {kind} timing from {related}", argument(pin).unwrap_or(""))))
 }
 
 pub fn internal_power<'a>(pin: &'a Group, related: &str) -> Result<&'a Group> {
@@ -446,6 +573,7 @@ mod tests {
             arcs: vec![ArcTables { input: "A".into(), output: "Y".into(), sense: Sense::Negative, edges: [edge(1.0), edge(1.3)] }],
             capacitance,
             leakage: vec![(low, 2.0e-12), (high, 5.0e-12)],
+            flop: None,
         }
     }
 
@@ -466,6 +594,60 @@ mod tests {
         assert!((rise.values[0][0] - 0.013).abs() < 1e-9);
         let fall = look_up(&back, timing(pin, "A").unwrap(), "cell_fall").unwrap();
         assert!((fall.values[0][0] - 0.01).abs() < 1e-9);
+    }
+
+    fn flop_library() -> Group {
+        use crate::flop::tests_support::{dff, pieces};
+        let (table_index, index) = (TableIndex::library(), crate::flop::ConstraintIndex::library());
+        let figures = crate::flop::assemble(dff(), "tt", &index, &table_index, pieces(&table_index, &index)).unwrap();
+        library_group(&corner(), &table_index, "asterpad", &[(dff(), 20.0, figures)])
+    }
+
+    #[test]
+    fn flop_reads_back_with_storage_constraints_and_edge_arc() {
+        let library = flop_library();
+        let back = parse(&text(&library, "flop").unwrap(), "test").unwrap();
+        assert!(same(&library, &back));
+        let cell = child(&back, "cell", "asterpad__dff_1").unwrap();
+        let ff = child(cell, "ff", "IQ").unwrap();
+        assert_eq!(ff.arguments[1], Value::QuotedString("IQN".into()));
+        assert_eq!(attribute(ff, "clocked_on").unwrap().as_str(), Some("CLK"));
+        assert_eq!(attribute(ff, "next_state").unwrap().as_str(), Some("D"));
+        let clock = child(cell, "pin", "CLK").unwrap();
+        assert_eq!(attribute(clock, "clock").unwrap(), &Value::String("true".into()));
+        let width = timing_of(clock, "CLK", "min_pulse_width").unwrap();
+        let high = look_up(&back, width, "rise_constraint").unwrap();
+        assert_eq!(high.index_1.len(), 3);
+        assert!((high.values[1][0] - 0.3).abs() < 1e-9);
+        let power = clock.groups.iter().find(|group| group.name == "internal_power").unwrap();
+        let energy = look_up(&back, power, "rise_power").unwrap();
+        assert_eq!(energy.index_1.len(), TableIndex::library().slews.len());
+        assert!((energy.values[0][0] - 0.02).abs() < 1e-9);
+        let data = child(cell, "pin", "D").unwrap();
+        let setup = look_up(&back, timing_of(data, "CLK", "setup_rising").unwrap(), "rise_constraint").unwrap();
+        assert!((setup.values[2][1] + 0.04).abs() < 1e-9);
+        let hold = look_up(&back, timing_of(data, "CLK", "hold_rising").unwrap(), "fall_constraint").unwrap();
+        assert!((hold.values[0][0] - 0.12).abs() < 1e-9);
+        assert!(attribute(data, "clock").is_err());
+        let output = child(cell, "pin", "Q").unwrap();
+        assert_eq!(attribute(output, "function").unwrap().as_str(), Some("IQ"));
+        let arc = timing_of(output, "CLK", "rising_edge").unwrap();
+        assert_eq!(attribute(arc, "timing_sense").unwrap().as_str(), Some("non_unate"));
+        assert!((look_up(&back, arc, "cell_rise").unwrap().values[3][5] - 0.6).abs() < 1e-9);
+        assert!((look_up(&back, arc, "cell_fall").unwrap().values[3][5] - 0.5).abs() < 1e-9);
+        assert!((leakage_when(cell, "!CLK&!D&!Q").unwrap() - 0.01).abs() < 1e-9);
+    }
+
+    #[test]
+    fn combinational_library_has_no_flop_template() {
+        let table_index = TableIndex::library();
+        let spec = crate::catalog::find("asterpad__inv_1").unwrap();
+        let library = library_group(&corner(), &table_index, "asterpad", &[(spec, 5.8608, figures(&table_index))]);
+        let written = text(&library, "").unwrap();
+        for name in [CONSTRAINT_TEMPLATE, PULSE_TEMPLATE, CLOCK_ENERGY_TEMPLATE, "\"ff\"", "clock :"] {
+            assert!(!written.contains(name), "{name}");
+        }
+        assert!(text(&flop_library(), "").unwrap().contains(CONSTRAINT_TEMPLATE));
     }
 
     #[test]

@@ -284,7 +284,7 @@ mod tests {
     #[test]
     fn side_states_are_those_that_pass_the_input() {
         static OUTPUTS: [Output; 1] = [Output { name: "Y", function: "A & B" }];
-        let cell = CellSpec { name: "and2", inputs: &["A", "B"], outputs: &OUTPUTS, power: ROW_POWER, drive_ohms: 1e4 };
+        let cell = CellSpec { name: "and2", inputs: &["A", "B"], outputs: &OUTPUTS, power: ROW_POWER, drive_ohms: 1e4, flop: None };
         let found = arcs(&cell).unwrap();
         assert_eq!(found.len(), 2);
         assert_eq!(found[0].sense, Sense::Positive);
@@ -294,7 +294,7 @@ mod tests {
     #[test]
     fn binate_arc_is_refused() {
         static OUTPUTS: [Output; 1] = [Output { name: "Y", function: "A ^ B" }];
-        let cell = CellSpec { name: "xor2", inputs: &["A", "B"], outputs: &OUTPUTS, power: ROW_POWER, drive_ohms: 1e4 };
+        let cell = CellSpec { name: "xor2", inputs: &["A", "B"], outputs: &OUTPUTS, power: ROW_POWER, drive_ohms: 1e4, flop: None };
         assert!(arcs(&cell).is_err());
     }
 

@@ -160,9 +160,14 @@ pub struct CellFigures {
     pub arcs: Vec<ArcTables>,
     pub capacitance: BTreeMap<String, PinCapacitance>,
     pub leakage: Vec<(State, f64)>,
+    pub flop: Option<crate::flop::FlopFigures>,
 }
 
 impl CellFigures {
+    pub fn empty(cell: &str, corner: &str) -> CellFigures {
+        CellFigures { cell: cell.to_string(), corner: corner.to_string(), arcs: Vec::new(), capacitance: BTreeMap::new(), leakage: Vec::new(), flop: None }
+    }
+
     pub fn mean_leakage(&self) -> f64 {
         self.leakage.iter().map(|(_, watts)| watts).sum::<f64>() / self.leakage.len().max(1) as f64
     }
@@ -238,7 +243,7 @@ pub fn assemble(plan: &Plan, measured: &Measured) -> Result<CellFigures> {
         check_tables(arc, table_index, ceiling)?;
     }
     let leakage = plan.statics.iter().zip(&measured.leakage).map(|(state, watts)| (state.state.clone(), *watts)).collect();
-    Ok(CellFigures { cell: plan.cell.clone(), corner: plan.corner.name.clone(), arcs, capacitance, leakage })
+    Ok(CellFigures { cell: plan.cell.clone(), corner: plan.corner.name.clone(), arcs, capacitance, leakage, flop: None })
 }
 
 // No hole, and no output slew beyond the library's largest input slew, so that
@@ -294,7 +299,7 @@ mod tests {
     use std::path::{Path, PathBuf};
 
     static AND_OUTPUTS: [Output; 1] = [Output { name: "Y", function: "A & B" }];
-    static AND2: CellSpec = CellSpec { name: "and2", inputs: &["A", "B"], outputs: &AND_OUTPUTS, power: ROW_POWER, drive_ohms: 10e3 };
+    static AND2: CellSpec = CellSpec { name: "and2", inputs: &["A", "B"], outputs: &AND_OUTPUTS, power: ROW_POWER, drive_ohms: 10e3, flop: None };
 
     fn corner() -> Corner {
         Corner { name: "tt".into(), process: "tt".into(), temp: 25.0, vdd: 3.3, params: BTreeMap::new() }
@@ -481,7 +486,7 @@ mod tests {
 
     // Three side states for A
     static OR_OUTPUTS: [Output; 1] = [Output { name: "Y", function: "A & (B | C)" }];
-    static AO: CellSpec = CellSpec { name: "ao", inputs: &["A", "B", "C"], outputs: &OR_OUTPUTS, power: ROW_POWER, drive_ohms: 10e3 };
+    static AO: CellSpec = CellSpec { name: "ao", inputs: &["A", "B", "C"], outputs: &OR_OUTPUTS, power: ROW_POWER, drive_ohms: 10e3, flop: None };
 
     fn ao_plan() -> Plan {
         make_plan(&AO, &["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"])

@@ -14,11 +14,29 @@ use crate::error::{fail, read_text, write_text, Error, Result};
 pub const DONE: &str = "characterise-done";
 pub const POINT: &str = "point";
 
-// Runs started, failed or not
+// Echoed by a deck before each tran
+pub const TRANSIENT: &str = "characterise-transient";
+
+// Runs started, failed or not, and their transients
 static STARTS: AtomicUsize = AtomicUsize::new(0);
+static TRANSIENTS: AtomicUsize = AtomicUsize::new(0);
 
 pub fn starts() -> usize {
     STARTS.load(Ordering::SeqCst)
+}
+
+pub fn transients() -> usize {
+    TRANSIENTS.load(Ordering::SeqCst)
+}
+
+// Transients that a run's output reports as begun
+pub fn count_transients(text: &str) -> usize {
+    text.lines().filter(|line| line.trim() == TRANSIENT).count()
+}
+
+// Line of a deck's .control block
+pub fn transient_mark() -> String {
+    format!("echo \"{TRANSIENT}\"")
 }
 
 // The same start-up settings as the sign-off's own ngspice runs, so that
@@ -112,7 +130,7 @@ const ERRORS: [&str; 16] = [
     "segmentation fault",
 ];
 
-fn failed_measure(line: &str) -> Option<String> {
+pub fn failed_measure(line: &str) -> Option<String> {
     let lower = line.trim().to_ascii_lowercase();
     if let Some(rest) = lower.strip_prefix("error: measure") {
         return rest.split_whitespace().next().map(str::to_string);
@@ -127,7 +145,7 @@ fn failed_measure(line: &str) -> Option<String> {
     None
 }
 
-fn is_error(line: &str) -> bool {
+pub fn is_error(line: &str) -> bool {
     let lower = line.trim().to_ascii_lowercase();
     if failed_measure(line).is_some() {
         return false;
@@ -186,6 +204,7 @@ pub fn read_values(text: &str, expected: &[(String, String)]) -> Result<BTreeMap
 pub struct Run {
     pub text: String,
     pub seconds: f64,
+    pub transients: usize,
 }
 
 // One batch run in its own folder. Both streams go to one log, line by line,
@@ -211,12 +230,14 @@ pub fn run(folder: &Path, stem: &str, deck: &str) -> Result<Run> {
         .map_err(|error| Error::new(format!("cannot start ngspice through stdbuf: {error}")))?;
     let seconds = started.elapsed().as_secs_f64();
     let text = read_text(&log_path)?;
+    let transients = count_transients(&text);
+    TRANSIENTS.fetch_add(transients, Ordering::SeqCst);
     if !status.success() {
         let tail: Vec<&str> = text.lines().rev().filter(|line| !line.trim().is_empty()).take(3).collect();
         let point = text.lines().rev().find_map(|line| line.trim().strip_prefix("point ")).unwrap_or("the deck's start");
         return fail(format!("ngspice exited with {status} ({}), after {point}; see {}", tail.join(" / "), log_path.display()));
     }
-    Ok(Run { text, seconds })
+    Ok(Run { text, seconds, transients })
 }
 
 #[cfg(test)]
@@ -292,6 +313,13 @@ mod tests {
         assert!(error.0.contains("m3_"), "{error}");
         let aborted = "point m4_\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\ntran simulation(s) aborted\ncharacterise-done\n";
         assert!(read_values(aborted, &expected(&[])).unwrap_err().0.contains("m4_"));
+    }
+
+    #[test]
+    fn transients_are_counted_by_their_own_line() {
+        let text = format!("{TRANSIENT}\npoint m0_\n {TRANSIENT} \nx = 1\n{TRANSIENT}s\n");
+        assert_eq!(count_transients(&text), 2);
+        assert_eq!(count_transients(""), 0);
     }
 
     #[test]

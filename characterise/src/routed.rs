@@ -371,6 +371,7 @@ pub fn plan(path: &RoutedPath, corner: &Corner, reports: &[PathReport], netlists
     writeln!(deck, ".control").unwrap();
     writeln!(deck, "set num_threads=1").unwrap();
     writeln!(deck, "echo \"{POINT} path at {}\"", corner.name).unwrap();
+    writeln!(deck, "{}", ngspice::transient_mark()).unwrap();
     writeln!(deck, "tran {step:.6e} {stop:.6e} 0 {step:.6e}").unwrap();
     for (window_index, window) in windows.iter().enumerate() {
         let label = format!("{} start edge at {}", window.edge.word(), corner.name);

@@ -10,23 +10,59 @@ use crate::catalog::CellSpec;
 use crate::corner::Corner;
 use crate::deck;
 use crate::error::{Error, Result};
+use crate::flop::{self, ConstraintIndex, Piece};
 use crate::grid::TableIndex;
 use crate::measure::{self, CellFigures};
 use crate::netlist::{self, Netlist};
 use crate::ngspice;
+
+// A combinational cell is one deck; a flip-flop is one deck for each part.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Part {
+    Whole,
+    Flop(flop::Part, ConstraintIndex),
+}
 
 #[derive(Debug, Clone)]
 pub struct Job {
     pub spec: &'static CellSpec,
     pub corner: Corner,
     pub netlist: PathBuf,
+    pub part: Part,
+}
+
+impl Job {
+    pub fn new(spec: &'static CellSpec, corner: Corner, netlist: PathBuf) -> Job {
+        Job { spec, corner, netlist, part: Part::Whole }
+    }
+
+    pub fn label(&self) -> String {
+        match &self.part {
+            Part::Whole => self.spec.name.to_string(),
+            Part::Flop(part, _) => format!("{} {}", self.spec.name, part.name()),
+        }
+    }
+}
+
+// Every deck of a cell at a corner
+pub fn jobs(spec: &'static CellSpec, corner: &Corner, netlist: PathBuf, index: &ConstraintIndex) -> Vec<Job> {
+    if !spec.is_sequential() {
+        return vec![Job::new(spec, corner.clone(), netlist)];
+    }
+    flop::Part::ALL
+        .iter()
+        .map(|part| Job { spec, corner: corner.clone(), netlist: netlist.clone(), part: Part::Flop(*part, index.clone()) })
+        .collect()
 }
 
 #[derive(Debug, Clone)]
 pub struct Outcome {
+    // Empty for a flip-flop's part, whose figures are in its piece
     pub figures: CellFigures,
+    pub piece: Option<Piece>,
     // None without an ngspice run
     pub seconds: Option<f64>,
+    pub transients: usize,
 }
 
 pub fn netlist_path(folder: &Path, cell: &str) -> PathBuf {
@@ -46,26 +82,39 @@ fn quiet(job: &Job, netlist: &Netlist) -> Option<CellFigures> {
         arcs: Vec::new(),
         capacitance: Default::default(),
         leakage: vec![(Default::default(), 0.0)],
+        flop: None,
     })
 }
 
 pub fn characterise(job: &Job, table_index: &TableIndex, models: &Path, folder: &Path) -> Result<Outcome> {
-    let place = format!("{} at {}", job.spec.name, job.corner.name);
+    let place = match &job.part {
+        Part::Whole => format!("{} at {}", job.spec.name, job.corner.name),
+        Part::Flop(part, _) => format!("{} at {}, {}", job.spec.name, job.corner.name, part.name()),
+    };
     let inner = || -> Result<Outcome> {
         // Absolute paths for ngspice
         let whole = |path: &Path| std::fs::canonicalize(path).map_err(|error| Error::new(format!("{}: {error}", path.display())));
         let netlist = netlist::read(&whole(&job.netlist)?, job.spec.name)?;
         netlist.check(job.spec)?;
+        std::fs::create_dir_all(folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
+        if let Part::Flop(part, index) = &job.part {
+            let ran = flop::run_part(job.spec, &job.corner, &netlist, *part, table_index, index, &whole(models)?, &whole(folder)?)?;
+            return Ok(Outcome {
+                figures: CellFigures::empty(job.spec.name, &job.corner.name),
+                piece: Some(ran.piece),
+                seconds: Some(ran.seconds),
+                transients: ran.transients,
+            });
+        }
         if let Some(figures) = quiet(job, &netlist) {
-            return Ok(Outcome { figures, seconds: None });
+            return Ok(Outcome { figures, piece: None, seconds: None, transients: 0 });
         }
         let plan = deck::plan(job.spec, &job.corner, &netlist, table_index, &whole(models)?)?;
-        std::fs::create_dir_all(folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
         let run = ngspice::run(&whole(folder)?, &format!("{}.{}", job.spec.name, job.corner.name), &plan.deck)?;
         let values = ngspice::read_values(&run.text, &plan.expected)?;
         let measured = measure::read(&plan, &values)?;
         let figures = measure::assemble(&plan, &measured)?;
-        Ok(Outcome { figures, seconds: Some(run.seconds) })
+        Ok(Outcome { figures, piece: None, seconds: Some(run.seconds), transients: run.transients })
     };
     inner().map_err(|error| error.context(&place))
 }
@@ -97,11 +146,11 @@ pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Pat
                 let Some(job) = jobs.get(index) else { break };
                 let outcome = characterise(job, table_index, models, &folder);
                 match &outcome {
-                    Ok(Outcome { seconds: Some(seconds), .. }) => {
-                        println!("{:<22} {:<4} {:>7.1} s  worker {worker}", job.spec.name, job.corner.name, seconds)
+                    Ok(Outcome { seconds: Some(seconds), transients, .. }) => {
+                        println!("{:<34} {:<4} {:>7.1} s  {transients:>4} transients  worker {worker}", job.label(), job.corner.name, seconds)
                     }
                     Ok(Outcome { seconds: None, .. }) => {
-                        println!("{:<22} {:<4} {:>7} s  no device, no leakage, no run", job.spec.name, job.corner.name, "-")
+                        println!("{:<34} {:<4} {:>7} s  no device, no leakage, no run", job.label(), job.corner.name, "-")
                     }
                     Err(error) => {
                         eprintln!("error: {error}");
@@ -119,12 +168,35 @@ pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Pat
         match result {
             Some(Ok(outcome)) => outcomes.push(outcome),
             Some(Err(error)) => errors.push(error),
-            None => errors.push(Error::new(format!("{} at {}: not run after an earlier error", job.spec.name, job.corner.name))),
+            None => errors.push(Error::new(format!("{} at {}: not run after an earlier error", job.label(), job.corner.name))),
         }
     }
     if errors.is_empty() {
         Ok(outcomes)
     } else {
         Err(errors)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::flop::tests_support::{corner, dff};
+
+    #[test]
+    fn a_flop_runs_six_decks_and_a_gate_one() {
+        let index = ConstraintIndex::library();
+        let flop = jobs(dff(), &corner(), PathBuf::from("dff.spice"), &index);
+        assert_eq!(flop.len(), 6);
+        assert!(flop.iter().all(|job| matches!(job.part, Part::Flop(_, _))));
+        let mut labels: Vec<String> = flop.iter().map(Job::label).collect();
+        labels.sort();
+        labels.dedup();
+        assert_eq!(labels.len(), 6);
+        let inverter = crate::catalog::find("asterpad__inv_1").unwrap();
+        let gate = jobs(inverter, &corner(), PathBuf::from("inv.spice"), &index);
+        assert_eq!(gate.len(), 1);
+        assert_eq!(gate[0].part, Part::Whole);
+        assert_eq!(gate[0].label(), "asterpad__inv_1");
     }
 }

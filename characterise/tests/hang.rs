@@ -16,7 +16,7 @@ use characterise::run::{self, Job};
 #[ignore = "miss: ngspice does not finish inv_1 at ss with a 0.03 ns input and 23.4559 fF, and the characteriser has no limit on a run"]
 fn inverter_at_an_unlucky_load_finishes() {
     let spec = catalog::find("asterpad__inv_1").unwrap();
-    let job = Job { spec, corner: common::corner("ss"), netlist: common::case("asterpad__inv_1.spice") };
+    let job = Job::new(spec, common::corner("ss"), common::case("asterpad__inv_1.spice"));
     let index = TableIndex { slews: vec![0.03e-9], loads: vec![23.4559e-15] };
     let outcome = run::characterise(&job, &index, &common::models(), &common::folder("hang")).unwrap();
     assert!(outcome.seconds.expect("an ngspice run") < 60.0);

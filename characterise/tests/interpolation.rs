@@ -21,7 +21,7 @@ fn jobs() -> Vec<Job> {
     for name in ["asterpad__inv_1", "asterpad__buf_2"] {
         let spec = catalog::find(name).unwrap();
         for corner in ["tt", "ss"] {
-            jobs.push(Job { spec, corner: common::corner(corner), netlist: common::built_netlist(name) });
+            jobs.push(Job::new(spec, common::corner(corner), common::built_netlist(name)));
         }
     }
     jobs

@@ -19,7 +19,7 @@ fn small_index() -> TableIndex {
 }
 
 fn job(netlist: &str, corner: &str) -> Job {
-    Job { spec: catalog::find("asterpad__inv_1").unwrap(), corner: common::corner(corner), netlist: common::case(netlist) }
+    Job::new(catalog::find("asterpad__inv_1").unwrap(), common::corner(corner), common::case(netlist))
 }
 
 #[test]
@@ -59,6 +59,7 @@ static BUFFER: CellSpec = CellSpec {
     outputs:    &[Output { name: "X", function: "A" }],
     power:      ROW_POWER,
     drive_ohms: 10e3,
+    flop:       None,
 };
 
 fn buffer() -> &'static CellSpec {
@@ -80,7 +81,7 @@ fn kit_pair_deck_gives_positive_delays() {
     let models = common::models();
     let folder = common::folder("pipeline_kit_pair");
     let kit = compare::kit_buffer(&common::pdk_root(), &folder).unwrap();
-    let job = Job { spec: kit.spec, corner, netlist: kit.netlist };
+    let job = Job::new(kit.spec, corner, kit.netlist);
     let figures = run::characterise(&job, &small_index(), &models, &folder.join("worker-0")).unwrap().figures;
     let arc = &figures.arcs[0];
     assert_eq!(arc.sense, Sense::Positive);

@@ -11,12 +11,14 @@ use characterise::compare::{self, Comparison, Side};
 use characterise::corner::{self, Corner};
 use characterise::deck;
 use characterise::error::{fail, write_text, Error, Result};
+use characterise::flop::{self, ConstraintIndex};
 use characterise::grid::{tidy, TableIndex, THRESHOLDS};
 use characterise::lef;
 use characterise::liberty;
 use characterise::measure::CellFigures;
 use characterise::ngspice;
 use characterise::routed;
+use characterise::search;
 use characterise::run::{self, Job};
 use characterise::verilog;
 
@@ -25,6 +27,9 @@ usage: asterpad-characterise [compare | path] [options]
 
 Characterises the library's cells at every corner of the limits file and
 writes one Liberty file for each corner and one Verilog model for each cell.
+A flip-flop runs as six decks a corner: clock-to-Q, setup and hold for
+either D edge, and pulse width. The ngspice starts and transients are
+counted at the end.
 With compare, prints asterpad__inv_1 beside the kit's hvsbt_inv_x1, and
 asterpad__buf_2 beside hvsbt_inv_x1 driving hvsbt_inv_x2, at one corner,
 input slew and load. With path, simulates the routed block's reported path
@@ -143,7 +148,27 @@ fn pdk_root() -> Result<PathBuf> {
     }
 }
 
-fn header(corner: &Corner) -> String {
+// The flip-flop's paragraph is written only with a flip-flop in the library.
+fn header(corner: &Corner, sequential: bool) -> String {
+    let mut text = common_header(corner);
+    if sequential {
+        text.push_str(&format!(
+            "\nFlip-flops: the setup (hold) is the least time between the D and the\n\
+             clock 50 % points for which Q still takes the new (old) value within\n\
+             {:.0} % of its own clock-to-Q delay. It is searched on {} clock by {} data\n\
+             slews with Q at {} pF, and the least high and low clock pulses, between\n\
+             their 50 % points, are judged alike. Leakage states include the stored\n\
+             value, as Q.",
+            search::DELAY_SHARE * 100.0,
+            ConstraintIndex::library().clock.len(),
+            ConstraintIndex::library().data.len(),
+            tidy(flop::CONSTRAINT_LOAD * 1e12)
+        ));
+    }
+    text
+}
+
+fn common_header(corner: &Corner) -> String {
     let name = corner.library_name(LIBRARY);
     format!(
         "{name}: asterpad row cells at {}, {} C, {:.2} V.\n\
@@ -197,17 +222,17 @@ fn characterise(options: &Options) -> Result<()> {
     let areas = cells.iter().map(|spec| area(&options.lef, spec.name)).collect::<Result<Vec<_>>>()?;
     let table_index = TableIndex::library();
     table_index.check()?;
+    let index = ConstraintIndex::library();
+    index.check(&table_index)?;
     let jobs: Vec<Job> = corners
         .iter()
-        .flat_map(|corner| {
-            cells.iter().map(|spec| Job { spec, corner: corner.clone(), netlist: run::netlist_path(&options.netlists, spec.name) })
-        })
+        .flat_map(|corner| cells.iter().flat_map(|spec| run::jobs(spec, corner, run::netlist_path(&options.netlists, spec.name), &index)))
         .collect();
     println!("{} decks on {} workers", jobs.len(), options.jobs.min(jobs.len()));
     let outcomes = match run::run_all(&jobs, &table_index, &models, &options.work, options.jobs) {
         Ok(outcomes) => outcomes,
         Err(errors) => {
-            println!("ngspice starts: {}", ngspice::starts());
+            println!("{}", counts());
             return Err(errors.into_iter().next().expect("an error"));
         }
     };
@@ -215,18 +240,24 @@ fn characterise(options: &Options) -> Result<()> {
     // Liberty, one file a corner
     let mut typical = None;
     for corner in &corners {
-        let entries: Vec<(&CellSpec, f64, CellFigures)> = jobs
-            .iter()
-            .zip(&outcomes)
-            .filter(|(job, _)| job.corner.name == corner.name)
-            .map(|(job, outcome)| {
-                let index = cells.iter().position(|spec| spec.name == job.spec.name).expect("chosen cell");
-                (job.spec, areas[index], outcome.figures.clone())
-            })
-            .collect();
+        let mut entries: Vec<(&CellSpec, f64, CellFigures)> = Vec::new();
+        for (spec, area) in cells.iter().zip(&areas) {
+            let own: Vec<&run::Outcome> =
+                jobs.iter().zip(&outcomes).filter(|(job, _)| job.corner.name == corner.name && job.spec.name == spec.name).map(|(_, outcome)| outcome).collect();
+            let figures = if spec.is_sequential() {
+                let pieces = own.iter().map(|outcome| outcome.piece.clone().ok_or_else(|| Error::new(format!("{} at {}: a part came back without figures", spec.name, corner.name)))).collect::<Result<Vec<_>>>()?;
+                flop::assemble(spec, &corner.name, &index, &table_index, pieces)?
+            } else {
+                match own.as_slice() {
+                    [outcome] => outcome.figures.clone(),
+                    _ => return fail(format!("{} at {}: {} decks came back, not one", spec.name, corner.name, own.len())),
+                }
+            };
+            entries.push((spec, *area, figures));
+        }
         let library = liberty::library_group(corner, &table_index, LIBRARY, &entries);
         let path = options.lib.join(format!("{}.lib", corner.library_name(LIBRARY)));
-        liberty::save(&path, &library, &header(corner))?;
+        liberty::save(&path, &library, &header(corner, cells.iter().any(|spec| spec.is_sequential())))?;
         println!("wrote {}", path.display());
         if corner.process == "tt" || typical.is_none() {
             typical = Some((corner.clone(), path));
@@ -246,14 +277,24 @@ fn characterise(options: &Options) -> Result<()> {
         load_index + 1
     );
     for spec in &cells {
-        let delays = verilog::path_delays(spec, &library, slew_index, load_index)?;
         let path = options.verilog.join(format!("{}.v", spec.name));
-        write_text(&path, &verilog::module(spec, &delays, &source)?)?;
+        let text = if spec.is_sequential() {
+            let timing = verilog::flop_timing(spec, &library, &table_index, &index)?;
+            verilog::flop_module(spec, &timing, &corner.library_name(LIBRARY))?
+        } else {
+            let delays = verilog::path_delays(spec, &library, slew_index, load_index)?;
+            verilog::module(spec, &delays, &source)?
+        };
+        write_text(&path, &text)?;
     }
     println!("wrote {} Verilog models in {}", cells.len(), options.verilog.display());
-    println!("ngspice starts: {}", ngspice::starts());
+    println!("{}", counts());
     println!("total {:.1} s", started.elapsed().as_secs_f64());
     Ok(())
+}
+
+fn counts() -> String {
+    format!("ngspice starts: {}, transients: {}", ngspice::starts(), ngspice::transients())
 }
 
 // ------------------------------------------------------------------------------
@@ -283,7 +324,7 @@ fn compare_run(options: &Options) -> Result<()> {
     };
     let rows = compare::rows(&comparisons, &setting)?;
     print!("\n{}", compare::table(&rows, &corner.name, options.slew, options.load));
-    println!("\nngspice starts: {}", ngspice::starts());
+    println!("\n{}", counts());
     Ok(())
 }
 
@@ -307,7 +348,7 @@ fn path_run(options: &Options) -> Result<()> {
     if let Ok(outcome) = &outcome {
         print!("{}", routed::table(outcome));
     }
-    println!("\nngspice starts: {}", ngspice::starts());
+    println!("\n{}", counts());
     routed::judge(&outcome?.rows())
 }
 
