@@ -34,6 +34,10 @@ close $channel
 report_parasitic_annotation -report_unannotated >> $report
 report_checks -path_delay max -fields {slew cap fanout} -digits 4 >> $report
 report_checks -path_delay min -fields {slew cap fanout} -digits 4 >> $report
+report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers -data_pins] \
+  -fields {slew cap fanout} -digits 4 >> $report
+report_checks -path_delay min -from [all_registers -clock_pins] -to [all_registers -data_pins] \
+  -fields {slew cap fanout} -digits 4 >> $report
 report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators >> $report
 report_clock_skew -digits 4 >> $report
 report_tns -digits 4 >> $report

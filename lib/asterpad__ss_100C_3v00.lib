@@ -9,6 +9,12 @@
 /* the rising edge. Leakage is the DC power of every source in each input       */
 /* state, with gmin at 1e-18. Written by asterpad-characterise; rebuild         */
 /* with make views.                                                             */
+/* Flip-flops: the setup (hold) is the least time between the D and the         */
+/* clock 50 % points for which Q still takes the new (old) value within         */
+/* 10 % of its own clock-to-Q delay. It is searched on 3 clock by 3 data        */
+/* slews with Q at 0.012 pF, and the least high and low clock pulses, between   */
+/* their 50 % points, are judged alike. Leakage states include the stored       */
+/* value, as Q.                                                                 */
 
 library ("asterpad__ss_100C_3v00") {
     bus_naming_style : "%s[%d]";
@@ -60,6 +66,20 @@ library ("asterpad__ss_100C_3v00") {
         index_2 ("0.00100, 0.00179, 0.00273, 0.00393, 0.00642, 0.01200, 0.02330, 0.04790, 0.10600, 0.25000");
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
+    }
+    lu_table_template ("constraint_template") {
+        index_1 ("0.03000, 0.20000, 1.65000");
+        index_2 ("0.03000, 0.20000, 6.00000");
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+    }
+    lu_table_template ("pulse_template") {
+        index_1 ("0.03000, 0.20000, 1.65000");
+        variable_1 : "related_pin_transition";
+    }
+    power_lut_template ("clock_energy_template") {
+        index_1 ("0.03000, 0.06470, 0.12500, 0.20000, 0.43800, 0.88700, 1.65000, 2.78000, 4.29000, 6.00000");
+        variable_1 : "input_transition_time";
     }
     cell ("asterpad__inv_1") {
         area : 5.8608;
@@ -351,6 +371,218 @@ library ("asterpad__ss_100C_3v00") {
             function : "0";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+        }
+    }
+    cell ("asterpad__dff_1") {
+        area : 44.9328;
+        cell_leakage_power : 0.527904;
+        leakage_power () {
+            value : 0.400138;
+            when : "!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.672705;
+            when : "!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.50399;
+            when : "!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.534782;
+            when : "!CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.40014;
+            when : "CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.654729;
+            when : "CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.521964;
+            when : "CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.534784;
+            when : "CLK&D&Q";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        ff ("IQ", "IQN") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            capacitance : 0.004193;
+            clock : true;
+            direction : "input";
+            fall_capacitance : 0.004192;
+            max_transition : 6.0;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.004193;
+            internal_power () {
+                rise_power ("clock_energy_template") {
+                    values ("0.102986, 0.102201, 0.101475, 0.101157, 0.102975, 0.111037, 0.128447, 0.157726, 0.199210, 0.247451");
+                }
+                fall_power ("clock_energy_template") {
+                    values ("0.126462, 0.125708, 0.124946, 0.124506, 0.126117, 0.133885, 0.151045, 0.179646, 0.220391, 0.268072");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_template") {
+                    values ("0.47768, 0.49976, 0.93217");
+                }
+                fall_constraint ("pulse_template") {
+                    values ("0.34696, 0.39971, 0.87430");
+                }
+            }
+        }
+        pin ("D") {
+            capacitance : 0.010132;
+            direction : "input";
+            fall_capacitance : 0.010132;
+            max_transition : 6.0;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.010132;
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("constraint_template") {
+                    values ("-0.11911, -0.07936, 0.51352", \
+                        "-0.16760, -0.12549, 0.47703", \
+                        "-0.42627, -0.36609, 0.26252");
+                }
+                fall_constraint ("constraint_template") {
+                    values ("0.04066, 0.08500, 1.39844", \
+                        "0.00276, 0.04416, 1.33073", \
+                        "-0.15560, -0.10936, 1.12740");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("constraint_template") {
+                    values ("0.21044, 0.17509, 1.29909", \
+                        "0.25541, 0.21947, 1.28378", \
+                        "0.50216, 0.45857, 1.03138");
+                }
+                fall_constraint ("constraint_template") {
+                    values ("0.04194, 0.00552, -0.14036", \
+                        "0.08211, 0.04500, -0.09662", \
+                        "0.24854, 0.19969, -0.10880");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.25;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_rise ("delay_template") {
+                    values ("0.65437, 0.67181, 0.69089, 0.71343, 0.75590, 0.83820, 0.97799, 1.23995, 1.82506, 3.26630", \
+                        "0.66283, 0.68025, 0.69934, 0.72186, 0.76434, 0.84664, 0.98643, 1.24841, 1.83347, 3.27493", \
+                        "0.67914, 0.69655, 0.71564, 0.73817, 0.78064, 0.86295, 1.00276, 1.26469, 1.84979, 3.29104", \
+                        "0.70100, 0.71841, 0.73751, 0.76003, 0.80251, 0.88481, 1.02462, 1.28655, 1.87163, 3.31326", \
+                        "0.77171, 0.78914, 0.80822, 0.83075, 0.87325, 0.95556, 1.09537, 1.35731, 1.94222, 3.38429", \
+                        "0.87543, 0.89285, 0.91193, 0.93445, 0.97697, 1.05932, 1.19914, 1.46112, 2.04602, 3.48852", \
+                        "0.99300, 1.01037, 1.02941, 1.05191, 1.09437, 1.17666, 1.31646, 1.57840, 2.16374, 3.60521", \
+                        "1.11770, 1.13501, 1.15399, 1.17643, 1.21881, 1.30100, 1.44072, 1.70264, 2.28785, 3.72867", \
+                        "1.23844, 1.25565, 1.27456, 1.29692, 1.33918, 1.42117, 1.56071, 1.82251, 2.40764, 3.84734", \
+                        "1.33853, 1.35570, 1.37457, 1.39688, 1.43906, 1.52089, 1.66024, 1.92184, 2.50684, 3.94706");
+                }
+                rise_transition ("delay_template") {
+                    values ("0.11098, 0.12585, 0.14268, 0.16313, 0.20281, 0.28331, 0.43225, 0.76008, 1.58113, 3.66703", \
+                        "0.11099, 0.12581, 0.14270, 0.16312, 0.20279, 0.28323, 0.43222, 0.76076, 1.58162, 3.66716", \
+                        "0.11097, 0.12581, 0.14270, 0.16310, 0.20283, 0.28331, 0.43218, 0.76035, 1.58093, 3.66607", \
+                        "0.11096, 0.12581, 0.14271, 0.16310, 0.20283, 0.28323, 0.43213, 0.76030, 1.58065, 3.66714", \
+                        "0.11095, 0.12582, 0.14269, 0.16309, 0.20282, 0.28323, 0.43220, 0.76013, 1.58100, 3.66788", \
+                        "0.11084, 0.12571, 0.14259, 0.16305, 0.20278, 0.28335, 0.43230, 0.76088, 1.58103, 3.66769", \
+                        "0.11055, 0.12544, 0.14235, 0.16279, 0.20262, 0.28310, 0.43211, 0.76090, 1.58035, 3.66790", \
+                        "0.11011, 0.12503, 0.14197, 0.16244, 0.20234, 0.28304, 0.43225, 0.76056, 1.58125, 3.66733", \
+                        "0.10962, 0.12457, 0.14151, 0.16202, 0.20192, 0.28269, 0.43196, 0.76015, 1.58062, 3.66435", \
+                        "0.10943, 0.12435, 0.14130, 0.16179, 0.20166, 0.28238, 0.43165, 0.76016, 1.58105, 3.66505");
+                }
+                cell_fall ("delay_template") {
+                    values ("0.57972, 0.59791, 0.61809, 0.64214, 0.68787, 0.77612, 0.92574, 1.21203, 1.85702, 3.44680", \
+                        "0.58828, 0.60647, 0.62664, 0.65069, 0.69641, 0.78466, 0.93428, 1.22058, 1.86551, 3.45539", \
+                        "0.60461, 0.62280, 0.64297, 0.66702, 0.71274, 0.80099, 0.95061, 1.23691, 1.88187, 3.47187", \
+                        "0.62633, 0.64452, 0.66470, 0.68873, 0.73447, 0.82271, 0.97233, 1.25865, 1.90364, 3.49341", \
+                        "0.69556, 0.71374, 0.73390, 0.75792, 0.80362, 0.89183, 1.04146, 1.32778, 1.97282, 3.56273", \
+                        "0.79718, 0.81535, 0.83547, 0.85945, 0.90505, 0.99318, 1.14279, 1.42917, 2.07433, 3.66442", \
+                        "0.91299, 0.93119, 0.95133, 0.97532, 1.02096, 1.10926, 1.25915, 1.54582, 2.19112, 3.78133", \
+                        "1.03672, 1.05503, 1.07527, 1.09935, 1.14515, 1.23377, 1.38411, 1.67113, 2.31625, 3.90657", \
+                        "1.15853, 1.17714, 1.19763, 1.22195, 1.26811, 1.35741, 1.50862, 1.79642, 2.44190, 4.03132", \
+                        "1.26231, 1.28136, 1.30224, 1.32689, 1.37354, 1.46365, 1.61587, 1.90460, 2.55051, 4.13986");
+                }
+                fall_transition ("delay_template") {
+                    values ("0.10587, 0.12165, 0.13955, 0.16100, 0.20152, 0.28249, 0.43495, 0.77584, 1.62321, 3.76926", \
+                        "0.10586, 0.12167, 0.13955, 0.16101, 0.20152, 0.28238, 0.43493, 0.77591, 1.62356, 3.76945", \
+                        "0.10587, 0.12162, 0.13950, 0.16100, 0.20154, 0.28237, 0.43492, 0.77523, 1.62310, 3.76968", \
+                        "0.10589, 0.12165, 0.13956, 0.16101, 0.20153, 0.28239, 0.43467, 0.77602, 1.62351, 3.77003", \
+                        "0.10590, 0.12168, 0.13956, 0.16104, 0.20161, 0.28260, 0.43508, 0.77528, 1.62396, 3.77043", \
+                        "0.10692, 0.12274, 0.14059, 0.16201, 0.20253, 0.28340, 0.43561, 0.77592, 1.62332, 3.77104", \
+                        "0.10926, 0.12500, 0.14285, 0.16425, 0.20478, 0.28550, 0.43710, 0.77706, 1.62310, 3.76858", \
+                        "0.11315, 0.12876, 0.14651, 0.16778, 0.20823, 0.28871, 0.43993, 0.77850, 1.62421, 3.76816", \
+                        "0.11919, 0.13465, 0.15221, 0.17332, 0.21349, 0.29375, 0.44432, 0.78068, 1.62551, 3.77032", \
+                        "0.12608, 0.14149, 0.15884, 0.17978, 0.21964, 0.29943, 0.44922, 0.78412, 1.62641, 3.76951");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_template") {
+                    values ("0.206404, 0.208373, 0.209339, 0.209656, 0.209448, 0.208881, 0.208548, 0.208560, 0.205195, 0.204207", \
+                        "0.206075, 0.207803, 0.208630, 0.208866, 0.208618, 0.208052, 0.207715, 0.207725, 0.206093, 0.205844", \
+                        "0.206011, 0.207396, 0.208010, 0.208139, 0.207835, 0.207256, 0.206933, 0.205658, 0.207121, 0.207299", \
+                        "0.206400, 0.207424, 0.207832, 0.207844, 0.207477, 0.206898, 0.206573, 0.205671, 0.205916, 0.206024", \
+                        "0.210095, 0.210327, 0.210266, 0.210029, 0.209539, 0.208934, 0.208607, 0.208152, 0.208803, 0.208507", \
+                        "0.220537, 0.220074, 0.219622, 0.219172, 0.218316, 0.217697, 0.217623, 0.217365, 0.217559, 0.217769", \
+                        "0.239604, 0.238933, 0.238370, 0.238007, 0.237376, 0.236606, 0.236409, 0.236245, 0.236447, 0.236803", \
+                        "0.270477, 0.269717, 0.269148, 0.268648, 0.268019, 0.267388, 0.267032, 0.266980, 0.267183, 0.267416", \
+                        "0.313396, 0.312786, 0.312221, 0.311656, 0.311031, 0.310397, 0.310011, 0.310014, 0.310134, 0.310390", \
+                        "0.363118, 0.362445, 0.361882, 0.361379, 0.360792, 0.360100, 0.359703, 0.359625, 0.359849, 0.360063");
+                }
+                fall_power ("energy_template") {
+                    values ("0.197938, 0.199500, 0.200374, 0.200775, 0.200887, 0.200912, 0.201174, 0.201555, 0.201853, 0.202019", \
+                        "0.197511, 0.198905, 0.199671, 0.200016, 0.200095, 0.200117, 0.200379, 0.200758, 0.201056, 0.199241", \
+                        "0.197274, 0.198423, 0.199034, 0.199288, 0.199319, 0.199335, 0.199599, 0.199976, 0.199163, 0.199294", \
+                        "0.197414, 0.198293, 0.198740, 0.198905, 0.198889, 0.198894, 0.199161, 0.199539, 0.199841, 0.200007", \
+                        "0.200351, 0.200613, 0.200675, 0.200619, 0.200480, 0.200464, 0.200721, 0.201103, 0.200953, 0.201126", \
+                        "0.209944, 0.209598, 0.209291, 0.209020, 0.208978, 0.208610, 0.208788, 0.209182, 0.209767, 0.209729", \
+                        "0.229741, 0.229037, 0.228563, 0.228177, 0.227754, 0.227506, 0.227559, 0.228031, 0.228248, 0.228454", \
+                        "0.261869, 0.261223, 0.260678, 0.260307, 0.259662, 0.259204, 0.259086, 0.259293, 0.259617, 0.259848", \
+                        "0.307822, 0.307061, 0.306417, 0.305849, 0.305128, 0.304413, 0.304042, 0.304128, 0.304322, 0.304549", \
+                        "0.361397, 0.360535, 0.359779, 0.359096, 0.358201, 0.357253, 0.356619, 0.356433, 0.356581, 0.356763");
+                }
+            }
         }
     }
     cell ("asterpad__tap_1") {

@@ -9,6 +9,12 @@
 /* the rising edge. Leakage is the DC power of every source in each input       */
 /* state, with gmin at 1e-18. Written by asterpad-characterise; rebuild         */
 /* with make views.                                                             */
+/* Flip-flops: the setup (hold) is the least time between the D and the         */
+/* clock 50 % points for which Q still takes the new (old) value within         */
+/* 10 % of its own clock-to-Q delay. It is searched on 3 clock by 3 data        */
+/* slews with Q at 0.012 pF, and the least high and low clock pulses, between   */
+/* their 50 % points, are judged alike. Leakage states include the stored       */
+/* value, as Q.                                                                 */
 
 library ("asterpad__tt_025C_3v30") {
     bus_naming_style : "%s[%d]";
@@ -60,6 +66,20 @@ library ("asterpad__tt_025C_3v30") {
         index_2 ("0.00100, 0.00179, 0.00273, 0.00393, 0.00642, 0.01200, 0.02330, 0.04790, 0.10600, 0.25000");
         variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
+    }
+    lu_table_template ("constraint_template") {
+        index_1 ("0.03000, 0.20000, 1.65000");
+        index_2 ("0.03000, 0.20000, 6.00000");
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+    }
+    lu_table_template ("pulse_template") {
+        index_1 ("0.03000, 0.20000, 1.65000");
+        variable_1 : "related_pin_transition";
+    }
+    power_lut_template ("clock_energy_template") {
+        index_1 ("0.03000, 0.06470, 0.12500, 0.20000, 0.43800, 0.88700, 1.65000, 2.78000, 4.29000, 6.00000");
+        variable_1 : "input_transition_time";
     }
     cell ("asterpad__inv_1") {
         area : 5.8608;
@@ -351,6 +371,218 @@ library ("asterpad__tt_025C_3v30") {
             function : "0";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
+        }
+    }
+    cell ("asterpad__dff_1") {
+        area : 44.9328;
+        cell_leakage_power : 0.0459708;
+        leakage_power () {
+            value : 0.0345353;
+            when : "!CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.0569345;
+            when : "!CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.0465811;
+            when : "!CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.045831;
+            when : "!CLK&D&Q";
+        }
+        leakage_power () {
+            value : 0.0345368;
+            when : "CLK&!D&!Q";
+        }
+        leakage_power () {
+            value : 0.0574052;
+            when : "CLK&!D&Q";
+        }
+        leakage_power () {
+            value : 0.0461096;
+            when : "CLK&D&!Q";
+        }
+        leakage_power () {
+            value : 0.0458326;
+            when : "CLK&D&Q";
+        }
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            physical_connection : "device_layer";
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            physical_connection : "device_layer";
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        ff ("IQ", "IQN") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            capacitance : 0.004272;
+            clock : true;
+            direction : "input";
+            fall_capacitance : 0.004272;
+            max_transition : 6.0;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.004272;
+            internal_power () {
+                rise_power ("clock_energy_template") {
+                    values ("0.124532, 0.123523, 0.122930, 0.123458, 0.130361, 0.149162, 0.187648, 0.248434, 0.332711, 0.429716");
+                }
+                fall_power ("clock_energy_template") {
+                    values ("0.153144, 0.152259, 0.151883, 0.152618, 0.159744, 0.179140, 0.216747, 0.277336, 0.361300, 0.458201");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("pulse_template") {
+                    values ("0.33601, 0.36265, 0.66685");
+                }
+                fall_constraint ("pulse_template") {
+                    values ("0.25038, 0.32131, 0.78531");
+                }
+            }
+        }
+        pin ("D") {
+            capacitance : 0.010106;
+            direction : "input";
+            fall_capacitance : 0.010106;
+            max_transition : 6.0;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            rise_capacitance : 0.010106;
+            timing () {
+                related_pin : "CLK";
+                timing_type : "setup_rising";
+                rise_constraint ("constraint_template") {
+                    values ("-0.08890, -0.04833, 0.27179", \
+                        "-0.13192, -0.08909, 0.25706", \
+                        "-0.30588, -0.24521, 0.21234");
+                }
+                fall_constraint ("constraint_template") {
+                    values ("0.01811, 0.06492, 1.29237", \
+                        "-0.01098, 0.03020, 1.23104", \
+                        "-0.11217, -0.05815, 1.08746");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("constraint_template") {
+                    values ("0.14913, 0.12229, 1.26127", \
+                        "0.19103, 0.16247, 1.23457", \
+                        "0.36528, 0.31334, 0.94952");
+                }
+                fall_constraint ("constraint_template") {
+                    values ("0.03239, -0.00048, -0.22001", \
+                        "0.06971, 0.02446, -0.19578", \
+                        "0.17063, 0.12260, -0.21234");
+                }
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            max_capacitance : 0.25;
+            related_ground_pin : "VGND";
+            related_power_pin : "VPWR";
+            timing () {
+                related_pin : "CLK";
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+                cell_rise ("delay_template") {
+                    values ("0.46362, 0.47546, 0.48842, 0.50380, 0.53312, 0.59097, 0.69125, 0.88315, 1.31805, 2.39212", \
+                        "0.47135, 0.48320, 0.49616, 0.51154, 0.54085, 0.59871, 0.69899, 0.89089, 1.32578, 2.39983", \
+                        "0.48662, 0.49847, 0.51143, 0.52681, 0.55613, 0.61398, 0.71426, 0.90617, 1.34104, 2.41500", \
+                        "0.50702, 0.51886, 0.53182, 0.54720, 0.57653, 0.63439, 0.73466, 0.92655, 1.36145, 2.43547", \
+                        "0.56518, 0.57704, 0.59000, 0.60539, 0.63471, 0.69260, 0.79289, 0.98477, 1.41968, 2.49357", \
+                        "0.63574, 0.64756, 0.66051, 0.67588, 0.70521, 0.76309, 0.86335, 1.05523, 1.49004, 2.56432", \
+                        "0.71284, 0.72461, 0.73754, 0.75289, 0.78218, 0.84001, 0.94027, 1.13216, 1.56675, 2.64060", \
+                        "0.78465, 0.79637, 0.80925, 0.82454, 0.85374, 0.91145, 1.01159, 1.20339, 1.63808, 2.71069", \
+                        "0.83974, 0.85143, 0.86427, 0.87953, 0.90867, 0.96624, 1.06624, 1.25790, 1.69260, 2.76503", \
+                        "0.87221, 0.88391, 0.89673, 0.91198, 0.94108, 0.99854, 1.09839, 1.28991, 1.72446, 2.79692");
+                }
+                rise_transition ("delay_template") {
+                    values ("0.07531, 0.08558, 0.09740, 0.11189, 0.14060, 0.19961, 0.31006, 0.55483, 1.16355, 2.70364", \
+                        "0.07531, 0.08557, 0.09742, 0.11189, 0.14060, 0.19963, 0.30997, 0.55483, 1.16388, 2.70342", \
+                        "0.07532, 0.08561, 0.09742, 0.11189, 0.14060, 0.19960, 0.31007, 0.55479, 1.16420, 2.70443", \
+                        "0.07532, 0.08559, 0.09742, 0.11188, 0.14060, 0.19962, 0.31006, 0.55483, 1.16348, 2.70350", \
+                        "0.07530, 0.08556, 0.09739, 0.11188, 0.14060, 0.19959, 0.30999, 0.55479, 1.16387, 2.70339", \
+                        "0.07512, 0.08543, 0.09725, 0.11176, 0.14053, 0.19952, 0.31010, 0.55439, 1.16350, 2.70486", \
+                        "0.07481, 0.08516, 0.09703, 0.11155, 0.14037, 0.19943, 0.31002, 0.55441, 1.16329, 2.70394", \
+                        "0.07436, 0.08470, 0.09663, 0.11121, 0.14005, 0.19924, 0.30995, 0.55487, 1.16278, 2.70329", \
+                        "0.07411, 0.08448, 0.09641, 0.11099, 0.13982, 0.19901, 0.30970, 0.55466, 1.16395, 2.70342", \
+                        "0.07422, 0.08455, 0.09648, 0.11102, 0.13978, 0.19889, 0.30952, 0.55445, 1.16275, 2.70303");
+                }
+                cell_fall ("delay_template") {
+                    values ("0.41076, 0.42373, 0.43803, 0.45506, 0.48756, 0.55076, 0.65831, 0.86485, 1.33090, 2.48039", \
+                        "0.41855, 0.43151, 0.44581, 0.46285, 0.49535, 0.55855, 0.66609, 0.87263, 1.33869, 2.48813", \
+                        "0.43372, 0.44667, 0.46097, 0.47801, 0.51052, 0.57371, 0.68125, 0.88780, 1.35390, 2.50336", \
+                        "0.45375, 0.46669, 0.48100, 0.49803, 0.53052, 0.59371, 0.70125, 0.90780, 1.37392, 2.52330", \
+                        "0.51061, 0.52353, 0.53779, 0.55477, 0.58718, 0.65029, 0.75780, 0.96438, 1.43054, 2.57992", \
+                        "0.58023, 0.59314, 0.60739, 0.62434, 0.65671, 0.71979, 0.82739, 1.03407, 1.50028, 2.64968", \
+                        "0.65684, 0.66979, 0.68408, 0.70105, 0.73342, 0.79657, 0.90428, 1.11107, 1.57728, 2.72672", \
+                        "0.72974, 0.74292, 0.75739, 0.77453, 0.80710, 0.87063, 0.97886, 1.18607, 1.65226, 2.80141", \
+                        "0.78898, 0.80256, 0.81738, 0.83484, 0.86782, 0.93196, 1.04092, 1.24875, 1.71520, 2.86439", \
+                        "0.82767, 0.84177, 0.85709, 0.87500, 0.90853, 0.97333, 1.08307, 1.29152, 1.75815, 2.90749");
+                }
+                fall_transition ("delay_template") {
+                    values ("0.07400, 0.08496, 0.09734, 0.11232, 0.14082, 0.19777, 0.30487, 0.54439, 1.14008, 2.64603", \
+                        "0.07400, 0.08495, 0.09734, 0.11232, 0.14082, 0.19777, 0.30486, 0.54434, 1.14007, 2.64634", \
+                        "0.07402, 0.08495, 0.09734, 0.11232, 0.14077, 0.19778, 0.30488, 0.54442, 1.13974, 2.64833", \
+                        "0.07401, 0.08494, 0.09734, 0.11231, 0.14082, 0.19777, 0.30490, 0.54438, 1.13881, 2.64755", \
+                        "0.07413, 0.08507, 0.09745, 0.11244, 0.14095, 0.19796, 0.30505, 0.54390, 1.13875, 2.64729", \
+                        "0.07549, 0.08638, 0.09874, 0.11368, 0.14213, 0.19906, 0.30580, 0.54462, 1.14032, 2.64623", \
+                        "0.07798, 0.08881, 0.10105, 0.11593, 0.14424, 0.20099, 0.30742, 0.54499, 1.14022, 2.64785", \
+                        "0.08265, 0.09338, 0.10549, 0.12015, 0.14826, 0.20469, 0.31051, 0.54702, 1.14086, 2.64672", \
+                        "0.08883, 0.09957, 0.11156, 0.12605, 0.15377, 0.20964, 0.31465, 0.54981, 1.14188, 2.64436", \
+                        "0.09573, 0.10664, 0.11862, 0.13286, 0.16015, 0.21517, 0.31925, 0.55302, 1.14287, 2.64785");
+                }
+            }
+            internal_power () {
+                related_pin : "CLK";
+                rise_power ("energy_template") {
+                    values ("0.258297, 0.257474, 0.256718, 0.256023, 0.255101, 0.254131, 0.253535, 0.253402, 0.253586, 0.247637", \
+                        "0.257284, 0.256442, 0.255683, 0.254985, 0.254070, 0.253101, 0.252501, 0.252381, 0.252561, 0.250130", \
+                        "0.256699, 0.255835, 0.255068, 0.254368, 0.253460, 0.252499, 0.251898, 0.251778, 0.250556, 0.252167", \
+                        "0.257343, 0.256459, 0.255681, 0.254987, 0.254074, 0.253114, 0.252521, 0.252395, 0.251474, 0.251665", \
+                        "0.265152, 0.264231, 0.263446, 0.262744, 0.261833, 0.260274, 0.260293, 0.259557, 0.260332, 0.259997", \
+                        "0.285771, 0.284842, 0.283727, 0.283336, 0.282435, 0.281489, 0.280884, 0.280730, 0.280587, 0.280841", \
+                        "0.325812, 0.324873, 0.324271, 0.323396, 0.322670, 0.321532, 0.320919, 0.320737, 0.320931, 0.321182", \
+                        "0.389209, 0.388275, 0.387497, 0.386805, 0.385997, 0.384923, 0.384287, 0.384069, 0.384349, 0.384539", \
+                        "0.475978, 0.475055, 0.474268, 0.473568, 0.472660, 0.471747, 0.471024, 0.470766, 0.470925, 0.471239", \
+                        "0.575318, 0.574400, 0.573600, 0.572909, 0.571988, 0.570989, 0.570322, 0.569980, 0.570127, 0.570483");
+                }
+                fall_power ("energy_template") {
+                    values ("0.247192, 0.246567, 0.245999, 0.245515, 0.244998, 0.244702, 0.244778, 0.240493, 0.245267, 0.240344", \
+                        "0.246227, 0.245570, 0.244996, 0.244513, 0.243997, 0.243707, 0.243779, 0.244038, 0.244270, 0.242167", \
+                        "0.245593, 0.244903, 0.244315, 0.243830, 0.243323, 0.243030, 0.243104, 0.243365, 0.242155, 0.242427", \
+                        "0.246029, 0.245316, 0.244712, 0.244220, 0.243712, 0.243426, 0.243498, 0.243758, 0.242995, 0.243016", \
+                        "0.253381, 0.252600, 0.251954, 0.251435, 0.250878, 0.250542, 0.250574, 0.250842, 0.250507, 0.250742", \
+                        "0.274450, 0.273578, 0.272864, 0.272267, 0.271593, 0.270769, 0.270984, 0.271190, 0.271459, 0.271303", \
+                        "0.316451, 0.315488, 0.314668, 0.313964, 0.313116, 0.312344, 0.312023, 0.312076, 0.312492, 0.312672", \
+                        "0.384372, 0.383386, 0.382410, 0.381439, 0.380324, 0.379201, 0.378489, 0.378294, 0.378400, 0.378547", \
+                        "0.478330, 0.477031, 0.475885, 0.474808, 0.473437, 0.471890, 0.470724, 0.470231, 0.470051, 0.470113", \
+                        "0.586308, 0.584917, 0.583521, 0.582261, 0.580571, 0.578616, 0.576948, 0.575925, 0.575561, 0.575502");
+                }
+            }
         }
     }
     cell ("asterpad__tap_1") {

@@ -344,7 +344,6 @@ fn text(path: &Path) -> &str {
 }
 
 #[test]
-#[ignore = "miss: the committed tt Liberty holds no asterpad__dff_1 until the characteriser writes the flip-flop's timing"]
 fn command_writes_the_platform_of_the_catalogue() {
     let folder = scratch("command");
     let views = views(&folder, CATALOGUE);
