@@ -469,7 +469,7 @@ requirements and the changed plan, worked cases at schematic level and with
 OpenROAD's tapcell. Their findings, the fixes now in the plan and the cover of
 each are listed below. Findings D2, T1 and T2 are covered by the revised
 template, inv_1, buf_2 and the characterisation grid, and D3 in part by the
-routed block. D1 and D4 belong to the flip-flop, which comes later.
+routed block. D1 and D4 are covered by the flip-flop.
 
 .. list-table::
    :header-rows: 1
@@ -526,8 +526,12 @@ routed block. D1 and D4 belong to the flip-flop, which comes later.
        against 10 % over its clock-to-Q delay. The search stops with an error
        only when the reference measure fails or its starting points do not
        lie on both sides of the constraint.
-     - The characteriser's tests of the search (order of work, step 3). Not
-       built yet (plan:cell:asterpad__dff_1).
+     - The search's unit tests in characterise/src/search.rs: a failing step
+       as an outcome, a delay just past and just inside 10 %, starting points
+       that do not straddle, a failed reference, a garbled or missing ngspice
+       output. The characterisation of asterpad__dff_1 at tt and ss, whose
+       searches each stop within 8 steps, and signoff's arcs check of its setup,
+       hold and pulse width at both corners.
    * - T1
      - With PSDM starting at the nwell edge, a gate contact between the bands
        lies 0.285 um from PSDM at E = 2.035 um, 0.075 um at E = 1.825 um and

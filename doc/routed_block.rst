@@ -32,13 +32,19 @@ holds the instances listed below.
      - 4 asterpad__tie_1, each driving one asterpad__inv_1 from HI and one
        asterpad__buf_2 from LO
      - tie_out[7:0]
+   * - Shift register
+     - 8 asterpad__dff_1, each Q driving the next D
+     - clk, shift_in, shift_out
 
-The block is timed against a virtual clock of 10 ns, with 0.2 ns input
+The block is timed against a clock of 10 ns on clk, with 0.2 ns input
 transitions, 12 fF on every output and a largest fanout of 8
-(block/constraint.sdc). The flow's timing-driven placement removes the
-netlist's 9 buffers and buffers every port with asterpad__buf_2, and its
-repair step rebuilds the fan-out tree under the fanout limit. Its tie repair
-gives each tie output a cell of its own. The flow adds the taps and the fill.
+(block/constraint.sdc). Inputs and outputs are timed against clk with no
+external delay. The flow's timing-driven placement removes the netlist's 9
+buffers and buffers every port with asterpad__buf_2, and its repair step
+rebuilds the fan-out tree under the fanout limit. Its tie repair gives each
+tie output a cell of its own. The clock-tree step builds the tree of clk from
+asterpad__buf_2, and the hold repair adds asterpad__buf_2 where hold fails.
+The flow adds the taps and the fill.
 
 2 Platform
 ==========
@@ -108,15 +114,15 @@ block/summary.tcl into build/block/summary.txt.
    * - Figure
      - Value
    * - Die
-     - 52.045 x 52.045 um
+     - 61.750 x 61.750 um
    * - Core
-     - 43.200 x 40.700 um (10 rows), 1758.24 um2
+     - 53.280 x 52.910 um (13 rows), 2819.04 um2
    * - Logic instances
-     - 143 (100 inverters, 35 buffers, 8 tie cells)
+     - 159 (100 inverters, 43 buffers, 8 flip-flops, 8 tie cells)
    * - Utilisation
-     - 65.2 % (every instance but fill, over the core)
+     - 58.1 % (every instance but fill, over the core)
    * - Wirelength after detailed routing
-     - 775 um, 427 vias
+     - 1054 um, 519 vias
    * - Detailed routing violations
      - 0
 
@@ -134,38 +140,42 @@ The instances by cell are listed below.
      - 5.861
      - 586.080
    * - asterpad__buf_2
-     - 35
+     - 43
      - 13.675
-     - 478.632
+     - 588.034
+   * - asterpad__dff_1
+     - 8
+     - 44.933
+     - 359.462
    * - asterpad__tie_1
      - 8
      - 5.861
      - 46.886
    * - asterpad__tap_1
-     - 18
+     - 30
      - 1.954
-     - 35.165
+     - 58.608
    * - asterpad__fill_1
-     - 43
+     - 40
      - 1.954
-     - 84.005
+     - 78.144
    * - asterpad__fill_2
-     - 33
+     - 42
      - 3.907
-     - 128.938
+     - 164.102
    * - asterpad__fill_4
-     - 19
+     - 24
      - 7.814
-     - 148.474
+     - 187.546
    * - asterpad__fill_8
-     - 16
+     - 48
      - 15.629
-     - 250.061
+     - 750.182
 
-Of the 35 buffers, 33 buffer the ports and 2 were inserted by the fanout
-repair. The areas add up to 1146.763 um2 without fill, which over the core of
-1758.24 um2 gives the 65.2 % above, and to 1758.241 um2 with it, so the core
-is filled whole.
+Of the 43 buffers, 35 buffer the ports, 2 were inserted by the fanout repair,
+3 form the clock tree and 3 repair hold. The areas add up to 1639.070 um2
+without fill, which over the core of 2819.04 um2 gives the 58.1 % above, and
+to 2819.044 um2 with it, so the core is filled whole.
 
 The picture below is the flow's own image of the final block
 (final_all.webp.png), reduced by `make picture`. It shows the met1 rails, the
@@ -179,7 +189,7 @@ met4 and met5 straps, the pins and the signal wires.
 
 `signoff run signoff/asterpad.toml` takes the final database and GDS of the
 flow as its [routed] block. Its routed check passed: every row cell is used as
-now drawn, LVS matched 426 devices, and Magic's and KLayout's DRC found no
+now drawn, LVS matched 650 devices, and Magic's and KLayout's DRC found no
 violation, LU.2 and LU.3 among Magic's rules. signoff's note says that the
 block's timing, antennas and density are not checked there. Timing is
 section 5, and antennas and density are not checked.
@@ -190,35 +200,43 @@ section 5, and antennas and density are not checked.
 OpenSTA reads the final netlist and SDC of the flow with the SPEF that
 OpenRCX extracted from the routed wires (block/timing.tcl), once with the tt
 Liberty file and once with the ss one. The SPEF is the same for both, at
-nominal wire RC. Every driver is annotated except the 8 tie outputs that are
-left unconnected. No slew, capacitance or fanout limit is violated. The worst
-paths are listed below.
+nominal wire RC, and the clock is propagated through its tree. Every driver
+is annotated except the 8 tie outputs that are left unconnected. No slew,
+capacitance, fanout or pulse-width limit is violated. The worst slacks are
+listed below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Worst path (max)
-     - Arrival (ns)
-     - Setup slack (ns)
-     - Worst path (min)
-     - Arrival (ns)
-   * - tt, 25 C, 3.3 V
-     - tree_in to tree_out[6], falling at the input
-     - 1.2763
-     - 8.7237
-     - tree_in to tree_out[7], rising at the input
-     - 0.5367
-   * - ss, 100 C, 3.0 V
-     - tree_in to tree_out[6], falling at the input
-     - 1.7361
-     - 8.2639
-     - tree_in to tree_out[7], falling at the input
-     - 0.7290
+   * - Check
+     - tt, 25 C, 3.3 V (ns)
+     - ss, 100 C, 3.0 V (ns)
+     - Path
+   * - Setup, whole block
+     - 8.7225
+     - 8.2405
+     - tt: tree_in to tree_out[12]; ss: shift_bit_7 to shift_out
+   * - Hold, whole block
+     - 0.0738
+     - 0.1036
+     - shift_in to shift_bit_0
+   * - Setup, register to register
+     - 9.3613
+     - 9.0884
+     - shift_bit_6 to shift_bit_7
+   * - Hold, register to register
+     - 0.4493
+     - 0.6318
+     - shift_bit_1 to shift_bit_2
 
-The worst path runs through the input buffer, the two buffers that the
-fanout repair inserted (each with a fanout of 8), a leaf inverter and the
-output buffer. The block holds no register yet, so it has no hold check.
+The clock tree has 3 buffers, two in every path, with a latency of 0.496 ns at
+tt and 0.672 ns at ss and a skew below 1 ps. The input shift_in arrives with
+no external delay, ahead of the clock at the first flip-flop, and the flow's
+hold repair inserted 3 buffers there. Between the flip-flops, clock-to-Q
+covers the hold time without repair. The worst port-to-port path runs
+through the input buffer, the two buffers of the fanout repair (each with a
+fanout of 8), a leaf inverter and the output buffer, with an arrival of
+1.2775 ns at tt.
 
 6 Second estimate
 =================
@@ -244,28 +262,28 @@ fails when any of them differs by more than 10 %.
      - Ratio
    * - tt
      - rise
-     - 1.2160
-     - 1.2350
+     - 1.2190
+     - 1.2382
      - 1.016
    * - tt
      - fall
-     - 1.2760
-     - 1.2521
-     - 0.981
+     - 1.2770
+     - 1.2545
+     - 0.982
    * - ss
      - rise
-     - 1.6720
-     - 1.7069
-     - 1.021
+     - 1.6740
+     - 1.7114
+     - 1.022
    * - ss
      - fall
-     - 1.7360
-     - 1.7188
-     - 0.990
+     - 1.7380
+     - 1.7224
+     - 0.991
 
 Along the path, every arrival agrees within 40 ps at tt. The largest
-difference in one stage is the falling edge out of place45, a buffer with a
-fanout of 8, which takes 295.5 ps in ngspice and 317.8 ps in OpenSTA. In an
+difference in one stage is the falling edge out of place47, a buffer with a
+fanout of 8, which takes 296.9 ps in ngspice and 319.0 ps in OpenSTA. In an
 earlier run of the block, with 16 inverters on one buffer, the same edge was
 10 % early in ngspice. Replacing the 15 inverters off the path with
 capacitors of their Liberty pin capacitance brought that stage within 3 ps
@@ -277,11 +295,9 @@ at the fastest slew and the smallest load, and OpenSTA is pessimistic there.
 ======
 
 Every figure of sections 3 to 6 was printed by `make` (targets block, timing,
-picture) and `asterpad-characterise path` on the commit that added this
-report, on 2 cores. A clean run of .ci/run on 2 cores printed the same
-figures, with the flow taking 24 s, OpenSTA about a second at each corner and
-the test routed_path_agrees_with_opensta 6 s for both corners (2 ngspice
-starts). signoff's routed result is from
-`signoff run signoff/asterpad.toml --only routed` on the same build. The flow
-is seeded (OR_SEED) and starts from an empty folder, and two runs gave the
-same summary and timing reports.
+picture) and `asterpad-characterise path` on the commit that added the shift
+register, on 2 cores, and `signoff run signoff/asterpad.toml --only routed`
+on the same build. The flow is seeded (OR_SEED) and starts from an empty
+folder. The clean CI runs of the closing notes printed the same summary and
+timing, with the flow taking under 35 s on 2 cores and the test
+routed_path_agrees_with_opensta 6 s for both corners (2 ngspice starts).
