@@ -262,7 +262,10 @@ fn flop_pins(cell: &mut Group, spec: &CellSpec, figures: &CellFigures, flop: &Fl
             set(&mut pin, "rise_capacitance", float(capacitance.rise * 1e12));
             set(&mut pin, "fall_capacitance", float(capacitance.fall * 1e12));
         }
-        set(&mut pin, "max_transition", float(table_index.largest_slew() * 1e9));
+        // The constraint tables end at a slower clock than the delay tables,
+        // so the clock's limit is theirs, and no tool reads them beyond it.
+        let largest = if clock { crate::flop::CLOCK_SLEWS_NS.iter().copied().fold(0.0, f64::max) } else { table_index.largest_slew() * 1e9 };
+        set(&mut pin, "max_transition", float(largest));
         related(&mut pin);
         pin
     };
@@ -629,6 +632,8 @@ mod tests {
         let hold = look_up(&back, timing_of(data, "CLK", "hold_rising").unwrap(), "fall_constraint").unwrap();
         assert!((hold.values[0][0] - 0.12).abs() < 1e-9);
         assert!(attribute(data, "clock").is_err());
+        assert!((number(clock, "max_transition").unwrap() - 1.65).abs() < 1e-9);
+        assert!((number(data, "max_transition").unwrap() - 6.0).abs() < 1e-9);
         let output = child(cell, "pin", "Q").unwrap();
         assert_eq!(attribute(output, "function").unwrap().as_str(), Some("IQ"));
         let arc = timing_of(output, "CLK", "rising_edge").unwrap();
