@@ -98,6 +98,9 @@ below, all at L 0.5 um.
    * - Clock inverters, latch inverters, output inverter
      - 0.6
      - 1.5
+   * - D input inverter
+     - 0.6
+     - 1.5
    * - Input transmission gates of master and slave
      - 0.45
      - 1.5
@@ -107,4 +110,12 @@ below, all at L 0.5 um.
 
 The feedback devices are the weakest in each latch, so the input gate writes
 over them. The review of this change (design review, section 5) worked the
-write, hold and race cases on the schematic and the extracted netlist.
+write, hold and race cases on the schematic and the extracted netlist of the
+22-device cell, before the D input inverter was added.
+
+D drives only the gate of the input inverter, whose output (data_bar) feeds
+the master's input gate. With D on that gate's diffusion instead, the gate
+opens at each falling CLK edge onto a master node that still holds the
+previous value and returns its charge to the driver of D. With the inverter the
+master holds !D, and the output inverter is driven from slave_bar so that Q
+follows D. The cell holds 24 devices in the same 23 sites.

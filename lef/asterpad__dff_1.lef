@@ -25,7 +25,7 @@ MACRO asterpad__dff_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.555 0.605 2.725 3.520 ;
+                RECT 9.275 1.495 9.445 1.835 ;
         END
     END D
     PIN Q
@@ -33,7 +33,7 @@ MACRO asterpad__dff_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 10.425 0.680 10.885 3.520 ;
+                RECT 10.465 0.680 10.885 3.520 ;
         END
     END Q
     PIN VGND
@@ -74,43 +74,44 @@ MACRO asterpad__dff_1
             RECT 0.000 3.830 11.040 4.310 ;
             RECT 0.975 -0.240 1.145 1.010 ;
             RECT 0.975 2.170 1.145 4.310 ;
-            RECT 5.015 -0.240 5.185 1.010 ;
-            RECT 5.015 2.170 5.185 4.310 ;
-            RECT 8.315 -0.240 8.485 1.010 ;
-            RECT 8.315 2.170 8.485 4.310 ;
-            RECT 9.645 -0.240 9.815 1.010 ;
-            RECT 9.645 2.170 9.815 4.310 ;
+            RECT 3.085 -0.240 3.255 1.010 ;
+            RECT 3.085 2.170 3.255 4.310 ;
+            RECT 6.385 -0.240 6.555 1.010 ;
+            RECT 6.385 2.170 6.555 4.310 ;
+            RECT 9.685 -0.240 9.855 1.010 ;
+            RECT 9.685 2.170 9.855 4.310 ;
             RECT 0.195 0.680 0.365 3.520 ;
-            RECT 1.755 0.680 1.925 3.520 ;
+            RECT 1.755 0.470 1.925 3.520 ;
             RECT 1.365 1.210 1.535 2.120 ;
-            RECT 3.335 0.470 3.505 3.520 ;
-            RECT 4.175 0.590 4.345 2.805 ;
-            RECT 5.795 0.680 5.965 3.520 ;
-            RECT 6.635 0.470 6.805 3.520 ;
-            RECT 7.475 0.590 7.645 2.805 ;
-            RECT 9.095 0.680 9.265 3.520 ;
-            RECT 2.945 1.105 3.115 1.435 ;
-            RECT 2.945 1.605 3.115 2.490 ;
-            RECT 3.785 0.840 3.955 1.405 ;
-            RECT 3.785 1.575 3.955 2.120 ;
-            RECT 4.565 1.495 4.735 1.835 ;
-            RECT 5.405 0.470 5.575 1.835 ;
-            RECT 6.245 0.840 6.415 1.435 ;
-            RECT 6.245 1.605 6.415 2.120 ;
-            RECT 7.085 1.075 7.255 1.405 ;
-            RECT 7.085 1.575 7.255 2.490 ;
-            RECT 7.865 1.495 8.035 1.835 ;
-            RECT 8.705 0.470 8.875 1.835 ;
-            RECT 10.035 0.470 10.205 1.835 ;
+            RECT 2.305 0.680 2.475 3.520 ;
+            RECT 3.925 0.590 4.095 2.805 ;
+            RECT 4.765 0.605 4.935 3.520 ;
+            RECT 5.605 0.680 5.775 3.520 ;
+            RECT 7.225 0.590 7.395 2.805 ;
+            RECT 8.065 0.605 8.235 3.520 ;
+            RECT 8.905 0.680 9.075 3.520 ;
+            RECT 2.695 0.840 2.865 1.835 ;
+            RECT 3.535 1.495 3.705 2.490 ;
+            RECT 4.315 1.075 4.485 1.405 ;
+            RECT 4.315 1.575 4.485 2.860 ;
+            RECT 5.155 0.470 5.325 1.435 ;
+            RECT 5.155 1.605 5.325 2.120 ;
+            RECT 5.995 0.840 6.165 1.835 ;
+            RECT 6.835 1.495 7.005 1.835 ;
+            RECT 7.615 0.470 7.785 1.405 ;
+            RECT 7.615 1.575 7.785 2.120 ;
+            RECT 8.455 1.105 8.625 1.435 ;
+            RECT 8.455 1.605 8.625 2.860 ;
+            RECT 10.075 1.495 10.245 2.490 ;
         LAYER met1 ;
-            RECT 3.275 0.440 5.635 0.670 ;
-            RECT 6.575 0.440 10.265 0.670 ;
-            RECT 1.695 0.810 6.475 1.040 ;
-            RECT 0.135 1.180 7.315 1.410 ;
-            RECT 4.505 1.550 6.025 1.780 ;
-            RECT 7.805 1.550 9.325 1.780 ;
-            RECT 0.135 1.920 6.475 2.150 ;
-            RECT 1.695 2.290 7.315 2.520 ;
+            RECT 1.695 0.440 7.845 0.670 ;
+            RECT 5.935 0.810 8.295 1.040 ;
+            RECT 2.635 0.810 4.995 1.040 ;
+            RECT 0.135 1.180 8.685 1.410 ;
+            RECT 5.545 1.550 7.065 1.780 ;
+            RECT 0.135 1.920 7.845 2.150 ;
+            RECT 2.245 2.290 10.305 2.520 ;
+            RECT 1.695 2.660 8.685 2.890 ;
     END
 END asterpad__dff_1
 END LIBRARY

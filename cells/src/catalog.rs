@@ -222,6 +222,7 @@ pub const CATALOGUE: &[Entry] = &[
         class: Class::Core,
         generator: Generator::Flop(FlopSize {
             clock: UNIT,
+            data: UNIT,
             pass: PairSize { nmos_width: 450, pmos_width: 1500, length: 500 },
             forward: UNIT,
             feedback: PairSize { nmos_width: 420, pmos_width: 750, length: 500 },

@@ -18,6 +18,8 @@ use crate::template::*;
 pub struct FlopSize {
     // Both clock inverters
     pub clock: PairSize,
+    // Inverter on D
+    pub data: PairSize,
     // Input transmission gates of the two latches
     pub pass: PairSize,
     // Latch inverters
@@ -69,8 +71,6 @@ enum Gate {
 enum Anchor {
     // Input on the gate contact, as the inverter's
     Gate(usize),
-    // Input on a node's strap, at the gate track
-    Node(usize),
     // Output on a node's strap, widened to its track
     Output(usize),
 }
@@ -79,7 +79,7 @@ enum Anchor {
 struct Strip {
     nodes: Vec<Node>,
     gates: Vec<(Gate, PairSize)>,
-    pin: Option<Anchor>,
+    pins: Vec<Anchor>,
 }
 
 // Split gate halves that a met1 track serves
@@ -91,21 +91,26 @@ enum Half {
 }
 
 // Clock nets run twice, below the stacked gate contacts for the NMOS halves and
-// above them for the PMOS halves, and join at their inverters' straps.
+// above them for the PMOS halves, and join at their inverters' straps. Each
+// pair of clock tracks has a latch net between them, which keeps their
+// coupling down.
 const ROUTES: [(&str, usize, Half); 8] = [
-    ("master",      1, Half::Neither),
-    ("slave",       1, Half::Neither),
-    ("clock",       2, Half::Lower),
+    ("clock",       1, Half::Lower),
+    ("master",      2, Half::Neither),
+    ("slave",       2, Half::Neither),
     ("clock_bar",   3, Half::Lower),
     ("master_bar",  4, Half::Neither),
-    ("slave_bar",   4, Half::Neither),
     ("clock_bar",   5, Half::Upper),
-    ("clock",       6, Half::Upper),
+    ("slave_bar",   6, Half::Neither),
+    ("clock",       7, Half::Upper),
 ];
 
-// Clock inverters, master and slave latches, output inverter. Within each strip
-// the NMOS and PMOS run in the same order, so an inverter's gate is one poly
-// column and a transmission gate's two halves stand one above the other.
+// Clock inverters, then the latches from slave to master, the data inverter
+// and the output inverter, which share a supply column. Within each strip the
+// NMOS and PMOS run in the same order, so an inverter's gate is one poly column
+// and a transmission gate's two halves stand one above the other. D sees only
+// the data inverter's gate, so the charge that the master's input gate releases
+// as it opens stays inside the cell.
 fn strips(size: &FlopSize) -> Vec<Strip> {
     use Gate::*;
     use Node::*;
@@ -113,36 +118,35 @@ fn strips(size: &FlopSize) -> Vec<Strip> {
         Strip {
             nodes: vec![Net("clock_bar"), Supply, Net("clock")],
             gates: vec![(Straight("CLK"), size.clock), (Straight("clock_bar"), size.clock)],
-            pin: Some(Anchor::Gate(0)),
+            pins: vec![Anchor::Gate(0)],
         },
         Strip {
             nodes: vec![
-                Net("D"),
-                Net("master"),
-                Net("master_back"),
-                Supply,
-                Net("master_bar"),
-                Net("slave"),
-                Net("slave_back"),
-                Supply,
                 Net("slave_bar"),
+                Supply,
+                Net("slave_back"),
+                Net("slave"),
+                Net("master_bar"),
+                Supply,
+                Net("master_back"),
+                Net("master"),
+                Net("data_bar"),
+                Supply,
+                Net("Q"),
             ],
             gates: vec![
-                (Split { nmos: "clock_bar", pmos: "clock" }, size.pass),
-                (Split { nmos: "clock", pmos: "clock_bar" }, size.feedback),
-                (Straight("master_bar"), size.feedback),
-                (Straight("master"), size.forward),
-                (Split { nmos: "clock", pmos: "clock_bar" }, size.pass),
-                (Split { nmos: "clock_bar", pmos: "clock" }, size.feedback),
-                (Straight("slave_bar"), size.feedback),
                 (Straight("slave"), size.forward),
+                (Straight("slave_bar"), size.feedback),
+                (Split { nmos: "clock_bar", pmos: "clock" }, size.feedback),
+                (Split { nmos: "clock", pmos: "clock_bar" }, size.pass),
+                (Straight("master"), size.forward),
+                (Straight("master_bar"), size.feedback),
+                (Split { nmos: "clock", pmos: "clock_bar" }, size.feedback),
+                (Split { nmos: "clock_bar", pmos: "clock" }, size.pass),
+                (Straight("D"), size.data),
+                (Straight("slave_bar"), size.output),
             ],
-            pin: Some(Anchor::Node(0)),
-        },
-        Strip {
-            nodes: vec![Supply, Net("Q")],
-            gates: vec![(Straight("slave"), size.output)],
-            pin: Some(Anchor::Output(1)),
+            pins: vec![Anchor::Gate(8), Anchor::Output(10)],
         },
     ]
 }
@@ -178,10 +182,6 @@ fn place(strip: &Strip, left: i64) -> Placed {
     Placed { contacts, gates, right }
 }
 
-fn on_vertical_track(x: i64) -> bool {
-    (x - VERTICAL_OFFSET).rem_euclid(VERTICAL_PITCH) == 0
-}
-
 // The vertical track that an input pin on this gate's contact can take
 fn gate_pin_track(strip: &Strip, placed: &Placed, index: usize) -> Option<usize> {
     let gate = placed.gates[index];
@@ -192,15 +192,14 @@ fn gate_pin_track(strip: &Strip, placed: &Placed, index: usize) -> Option<usize>
 }
 
 fn aligned(strip: &Strip, placed: &Placed) -> bool {
-    match strip.pin {
-        Some(Anchor::Gate(index)) => gate_pin_track(strip, placed, index).is_some(),
-        Some(Anchor::Node(index)) => on_vertical_track(placed.contacts[index] + LICON_SIZE / 2),
-        Some(Anchor::Output(_)) | None => true,
-    }
+    strip.pins.iter().all(|pin| match pin {
+        Anchor::Gate(index) => gate_pin_track(strip, placed, *index).is_some(),
+        Anchor::Output(_) => true,
+    })
 }
 
-// Each strip takes the least extra room, in grid steps, that puts its pin on a
-// vertical track.
+// Each strip takes the least extra room, in grid steps, that puts its input pins
+// on vertical tracks.
 fn place_all(name: &str, strips: &[Strip]) -> Result<Vec<Placed>, CellError> {
     let mut placed: Vec<Placed> = Vec::new();
     for strip in strips {
@@ -310,25 +309,21 @@ pub fn flop(entry: &Entry, size: &FlopSize) -> Result<Cell, CellError> {
                 row.add(layer::LICON1, *cut)?;
             }
             let strap = Rect::new(x, bottom_of(&nmos_cuts) - reach, x + LICON_SIZE, top_of(&pmos_cuts) + reach);
-            match (node, strip.pin) {
-                (Node::Supply, _) => {
+            let pinned = |anchor: Anchor| strip.pins.contains(&anchor);
+            match node {
+                Node::Supply => {
                     row.wire("VGND", layer::LI1, Rect::new(x, GROUND_RAIL_BOTTOM, x + LICON_SIZE, top_of(&nmos_cuts) + reach))?;
                     row.wire("VPWR", layer::LI1, Rect::new(x, bottom_of(&pmos_cuts) - reach, x + LICON_SIZE, POWER_RAIL_TOP))?;
                 }
-                (Node::Net(net), Some(Anchor::Node(pin))) if pin == index => {
-                    row.wire(net, layer::LI1, strap)?;
-                    let column = ((x + LICON_SIZE / 2 - VERTICAL_OFFSET) / VERTICAL_PITCH) as usize;
-                    row.pin(net, layer::LI1, column, GATE_TRACK)?;
-                }
-                (Node::Net(net), Some(Anchor::Output(pin))) if pin == index => {
+                Node::Net(net) if pinned(Anchor::Output(index)) => {
                     let before = index.checked_sub(1).ok_or_else(|| CellError::Geometry(format!("{name}: output {net} has no gate")))?;
                     let gate_pad_right = placed.gates[before] + strip.gates[before].1.length / 2 + LICON_SIZE / 2;
                     output = Some((*net, x, nmos_cuts, pmos_cuts, gate_pad_right + LI_SPACE));
                 }
-                (Node::Net(net), _) if entry.port(net).is_some() => {
+                Node::Net(net) if entry.port(net).is_some() => {
                     return Err(CellError::Geometry(format!("{name}: port {net} has no pin")));
                 }
-                (Node::Net(net), _) => elements.push(Element { net, kind: Kind::Strap, li: strap, cuts: Vec::new() }),
+                Node::Net(net) => elements.push(Element { net, kind: Kind::Strap, li: strap, cuts: Vec::new() }),
             }
         }
 
@@ -343,7 +338,7 @@ pub fn flop(entry: &Entry, size: &FlopSize) -> Result<Cell, CellError> {
             match gate {
                 Gate::Straight(net) => {
                     row.add(layer::POLY, Rect::new(left, NMOS_BOTTOM - POLY_EXTEND_GATE, right, pmos_top + POLY_EXTEND_GATE))?;
-                    let contact = if strip.pin == Some(Anchor::Gate(index)) {
+                    let contact = if strip.pins.contains(&Anchor::Gate(index)) {
                         let column = gate_pin_track(strip, placed, index)
                             .ok_or_else(|| CellError::Size(format!("{name}: no vertical track for {net}")))?;
                         row.gate_input(net, column)?.0

@@ -380,8 +380,8 @@ fn flop_pins_are_clock_data_and_output() {
     }
 }
 
-// Two inverter gates in the clock strip, two in each latch and one at the
-// output take one contact; the four transmission gates take two each.
+// Two inverter gates in the clock strip, two in each latch, the data inverter's
+// and the output's take one contact; the four transmission gates take two each.
 #[test]
 fn flop_poly_contacts_keep_licon_9_from_psdm() {
     let cell = flop_cell();
@@ -389,7 +389,7 @@ fn flop_poly_contacts_keep_licon_9_from_psdm() {
     let psdm: Vec<&Rect> = cell.shapes_on(layer::PSDM).collect();
     let contacts: Vec<&Rect> =
         cell.shapes_on(layer::LICON1).filter(|cut| poly.iter().any(|gate| gate.intersection(cut).is_some())).collect();
-    assert_eq!(contacts.len(), 7 + 2 * 4);
+    assert_eq!(contacts.len(), 8 + 2 * 4);
     for contact in contacts {
         for implant in &psdm {
             let across = (implant.left - contact.right).max(contact.left - implant.right).max(0);
@@ -423,11 +423,16 @@ fn flop_with_short_or_narrow_devices_fails() {
     assert!(flop(dff, &narrow).expect_err("an error").to_string().contains("diff/tap.2"));
     let deep = FlopSize { clock: PairSize { nmos_width: GATE_NMOS_WIDTH + 5, ..size.clock }, ..size };
     assert!(flop(dff, &deep).expect_err("an error").to_string().contains("does not fit"));
+    let deep_data = FlopSize { data: PairSize { nmos_width: GATE_NMOS_WIDTH + 5, ..size.data }, ..size };
+    assert!(flop(dff, &deep_data).expect_err("an error").to_string().contains("does not fit"));
+    let short_data = FlopSize { data: PairSize { length: 495, ..size.data }, ..size };
+    assert!(flop(dff, &short_data).expect_err("an error").to_string().contains("poly.13"));
 }
 
 // Device widths of the hand-written schematic, as (kind, W in nm), against the
-// catalogue's sizes: two clock inverters, a pass gate, a forward inverter and
-// a feedback inverter and gate in each latch, and the output inverter.
+// catalogue's sizes: two clock inverters, the data inverter, a pass gate, a
+// forward inverter and a feedback inverter and gate in each latch, and the
+// output inverter.
 #[test]
 fn flop_sizes_follow_the_schematic() {
     let path = repository().join("cells/asterpad__dff_1/asterpad__dff_1.spice");
@@ -445,7 +450,7 @@ fn flop_sizes_follow_the_schematic() {
         })
         .collect();
     let size = flop_size();
-    let pairs = [size.clock, size.clock, size.pass, size.pass, size.forward, size.forward, size.output];
+    let pairs = [size.clock, size.clock, size.data, size.pass, size.pass, size.forward, size.forward, size.output];
     let feedback = [size.feedback; 4];
     let mut expected: Vec<(char, i64, i64)> = pairs
         .iter()
@@ -454,8 +459,50 @@ fn flop_sizes_follow_the_schematic() {
         .collect();
     drawn.sort_unstable();
     expected.sort_unstable();
-    assert_eq!(drawn.len(), 22);
+    assert_eq!(drawn.len(), 24);
     assert_eq!(drawn, expected);
+}
+
+// Terminals of the schematic's devices as (drain, gate, source)
+fn flop_terminals() -> Vec<(String, String, String)> {
+    let path = repository().join("cells/asterpad__dff_1/asterpad__dff_1.spice");
+    let text = std::fs::read_to_string(path).expect("the schematic");
+    text.lines()
+        .filter(|line| line.starts_with("XM"))
+        .map(|line| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            (words[1].to_string(), words[2].to_string(), words[3].to_string())
+        })
+        .collect()
+}
+
+#[test]
+fn flop_data_drives_only_the_data_inverter() {
+    let terminals = flop_terminals();
+    let on_gate: Vec<&String> = terminals.iter().filter(|(_, gate, _)| gate == "D").map(|(drain, _, _)| drain).collect();
+    assert_eq!(on_gate, ["data_bar", "data_bar"]);
+    assert!(terminals.iter().all(|(drain, _, source)| drain != "D" && source != "D"), "D reaches a diffusion");
+    let output: Vec<&String> = terminals.iter().filter(|(drain, _, _)| drain == "Q").map(|(_, gate, _)| gate).collect();
+    assert_eq!(output, ["slave_bar", "slave_bar"]);
+}
+
+// The D pin's cuts all land on poly, never on diffusion.
+#[test]
+fn flop_data_pin_lies_on_a_gate_contact() {
+    let cell = flop_cell();
+    let view = cell.abstract_view.as_ref().expect("an abstract");
+    let pin = view.pins.iter().find(|pin| pin.name == "D").expect("a D pin");
+    let poly: Vec<&Rect> = cell.shapes_on(layer::POLY).collect();
+    let diffusion: Vec<&Rect> = cell.shapes_on(layer::DIFF).collect();
+    let cuts: Vec<&Rect> = cell
+        .shapes_on(layer::LICON1)
+        .filter(|cut| pin.shapes.iter().any(|shape| shape.rect.intersection(cut).is_some()))
+        .collect();
+    assert_eq!(cuts.len(), 1);
+    for cut in cuts {
+        assert!(poly.iter().any(|gate| gate.contains(cut)), "the cut at {cut:?} is off poly");
+        assert!(diffusion.iter().all(|area| area.intersection(cut).is_none()), "the cut at {cut:?} is on diffusion");
+    }
 }
 
 // ------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ The cells built so far are listed below. They come from one catalogue in the cel
 | asterpad__inv_1  | Y = !A                      | N 0.6/0.5, P 1.5/0.5                       | 1.44 um, 3 sites |
 | asterpad__buf_2  | X = A                       | input N 0.6, P 1.5; output 2 x N 0.6, 2 x P 1.5 | 3.36 um, 7 sites |
 | asterpad__tie_1  | HI = 1, LO = 0              | N 0.42/0.5, P 0.75/0.5, no gate on a rail  | 1.44 um, 3 sites |
-| asterpad__dff_1  | Q = D on the rising CLK edge | 22 at L 0.5: clock, latch and output inverters N 0.6, P 1.5; input transmission gates N 0.45, P 1.5; feedback inverters and gates N 0.42, P 0.75 | 11.04 um, 23 sites |
+| asterpad__dff_1  | Q = D on the rising CLK edge | 24 at L 0.5: clock, D input, latch and output inverters N 0.6, P 1.5; input transmission gates N 0.45, P 1.5; feedback inverters and gates N 0.42, P 0.75 | 11.04 um, 23 sites |
 | asterpad__tap_1  | ntap to VPWR, ptap to VGND  | none                                       | 0.48 um, 1 site  |
 | asterpad__fill_N | rails and wells only        | none                                       | N sites, N = 1, 2, 4, 8 |
 
