@@ -2,7 +2,7 @@
 // clocked.rs   flip-flop clock-to-Q, clock energy, capacitance and leakage
 // ------------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::Path;
 
@@ -156,7 +156,10 @@ pub fn measure(prefix: &str, window: usize, what: &str) -> String {
 
 // Nets that hold the stored value: the gate of Q's driver, and the node that
 // D passes to through its input gate.
-pub fn storage_nodes(text: &str, cell: &str, pins: &Pins) -> Result<(String, String)> {
+// The gate of Q's driver, which holds Q's inverse, and the master, which lies
+// across the input gate from D or from D's inverter. The flag tells whether
+// the master holds D's inverse.
+pub fn storage_nodes(text: &str, cell: &str, pins: &Pins) -> Result<(String, String, bool)> {
     let elements = netlist::elements(text, cell)?;
     let fets: Vec<&netlist::Device> = elements.devices.iter().filter(|device| device.model.contains("fet") && device.nodes.len() == 4).collect();
     let same = |a: &str, b: &str| a.eq_ignore_ascii_case(b);
@@ -175,19 +178,38 @@ pub fn storage_nodes(text: &str, cell: &str, pins: &Pins) -> Result<(String, Str
         .filter(|device| same(&device.nodes[0], &pins.output) || same(&device.nodes[2], &pins.output))
         .map(|device| device.nodes[1].clone())
         .collect();
-    let master = fets
-        .iter()
-        .filter_map(|device| {
-            if same(&device.nodes[0], &pins.data) {
-                Some(device.nodes[2].clone())
-            } else if same(&device.nodes[2], &pins.data) {
-                Some(device.nodes[0].clone())
-            } else {
-                None
-            }
-        })
-        .collect();
-    Ok((one(slave, "output driver's gate")?, one(master, "data input's")?))
+    let across = |net: &str| -> Vec<String> {
+        fets.iter()
+            .filter(|device| !same(&device.nodes[1], &pins.data))
+            .filter_map(|device| {
+                if same(&device.nodes[0], net) {
+                    Some(device.nodes[2].clone())
+                } else if same(&device.nodes[2], net) {
+                    Some(device.nodes[0].clone())
+                } else {
+                    None
+                }
+            })
+            .collect()
+    };
+
+    // D on the input gate, or D's inverter before it
+    let direct = across(&pins.data);
+    let (master, inverted) = if direct.is_empty() {
+        let mut shared: Option<BTreeSet<String>> = None;
+        for device in fets.iter().filter(|device| same(&device.nodes[1], &pins.data)) {
+            let channel: BTreeSet<String> = [device.nodes[0].to_ascii_lowercase(), device.nodes[2].to_ascii_lowercase()].into();
+            shared = Some(match shared {
+                None => channel,
+                Some(before) => before.intersection(&channel).cloned().collect(),
+            });
+        }
+        let inverse = one(shared.unwrap_or_default().into_iter().collect(), "data inverter's output")?;
+        (one(across(&inverse), "data input's")?, true)
+    } else {
+        (one(direct, "data input's")?, false)
+    };
+    Ok((one(slave, "output driver's gate")?, master, inverted))
 }
 
 pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, table_index: &TableIndex, models: &Path) -> Result<Plan> {
@@ -207,7 +229,7 @@ pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, table_index: &T
         .enumerate()
         .map(|(index, state)| Static { label: format!("leakage {}", logic::when(&state)), prefix: format!("lk{index}_"), state })
         .collect();
-    let (slave, master) = storage_nodes(&read_text(&netlist.path)?, &netlist.name, &pins)?;
+    let (slave, master, inverted) = storage_nodes(&read_text(&netlist.path)?, &netlist.name, &pins)?;
     let mut plan = Plan {
         cell: spec.name.to_string(),
         corner: corner.clone(),
@@ -220,11 +242,11 @@ pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, table_index: &T
         deck: String::new(),
         expected: Vec::new(),
     };
-    write_deck(&mut plan, &header.text, &slave, &master);
+    write_deck(&mut plan, &header.text, &slave, &master, inverted);
     Ok(plan)
 }
 
-fn write_deck(plan: &mut Plan, header: &str, slave: &str, master: &str) {
+fn write_deck(plan: &mut Plan, header: &str, slave: &str, master: &str, inverted: bool) {
     let high = plan.high;
     let clock = node(&plan.pins.clock);
     let data = node(&plan.pins.data);
@@ -301,7 +323,7 @@ fn write_deck(plan: &mut Plan, header: &str, slave: &str, master: &str) {
         let stored = level(&plan.pins.output);
         let held = if state.state[&plan.pins.clock] { stored } else { level(&plan.pins.data) };
         writeln!(deck, "alterparam {SLAVE}={}", high - stored).unwrap();
-        writeln!(deck, "alterparam {MASTER}={held}").unwrap();
+        writeln!(deck, "alterparam {MASTER}={}", if inverted { high - held } else { held }).unwrap();
         deck.push_str("reset\n");
         writeln!(deck, "option {LEAKAGE_OPTIONS}").unwrap();
         for pin in [&plan.pins.clock, &plan.pins.data] {
@@ -516,6 +538,10 @@ mod tests {
     }
 
     fn plan() -> Plan {
+        plan_with(false)
+    }
+
+    fn plan_with(inverted: bool) -> Plan {
         let mut plan = Plan {
             cell: "asterpad__dff_1".into(),
             corner: corner(),
@@ -540,7 +566,7 @@ mod tests {
             .enumerate()
             .map(|(index, state)| Static { label: format!("leakage {}", logic::when(&state)), prefix: format!("lk{index}_"), state })
             .collect();
-        write_deck(&mut plan, &header.text, "slave", "master");
+        write_deck(&mut plan, &header.text, "slave", "master", inverted);
         plan
     }
 
@@ -611,6 +637,21 @@ mod tests {
         // Clock rises with Q at rest only at the first load
         assert_eq!(plan.transients[0].windows.len(), 8);
         assert_eq!(plan.transients[1].windows.len(), 6);
+    }
+
+    // State 2 of logic::states holds CLK low and D high, so the master is
+    // open to D
+    #[test]
+    fn master_start_follows_the_data_inverter() {
+        let label = |plan: &Plan| plan.statics[2].label.clone();
+        let setting = |plan: &Plan| {
+            let from = plan.deck.find(&format!("echo \"{POINT} {}\"", label(plan))).unwrap();
+            plan.deck[from..].lines().find(|line| line.starts_with("alterparam flop_master")).unwrap().to_string()
+        };
+        let (direct, behind) = (plan_with(false), plan_with(true));
+        assert!(label(&direct).contains("!CLK&D"), "{}", label(&direct));
+        assert_eq!(setting(&direct), "alterparam flop_master=3.3");
+        assert_eq!(setting(&behind), "alterparam flop_master=0");
     }
 
     #[test]
@@ -730,12 +771,23 @@ C1 Q slave 1f
     #[test]
     fn storage_nodes_are_found_by_their_devices() {
         let pins = pins(dff()).unwrap();
-        assert_eq!(storage_nodes(SCHEMATIC, "asterpad__dff_1", &pins).unwrap(), ("slave".to_string(), "master".to_string()));
+        assert_eq!(storage_nodes(SCHEMATIC, "asterpad__dff_1", &pins).unwrap(), ("slave".to_string(), "master".to_string(), false));
         let split = SCHEMATIC.replace("X12 VPWR slave Q", "X12 VPWR slave_b Q");
         assert!(storage_nodes(&split, "asterpad__dff_1", &pins).unwrap_err().0.contains("slave, slave_b"));
         let none = SCHEMATIC.replace("XMN3 D", "XMN3 D2").replace("XMP3 D", "XMP3 D2");
         assert!(storage_nodes(&none, "asterpad__dff_1", &pins).unwrap_err().0.contains("none"));
         let odd = SCHEMATIC.replace(" master ", " m/aster ");
         assert!(storage_nodes(&odd, "asterpad__dff_1", &pins).is_err());
+    }
+
+    // The drawn cell buffers D, so its master lies behind D's inverter
+    #[test]
+    fn master_is_found_behind_the_data_inverter() {
+        let pins = pins(dff()).unwrap();
+        let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../cells/asterpad__dff_1/asterpad__dff_1.spice");
+        let text = read_text(&path).unwrap();
+        assert_eq!(storage_nodes(&text, "asterpad__dff_1", &pins).unwrap(), ("slave_bar".to_string(), "master".to_string(), true));
+        let unshared = text.replacen("data_bar D VGND", "data_low D VGND", 1);
+        assert!(storage_nodes(&unshared, "asterpad__dff_1", &pins).unwrap_err().0.contains("data inverter's output"), "{unshared}");
     }
 }
