@@ -558,3 +558,70 @@ routed block. D1 and D4 are covered by the flip-flop.
        (characterise/tests/balance.rs) on the shipped tt Liberty, the inv_1
        rows of the kit comparison at tt, ss and ff, and the test
        unit_inverter_has_the_planned_devices in cells/tests/row_cells.rs.
+
+5 Review of the flip-flop change
+================================
+
+The drawn flip-flop changed the plan's unit devices to what its layout can
+hold (changes to the plan, section 3). One reviewer, given only the
+requirements and the changed plan, worked write, hold, race, pulse and
+storage cases on the schematic and on the extracted netlist at tt, ss, ff, sf
+and fs from -40 to 125 C. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - D lies on the diffusion of the master's input gate. At each falling
+       CLK edge that gate opens onto the master node, which still holds the
+       old value, and pushes charge into the driver of D. A Q that drives
+       four D pins dips from 3.3 to 2.09 V at tt and to 2.45 V at ff (-40 C,
+       3.6 V). The D pin takes 1.6 fF with CLK high and 10.1 fF with CLK low.
+     - high
+     - An input inverter on D feeds the master's input gate, and the output
+       inverter is driven from slave_bar, so that Q keeps its sense.
+     - The test q_holds_its_level_when_four_d_pins_open
+       (characterise/tests/flop.rs) holds Q within 10 % of its rail at tt
+       with four D pins on it. The buffered cell gives 3.281, 0.041 and
+       3.278 V, and the same deck on the netlist extracted before the change
+       gave 1.204, 0.862 and 1.204 V. The tests of cells/tests/row_cells.rs
+       hold D on the inverter's gates alone and Q's driver on slave_bar.
+   * - F2
+     - A setup that is negative, or near zero, cannot be judged 30 % short
+       of itself: at tt the setup of a rising D is -86.2 ps, and 0.7 times it
+       (-60.3 ps) still works.
+     - medium
+     - No change to the cell. signoff's arcs check moves the short point by
+       the largest of 30 % of the setup's size, 10 % of clock-to-Q and 5 % of
+       the edge, and it passed for both D edges at tt and ss.
+     - signoff's arcs check of asterpad__dff_1 in CI.
+   * - F3
+     - The schematic carries no diffusion areas, so it is far faster than
+       the layout (clock-to-Q 344 against 523 ps at tt), and the internal
+       nets clock and clock_bar share 1.71 fF, the largest wiring capacitance
+       of the cell.
+     - low
+     - The characteriser reads only the extracted netlist, as for every
+       cell. The clock nets now run with a latch net between them on met1,
+       which cut their coupling from 1.71 to 0.73 fF.
+     - The characterisation of asterpad__dff_1 from `signoff extract`, and
+       signoff's arcs check, which simulates the same netlist.
+
+Held up under the reviewer's cases: hold in the shift register (clock-to-Q
+less hold is 271 ps or more at every point, and each stage tolerates 297 ps
+of clock skew at ff with 0.1 ns edges), slow clock edges of 6 ns, writing
+against the feedback (an 8-bit chain with no error at 40 corners of process,
+temperature, supply and clock edge), storage with CLK stopped high or low for
+1 ms at 125 C (every node at its rail, Q within 5 mV), D moving near the
+falling CLK edge, and the least CLK pulses (0.35 and 0.30 ns high and low at
+tt, 0.45 and 0.40 ns at ss with 0.1 ns edges). The Liberty pulse widths are
+judged by signoff's arcs check, which runs the cell at them and 30 % short.
+These cases were run on the cell of 22 devices, before the fix of F1, and not
+again on the cell of 24; signoff's checks and the tests named above were run
+on the cell of 24.

@@ -122,7 +122,7 @@ block/summary.tcl into build/block/summary.txt.
    * - Utilisation
      - 58.1 % (every instance but fill, over the core)
    * - Wirelength after detailed routing
-     - 1054 um, 519 vias
+     - 1082 um, 515 vias
    * - Detailed routing violations
      - 0
 
@@ -156,21 +156,21 @@ The instances by cell are listed below.
      - 1.954
      - 58.608
    * - asterpad__fill_1
-     - 40
+     - 56
      - 1.954
-     - 78.144
+     - 109.402
    * - asterpad__fill_2
-     - 42
+     - 40
      - 3.907
-     - 164.102
+     - 156.288
    * - asterpad__fill_4
-     - 24
+     - 31
      - 7.814
-     - 187.546
+     - 242.246
    * - asterpad__fill_8
-     - 48
+     - 43
      - 15.629
-     - 750.182
+     - 672.038
 
 Of the 43 buffers, 35 buffer the ports, 2 were inserted by the fanout repair,
 3 form the clock tree and 3 repair hold. The areas add up to 1639.070 um2
@@ -189,7 +189,7 @@ met4 and met5 straps, the pins and the signal wires.
 
 `signoff run signoff/asterpad.toml` takes the final database and GDS of the
 flow as its [routed] block. Its routed check passed: every row cell is used as
-now drawn, LVS matched 650 devices, and Magic's and KLayout's DRC found no
+now drawn, LVS matched 666 devices, and Magic's and KLayout's DRC found no
 violation, LU.2 and LU.3 among Magic's rules. signoff's note says that the
 block's timing, antennas and density are not checked there. Timing is
 section 5, and antennas and density are not checked.
@@ -213,30 +213,30 @@ listed below.
      - ss, 100 C, 3.0 V (ns)
      - Path
    * - Setup, whole block
-     - 8.7225
-     - 8.2405
-     - tt: tree_in to tree_out[12]; ss: shift_bit_7 to shift_out
+     - 8.6621
+     - 8.1352
+     - shift_bit_7 to shift_out
    * - Hold, whole block
-     - 0.0738
-     - 0.1036
+     - 0.1635
+     - 0.2159
      - shift_in to shift_bit_0
    * - Setup, register to register
-     - 9.3613
-     - 9.0884
-     - shift_bit_6 to shift_bit_7
-   * - Hold, register to register
-     - 0.4493
-     - 0.6318
+     - 9.2994
+     - 8.9946
      - shift_bit_1 to shift_bit_2
+   * - Hold, register to register
+     - 0.5557
+     - 0.7941
+     - shift_bit_6 to shift_bit_7
 
-The clock tree has 3 buffers, two in every path, with a latency of 0.496 ns at
-tt and 0.672 ns at ss and a skew below 1 ps. The input shift_in arrives with
+The clock tree has 3 buffers, two in every path, with a latency of about
+0.49 ns at tt and 0.66 ns at ss and a skew of 6.9 ps at tt and 9.5 ps at ss. The input shift_in arrives with
 no external delay, ahead of the clock at the first flip-flop, and the flow's
 hold repair inserted 3 buffers there. Between the flip-flops, clock-to-Q
 covers the hold time without repair. The worst port-to-port path runs
 through the input buffer, the two buffers of the fanout repair (each with a
-fanout of 8), a leaf inverter and the output buffer, with an arrival of
-1.2775 ns at tt.
+fanout of 8), a leaf inverter and the output buffer, from tree_in to
+tree_out[1], with an arrival of 1.286 ns at tt.
 
 6 Second estimate
 =================
@@ -262,28 +262,28 @@ fails when any of them differs by more than 10 %.
      - Ratio
    * - tt
      - rise
-     - 1.2190
-     - 1.2382
-     - 1.016
+     - 1.2280
+     - 1.2492
+     - 1.017
    * - tt
      - fall
-     - 1.2770
-     - 1.2545
-     - 0.982
+     - 1.2860
+     - 1.2650
+     - 0.984
    * - ss
      - rise
-     - 1.6740
-     - 1.7114
-     - 1.022
+     - 1.6870
+     - 1.7268
+     - 1.024
    * - ss
      - fall
-     - 1.7380
-     - 1.7224
-     - 0.991
+     - 1.7500
+     - 1.7374
+     - 0.993
 
 Along the path, every arrival agrees within 40 ps at tt. The largest
 difference in one stage is the falling edge out of place47, a buffer with a
-fanout of 8, which takes 296.9 ps in ngspice and 319.0 ps in OpenSTA. In an
+fanout of 8, which takes 302.8 ps in ngspice and 324.5 ps in OpenSTA. In an
 earlier run of the block, with 16 inverters on one buffer, the same edge was
 10 % early in ngspice. Replacing the 15 inverters off the path with
 capacitors of their Liberty pin capacitance brought that stage within 3 ps
@@ -295,9 +295,10 @@ at the fastest slew and the smallest load, and OpenSTA is pessimistic there.
 ======
 
 Every figure of sections 3 to 6 was printed by `make` (targets block, timing,
-picture) and `asterpad-characterise path` on the commit that added the shift
-register, on 2 cores, and `signoff run signoff/asterpad.toml --only routed`
-on the same build. The flow is seeded (OR_SEED) and starts from an empty
-folder. The clean CI runs of the closing notes printed the same summary and
-timing, with the flow taking under 35 s on 2 cores and the test
-routed_path_agrees_with_opensta 6 s for both corners (2 ngspice starts).
+picture) and `asterpad-characterise path` on the commit that buffered the
+flip-flop's D input, on 2 cores, and `signoff run signoff/asterpad.toml --only
+routed` on the same build. The flow is seeded (OR_SEED) and starts from an
+empty folder. The clean CI run of the closing note printed the same summary
+and timing, with the flow taking under a minute on 2 cores and the test
+routed_path_agrees_with_opensta under 10 s for both corners (2 ngspice
+starts).

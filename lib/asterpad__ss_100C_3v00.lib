@@ -375,37 +375,37 @@ library ("asterpad__ss_100C_3v00") {
     }
     cell ("asterpad__dff_1") {
         area : 44.9328;
-        cell_leakage_power : 0.527904;
+        cell_leakage_power : 0.596262;
         leakage_power () {
-            value : 0.400138;
+            value : 0.535818;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.672705;
+            value : 0.772379;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.50399;
+            value : 0.541032;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.534782;
+            value : 0.535818;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.40014;
+            value : 0.535818;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.654729;
+            value : 0.790355;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.521964;
+            value : 0.523055;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.534784;
+            value : 0.535818;
             when : "CLK&D&Q";
         }
         pg_pin ("VGND") {
@@ -433,67 +433,67 @@ library ("asterpad__ss_100C_3v00") {
             next_state : "D";
         }
         pin ("CLK") {
-            capacitance : 0.004193;
+            capacitance : 0.004194;
             clock : true;
             direction : "input";
-            fall_capacitance : 0.004192;
-            max_transition : 6.0;
+            fall_capacitance : 0.004194;
+            max_transition : 1.65;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.004193;
+            rise_capacitance : 0.004194;
             internal_power () {
                 rise_power ("clock_energy_template") {
-                    values ("0.102986, 0.102201, 0.101475, 0.101157, 0.102975, 0.111037, 0.128447, 0.157726, 0.199210, 0.247451");
+                    values ("0.103883, 0.103089, 0.102375, 0.102104, 0.104087, 0.111953, 0.129686, 0.158660, 0.199541, 0.247210");
                 }
                 fall_power ("clock_energy_template") {
-                    values ("0.126462, 0.125708, 0.124946, 0.124506, 0.126117, 0.133885, 0.151045, 0.179646, 0.220391, 0.268072");
+                    values ("0.139136, 0.138480, 0.137912, 0.137764, 0.139858, 0.147852, 0.164984, 0.193516, 0.234065, 0.281354");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_template") {
-                    values ("0.47768, 0.49976, 0.93217");
+                    values ("0.41388, 0.43737, 0.81562");
                 }
                 fall_constraint ("pulse_template") {
-                    values ("0.34696, 0.39971, 0.87430");
+                    values ("0.38563, 0.42617, 0.88218");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.010132;
+            capacitance : 0.004057;
             direction : "input";
-            fall_capacitance : 0.010132;
+            fall_capacitance : 0.004055;
             max_transition : 6.0;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.010132;
+            rise_capacitance : 0.004057;
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    values ("-0.11911, -0.07936, 0.51352", \
-                        "-0.16760, -0.12549, 0.47703", \
-                        "-0.42627, -0.36609, 0.26252");
+                    values ("0.18169, 0.22983, 0.77424", \
+                        "0.14117, 0.18883, 0.71794", \
+                        "-0.00193, 0.04057, 0.54318");
                 }
                 fall_constraint ("constraint_template") {
-                    values ("0.04066, 0.08500, 1.39844", \
-                        "0.00276, 0.04416, 1.33073", \
-                        "-0.15560, -0.10936, 1.12740");
+                    values ("0.02653, 0.08183, 0.85911", \
+                        "-0.01532, 0.03507, 0.80195", \
+                        "-0.28708, -0.23543, 0.54816");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    values ("0.21044, 0.17509, 1.29909", \
-                        "0.25541, 0.21947, 1.28378", \
-                        "0.50216, 0.45857, 1.03138");
+                    values ("-0.09155, -0.13963, -0.55842", \
+                        "-0.05072, -0.10040, -0.51752", \
+                        "0.10304, 0.05117, -0.38371");
                 }
                 fall_constraint ("constraint_template") {
-                    values ("0.04194, 0.00552, -0.14036", \
-                        "0.08211, 0.04500, -0.09662", \
-                        "0.24854, 0.19969, -0.10880");
+                    values ("0.08486, 0.03258, -0.52331", \
+                        "0.13128, 0.07866, -0.49132", \
+                        "0.38447, 0.33529, -0.26197");
                 }
             }
         }
@@ -508,79 +508,79 @@ library ("asterpad__ss_100C_3v00") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_template") {
-                    values ("0.65437, 0.67181, 0.69089, 0.71343, 0.75590, 0.83820, 0.97799, 1.23995, 1.82506, 3.26630", \
-                        "0.66283, 0.68025, 0.69934, 0.72186, 0.76434, 0.84664, 0.98643, 1.24841, 1.83347, 3.27493", \
-                        "0.67914, 0.69655, 0.71564, 0.73817, 0.78064, 0.86295, 1.00276, 1.26469, 1.84979, 3.29104", \
-                        "0.70100, 0.71841, 0.73751, 0.76003, 0.80251, 0.88481, 1.02462, 1.28655, 1.87163, 3.31326", \
-                        "0.77171, 0.78914, 0.80822, 0.83075, 0.87325, 0.95556, 1.09537, 1.35731, 1.94222, 3.38429", \
-                        "0.87543, 0.89285, 0.91193, 0.93445, 0.97697, 1.05932, 1.19914, 1.46112, 2.04602, 3.48852", \
-                        "0.99300, 1.01037, 1.02941, 1.05191, 1.09437, 1.17666, 1.31646, 1.57840, 2.16374, 3.60521", \
-                        "1.11770, 1.13501, 1.15399, 1.17643, 1.21881, 1.30100, 1.44072, 1.70264, 2.28785, 3.72867", \
-                        "1.23844, 1.25565, 1.27456, 1.29692, 1.33918, 1.42117, 1.56071, 1.82251, 2.40764, 3.84734", \
-                        "1.33853, 1.35570, 1.37457, 1.39688, 1.43906, 1.52089, 1.66024, 1.92184, 2.50684, 3.94706");
+                    values ("0.68812, 0.70176, 0.71664, 0.73412, 0.76702, 0.83177, 0.94994, 1.19774, 1.77949, 3.21960", \
+                        "0.69667, 0.71031, 0.72520, 0.74268, 0.77557, 0.84032, 0.95849, 1.20639, 1.78808, 3.22882", \
+                        "0.71301, 0.72666, 0.74154, 0.75901, 0.79191, 0.85665, 0.97483, 1.22265, 1.80426, 3.24408", \
+                        "0.73475, 0.74837, 0.76326, 0.78073, 0.81362, 0.87838, 0.99655, 1.24437, 1.82624, 3.26609", \
+                        "0.80433, 0.81797, 0.83286, 0.85033, 0.88323, 0.94797, 1.06615, 1.31405, 1.89563, 3.33669", \
+                        "0.90253, 0.91619, 0.93108, 0.94859, 0.98152, 1.04630, 1.16448, 1.41225, 1.99452, 3.43469", \
+                        "1.01146, 1.02515, 1.04009, 1.05763, 1.09059, 1.15542, 1.27362, 1.52143, 2.10318, 3.54561", \
+                        "1.12527, 1.13899, 1.15396, 1.17153, 1.20456, 1.26945, 1.38769, 1.63559, 2.21746, 3.65838", \
+                        "1.23454, 1.24829, 1.26329, 1.28090, 1.31397, 1.37889, 1.49712, 1.74499, 2.32687, 3.76557", \
+                        "1.32611, 1.33990, 1.35493, 1.37255, 1.40565, 1.47059, 1.58876, 1.83648, 2.41788, 3.85770");
                 }
                 rise_transition ("delay_template") {
-                    values ("0.11098, 0.12585, 0.14268, 0.16313, 0.20281, 0.28331, 0.43225, 0.76008, 1.58113, 3.66703", \
-                        "0.11099, 0.12581, 0.14270, 0.16312, 0.20279, 0.28323, 0.43222, 0.76076, 1.58162, 3.66716", \
-                        "0.11097, 0.12581, 0.14270, 0.16310, 0.20283, 0.28331, 0.43218, 0.76035, 1.58093, 3.66607", \
-                        "0.11096, 0.12581, 0.14271, 0.16310, 0.20283, 0.28323, 0.43213, 0.76030, 1.58065, 3.66714", \
-                        "0.11095, 0.12582, 0.14269, 0.16309, 0.20282, 0.28323, 0.43220, 0.76013, 1.58100, 3.66788", \
-                        "0.11084, 0.12571, 0.14259, 0.16305, 0.20278, 0.28335, 0.43230, 0.76088, 1.58103, 3.66769", \
-                        "0.11055, 0.12544, 0.14235, 0.16279, 0.20262, 0.28310, 0.43211, 0.76090, 1.58035, 3.66790", \
-                        "0.11011, 0.12503, 0.14197, 0.16244, 0.20234, 0.28304, 0.43225, 0.76056, 1.58125, 3.66733", \
-                        "0.10962, 0.12457, 0.14151, 0.16202, 0.20192, 0.28269, 0.43196, 0.76015, 1.58062, 3.66435", \
-                        "0.10943, 0.12435, 0.14130, 0.16179, 0.20166, 0.28238, 0.43165, 0.76016, 1.58105, 3.66505");
+                    values ("0.07748, 0.08968, 0.10340, 0.12004, 0.15294, 0.22586, 0.37945, 0.72905, 1.57013, 3.65843", \
+                        "0.07752, 0.08968, 0.10337, 0.12004, 0.15295, 0.22589, 0.37945, 0.72937, 1.57048, 3.66150", \
+                        "0.07753, 0.08968, 0.10337, 0.12003, 0.15299, 0.22585, 0.37945, 0.72938, 1.57019, 3.65979", \
+                        "0.07748, 0.08968, 0.10334, 0.12001, 0.15301, 0.22587, 0.37940, 0.72937, 1.56992, 3.65966", \
+                        "0.07752, 0.08971, 0.10340, 0.12004, 0.15303, 0.22589, 0.37937, 0.72937, 1.57043, 3.65949", \
+                        "0.07780, 0.08998, 0.10365, 0.12034, 0.15331, 0.22611, 0.37937, 0.72895, 1.57101, 3.66157", \
+                        "0.07811, 0.09032, 0.10401, 0.12069, 0.15366, 0.22631, 0.37948, 0.72918, 1.57070, 3.66187", \
+                        "0.07849, 0.09072, 0.10440, 0.12108, 0.15399, 0.22660, 0.37956, 0.72914, 1.57016, 3.66077", \
+                        "0.07886, 0.09111, 0.10480, 0.12148, 0.15438, 0.22693, 0.37992, 0.72932, 1.57035, 3.66012", \
+                        "0.07922, 0.09145, 0.10519, 0.12185, 0.15468, 0.22699, 0.37982, 0.72897, 1.57025, 3.65976");
                 }
                 cell_fall ("delay_template") {
-                    values ("0.57972, 0.59791, 0.61809, 0.64214, 0.68787, 0.77612, 0.92574, 1.21203, 1.85702, 3.44680", \
-                        "0.58828, 0.60647, 0.62664, 0.65069, 0.69641, 0.78466, 0.93428, 1.22058, 1.86551, 3.45539", \
-                        "0.60461, 0.62280, 0.64297, 0.66702, 0.71274, 0.80099, 0.95061, 1.23691, 1.88187, 3.47187", \
-                        "0.62633, 0.64452, 0.66470, 0.68873, 0.73447, 0.82271, 0.97233, 1.25865, 1.90364, 3.49341", \
-                        "0.69556, 0.71374, 0.73390, 0.75792, 0.80362, 0.89183, 1.04146, 1.32778, 1.97282, 3.56273", \
-                        "0.79718, 0.81535, 0.83547, 0.85945, 0.90505, 0.99318, 1.14279, 1.42917, 2.07433, 3.66442", \
-                        "0.91299, 0.93119, 0.95133, 0.97532, 1.02096, 1.10926, 1.25915, 1.54582, 2.19112, 3.78133", \
-                        "1.03672, 1.05503, 1.07527, 1.09935, 1.14515, 1.23377, 1.38411, 1.67113, 2.31625, 3.90657", \
-                        "1.15853, 1.17714, 1.19763, 1.22195, 1.26811, 1.35741, 1.50862, 1.79642, 2.44190, 4.03132", \
-                        "1.26231, 1.28136, 1.30224, 1.32689, 1.37354, 1.46365, 1.61587, 1.90460, 2.55051, 4.13986");
+                    values ("0.79240, 0.80679, 0.82268, 0.84148, 0.87671, 0.94666, 1.07671, 1.35078, 1.99327, 3.58332", \
+                        "0.80088, 0.81527, 0.83115, 0.84997, 0.88519, 0.95514, 1.08520, 1.35923, 2.00174, 3.59183", \
+                        "0.81725, 0.83164, 0.84753, 0.86633, 0.90157, 0.97151, 1.10156, 1.37561, 2.01808, 3.60803", \
+                        "0.83923, 0.85360, 0.86949, 0.88830, 0.92352, 0.99348, 1.12353, 1.39758, 2.04005, 3.63018", \
+                        "0.91048, 0.92486, 0.94074, 0.95955, 0.99478, 1.06473, 1.19480, 1.46884, 2.11139, 3.70154", \
+                        "1.01359, 1.02797, 1.04386, 1.06268, 1.09791, 1.16785, 1.29790, 1.57194, 2.21442, 3.80472", \
+                        "1.12856, 1.14294, 1.15883, 1.17764, 1.21288, 1.28283, 1.41287, 1.68692, 2.32945, 3.91981", \
+                        "1.24941, 1.26378, 1.27968, 1.29850, 1.33373, 1.40369, 1.53374, 1.80775, 2.45008, 4.04026", \
+                        "1.36522, 1.37959, 1.39549, 1.41432, 1.44956, 1.51953, 1.64958, 1.92361, 2.56620, 4.15565", \
+                        "1.46048, 1.47486, 1.49077, 1.50958, 1.54484, 1.61482, 1.74492, 2.01897, 2.66159, 4.25110");
                 }
                 fall_transition ("delay_template") {
-                    values ("0.10587, 0.12165, 0.13955, 0.16100, 0.20152, 0.28249, 0.43495, 0.77584, 1.62321, 3.76926", \
-                        "0.10586, 0.12167, 0.13955, 0.16101, 0.20152, 0.28238, 0.43493, 0.77591, 1.62356, 3.76945", \
-                        "0.10587, 0.12162, 0.13950, 0.16100, 0.20154, 0.28237, 0.43492, 0.77523, 1.62310, 3.76968", \
-                        "0.10589, 0.12165, 0.13956, 0.16101, 0.20153, 0.28239, 0.43467, 0.77602, 1.62351, 3.77003", \
-                        "0.10590, 0.12168, 0.13956, 0.16104, 0.20161, 0.28260, 0.43508, 0.77528, 1.62396, 3.77043", \
-                        "0.10692, 0.12274, 0.14059, 0.16201, 0.20253, 0.28340, 0.43561, 0.77592, 1.62332, 3.77104", \
-                        "0.10926, 0.12500, 0.14285, 0.16425, 0.20478, 0.28550, 0.43710, 0.77706, 1.62310, 3.76858", \
-                        "0.11315, 0.12876, 0.14651, 0.16778, 0.20823, 0.28871, 0.43993, 0.77850, 1.62421, 3.76816", \
-                        "0.11919, 0.13465, 0.15221, 0.17332, 0.21349, 0.29375, 0.44432, 0.78068, 1.62551, 3.77032", \
-                        "0.12608, 0.14149, 0.15884, 0.17978, 0.21964, 0.29943, 0.44922, 0.78412, 1.62641, 3.76951");
+                    values ("0.07546, 0.08822, 0.10233, 0.11930, 0.15303, 0.22820, 0.38713, 0.74836, 1.61434, 3.76439", \
+                        "0.07544, 0.08822, 0.10233, 0.11929, 0.15301, 0.22820, 0.38752, 0.74874, 1.61467, 3.76379", \
+                        "0.07546, 0.08822, 0.10232, 0.11929, 0.15300, 0.22820, 0.38727, 0.74862, 1.61488, 3.76522", \
+                        "0.07546, 0.08822, 0.10233, 0.11929, 0.15305, 0.22820, 0.38728, 0.74870, 1.61505, 3.76423", \
+                        "0.07545, 0.08821, 0.10232, 0.11928, 0.15305, 0.22819, 0.38753, 0.74873, 1.61453, 3.76235", \
+                        "0.07539, 0.08817, 0.10228, 0.11924, 0.15293, 0.22816, 0.38756, 0.74875, 1.61499, 3.76351", \
+                        "0.07536, 0.08812, 0.10222, 0.11919, 0.15298, 0.22811, 0.38755, 0.74869, 1.61397, 3.76528", \
+                        "0.07528, 0.08806, 0.10217, 0.11913, 0.15288, 0.22812, 0.38744, 0.74807, 1.61483, 3.76605", \
+                        "0.07527, 0.08803, 0.10214, 0.11912, 0.15282, 0.22811, 0.38755, 0.74873, 1.61423, 3.76152", \
+                        "0.07526, 0.08801, 0.10213, 0.11912, 0.15284, 0.22808, 0.38762, 0.74882, 1.61495, 3.76483");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_template") {
-                    values ("0.206404, 0.208373, 0.209339, 0.209656, 0.209448, 0.208881, 0.208548, 0.208560, 0.205195, 0.204207", \
-                        "0.206075, 0.207803, 0.208630, 0.208866, 0.208618, 0.208052, 0.207715, 0.207725, 0.206093, 0.205844", \
-                        "0.206011, 0.207396, 0.208010, 0.208139, 0.207835, 0.207256, 0.206933, 0.205658, 0.207121, 0.207299", \
-                        "0.206400, 0.207424, 0.207832, 0.207844, 0.207477, 0.206898, 0.206573, 0.205671, 0.205916, 0.206024", \
-                        "0.210095, 0.210327, 0.210266, 0.210029, 0.209539, 0.208934, 0.208607, 0.208152, 0.208803, 0.208507", \
-                        "0.220537, 0.220074, 0.219622, 0.219172, 0.218316, 0.217697, 0.217623, 0.217365, 0.217559, 0.217769", \
-                        "0.239604, 0.238933, 0.238370, 0.238007, 0.237376, 0.236606, 0.236409, 0.236245, 0.236447, 0.236803", \
-                        "0.270477, 0.269717, 0.269148, 0.268648, 0.268019, 0.267388, 0.267032, 0.266980, 0.267183, 0.267416", \
-                        "0.313396, 0.312786, 0.312221, 0.311656, 0.311031, 0.310397, 0.310011, 0.310014, 0.310134, 0.310390", \
-                        "0.363118, 0.362445, 0.361882, 0.361379, 0.360792, 0.360100, 0.359703, 0.359625, 0.359849, 0.360063");
+                    values ("0.209013, 0.209356, 0.209541, 0.209665, 0.209838, 0.210207, 0.210709, 0.207578, 0.207564, 0.207728", \
+                        "0.208311, 0.208608, 0.208771, 0.208883, 0.209054, 0.209421, 0.209925, 0.210374, 0.208630, 0.208801", \
+                        "0.207687, 0.207915, 0.208039, 0.208137, 0.208302, 0.208672, 0.209175, 0.209624, 0.209915, 0.210082", \
+                        "0.207430, 0.207590, 0.207686, 0.207763, 0.207925, 0.208298, 0.208804, 0.209250, 0.209545, 0.208857", \
+                        "0.209498, 0.209519, 0.209543, 0.209588, 0.209741, 0.210109, 0.210125, 0.211065, 0.210939, 0.211101", \
+                        "0.217676, 0.217592, 0.217565, 0.217594, 0.217727, 0.218344, 0.218596, 0.219056, 0.219348, 0.219529", \
+                        "0.236280, 0.236023, 0.235981, 0.235990, 0.236117, 0.236468, 0.236968, 0.237422, 0.237734, 0.237887", \
+                        "0.267104, 0.266902, 0.266849, 0.266949, 0.266964, 0.267295, 0.267774, 0.268243, 0.268558, 0.268730", \
+                        "0.310910, 0.310801, 0.310799, 0.310794, 0.310827, 0.311131, 0.311601, 0.312062, 0.312396, 0.312573", \
+                        "0.362104, 0.361981, 0.361912, 0.361898, 0.361980, 0.362261, 0.362720, 0.363180, 0.363522, 0.363710");
                 }
                 fall_power ("energy_template") {
-                    values ("0.197938, 0.199500, 0.200374, 0.200775, 0.200887, 0.200912, 0.201174, 0.201555, 0.201853, 0.202019", \
-                        "0.197511, 0.198905, 0.199671, 0.200016, 0.200095, 0.200117, 0.200379, 0.200758, 0.201056, 0.199241", \
-                        "0.197274, 0.198423, 0.199034, 0.199288, 0.199319, 0.199335, 0.199599, 0.199976, 0.199163, 0.199294", \
-                        "0.197414, 0.198293, 0.198740, 0.198905, 0.198889, 0.198894, 0.199161, 0.199539, 0.199841, 0.200007", \
-                        "0.200351, 0.200613, 0.200675, 0.200619, 0.200480, 0.200464, 0.200721, 0.201103, 0.200953, 0.201126", \
-                        "0.209944, 0.209598, 0.209291, 0.209020, 0.208978, 0.208610, 0.208788, 0.209182, 0.209767, 0.209729", \
-                        "0.229741, 0.229037, 0.228563, 0.228177, 0.227754, 0.227506, 0.227559, 0.228031, 0.228248, 0.228454", \
-                        "0.261869, 0.261223, 0.260678, 0.260307, 0.259662, 0.259204, 0.259086, 0.259293, 0.259617, 0.259848", \
-                        "0.307822, 0.307061, 0.306417, 0.305849, 0.305128, 0.304413, 0.304042, 0.304128, 0.304322, 0.304549", \
-                        "0.361397, 0.360535, 0.359779, 0.359096, 0.358201, 0.357253, 0.356619, 0.356433, 0.356581, 0.356763");
+                    values ("0.205335, 0.205806, 0.206039, 0.206200, 0.206469, 0.206986, 0.207679, 0.208367, 0.204895, 0.205073", \
+                        "0.204630, 0.205028, 0.205230, 0.205387, 0.205653, 0.206172, 0.206865, 0.207549, 0.208042, 0.208317", \
+                        "0.204049, 0.204354, 0.204519, 0.204663, 0.204927, 0.205445, 0.206141, 0.206823, 0.207318, 0.207590", \
+                        "0.203952, 0.204164, 0.204301, 0.204432, 0.204695, 0.205212, 0.205908, 0.205680, 0.206276, 0.207356", \
+                        "0.206571, 0.206646, 0.206720, 0.206833, 0.207093, 0.207613, 0.208306, 0.208508, 0.209480, 0.209287", \
+                        "0.215813, 0.215818, 0.215867, 0.215974, 0.216239, 0.216501, 0.217191, 0.218135, 0.218370, 0.218653", \
+                        "0.234493, 0.234345, 0.234393, 0.234502, 0.234767, 0.235294, 0.235991, 0.236819, 0.237167, 0.237433", \
+                        "0.264815, 0.264815, 0.264870, 0.264977, 0.265245, 0.265780, 0.266473, 0.267147, 0.267730, 0.267910", \
+                        "0.307339, 0.307340, 0.307396, 0.307510, 0.307785, 0.308379, 0.309012, 0.309683, 0.310165, 0.310443", \
+                        "0.356429, 0.356424, 0.356489, 0.356596, 0.356876, 0.357414, 0.358106, 0.358772, 0.359263, 0.359532");
                 }
             }
         }

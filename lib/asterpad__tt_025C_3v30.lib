@@ -375,37 +375,37 @@ library ("asterpad__tt_025C_3v30") {
     }
     cell ("asterpad__dff_1") {
         area : 44.9328;
-        cell_leakage_power : 0.0459708;
+        cell_leakage_power : 0.0516406;
         leakage_power () {
-            value : 0.0345353;
+            value : 0.0458546;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0569345;
+            value : 0.0691997;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0465811;
+            value : 0.045657;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.045831;
+            value : 0.0458532;
             when : "!CLK&D&Q";
         }
         leakage_power () {
-            value : 0.0345368;
+            value : 0.0458547;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.0574052;
+            value : 0.0687249;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.0461096;
+            value : 0.046128;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.0458326;
+            value : 0.045853;
             when : "CLK&D&Q";
         }
         pg_pin ("VGND") {
@@ -433,67 +433,67 @@ library ("asterpad__tt_025C_3v30") {
             next_state : "D";
         }
         pin ("CLK") {
-            capacitance : 0.004272;
+            capacitance : 0.004273;
             clock : true;
             direction : "input";
-            fall_capacitance : 0.004272;
-            max_transition : 6.0;
+            fall_capacitance : 0.004273;
+            max_transition : 1.65;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.004272;
+            rise_capacitance : 0.004273;
             internal_power () {
                 rise_power ("clock_energy_template") {
-                    values ("0.124532, 0.123523, 0.122930, 0.123458, 0.130361, 0.149162, 0.187648, 0.248434, 0.332711, 0.429716");
+                    values ("0.125666, 0.124680, 0.124164, 0.124815, 0.131930, 0.150678, 0.188883, 0.249042, 0.332260, 0.427965");
                 }
                 fall_power ("clock_energy_template") {
-                    values ("0.153144, 0.152259, 0.151883, 0.152618, 0.159744, 0.179140, 0.216747, 0.277336, 0.361300, 0.458201");
+                    values ("0.169557, 0.168670, 0.168361, 0.169230, 0.176625, 0.196138, 0.233857, 0.293868, 0.377093, 0.472800");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_template") {
-                    values ("0.33601, 0.36265, 0.66685");
+                    values ("0.28704, 0.32353, 0.58192");
                 }
                 fall_constraint ("pulse_template") {
-                    values ("0.25038, 0.32131, 0.78531");
+                    values ("0.27647, 0.33504, 0.78742");
                 }
             }
         }
         pin ("D") {
-            capacitance : 0.010106;
+            capacitance : 0.004137;
             direction : "input";
-            fall_capacitance : 0.010106;
+            fall_capacitance : 0.004136;
             max_transition : 6.0;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.010106;
+            rise_capacitance : 0.004137;
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    values ("-0.08890, -0.04833, 0.27179", \
-                        "-0.13192, -0.08909, 0.25706", \
-                        "-0.30588, -0.24521, 0.21234");
+                    values ("0.11586, 0.15925, 0.44416", \
+                        "0.08133, 0.12473, 0.39627", \
+                        "0.00000, 0.06115, 0.31829");
                 }
                 fall_constraint ("constraint_template") {
-                    values ("0.01811, 0.06492, 1.29237", \
-                        "-0.01098, 0.03020, 1.23104", \
-                        "-0.11217, -0.05815, 1.08746");
+                    values ("0.01622, 0.07018, 0.87929", \
+                        "-0.02453, 0.02741, 0.81982", \
+                        "-0.20317, -0.15619, 0.64055");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    values ("0.14913, 0.12229, 1.26127", \
-                        "0.19103, 0.16247, 1.23457", \
-                        "0.36528, 0.31334, 0.94952");
+                    values ("-0.06059, -0.10119, -0.25123", \
+                        "-0.02569, -0.06465, -0.23714", \
+                        "0.07256, 0.03124, -0.16014");
                 }
                 fall_constraint ("constraint_template") {
-                    values ("0.03239, -0.00048, -0.22001", \
-                        "0.06971, 0.02446, -0.19578", \
-                        "0.17063, 0.12260, -0.21234");
+                    values ("0.06019, 0.00987, -0.59082", \
+                        "0.10421, 0.05341, -0.55656", \
+                        "0.27768, 0.23917, -0.40004");
                 }
             }
         }
@@ -508,79 +508,79 @@ library ("asterpad__tt_025C_3v30") {
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
                 cell_rise ("delay_template") {
-                    values ("0.46362, 0.47546, 0.48842, 0.50380, 0.53312, 0.59097, 0.69125, 0.88315, 1.31805, 2.39212", \
-                        "0.47135, 0.48320, 0.49616, 0.51154, 0.54085, 0.59871, 0.69899, 0.89089, 1.32578, 2.39983", \
-                        "0.48662, 0.49847, 0.51143, 0.52681, 0.55613, 0.61398, 0.71426, 0.90617, 1.34104, 2.41500", \
-                        "0.50702, 0.51886, 0.53182, 0.54720, 0.57653, 0.63439, 0.73466, 0.92655, 1.36145, 2.43547", \
-                        "0.56518, 0.57704, 0.59000, 0.60539, 0.63471, 0.69260, 0.79289, 0.98477, 1.41968, 2.49357", \
-                        "0.63574, 0.64756, 0.66051, 0.67588, 0.70521, 0.76309, 0.86335, 1.05523, 1.49004, 2.56432", \
-                        "0.71284, 0.72461, 0.73754, 0.75289, 0.78218, 0.84001, 0.94027, 1.13216, 1.56675, 2.64060", \
-                        "0.78465, 0.79637, 0.80925, 0.82454, 0.85374, 0.91145, 1.01159, 1.20339, 1.63808, 2.71069", \
-                        "0.83974, 0.85143, 0.86427, 0.87953, 0.90867, 0.96624, 1.06624, 1.25790, 1.69260, 2.76503", \
-                        "0.87221, 0.88391, 0.89673, 0.91198, 0.94108, 0.99854, 1.09839, 1.28991, 1.72446, 2.79692");
+                    values ("0.49091, 0.50049, 0.51102, 0.52345, 0.54704, 0.59402, 0.68110, 0.86548, 1.29922, 2.37327", \
+                        "0.49870, 0.50829, 0.51881, 0.53125, 0.55483, 0.60181, 0.68890, 0.87329, 1.30697, 2.38108", \
+                        "0.51390, 0.52348, 0.53400, 0.54644, 0.57002, 0.61700, 0.70409, 0.88844, 1.32229, 2.39599", \
+                        "0.53403, 0.54362, 0.55415, 0.56658, 0.59017, 0.63714, 0.72424, 0.90861, 1.34231, 2.41669", \
+                        "0.59068, 0.60027, 0.61079, 0.62324, 0.64682, 0.69380, 0.78089, 0.96527, 1.39897, 2.47290", \
+                        "0.65659, 0.66619, 0.67673, 0.68919, 0.71279, 0.75979, 0.84689, 1.03131, 1.46501, 2.53864", \
+                        "0.72699, 0.73662, 0.74718, 0.75966, 0.78330, 0.83032, 0.91744, 1.10188, 1.53491, 2.60871", \
+                        "0.79066, 0.80030, 0.81089, 0.82339, 0.84705, 0.89409, 0.98120, 1.16554, 1.59874, 2.67126", \
+                        "0.83951, 0.84918, 0.85978, 0.87230, 0.89598, 0.94302, 1.03008, 1.21440, 1.64765, 2.72002", \
+                        "0.86812, 0.87780, 0.88842, 0.90095, 0.92466, 0.97169, 1.05869, 1.24291, 1.67629, 2.74893");
                 }
                 rise_transition ("delay_template") {
-                    values ("0.07531, 0.08558, 0.09740, 0.11189, 0.14060, 0.19961, 0.31006, 0.55483, 1.16355, 2.70364", \
-                        "0.07531, 0.08557, 0.09742, 0.11189, 0.14060, 0.19963, 0.30997, 0.55483, 1.16388, 2.70342", \
-                        "0.07532, 0.08561, 0.09742, 0.11189, 0.14060, 0.19960, 0.31007, 0.55479, 1.16420, 2.70443", \
-                        "0.07532, 0.08559, 0.09742, 0.11188, 0.14060, 0.19962, 0.31006, 0.55483, 1.16348, 2.70350", \
-                        "0.07530, 0.08556, 0.09739, 0.11188, 0.14060, 0.19959, 0.30999, 0.55479, 1.16387, 2.70339", \
-                        "0.07512, 0.08543, 0.09725, 0.11176, 0.14053, 0.19952, 0.31010, 0.55439, 1.16350, 2.70486", \
-                        "0.07481, 0.08516, 0.09703, 0.11155, 0.14037, 0.19943, 0.31002, 0.55441, 1.16329, 2.70394", \
-                        "0.07436, 0.08470, 0.09663, 0.11121, 0.14005, 0.19924, 0.30995, 0.55487, 1.16278, 2.70329", \
-                        "0.07411, 0.08448, 0.09641, 0.11099, 0.13982, 0.19901, 0.30970, 0.55466, 1.16395, 2.70342", \
-                        "0.07422, 0.08455, 0.09648, 0.11102, 0.13978, 0.19889, 0.30952, 0.55445, 1.16275, 2.70303");
+                    values ("0.05410, 0.06295, 0.07295, 0.08511, 0.10925, 0.16321, 0.27712, 0.53626, 1.15756, 2.70144", \
+                        "0.05409, 0.06295, 0.07292, 0.08512, 0.10925, 0.16321, 0.27712, 0.53620, 1.15712, 2.70150", \
+                        "0.05410, 0.06295, 0.07294, 0.08512, 0.10929, 0.16321, 0.27716, 0.53643, 1.15794, 2.70114", \
+                        "0.05411, 0.06295, 0.07291, 0.08512, 0.10930, 0.16321, 0.27712, 0.53637, 1.15704, 2.70124", \
+                        "0.05416, 0.06301, 0.07297, 0.08518, 0.10935, 0.16326, 0.27716, 0.53634, 1.15805, 2.70105", \
+                        "0.05437, 0.06321, 0.07322, 0.08539, 0.10954, 0.16330, 0.27738, 0.53619, 1.15784, 2.70181", \
+                        "0.05467, 0.06350, 0.07350, 0.08565, 0.10981, 0.16357, 0.27751, 0.53608, 1.15664, 2.69841", \
+                        "0.05494, 0.06379, 0.07381, 0.08599, 0.11010, 0.16379, 0.27754, 0.53639, 1.15732, 2.69852", \
+                        "0.05523, 0.06408, 0.07407, 0.08628, 0.11037, 0.16395, 0.27726, 0.53638, 1.15717, 2.69974", \
+                        "0.05557, 0.06444, 0.07448, 0.08664, 0.11069, 0.16417, 0.27754, 0.53641, 1.15771, 2.69894");
                 }
                 cell_fall ("delay_template") {
-                    values ("0.41076, 0.42373, 0.43803, 0.45506, 0.48756, 0.55076, 0.65831, 0.86485, 1.33090, 2.48039", \
-                        "0.41855, 0.43151, 0.44581, 0.46285, 0.49535, 0.55855, 0.66609, 0.87263, 1.33869, 2.48813", \
-                        "0.43372, 0.44667, 0.46097, 0.47801, 0.51052, 0.57371, 0.68125, 0.88780, 1.35390, 2.50336", \
-                        "0.45375, 0.46669, 0.48100, 0.49803, 0.53052, 0.59371, 0.70125, 0.90780, 1.37392, 2.52330", \
-                        "0.51061, 0.52353, 0.53779, 0.55477, 0.58718, 0.65029, 0.75780, 0.96438, 1.43054, 2.57992", \
-                        "0.58023, 0.59314, 0.60739, 0.62434, 0.65671, 0.71979, 0.82739, 1.03407, 1.50028, 2.64968", \
-                        "0.65684, 0.66979, 0.68408, 0.70105, 0.73342, 0.79657, 0.90428, 1.11107, 1.57728, 2.72672", \
-                        "0.72974, 0.74292, 0.75739, 0.77453, 0.80710, 0.87063, 0.97886, 1.18607, 1.65226, 2.80141", \
-                        "0.78898, 0.80256, 0.81738, 0.83484, 0.86782, 0.93196, 1.04092, 1.24875, 1.71520, 2.86439", \
-                        "0.82767, 0.84177, 0.85709, 0.87500, 0.90853, 0.97333, 1.08307, 1.29152, 1.75815, 2.90749");
+                    values ("0.55818, 0.56847, 0.57988, 0.59337, 0.61863, 0.66894, 0.76278, 0.96078, 1.42523, 2.57493", \
+                        "0.56595, 0.57623, 0.58765, 0.60113, 0.62639, 0.67671, 0.77055, 0.96856, 1.43304, 2.58266", \
+                        "0.58130, 0.59158, 0.60299, 0.61648, 0.64174, 0.69205, 0.78590, 0.98388, 1.44841, 2.59799", \
+                        "0.60187, 0.61215, 0.62356, 0.63705, 0.66231, 0.71262, 0.80646, 1.00447, 1.46890, 2.61860", \
+                        "0.66031, 0.67060, 0.68200, 0.69549, 0.72075, 0.77106, 0.86492, 1.06290, 1.52735, 2.67713", \
+                        "0.72965, 0.73994, 0.75135, 0.76484, 0.79011, 0.84044, 0.93427, 1.13226, 1.59671, 2.74646", \
+                        "0.80431, 0.81461, 0.82601, 0.83951, 0.86476, 0.91509, 1.00893, 1.20689, 1.67128, 2.82101", \
+                        "0.87241, 0.88270, 0.89412, 0.90762, 0.93288, 0.98321, 1.07706, 1.27504, 1.73943, 2.88876", \
+                        "0.92322, 0.93351, 0.94494, 0.95844, 0.98371, 1.03404, 1.12791, 1.32593, 1.79046, 2.93978", \
+                        "0.95132, 0.96161, 0.97304, 0.98655, 1.01182, 1.06217, 1.15604, 1.35409, 1.81866, 2.96803");
                 }
                 fall_transition ("delay_template") {
-                    values ("0.07400, 0.08496, 0.09734, 0.11232, 0.14082, 0.19777, 0.30487, 0.54439, 1.14008, 2.64603", \
-                        "0.07400, 0.08495, 0.09734, 0.11232, 0.14082, 0.19777, 0.30486, 0.54434, 1.14007, 2.64634", \
-                        "0.07402, 0.08495, 0.09734, 0.11232, 0.14077, 0.19778, 0.30488, 0.54442, 1.13974, 2.64833", \
-                        "0.07401, 0.08494, 0.09734, 0.11231, 0.14082, 0.19777, 0.30490, 0.54438, 1.13881, 2.64755", \
-                        "0.07413, 0.08507, 0.09745, 0.11244, 0.14095, 0.19796, 0.30505, 0.54390, 1.13875, 2.64729", \
-                        "0.07549, 0.08638, 0.09874, 0.11368, 0.14213, 0.19906, 0.30580, 0.54462, 1.14032, 2.64623", \
-                        "0.07798, 0.08881, 0.10105, 0.11593, 0.14424, 0.20099, 0.30742, 0.54499, 1.14022, 2.64785", \
-                        "0.08265, 0.09338, 0.10549, 0.12015, 0.14826, 0.20469, 0.31051, 0.54702, 1.14086, 2.64672", \
-                        "0.08883, 0.09957, 0.11156, 0.12605, 0.15377, 0.20964, 0.31465, 0.54981, 1.14188, 2.64436", \
-                        "0.09573, 0.10664, 0.11862, 0.13286, 0.16015, 0.21517, 0.31925, 0.55302, 1.14287, 2.64785");
+                    values ("0.05244, 0.06141, 0.07128, 0.08320, 0.10687, 0.15953, 0.27129, 0.52515, 1.13359, 2.64235", \
+                        "0.05243, 0.06141, 0.07129, 0.08318, 0.10686, 0.15946, 0.27133, 0.52510, 1.13260, 2.64324", \
+                        "0.05244, 0.06142, 0.07127, 0.08318, 0.10687, 0.15953, 0.27129, 0.52521, 1.13359, 2.64397", \
+                        "0.05244, 0.06142, 0.07127, 0.08319, 0.10688, 0.15953, 0.27138, 0.52508, 1.13368, 2.64321", \
+                        "0.05243, 0.06141, 0.07126, 0.08316, 0.10684, 0.15945, 0.27126, 0.52507, 1.13339, 2.64423", \
+                        "0.05239, 0.06138, 0.07127, 0.08318, 0.10686, 0.15948, 0.27117, 0.52508, 1.13369, 2.64487", \
+                        "0.05235, 0.06134, 0.07119, 0.08309, 0.10679, 0.15937, 0.27137, 0.52462, 1.13347, 2.64343", \
+                        "0.05233, 0.06131, 0.07116, 0.08306, 0.10679, 0.15942, 0.27138, 0.52522, 1.13234, 2.64278", \
+                        "0.05231, 0.06129, 0.07118, 0.08304, 0.10681, 0.15938, 0.27129, 0.52518, 1.13327, 2.64267", \
+                        "0.05233, 0.06131, 0.07121, 0.08309, 0.10684, 0.15951, 0.27135, 0.52543, 1.13374, 2.64380");
                 }
             }
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_template") {
-                    values ("0.258297, 0.257474, 0.256718, 0.256023, 0.255101, 0.254131, 0.253535, 0.253402, 0.253586, 0.247637", \
-                        "0.257284, 0.256442, 0.255683, 0.254985, 0.254070, 0.253101, 0.252501, 0.252381, 0.252561, 0.250130", \
-                        "0.256699, 0.255835, 0.255068, 0.254368, 0.253460, 0.252499, 0.251898, 0.251778, 0.250556, 0.252167", \
-                        "0.257343, 0.256459, 0.255681, 0.254987, 0.254074, 0.253114, 0.252521, 0.252395, 0.251474, 0.251665", \
-                        "0.265152, 0.264231, 0.263446, 0.262744, 0.261833, 0.260274, 0.260293, 0.259557, 0.260332, 0.259997", \
-                        "0.285771, 0.284842, 0.283727, 0.283336, 0.282435, 0.281489, 0.280884, 0.280730, 0.280587, 0.280841", \
-                        "0.325812, 0.324873, 0.324271, 0.323396, 0.322670, 0.321532, 0.320919, 0.320737, 0.320931, 0.321182", \
-                        "0.389209, 0.388275, 0.387497, 0.386805, 0.385997, 0.384923, 0.384287, 0.384069, 0.384349, 0.384539", \
-                        "0.475978, 0.475055, 0.474268, 0.473568, 0.472660, 0.471747, 0.471024, 0.470766, 0.470925, 0.471239", \
-                        "0.575318, 0.574400, 0.573600, 0.572909, 0.571988, 0.570989, 0.570322, 0.569980, 0.570127, 0.570483");
+                    values ("0.255019, 0.254838, 0.254724, 0.254679, 0.254738, 0.255074, 0.255653, 0.256220, 0.251921, 0.250580", \
+                        "0.254046, 0.253858, 0.253748, 0.253701, 0.253760, 0.254104, 0.254675, 0.255247, 0.253242, 0.252812", \
+                        "0.253453, 0.253264, 0.253153, 0.253105, 0.253167, 0.253513, 0.254086, 0.252987, 0.253423, 0.253624", \
+                        "0.253994, 0.253806, 0.253696, 0.253645, 0.253714, 0.254056, 0.254630, 0.254069, 0.254439, 0.254963", \
+                        "0.261379, 0.261185, 0.261065, 0.261016, 0.261078, 0.261417, 0.261987, 0.261960, 0.262447, 0.262585", \
+                        "0.281175, 0.281301, 0.281175, 0.281117, 0.281161, 0.281161, 0.281721, 0.282621, 0.282733, 0.282955", \
+                        "0.321800, 0.321772, 0.321456, 0.321563, 0.321580, 0.321875, 0.322427, 0.322811, 0.323246, 0.323672", \
+                        "0.386825, 0.386582, 0.386435, 0.386247, 0.386247, 0.386622, 0.387030, 0.387606, 0.388045, 0.388298", \
+                        "0.476407, 0.476169, 0.476009, 0.475915, 0.475896, 0.476115, 0.476598, 0.477175, 0.477635, 0.477905", \
+                        "0.579246, 0.578991, 0.578815, 0.578709, 0.578656, 0.578841, 0.579257, 0.579804, 0.580279, 0.580584");
                 }
                 fall_power ("energy_template") {
-                    values ("0.247192, 0.246567, 0.245999, 0.245515, 0.244998, 0.244702, 0.244778, 0.240493, 0.245267, 0.240344", \
-                        "0.246227, 0.245570, 0.244996, 0.244513, 0.243997, 0.243707, 0.243779, 0.244038, 0.244270, 0.242167", \
-                        "0.245593, 0.244903, 0.244315, 0.243830, 0.243323, 0.243030, 0.243104, 0.243365, 0.242155, 0.242427", \
-                        "0.246029, 0.245316, 0.244712, 0.244220, 0.243712, 0.243426, 0.243498, 0.243758, 0.242995, 0.243016", \
-                        "0.253381, 0.252600, 0.251954, 0.251435, 0.250878, 0.250542, 0.250574, 0.250842, 0.250507, 0.250742", \
-                        "0.274450, 0.273578, 0.272864, 0.272267, 0.271593, 0.270769, 0.270984, 0.271190, 0.271459, 0.271303", \
-                        "0.316451, 0.315488, 0.314668, 0.313964, 0.313116, 0.312344, 0.312023, 0.312076, 0.312492, 0.312672", \
-                        "0.384372, 0.383386, 0.382410, 0.381439, 0.380324, 0.379201, 0.378489, 0.378294, 0.378400, 0.378547", \
-                        "0.478330, 0.477031, 0.475885, 0.474808, 0.473437, 0.471890, 0.470724, 0.470231, 0.470051, 0.470113", \
-                        "0.586308, 0.584917, 0.583521, 0.582261, 0.580571, 0.578616, 0.576948, 0.575925, 0.575561, 0.575502");
+                    values ("0.250877, 0.250800, 0.250784, 0.250844, 0.251051, 0.251559, 0.252309, 0.253071, 0.248451, 0.249122", \
+                        "0.249893, 0.249807, 0.249796, 0.249850, 0.250060, 0.250570, 0.251321, 0.252086, 0.252639, 0.250423", \
+                        "0.249439, 0.249355, 0.249343, 0.249395, 0.249610, 0.250122, 0.250872, 0.251631, 0.250503, 0.250961", \
+                        "0.250292, 0.250208, 0.250192, 0.250248, 0.250461, 0.250975, 0.251723, 0.251375, 0.251987, 0.253349", \
+                        "0.258353, 0.258269, 0.258251, 0.258310, 0.258532, 0.259043, 0.259795, 0.260551, 0.260579, 0.260810", \
+                        "0.278868, 0.278794, 0.278779, 0.278841, 0.279064, 0.279256, 0.280019, 0.281089, 0.281323, 0.281646", \
+                        "0.318650, 0.318406, 0.318568, 0.318639, 0.318864, 0.319209, 0.319954, 0.320881, 0.321261, 0.321759", \
+                        "0.381162, 0.381202, 0.381079, 0.381145, 0.381377, 0.381913, 0.382659, 0.383415, 0.384075, 0.384289", \
+                        "0.466853, 0.466787, 0.466857, 0.466855, 0.467086, 0.467607, 0.468351, 0.469096, 0.469659, 0.469968", \
+                        "0.564798, 0.564724, 0.564722, 0.564784, 0.565026, 0.565537, 0.566230, 0.566965, 0.567529, 0.567912");
                 }
             }
         }

@@ -38,11 +38,11 @@ module asterpad__dff_1 (
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q : D)) = (0.63439, 0.59371);
-        $setuphold(posedge CLK, posedge D, -0.08909, 0.16247);
-        $setuphold(posedge CLK, negedge D, 0.03020, 0.02446);
-        $width(posedge CLK, 0.36265);
-        $width(negedge CLK, 0.32131);
+        (posedge CLK => (Q : D)) = (0.63714, 0.71262);
+        $setuphold(posedge CLK, posedge D, 0.12473, -0.06465);
+        $setuphold(posedge CLK, negedge D, 0.02741, 0.05341);
+        $width(posedge CLK, 0.32353);
+        $width(negedge CLK, 0.33504);
     endspecify
 endmodule
 `endcelldefine

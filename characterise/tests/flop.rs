@@ -9,6 +9,7 @@ use std::fmt::Write;
 
 use characterise::catalog::{CellSpec, LIBRARY};
 use characterise::corner::Corner;
+use characterise::deck;
 use characterise::flop::{self, Check, ConstraintIndex, Edge, Part, Piece};
 use characterise::grid::{TableIndex, THRESHOLDS};
 use characterise::liberty;
@@ -211,4 +212,84 @@ fn flop_views_come_from_every_part() {
     let text = verilog::flop_module(spec, &timing, &corner.library_name(LIBRARY)).unwrap();
     std::fs::write(common::folder("flop_views").join(format!("{}.v", spec.name)), &text).unwrap();
     assert!(text.contains("$setuphold(posedge CLK, posedge D,"));
+}
+
+// ------------------------------------------------------------------------------
+// Charge pushed back into D's driver (design review, section 5, F1)
+// ------------------------------------------------------------------------------
+
+// One flip-flop's Q drives the D of four others. At each falling CLK edge the
+// loads' masters open while they still hold Q's old value, so Q must stay
+// within 10 % of its rail.
+const LOADS: usize = 4;
+const KICK_BOUND: f64 = 0.10;
+
+#[test]
+fn q_holds_its_level_when_four_d_pins_open() {
+    let corner = common::corner("tt");
+    let vdd = corner.vdd;
+    let netlist = common::flop_netlist();
+    let ports = netlist::read(&netlist, common::FLOP).unwrap().ports;
+    let ramp = 0.2e-9 / (THRESHOLDS.slew_upper - THRESHOLDS.slew_lower);
+    let period = 10e-9;
+    let connect = |clock: &str, data: &str, output: &str| -> String {
+        let nodes: Vec<&str> = ports
+            .iter()
+            .map(|port| match port.to_ascii_uppercase().as_str() {
+                "CLK" => clock,
+                "D" => data,
+                "Q" => output,
+                "VPWR" | "VPB" => "vpwr",
+                "VGND" | "VNB" => "0",
+                other => panic!("{other} is no port of the flip-flop"),
+            })
+            .collect();
+        nodes.join(" ")
+    };
+
+    // Clock rises at 5, 15, 25 and 35 ns; D changes between, so Q changes at
+    // every rising edge.
+    let mut clock = vec![(0.0, 0.0)];
+    for cycle in 0..4 {
+        let rise = 5e-9 + cycle as f64 * period;
+        clock.extend([(rise, 0.0), (rise + ramp, vdd), (rise + period / 2.0, vdd), (rise + period / 2.0 + ramp, 0.0)]);
+    }
+    let mut data = vec![(0.0, 0.0), (1e-9, 0.0), (1e-9 + ramp, vdd)];
+    for (cycle, level) in [(1, 0.0), (2, vdd), (3, 0.0)] {
+        let at = 2e-9 + cycle as f64 * period;
+        let before = if level == 0.0 { vdd } else { 0.0 };
+        data.extend([(at, before), (at + ramp, level)]);
+    }
+    let pwl = |points: &[(f64, f64)]| points.iter().map(|(time, volts)| format!("{time:.4e} {volts:.4}")).collect::<Vec<_>>().join(" ");
+
+    let mut deck = common::header(&corner, &netlist, "flip-flop Q driving four D pins");
+    writeln!(deck, ".option {}", deck::TRANSIENT_OPTIONS).unwrap();
+    writeln!(deck, "vvpwr vpwr 0 {vdd}").unwrap();
+    writeln!(deck, "vclk clk 0 pwl({})", pwl(&clock)).unwrap();
+    writeln!(deck, "vd d 0 pwl({})", pwl(&data)).unwrap();
+    writeln!(deck, "xdriver {} {}", connect("clk", "d", "q"), common::FLOP).unwrap();
+    for load in 0..LOADS {
+        writeln!(deck, "xload{load} {} {}", connect("clk", "q", &format!("out{load}")), common::FLOP).unwrap();
+    }
+    deck.push_str(".control\nset num_threads=1\n");
+    writeln!(deck, "tran 2e-12 {:.4e}", 4.0 * period + 5e-9).unwrap();
+
+    // Q high at the falls of 10 and 30 ns, low at the fall of 20 ns
+    let mut names = Vec::new();
+    for (index, (fall, high)) in [(10e-9, true), (20e-9, false), (30e-9, true)].into_iter().enumerate() {
+        let name = format!("kick{index}");
+        let kind = if high { "min" } else { "max" };
+        writeln!(deck, "meas tran {name} {kind} v(q) from={fall:.4e} to={:.4e}", fall + 2e-9).unwrap();
+        names.push((name, high));
+    }
+    deck.push_str("echo characterise-done\nquit\n.endc\n.end\n");
+    let expected: Vec<&str> = names.iter().map(|(name, _)| name.as_str()).collect();
+    let (_, values) = common::simulate("flop_kick", &deck, &expected);
+
+    for (name, high) in &names {
+        let value = values[name.as_str()];
+        let away = if *high { vdd - value } else { value };
+        println!("{name}: Q at {value:.4} V, {:.1} % of the supply from its rail", 100.0 * away / vdd);
+        assert!(away <= KICK_BOUND * vdd, "{name}: Q moves {away:.3} V from its rail when the loads' masters open");
+    }
 }

@@ -6,7 +6,6 @@
 
 use std::path::{Path, PathBuf};
 
-use cells::catalog::{clock, input, output, Class, Entry, Flop, Generator, VGND, VNB, VPB, VPWR};
 use characterise::catalog::{self, CellSpec, LIBRARY};
 use characterise::corner::{self, Corner};
 use characterise::error::read_text;
@@ -121,39 +120,10 @@ fn corner_parameter(path: &Path, name: &str) -> f64 {
 
 pub const FLOP: &str = "asterpad__dff_1";
 
-// The flip-flop's entry as the catalogue will hold it. The characteriser never
-// draws a cell, so the generator is a stand-in.
-static FLOP_ENTRY: Entry = Entry {
-    name: FLOP,
-    function: "Q = D on the rising CLK edge",
-    ports: &[clock("CLK"), input("D"), output("Q", "IQ"), VGND, VNB, VPB, VPWR],
-    rows: 1,
-    supplies: &["VPWR"],
-    class: Class::Core,
-    generator: Generator::Fill { sites: 1 },
-    drive_ohms: 10e3,
-    flop: Some(Flop { state: "IQ", inverse: "IQN", clocked_on: "CLK", next_state: "D" }),
-};
-
-pub fn in_catalogue(cell: &str) -> bool {
-    cells::catalog::find(cell).is_ok()
-}
-
-// The catalogue's flip-flop once it holds one, else the entry above
 pub fn flop_spec() -> &'static CellSpec {
-    if in_catalogue(FLOP) {
-        return catalog::find(FLOP).expect("catalogue flip-flop");
-    }
-    Box::leak(Box::new(catalog::spec(&FLOP_ENTRY).expect("flip-flop spec")))
+    catalog::find(FLOP).expect("the catalogue's flip-flop")
 }
 
-// The extracted netlist once the catalogue holds the cell, and until then the
-// hand schematic, whose ports are the same
 pub fn flop_netlist() -> PathBuf {
-    if in_catalogue(FLOP) {
-        return built_netlist(FLOP);
-    }
-    let path = root().join("cells").join(FLOP).join(format!("{FLOP}.spice"));
-    assert!(path.is_file(), "{} is missing", path.display());
-    path
+    built_netlist(FLOP)
 }
