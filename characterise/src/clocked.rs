@@ -8,11 +8,11 @@ use std::path::Path;
 
 use crate::catalog::CellSpec;
 use crate::corner::Corner;
-use crate::deck::{edge_time, leakage_name, node, settling, Source, LEAD, LEAKAGE_OPTIONS, SETTLED};
+use crate::deck::{edge_time, leakage_name, node, settling, Source, Static, LEAD, LEAKAGE_OPTIONS, SETTLED};
 use crate::error::{fail, read_text, Error, Result};
 use crate::flop::{self, fast_ramp, pins, ClockToQ, Pins, GUARD};
 use crate::grid::{tidy, TableIndex, THRESHOLDS};
-use crate::logic::{self, State};
+use crate::logic;
 use crate::measure::{greatest, EdgeTables, PinCapacitance, LEAKAGE_FLOOR};
 use crate::netlist::{self, Netlist};
 use crate::ngspice::{self, DONE, POINT};
@@ -55,13 +55,6 @@ pub struct Transient {
     pub step: f64,
     pub clock: Vec<(f64, f64)>,
     pub data: Vec<(f64, f64)>,
-}
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct Static {
-    pub state: State,
-    pub label: String,
-    pub prefix: String,
 }
 
 #[derive(Debug, Clone, PartialEq)]

@@ -14,7 +14,7 @@ use crate::error::{fail, read_text, write_text, Error, Result};
 use crate::grid::{TableIndex, THRESHOLDS};
 use crate::logic;
 use crate::flop::FlopFigures;
-use crate::measure::{CellFigures, Table};
+use crate::measure::{CellFigures, EdgeTables, Table};
 
 // liberty-io 0.0.4 reads Liberty into its Group tree but writes none, so the
 // tree is written here and read back through liberty-io before it is saved.
@@ -222,20 +222,7 @@ fn cell_group(spec: &CellSpec, area: f64, figures: &CellFigures, table_index: &T
             set(&mut pin, "max_capacitance", float(table_index.largest_load() * 1e12));
         }
         for arc in arcs {
-            let mut timing = group("timing", vec![]);
-            set(&mut timing, "related_pin", quoted(&arc.input));
-            set(&mut timing, "timing_sense", quoted(arc.sense.liberty()));
-            set(&mut timing, "timing_type", quoted("combinational"));
-            let mut power_group = group("internal_power", vec![]);
-            set(&mut power_group, "related_pin", quoted(&arc.input));
-            for (edge, way) in [(1, "rise"), (0, "fall")] {
-                let tables = &arc.edges[edge];
-                timing.groups.push(table_group(&format!("cell_{way}"), DELAY_TEMPLATE, &tables.delay, 1e9, 5));
-                timing.groups.push(table_group(&format!("{way}_transition"), DELAY_TEMPLATE, &tables.slew, 1e9, 5));
-                power_group.groups.push(table_group(&format!("{way}_power"), ENERGY_TEMPLATE, &tables.energy, 1e12, 6));
-            }
-            pin.groups.push(timing);
-            pin.groups.push(power_group);
+            pin.groups.extend(arc_groups(&arc.input, arc.sense.liberty(), "combinational", &arc.edges));
         }
         cell.groups.push(pin);
     }
@@ -309,21 +296,26 @@ fn flop_pins(cell: &mut Group, spec: &CellSpec, figures: &CellFigures, flop: &Fl
     set(&mut pin, "function", quoted(storage.state));
     related(&mut pin);
     set(&mut pin, "max_capacitance", float(table_index.largest_load() * 1e12));
+    pin.groups.extend(arc_groups(&flop.pins.clock, "non_unate", "rising_edge", &flop.clock_to_q));
+    cell.groups.push(pin);
+}
+
+// An output's timing and internal power from one related pin; edges are fall,
+// then rise
+fn arc_groups(related: &str, sense: &str, kind: &str, edges: &[EdgeTables; 2]) -> [Group; 2] {
     let mut timing = group("timing", vec![]);
-    set(&mut timing, "related_pin", quoted(&flop.pins.clock));
-    set(&mut timing, "timing_sense", quoted("non_unate"));
-    set(&mut timing, "timing_type", quoted("rising_edge"));
+    set(&mut timing, "related_pin", quoted(related));
+    set(&mut timing, "timing_sense", quoted(sense));
+    set(&mut timing, "timing_type", quoted(kind));
     let mut power_group = group("internal_power", vec![]);
-    set(&mut power_group, "related_pin", quoted(&flop.pins.clock));
+    set(&mut power_group, "related_pin", quoted(related));
     for (edge, way) in [(1, "rise"), (0, "fall")] {
-        let tables = &flop.clock_to_q[edge];
+        let tables = &edges[edge];
         timing.groups.push(table_group(&format!("cell_{way}"), DELAY_TEMPLATE, &tables.delay, 1e9, 5));
         timing.groups.push(table_group(&format!("{way}_transition"), DELAY_TEMPLATE, &tables.slew, 1e9, 5));
         power_group.groups.push(table_group(&format!("{way}_power"), ENERGY_TEMPLATE, &tables.energy, 1e12, 6));
     }
-    pin.groups.push(timing);
-    pin.groups.push(power_group);
-    cell.groups.push(pin);
+    [timing, power_group]
 }
 
 fn round(value: f64, digits: i32) -> f64 {
