@@ -34,14 +34,14 @@ Two commands are used on a fresh machine.
 
 The committed views in lef/, lib/ and verilog/ must equal the rebuilt ones, which `signoff run` checks. After a change to a cell, `make views` copies the rebuilt views over them to be committed.
 
-CI (.ci/run) must end within 60 minutes on 2 cores. The measured times of a clean run on 2 cores, on the commit that added the flip-flop, are listed below beside the plan's.
+CI (.ci/run) must end within 60 minutes on 2 cores. The times of the clean run on 2 cores named in the closing note of the flip-flop step are listed below beside the plan's. An earlier clean run, before the flip-flop's D input was buffered, took 8 min 40 s in all, with 3 min 27 s of characterisation.
 
 | Step                                              | Planned  | Measured |
 |---------------------------------------------------|----------|----------|
-| Characterisation of every cell at tt and ss       | 10 min   | 3 min 27 s (26 ngspice starts, 1641 transients) |
-| of which the flip-flop's 12 decks                 | 5 min    | 5 min 42 s of worker time on 2 workers, about 2 min 51 s |
-| Routed block through OpenROAD-flow-scripts         | 2 min    | 27 s, and OpenSTA about 1 s a corner |
-| Whole CI run                                      | 60 min   | 8 min 40 s |
+| Characterisation of every cell at tt and ss       | 10 min   | 5 min 24 s (26 ngspice starts, 1646 transients) |
+| of which the flip-flop's 12 decks                 | 5 min    | 9 min 4 s of worker time on 2 workers, about 4 min 32 s (1246 transients) |
+| Routed block through OpenROAD-flow-scripts        | 2 min    | 38 s, and OpenSTA about 1 s a corner |
+| Whole CI run                                      | 60 min   | 12 min 14 s |
 
 The flip-flop's setup, hold and pulse width come from searches in ngspice's control language, one deck for each corner and constraint, with at most 8 steps each. Its clock-to-Q tables use the library's grid, and its constraint tables a grid of 3 CLK slews by 3 D slews.
 
