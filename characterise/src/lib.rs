@@ -12,6 +12,7 @@ pub mod error;
 pub mod flop;
 pub mod grid;
 pub mod interpolation;
+pub mod leakage;
 pub mod lef;
 pub mod liberty;
 pub mod logic;

@@ -13,6 +13,7 @@ use characterise::deck;
 use characterise::error::{fail, write_text, Error, Result};
 use characterise::flop::{self, ConstraintIndex};
 use characterise::grid::{tidy, TableIndex, THRESHOLDS};
+use characterise::leakage;
 use characterise::lef;
 use characterise::liberty;
 use characterise::measure::CellFigures;
@@ -23,7 +24,7 @@ use characterise::run::{self, Job};
 use characterise::verilog;
 
 const USAGE: &str = "\
-usage: asterpad-characterise [compare | path] [options]
+usage: asterpad-characterise [compare | path | leakage] [options]
 
 Characterises the library's cells at every corner of the limits file and
 writes one Liberty file for each corner and one Verilog model for each cell.
@@ -34,7 +35,10 @@ With compare, prints asterpad__inv_1 beside the kit's hvsbt_inv_x1, and
 asterpad__buf_2 beside hvsbt_inv_x1 driving hvsbt_inv_x2, at one corner,
 input slew and load. With path, simulates the routed block's reported path
 in ngspice at each corner and fails when either edge's delay differs from
-OpenSTA's by more than 10 %.
+OpenSTA's by more than 10 %. With leakage, writes every cell's off and
+sleep current at -40, 27 and 125 C at each corner of the bank's limits
+file, at gmin 1e-18 and at the default, from one deck a corner, and plots
+asterpad__inv_1's off current at tt against temperature.
 
 options:
   --limits FILE     corners, from [[corner]]      (signoff/asterpad.limits.toml)
@@ -48,6 +52,10 @@ options:
   --jobs N          ngspice runs at once          (the number of cores)
 compare only:
   --corner NAME     (tt)   --slew NS (0.2)   --load PF (0.012)
+leakage only:
+  --out DIR         tables and plot               (build/leakage)
+  --limits FILE                                   (signoff/asterpad_bank.limits.toml)
+  --work DIR                                      (build/leakage/work)
 path only:
   --report DIR      path_CORNER_rise.json, _fall  (build/block/timing)
   --spef FILE       routed parasitics             (RESULTS/6_final.spef)
@@ -62,6 +70,7 @@ enum Mode {
     Library,
     Compare,
     Path,
+    Leakage,
 }
 
 struct Options {
@@ -81,6 +90,7 @@ struct Options {
     report: PathBuf,
     spef: PathBuf,
     sdc: PathBuf,
+    out: PathBuf,
 }
 
 fn list(text: &str) -> Vec<String> {
@@ -105,12 +115,18 @@ fn options(arguments: &[String]) -> Result<Options> {
         report: PathBuf::from("build/block/timing"),
         spef: Path::new(BLOCK_RESULTS).join("6_final.spef"),
         sdc: Path::new(BLOCK_RESULTS).join("6_final.sdc"),
+        out: PathBuf::from("build/leakage"),
     };
     let (mode, mut at) = match arguments.first().map(String::as_str) {
         Some("compare") => (Mode::Compare, 1),
         Some("path") => (Mode::Path, 1),
+        Some("leakage") => (Mode::Leakage, 1),
         _ => (Mode::Library, 0),
     };
+    if matches!(mode, Mode::Leakage) {
+        found.limits = PathBuf::from("signoff/asterpad_bank.limits.toml");
+        found.work = PathBuf::from("build/leakage/work");
+    }
     found.mode = mode;
     while at < arguments.len() {
         let key = arguments[at].as_str();
@@ -134,6 +150,7 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--report" => found.report = value.into(),
             "--spef" => found.spef = value.into(),
             "--sdc" => found.sdc = value.into(),
+            "--out" => found.out = value.into(),
             _ => return fail(format!("unknown option {key}\n{USAGE}")),
         }
         at += 2;
@@ -352,6 +369,48 @@ fn path_run(options: &Options) -> Result<()> {
     routed::judge(&outcome?.rows())
 }
 
+// ------------------------------------------------------------------------------
+// Leakage report
+// ------------------------------------------------------------------------------
+
+const PLOT_CELL: &str = "asterpad__inv_1";
+const PLOT_CORNER: &str = "tt";
+
+fn leakage_run(options: &Options) -> Result<()> {
+    let started = Instant::now();
+    let cells = chosen_cells(&options.cells)?;
+    let models = deck::models(&pdk_root()?);
+    if !models.is_file() {
+        return fail(format!("{} is missing", models.display()));
+    }
+    let corners = corner::select(&corner::read_corners(&options.limits)?, &options.corners)?;
+    let setting = leakage::Setting {
+        cells: &cells,
+        corners: &corners,
+        netlists: &options.netlists,
+        models: &models,
+        work: &options.work,
+        jobs: options.jobs,
+    };
+    let outcome = leakage::run(&setting);
+    println!("ngspice starts: {}", ngspice::starts());
+    let report = outcome?;
+    for (corner, seconds) in &report.seconds {
+        println!("leakage deck at {corner}: {seconds:.1} s");
+    }
+    let text = leakage::table(&report.rows, &report.skipped);
+    print!("\n{text}");
+    write_text(&options.out.join("leakage.txt"), &text)?;
+    write_text(&options.out.join("leakage.csv"), &leakage::csv(&report.rows))?;
+    write_text(&options.out.join("states.csv"), &leakage::states_csv(&report.readings))?;
+    let series = leakage::off_series(&report.rows, PLOT_CELL, PLOT_CORNER)?;
+    let plot = options.out.join(format!("{PLOT_CELL}_{PLOT_CORNER}.svg"));
+    write_text(&plot, &leakage::svg(&format!("{PLOT_CELL} off current at {PLOT_CORNER}"), &series)?)?;
+    println!("\nwrote leakage.txt, leakage.csv, states.csv and {} in {}", plot.file_name().and_then(|name| name.to_str()).unwrap_or(""), options.out.display());
+    println!("ngspice starts: {} decks, total {:.1} s", report.starts, started.elapsed().as_secs_f64());
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     if arguments.iter().any(|argument| argument == "--help" || argument == "-h") {
@@ -362,6 +421,7 @@ fn main() -> ExitCode {
         Mode::Library => characterise(&options),
         Mode::Compare => compare_run(&options),
         Mode::Path => path_run(&options),
+        Mode::Leakage => leakage_run(&options),
     });
     match result {
         Ok(()) => ExitCode::SUCCESS,
