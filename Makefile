@@ -16,9 +16,9 @@ LOGS      := $(FLOW_WORK)/logs/asterpad/asterpad_block/base
 TT_LIB    := $(BUILD)/lib/asterpad__tt_025C_3v30.lib
 SS_LIB    := $(BUILD)/lib/asterpad__ss_100C_3v00.lib
 
-.PHONY: all cells extract characterise compare platform block timing picture test signoff check views clean
+.PHONY: all cells extract characterise compare leakage platform block timing picture test signoff check views clean
 
-all: characterise compare timing
+all: characterise compare leakage timing
 
 # ------------------------------------------------------------------------------
 # Layout, abstracts and extraction
@@ -35,7 +35,7 @@ extract: cells
 	signoff extract signoff/asterpad.toml $$names
 
 # ------------------------------------------------------------------------------
-# Liberty, Verilog and the kit comparison
+# Liberty, Verilog, the kit comparison and leakage
 # ------------------------------------------------------------------------------
 
 characterise: extract
@@ -43,6 +43,10 @@ characterise: extract
 
 compare: extract
 	$(RELEASE) -p characterise --bin asterpad-characterise -- compare
+
+# Off and sleep current of every cell, one ngspice deck a corner
+leakage: extract
+	$(RELEASE) -p characterise --bin asterpad-characterise -- leakage --jobs $(JOBS) --out $(BUILD)/leakage
 
 # ------------------------------------------------------------------------------
 # Routed block through OpenROAD-flow-scripts

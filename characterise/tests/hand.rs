@@ -4,7 +4,10 @@
 
 mod common;
 
+use characterise::catalog;
+use characterise::corner::{self, Corner};
 use characterise::error::read_text;
+use characterise::leakage;
 use characterise::liberty;
 use characterise::netlist::{self, Device, Elements};
 
@@ -46,8 +49,8 @@ fn wiring(elements: &Elements, net: &str, opposite: &str) -> f64 {
 
 fn ratio_within(name: &str, measured: f64, hand: f64, low: f64, high: f64) {
     let ratio = measured / hand;
-    eprintln!("{name}: Liberty {measured:.4e}, hand {hand:.4e}, ratio {ratio:.3}");
-    assert!(ratio > low && ratio < high, "{name}: Liberty {measured:.4e} against hand {hand:.4e} (ratio {ratio:.3}, allowed {low} to {high})");
+    eprintln!("{name}: cell {measured:.4e}, hand {hand:.4e}, ratio {ratio:.3}");
+    assert!(ratio > low && ratio < high, "{name}: cell {measured:.4e} against hand {hand:.4e} (ratio {ratio:.3}, allowed {low} to {high})");
 }
 
 // ------------------------------------------------------------------------------
@@ -111,23 +114,18 @@ fn inverter_delay_and_slew_match_the_devices_current() {
 // Leakage against the off devices alone
 // ------------------------------------------------------------------------------
 
-#[test]
-fn inverter_leakage_matches_its_off_devices() {
-    let corner = common::corner("tt");
-    let library = common::built_library(&corner);
-    let cell = liberty::child(&library, "cell", CELL).unwrap();
+// Off NMOS and off PMOS of the inverter alone at VDS = VPWR, each summed over
+// its devices at their own widths, in A
+fn off_devices(corner: &Corner, temp: f64) -> (f64, f64) {
     let (_, elements) = inverter();
     let vdd = corner.vdd;
-
-    // Off devices at full VDS
     let off_n: Vec<&Device> = elements.devices.iter().filter(|device| is_n(device) && gate_on(device, "A")).collect();
     let off_p: Vec<&Device> = elements.devices.iter().filter(|device| is_p(device) && gate_on(device, "A")).collect();
     assert!(!off_n.is_empty() && !off_p.is_empty(), "the netlist has no NMOS or no PMOS on A");
     let mut deck = format!(
-        "* off devices of the inverter alone\n.lib \"{}\" {}\n.temp {}\n.option seed=1 noinit gmin=1e-18 abstol=1e-16 itl1=1000\n",
+        "* off devices of the inverter alone\n.lib \"{}\" {}\n.temp {temp}\n.option seed=1 noinit gmin=1e-18 abstol=1e-16 itl1=1000\n",
         common::models().display(),
-        corner.process,
-        corner.temp
+        corner.process
     );
     deck += &format!("vhigh high 0 {vdd}\n");
     let mut names = Vec::new();
@@ -150,14 +148,52 @@ fn inverter_leakage_matches_its_off_devices() {
     }
     deck += "echo characterise-done\nquit\n.endc\n.end\n";
     let expected: Vec<&str> = names.iter().map(String::as_str).collect();
-    let (_, values) = common::simulate("hand_leakage", &deck, &expected);
+    let test = format!("hand_leakage_{}_{}", corner.name, temp.round() as i64);
+    let (_, values) = common::simulate(&test, &deck, &expected);
     let sum = |prefix: &str| values.iter().filter(|(name, _)| name.starts_with(prefix)).map(|(_, amperes)| amperes).sum::<f64>();
     let (n_off, p_off) = (sum("in"), sum("ip"));
     assert!(n_off > 0.0 && p_off > 0.0, "device bench currents {n_off:e} and {p_off:e} A");
+    (n_off, p_off)
+}
+
+#[test]
+fn inverter_leakage_matches_its_off_devices() {
+    let corner = common::corner("tt");
+    let library = common::built_library(&corner);
+    let cell = liberty::child(&library, "cell", CELL).unwrap();
+    let vdd = corner.vdd;
+    let (n_off, p_off) = off_devices(&corner, corner.temp);
 
     // Off device per input state
     ratio_within("leakage when !A", liberty::leakage_when(cell, "!A").unwrap() * 1e-9, vdd * n_off, 0.8, 1.25);
     ratio_within("leakage when A", liberty::leakage_when(cell, "A").unwrap() * 1e-9, vdd * p_off, 0.8, 1.25);
+}
+
+// The report's deck holds the cell at gmin 1e-18, so it should give the off
+// device's current plus the junctions at zero bias, which add nothing. The
+// window of 0.8 to 1.25 is the one of the Liberty comparison above, and it
+// catches a factor of 2 either way; the off NMOS and PMOS differ by more than
+// that window at both temperatures, so a swapped state fails too.
+#[test]
+fn leakage_report_matches_the_off_devices() {
+    let corners = corner::read_corners(&common::root().join("signoff/asterpad_bank.limits.toml")).unwrap();
+    let corners = corner::select(&corners, &["tt".to_string()]).unwrap();
+    let spec = catalog::find(CELL).unwrap();
+    let work = common::folder("hand_leakage_report");
+    let netlists = common::root().join("build/extracted");
+    let models = common::models();
+    let setting = leakage::Setting { cells: &[spec], corners: &corners, netlists: &netlists, models: &models, work: &work, jobs: 1 };
+    let report = leakage::run(&setting).expect("leakage report of the inverter");
+    assert_eq!(report.starts, 1);
+    for temp in [27.0, 125.0] {
+        let (n_off, p_off) = off_devices(&corners[0], temp);
+        assert!(n_off / p_off > 1.25 * 1.25 || p_off / n_off > 1.25 * 1.25, "off NMOS {n_off:e} A and PMOS {p_off:e} A at {temp} C are too close to tell a swap");
+        for (high, bench) in [(false, n_off), (true, p_off)] {
+            let reading = report.readings.iter().find(|reading| reading.temp == temp && reading.state["A"] == high).expect("a reading");
+            let name = format!("off current when {}A at {temp} C", if high { "" } else { "!" });
+            ratio_within(&name, reading.current[0], bench, 0.8, 1.25);
+        }
+    }
 }
 
 // ------------------------------------------------------------------------------
