@@ -311,7 +311,7 @@ pub fn read(plan: &Plan, values: &BTreeMap<String, f64>) -> Result<Vec<Reading>>
         for (step, state) in member.states.iter().enumerate() {
             for (temp_index, temp) in TEMPERATURES.iter().enumerate() {
                 let mut current = [0.0; 2];
-                for gmin_index in 0..GMINS.len() {
+                for (gmin_index, slot) in current.iter_mut().enumerate() {
                     let label = point_label(member, &plan.corner, step, temp_index, gmin_index);
                     for (output, high) in member.expected_levels(state)? {
                         let level = value(values, &level_name(step, temp_index, gmin_index, &member.tag, &output), &label)?;
@@ -327,7 +327,7 @@ pub fn read(plan: &Plan, values: &BTreeMap<String, f64>) -> Result<Vec<Reading>>
                     if !(amperes >= -RESOLUTION && amperes.is_finite()) {
                         return fail(format!("{label}: the supplies give {amperes:.4e} A, below zero by more than the resolution of {RESOLUTION:e} A"));
                     }
-                    current[gmin_index] = amperes;
+                    *slot = amperes;
                 }
                 readings.push(Reading {
                     cell: member.spec.name,
@@ -483,7 +483,7 @@ pub fn table(rows: &[Row], skipped: &[&str]) -> String {
     writeln!(text).unwrap();
     writeln!(
         text,
-        "{:<18} {:<6} {:>5} {:>6}  {:>11} {:<10} {:>11} {:>8}  {:>11} {:>11} {:>8}",
+        "{:<18} {:<6} {:>5} {:>6}  {:>11} {:<10} {:>11} {:>9}  {:>11} {:>11} {:>9}",
         "cell", "corner", "vdd", "temp", "off", "state", "default", "ratio", "sleep", "default", "ratio"
     )
     .unwrap();
@@ -495,7 +495,7 @@ pub fn table(rows: &[Row], skipped: &[&str]) -> String {
     for row in rows {
         writeln!(
             text,
-            "{:<18} {:<6} {:>5.2} {:>6}  {:>11} {:<10} {:>11} {:>8}  {:>11} {:>11} {:>8}",
+            "{:<18} {:<6} {:>5.2} {:>6}  {:>11} {:<10} {:>11} {:>9}  {:>11} {:>11} {:>9}",
             row.cell,
             row.corner,
             row.vdd,
@@ -563,7 +563,10 @@ pub fn netlist_path(folder: &Path, cell: &str) -> PathBuf {
     folder.join(format!("{cell}.spice"))
 }
 
-fn run_corner(corner: &Corner, setting: &Setting, starts: &AtomicUsize) -> Result<(Vec<Reading>, f64)> {
+// Readings of a corner and its run's seconds
+type CornerResult = Result<(Vec<Reading>, f64)>;
+
+fn run_corner(corner: &Corner, setting: &Setting, starts: &AtomicUsize) -> CornerResult {
     let place = format!("leakage at {}", corner.name);
     let inner = || -> Result<(Vec<Reading>, f64)> {
         let mut members = Vec::new();
@@ -599,7 +602,7 @@ pub fn run(setting: &Setting) -> Result<Report> {
     }
     let starts = AtomicUsize::new(0);
     let next = AtomicUsize::new(0);
-    let results: Mutex<Vec<Option<Result<(Vec<Reading>, f64)>>>> = Mutex::new(vec![None; setting.corners.len()]);
+    let results: Mutex<Vec<Option<CornerResult>>> = Mutex::new(vec![None; setting.corners.len()]);
     std::thread::scope(|scope| {
         for _ in 0..setting.jobs.clamp(1, setting.corners.len()) {
             scope.spawn(|| loop {
