@@ -16,7 +16,7 @@ LOGS      := $(FLOW_WORK)/logs/asterpad/asterpad_block/base
 TT_LIB    := $(BUILD)/lib/asterpad__tt_025C_3v30.lib
 SS_LIB    := $(BUILD)/lib/asterpad__ss_100C_3v00.lib
 
-.PHONY: all cells extract characterise compare platform block timing picture test signoff check views clean
+.PHONY: all cells extract characterise compare platform block timing picture test deck-check signoff check views clean
 
 all: characterise compare timing
 
@@ -87,6 +87,10 @@ picture: block
 test: all
 	$(CARGO) test --release --workspace -- --test-threads=$(JOBS)
 
+# gmin of every bench, and the reference bench once in plain ngspice
+deck-check:
+	$(RELEASE) -p study --bin asterpad-deck-check -- --reference benches/reference.sp --run-dir $(BUILD)/deck-check benches/*.sp
+
 # Both configurations run whole, and the target fails when either fails
 signoff: all
 	status=0; \
@@ -94,7 +98,7 @@ signoff: all
 	signoff run signoff/asterpad_bank.toml || status=1; \
 	exit $$status
 
-check: test signoff
+check: test deck-check signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

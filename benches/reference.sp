@@ -1,5 +1,8 @@
+* ------------------------------------------------------------------------------
 * reference.sp   off current and swing of nfet_01v8 W 2 L 0.15
-* Device figures of Subthreshold and leakage (lesson E2.6), section Try it.
+* ------------------------------------------------------------------------------
+
+* Reference device of Subthreshold and leakage (lesson E2.6), section Try it
 
 * signoff drops this line and supplies its own models
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -21,12 +24,16 @@ Xfill 0 0 0 0 asterpad__fill_1
 .control
 set num_threads=1
 
-* Off current at the run's own temperature
-op
-let ioff_pa = -i(VDS) * 1e12
-print ioff_pa
+* Temperature of the run, read before the sweeps change it. signoff sets it
+* with .temp, and plain ngspice runs at 27 C.
+if $?temp
+    set run_temp = $temp
+else
+    set run_temp = 27
+end
 
-* Off current and swing at each temperature
+* Off current and swing at each temperature. The -40 C sweep is the first
+* analysis, so a gmin line that comes after it shows in the -40 C figure.
 option temp=-40
 dc VGS 0 1 0.002
 let id = -i(VDS)
@@ -60,6 +67,13 @@ alter VDS dc=0.1
 op
 let ioff_vds01_pa = -i(VDS) * 1e12
 print ioff_vds01_pa
+
+* Off current at the run's own temperature
+option temp=$run_temp
+alter VDS dc=1.8
+op
+let ioff_pa = -i(VDS) * 1e12
+print ioff_pa
 .endc
 
 .end
