@@ -626,3 +626,49 @@ judged by signoff's arcs check, which runs the cell at them and 30 % short.
 These cases were run on the cell of 22 devices, before the fix of F1, and not
 again on the cell of 24; signoff's checks and the tests named above were run
 on the cell of 24.
+
+6 Review of the gmin change
+===========================
+
+The plan moved gmin of 1e-18 S into the sign-off options, so that signoff's
+leakage comparison of the Liberty files can pass, and moved the detection of a
+lost gmin line from the reference row to the project's deck check. One
+reviewer, given the requirements and the changed plan, simulated the cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The reference bench with `op` followed by `option gmin=1e-18` in its
+       .control block has an active gmin line, so a reading check passes it.
+       In plain ngspice it gives 1.813 pA at -40 C, and behind signoff's
+       header 12.84 fA, so row reference_ioff_cold passes.
+     - high
+     - The deck check requires the line to take effect before the first
+       analysis, and runs the reference bench once in plain ngspice, failing
+       above 0.1 pA at -40 C. The bench's -40 C sweep is its first analysis.
+     - The case gmin_after_analysis in tests/cases/study/, flagged by the
+       test every_case_as_ngspice_applies_it (study/tests/cases.rs), and the
+       plain run of `make deck-check` in CI.
+   * - G2
+     - A deck's own later `.option` overrides the header, so a deck set to
+       1e-15 runs at 1e-15 inside signoff: 14.63 against 12.84 fA for the
+       reference device at -40 C.
+     - medium
+     - The deck check requires gmin of 1e-18 S or less.
+     - The cases gmin_1.1e-18 and gmin_1e-15 (flagged) and gmin_1e-18
+       (passes) of the same test.
+   * - G3
+     - The comment of the locked reference row said any gmin above 1e-17 S
+       would add more than the device's 12.8 fA. gmin matches 12.8 fA only
+       from 7.1e-15 S.
+     - low
+     - The comment says only that the default gmin would add 1.8 pA.
+     - The locked limits file, which `signoff lock` compares.

@@ -663,6 +663,20 @@ pub fn off_series(rows: &[Row], cell: &str, corner: &str) -> Result<Vec<Series>>
     ])
 }
 
+// The reference bench's off current at each temperature, in pA as it prints
+pub const REFERENCE_FIGURES: [(f64, &str); 3] = [(-40.0, "ioff_m40_pa"), (27.0, "ioff_27_pa"), (125.0, "ioff_125_pa")];
+
+// The reference device from a plain ngspice log of its bench; every
+// temperature must be printed once
+pub fn reference_series(log: &str, name: &str) -> Result<Series> {
+    let mut points = Vec::new();
+    for (temp, figure) in REFERENCE_FIGURES {
+        let picoamps = study::plain::figure(log, figure).map_err(|error| Error::new(format!("reference bench: {error}")))?;
+        points.push((temp, picoamps * 1e-12));
+    }
+    Ok(Series { name: name.to_string(), points })
+}
+
 fn escape(text: &str) -> String {
     text.replace('&', "&amp;").replace('<', "&lt;").replace('>', "&gt;").replace('"', "&quot;")
 }
@@ -1004,6 +1018,11 @@ mod tests {
             assert!(svg("off current", &[series(&[(-40.0, 1e-14), (27.0, bad), (125.0, 1e-10)])]).is_err(), "{bad}");
         }
         assert!(svg("off current", &[]).is_err());
+        let log = "ioff_m40_pa = 1.28e-02\nioff_27_pa = 1.02e+00\nioff_125_pa = 1.527e+02\n";
+        let reference = reference_series(log, "reference").unwrap();
+        assert_eq!(reference.points, vec![(-40.0, 1.28e-14), (27.0, 1.02e-12), (125.0, 1.527e-10)]);
+        assert!(reference_series(&log.replace("ioff_27_pa = 1.02e+00\n", ""), "reference").is_err());
+        assert!(reference_series(&log.replace("1.02e+00", "garbled"), "reference").is_err());
         assert!(svg("off current", &[series(&[(27.0, 1e-12)])]).is_err());
         assert!(svg("off current", &[series(&[(27.0, 1e-12), (27.0, 2e-12)])]).is_err());
     }

@@ -54,6 +54,7 @@ compare only:
   --corner NAME     (tt)   --slew NS (0.2)   --load PF (0.012)
 leakage only:
   --out DIR         tables and plot               (build/leakage)
+  --reference FILE  bench of the plot's reference device (benches/reference.sp)
   --limits FILE                                   (signoff/asterpad_bank.limits.toml)
   --work DIR                                      (build/leakage/work)
 path only:
@@ -91,6 +92,7 @@ struct Options {
     spef: PathBuf,
     sdc: PathBuf,
     out: PathBuf,
+    reference: PathBuf,
 }
 
 fn list(text: &str) -> Vec<String> {
@@ -116,6 +118,7 @@ fn options(arguments: &[String]) -> Result<Options> {
         spef: Path::new(BLOCK_RESULTS).join("6_final.spef"),
         sdc: Path::new(BLOCK_RESULTS).join("6_final.sdc"),
         out: PathBuf::from("build/leakage"),
+        reference: PathBuf::from("benches/reference.sp"),
     };
     let (mode, mut at) = match arguments.first().map(String::as_str) {
         Some("compare") => (Mode::Compare, 1),
@@ -151,6 +154,7 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--spef" => found.spef = value.into(),
             "--sdc" => found.sdc = value.into(),
             "--out" => found.out = value.into(),
+            "--reference" => found.reference = value.into(),
             _ => return fail(format!("unknown option {key}\n{USAGE}")),
         }
         at += 2;
@@ -403,9 +407,14 @@ fn leakage_run(options: &Options) -> Result<()> {
     write_text(&options.out.join("leakage.txt"), &text)?;
     write_text(&options.out.join("leakage.csv"), &leakage::csv(&report.rows))?;
     write_text(&options.out.join("states.csv"), &leakage::states_csv(&report.readings))?;
-    let series = leakage::off_series(&report.rows, PLOT_CELL, PLOT_CORNER)?;
+    // The reference device, from its bench in plain ngspice
+    let log = study::plain::run("ngspice", &options.reference, &options.work.join("reference"))
+        .map_err(|error| Error::new(format!("{}: {error}", options.reference.display())))?;
+    let mut series = vec![leakage::reference_series(&log, "nfet_01v8 2/0.15, VDS 1.8 V, gmin 1e-18")?];
+    series.extend(leakage::off_series(&report.rows, PLOT_CELL, PLOT_CORNER)?);
     let plot = options.out.join(format!("{PLOT_CELL}_{PLOT_CORNER}.svg"));
-    write_text(&plot, &leakage::svg(&format!("{PLOT_CELL} off current at {PLOT_CORNER}"), &series)?)?;
+    write_text(&plot, &leakage::svg(&format!("Off current: {PLOT_CELL} at {PLOT_CORNER} and the reference device"), &series)?)?;
+    println!("reference bench {}: 1 more ngspice start", options.reference.display());
     println!("\nwrote leakage.txt, leakage.csv, states.csv and {} in {}", plot.file_name().and_then(|name| name.to_str()).unwrap_or(""), options.out.display());
     println!("ngspice starts: {} decks, total {:.1} s", report.starts, started.elapsed().as_secs_f64());
     Ok(())

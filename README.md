@@ -19,7 +19,7 @@ The cells built so far are listed below. They come from one catalogue in the cel
 | asterpad__tap_1  | ntap to VPWR, ptap to VGND  | none                                       | 0.48 um, 1 site  |
 | asterpad__fill_N | rails and wells only        | none                                       | N sites, N = 1, 2, 4, 8 |
 
-The row's nwell edge lies 1.765 um above its lower edge, so that the PMOS band holds a 1.5 um finger and the NMOS band 0.88 um. PSDM starts 0.125 um below the PMOS band, which keeps every poly contact between the bands 0.11 um or more from it (licon.9). Neither kit deck checks licon.9, so the template asserts it for the gate-contact track and every generated cell's poly contacts are measured against its drawn PSDM. The tie's two gate contacts are stacked between the bands, which leaves room for an NMOS of 0.42 um only. The flip-flop's transmission gates stack their NMOS and PMOS gate contacts in the same way, so their NMOS is at most 0.455 um, and its clock nets run on two met1 tracks each, one below the stacked contacts and one above. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. The routed block in block/ places and routes every row cell through OpenROAD-flow-scripts with a platform of the project's own, and doc/routed_block.rst gives its area, timing and sign-off result. doc/kit_comparison.rst sets the inverter and the buffer beside the kit's own, and doc/design_review.rst lists the failing cases found in the architecture and its revisions.
+The row's nwell edge lies 1.765 um above its lower edge, so that the PMOS band holds a 1.5 um finger and the NMOS band 0.88 um. PSDM starts 0.125 um below the PMOS band, which keeps every poly contact between the bands 0.11 um or more from it (licon.9). Neither kit deck checks licon.9, so the template asserts it for the gate-contact track and every generated cell's poly contacts are measured against its drawn PSDM. The tie's two gate contacts are stacked between the bands, which leaves room for an NMOS of 0.42 um only. The flip-flop's transmission gates stack their NMOS and PMOS gate contacts in the same way, so their NMOS is at most 0.455 um, and its clock nets run on two met1 tracks each, one below the stacked contacts and one above. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. The routed block in block/ places and routes every row cell through OpenROAD-flow-scripts with a platform of the project's own, and doc/routed_block.rst gives its area, timing and sign-off result. doc/leakage.rst gives the reference device and every cell's off and sleep current at -40, 27 and 125 C at tt, ss and ff. doc/kit_comparison.rst sets the inverter and the buffer beside the kit's own, and doc/design_review.rst lists the failing cases found in the architecture and its revisions.
 
 ## 2 Set-up
 
@@ -29,8 +29,8 @@ Two commands are used on a fresh machine.
 
 | Command      | What it does                                                                 |
 |--------------|------------------------------------------------------------------------------|
-| `make`       | builds every view into build/: GDS, .mag, LEF, extracted netlists, Liberty, Verilog, the kit comparison, and the routed block with its OpenSTA timing at tt and ss |
-| `make check` | runs the Rust tests (among them the ngspice second estimate of the block's worst path) and both sign-off configurations, then prints signoff/pending |
+| `make`       | builds every view into build/: GDS, .mag, LEF, extracted netlists, Liberty, Verilog, the kit comparison, the leakage report, and the routed block with its OpenSTA timing at tt and ss |
+| `make check` | runs the Rust tests (among them the ngspice second estimate of the block's worst path), the leakage deck check and both sign-off configurations, then prints signoff/pending |
 
 The committed views in lef/, lib/ and verilog/ must equal the rebuilt ones, which `signoff run` checks. After a change to a cell, `make views` copies the rebuilt views over them to be committed.
 
@@ -67,10 +67,13 @@ The repository is laid out as follows.
 |-----------------|-------------------------------------------------------------------|
 | geometry/       | layers, shapes and cells, with GDS, LEF and Magic .mag writers     |
 | cells/          | the cell catalogue, the row template and the cell generators; cells/NAME/NAME.spice holds each hand-written schematic |
-| characterise/   | ngspice decks and measurements, Liberty and Verilog writers         |
+| characterise/   | ngspice decks and measurements, Liberty and Verilog writers, the routed path's second estimate and the per-cell leakage report |
+| study/          | the leakage deck check (asterpad-deck-check)                       |
+| benches/        | sign-off benches: the reference device of the leakage study        |
 | lef/, lib/, verilog/ | committed views                                             |
 | block/          | the routed block: its netlist generator, constraints, OpenROAD-flow-scripts configuration, hand-written platform files (block/platform/) and OpenSTA script |
 | signoff/        | sign-off configurations, the locked limits and the pending list    |
 | doc/            | design review and reports                                         |
-| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review, platform LEF and Liberty pieces, a hand-written SPEF and path reports |
+| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review, platform LEF and Liberty pieces, a hand-written SPEF and path reports, copies of the reference bench for the deck check |
+| tests/faults/   | deliberate test bugs that signoff's fault run plants: the reference bench without its gmin line |
 | tests/fixtures/ | files made by other tools: the routed block's SDC and OpenSTA path reports |
