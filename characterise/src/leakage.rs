@@ -1020,7 +1020,10 @@ mod tests {
         assert!(svg("off current", &[]).is_err());
         let log = "ioff_m40_pa = 1.28e-02\nioff_27_pa = 1.02e+00\nioff_125_pa = 1.527e+02\n";
         let reference = reference_series(log, "reference").unwrap();
-        assert_eq!(reference.points, vec![(-40.0, 1.28e-14), (27.0, 1.02e-12), (125.0, 1.527e-10)]);
+        for ((temp, current), (want_temp, want_current)) in reference.points.iter().zip([(-40.0, 1.28e-14), (27.0, 1.02e-12), (125.0, 1.527e-10)]) {
+            assert!(*temp == want_temp && (current / want_current - 1.0).abs() < 1e-12, "{temp} C: {current:e} A");
+        }
+        assert_eq!(reference.points.len(), 3);
         assert!(reference_series(&log.replace("ioff_27_pa = 1.02e+00\n", ""), "reference").is_err());
         assert!(reference_series(&log.replace("1.02e+00", "garbled"), "reference").is_err());
         assert!(svg("off current", &[series(&[(27.0, 1e-12)])]).is_err());

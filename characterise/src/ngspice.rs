@@ -53,31 +53,9 @@ const UNITS: [&str; 9] = ["", "s", "v", "a", "w", "j", "f", "ohm", "hz"];
 // factor, or a value that is not finite, is refused.
 pub fn number(text: &str) -> Result<f64> {
     let lower = text.trim().to_ascii_lowercase();
-    let bytes = lower.as_bytes();
-    let mut end = 0;
-    if end < bytes.len() && (bytes[end] == b'+' || bytes[end] == b'-') {
-        end += 1;
-    }
-    let digits_start = end;
-    while end < bytes.len() && (bytes[end].is_ascii_digit() || bytes[end] == b'.') {
-        end += 1;
-    }
-    if end == digits_start || !lower[digits_start..end].chars().any(|c| c.is_ascii_digit()) {
+    let Some(end) = study::number::mantissa_length(&lower) else {
         return fail(format!("{text:?} is not a number"));
-    }
-    if end < bytes.len() && bytes[end] == b'e' {
-        let mut exponent = end + 1;
-        if exponent < bytes.len() && (bytes[exponent] == b'+' || bytes[exponent] == b'-') {
-            exponent += 1;
-        }
-        let exponent_digits = exponent;
-        while exponent < bytes.len() && bytes[exponent].is_ascii_digit() {
-            exponent += 1;
-        }
-        if exponent > exponent_digits {
-            end = exponent;
-        }
-    }
+    };
     let mantissa: f64 = lower[..end].parse().map_err(|_| Error::new(format!("{text:?} is not a number")))?;
     let rest = &lower[end..];
     let (scale, unit) = if let Some(unit) = rest.strip_prefix("meg") {

@@ -34,7 +34,8 @@ pub fn parse(text: &str) -> Option<f64> {
     None
 }
 
-fn mantissa_length(text: &str) -> Option<usize> {
+// Length of the leading number, with an exponent only where digits follow it
+pub fn mantissa_length(text: &str) -> Option<usize> {
     let bytes = text.as_bytes();
     let mut at = 0;
     if at < bytes.len() && (bytes[at] == b'+' || bytes[at] == b'-') {
@@ -48,8 +49,7 @@ fn mantissa_length(text: &str) -> Option<usize> {
         return None;
     }
 
-    // Exponent only when digits follow it
-    if at < bytes.len() && bytes[at] == b'e' {
+    if at < bytes.len() && (bytes[at] == b'e' || bytes[at] == b'E') {
         let mut exponent = at + 1;
         if exponent < bytes.len() && (bytes[exponent] == b'+' || bytes[exponent] == b'-') {
             exponent += 1;
