@@ -131,6 +131,19 @@ pub fn is_error(line: &str) -> bool {
     lower.starts_with("error") || lower.contains("error:") || ERRORS.iter().any(|text| lower.contains(text))
 }
 
+// A point label or the deck's end mark
+pub enum Marker {
+    Point(String),
+    Done,
+}
+
+pub fn marker(trimmed: &str) -> Option<Marker> {
+    if let Some(rest) = trimmed.strip_prefix(POINT).filter(|rest| rest.starts_with(' ')) {
+        return Some(Marker::Point(rest.trim().to_string()));
+    }
+    (trimmed == DONE).then_some(Marker::Done)
+}
+
 // Every named measure and print must appear exactly once. The expected pairs
 // give each name's point for the message.
 pub fn read_values(text: &str, expected: &[(String, String)]) -> Result<BTreeMap<String, f64>> {
@@ -140,13 +153,16 @@ pub fn read_values(text: &str, expected: &[(String, String)]) -> Result<BTreeMap
     let mut done = false;
     for line in text.lines() {
         let trimmed = line.trim();
-        if let Some(rest) = trimmed.strip_prefix(POINT).filter(|rest| rest.starts_with(' ')) {
-            point = rest.trim().to_string();
-            continue;
-        }
-        if trimmed == DONE {
-            done = true;
-            continue;
+        match marker(trimmed) {
+            Some(Marker::Point(label)) => {
+                point = label;
+                continue;
+            }
+            Some(Marker::Done) => {
+                done = true;
+                continue;
+            }
+            None => {}
         }
         if let Some(name) = failed_measure(line) {
             let place = points.get(name.as_str()).copied().unwrap_or(point.as_str());

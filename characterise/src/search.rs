@@ -5,7 +5,7 @@
 use std::fmt::Write;
 
 use crate::error::{fail, Error, Result};
-use crate::ngspice::{number, DONE, POINT};
+use crate::ngspice::{marker, number, Marker, POINT};
 
 // A step passes when Q reaches its new level and its delay is within this
 // share of the reference delay.
@@ -387,13 +387,16 @@ pub fn read(text: &str, ids: &[String]) -> Result<Records> {
     let names = [X, DELAY, LEVEL, BEFORE];
     for line in text.lines() {
         let trimmed = line.trim();
-        if let Some(rest) = trimmed.strip_prefix(POINT).filter(|rest| rest.starts_with(' ')) {
-            point = rest.trim().to_string();
-            continue;
-        }
-        if trimmed == DONE {
-            done = true;
-            continue;
+        match marker(trimmed) {
+            Some(Marker::Point(label)) => {
+                point = label;
+                continue;
+            }
+            Some(Marker::Done) => {
+                done = true;
+                continue;
+            }
+            None => {}
         }
         if failed_step_measure(line) {
             continue;
@@ -496,6 +499,7 @@ pub fn replay(plan: &Plan, records: &[Record]) -> Result<Found> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::ngspice::DONE;
 
     const REFERENCE: f64 = 600e-12;
 

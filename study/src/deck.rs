@@ -241,12 +241,12 @@ pub fn strip_comment(text: &str, line: usize, commented: &mut Vec<usize>) -> Str
     let mut cut = bytes.len();
     for (at, &byte) in bytes.iter().enumerate() {
         let next = bytes.get(at + 1).copied();
-        let before_blank = next.map_or(true, |c| c.is_ascii_whitespace());
+        let before_blank = next.is_none_or(|c| c.is_ascii_whitespace());
         let after_blank = at == 0 || bytes[at - 1].is_ascii_whitespace();
         let starts = match byte {
             b';' => true,
             b'/' => next == Some(b'/'),
-            b'$' => before_blank || (after_blank && !next.map_or(false, |c| c.is_ascii_alphanumeric() || c == b'_' || c == b'{')),
+            b'$' => before_blank || (after_blank && !next.is_some_and(|c| c.is_ascii_alphanumeric() || c == b'_' || c == b'{')),
             _ => false,
         };
         if starts {
