@@ -18,8 +18,9 @@ use crate::search::{self, Affine, DELAY, LEVEL, BEFORE, X};
 // Each starting point lies this many reference delays, beyond half of both
 // ramps, from the clock edge. The clock inverters and the master's input gate
 // take less than that share of the clock-to-Q delay, so D has settled, or is
-// shut out, in time. On the hand schematic at ss the constraints lay within
-// 130 ps of the clock edge against 636 ps here.
+// shut out, in time. On the extracted cell at ss, with a 30 ps clock and a
+// 200 ps D edge, the largest constraint lay 230 ps from the clock edge, and
+// half the clock-to-Q delay is about 440 ps there.
 pub const START_SPAN: f64 = 0.5;
 
 // Share of the swing within which Q counts as captured
