@@ -15,6 +15,7 @@ MACRO asterpad__buf_2
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 1.050000 ;
         PORT
             LAYER li1 ;
                 RECT 0.635 1.495 0.805 1.835 ;
@@ -55,6 +56,7 @@ MACRO asterpad__buf_2
     PIN X
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.588000 ;
         PORT
             LAYER li1 ;
                 RECT 1.595 0.680 1.925 3.520 ;

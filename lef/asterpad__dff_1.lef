@@ -15,6 +15,7 @@ MACRO asterpad__dff_1
     PIN CLK
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 1.050000 ;
         PORT
             LAYER li1 ;
                 RECT 0.635 1.495 0.805 1.835 ;
@@ -23,6 +24,7 @@ MACRO asterpad__dff_1
     PIN D
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 1.050000 ;
         PORT
             LAYER li1 ;
                 RECT 9.275 1.495 9.445 1.835 ;
@@ -31,6 +33,7 @@ MACRO asterpad__dff_1
     PIN Q
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.556500 ;
         PORT
             LAYER li1 ;
                 RECT 10.465 0.680 10.885 3.520 ;

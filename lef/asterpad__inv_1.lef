@@ -15,6 +15,7 @@ MACRO asterpad__inv_1
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 1.050000 ;
         PORT
             LAYER li1 ;
                 RECT 0.635 1.495 0.805 1.835 ;
@@ -55,6 +56,7 @@ MACRO asterpad__inv_1
     PIN Y
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.556500 ;
         PORT
             LAYER li1 ;
                 RECT 0.975 0.680 1.285 3.520 ;

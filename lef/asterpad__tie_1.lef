@@ -15,6 +15,8 @@ MACRO asterpad__tie_1
     PIN HI
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.210000 ;
+        ANTENNADIFFAREA 0.198750 ;
         PORT
             LAYER li1 ;
                 RECT 0.155 1.075 0.415 2.805 ;
@@ -24,6 +26,8 @@ MACRO asterpad__tie_1
     PIN LO
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.375000 ;
+        ANTENNADIFFAREA 0.111300 ;
         PORT
             LAYER li1 ;
                 RECT 1.025 0.590 1.285 1.905 ;

@@ -6,9 +6,11 @@ use std::path::Path;
 
 use lef21::{
     LefDbuPerMicron, LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass,
-    LefPin, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass, LefSymmetry, LefUnits,
+    LefPin, LefPinAntennaAttr, LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSite, LefSiteClass,
+    LefSymmetry, LefUnits,
 };
 
+use crate::antenna::{self, PinAntenna};
 use crate::cell::{Cell, Direction, PinUse, Shape};
 use crate::error::GeometryError;
 use crate::layer::{self, Layer};
@@ -29,6 +31,9 @@ pub struct PinSummary {
     pub direction: Option<String>,
     pub usage: Option<String>,
     pub shapes: Vec<(Layer, Rect)>,
+    // ANTENNAGATEAREA and ANTENNADIFFAREA, nm2
+    pub gate_area: Option<i64>,
+    pub diffusion_area: Option<i64>,
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -60,6 +65,19 @@ fn nanometres(value: &LefDecimal) -> Result<i64, String> {
         return Err(format!("{value} um is not a whole number of nanometres"));
     }
     i64::try_from(scaled).map_err(|_| format!("{value} um is out of range"))
+}
+
+// Areas in um2 to six places, as the kit's LEF, which is exact from nm2
+fn square_microns(square_nanometres: i64) -> LefDecimal {
+    LefDecimal::new(square_nanometres, 6)
+}
+
+fn square_nanometres(value: &LefDecimal) -> Result<i64, String> {
+    let scaled = value * LefDecimal::from(1_000_000);
+    if !scaled.fract().is_zero() || scaled <= LefDecimal::ZERO {
+        return Err(format!("{value} um2 is not a whole, positive number of nm2"));
+    }
+    i64::try_from(scaled).map_err(|_| format!("{value} um2 is out of range"))
 }
 
 fn header() -> LefLibrary {
@@ -113,6 +131,9 @@ fn save(path: &Path, library: &LefLibrary) -> Result<(), GeometryError> {
 // ------------------------------------------------------------------------------
 // Names of the kit's technology LEF
 // ------------------------------------------------------------------------------
+
+const GATE_AREA: &str      = "ANTENNAGATEAREA";
+const DIFFUSION_AREA: &str = "ANTENNADIFFAREA";
 
 // Pin layers by routing name
 fn lef_layer(layer: Layer) -> Option<&'static str> {
@@ -209,6 +230,15 @@ fn layer_geometries(shapes: &[Shape]) -> Result<Vec<LefLayerGeometries>, String>
     Ok(groups)
 }
 
+// Only areas that the pin has are written, as in the kit's libraries.
+fn antenna_attributes(areas: &PinAntenna) -> Vec<LefPinAntennaAttr> {
+    [(GATE_AREA, areas.gate_area), (DIFFUSION_AREA, areas.diffusion_area)]
+        .into_iter()
+        .filter(|(_, area)| *area > 0)
+        .map(|(key, area)| LefPinAntennaAttr { key: key.to_string(), val: square_microns(area), layer: None })
+        .collect()
+}
+
 fn lef_macro(cell: &Cell) -> Result<LefMacro, String> {
     let view = cell.abstract_view.as_ref().ok_or("the cell has no abstract")?;
     if cell.boundary.left != 0 || cell.boundary.bottom != 0 || cell.boundary.is_empty() {
@@ -241,6 +271,11 @@ fn lef_macro(cell: &Cell) -> Result<LefMacro, String> {
             }),
             ..Default::default()
         });
+    }
+    for (name, areas) in antenna::areas(cell, &view.pins)? {
+        if let Some(pin) = found.pins.iter_mut().find(|pin| pin.name == name) {
+            pin.antenna_attrs = antenna_attributes(&areas);
+        }
     }
     found.obs = layer_geometries(&view.obstructions)?;
     Ok(found)
@@ -282,6 +317,26 @@ fn summary_shapes(groups: &[LefLayerGeometries]) -> Result<Vec<(Layer, Rect)>, S
     Ok(shapes)
 }
 
+// Gate and diffusion area of a pin, each given at most once and for no layer
+fn summary_antenna(attributes: &[LefPinAntennaAttr]) -> Result<(Option<i64>, Option<i64>), String> {
+    let (mut gate, mut diffusion) = (None, None);
+    for attribute in attributes {
+        let slot = match attribute.key.as_str() {
+            GATE_AREA => &mut gate,
+            DIFFUSION_AREA => &mut diffusion,
+            other => return Err(format!("{other} is not read")),
+        };
+        if attribute.layer.is_some() {
+            return Err(format!("{} for one layer is not read", attribute.key));
+        }
+        if slot.is_some() {
+            return Err(format!("{} is given twice", attribute.key));
+        }
+        *slot = Some(square_nanometres(&attribute.val)?);
+    }
+    Ok((gate, diffusion))
+}
+
 fn class_text(class: &LefMacroClass) -> String {
     let words = match class {
         LefMacroClass::Core { tp } => {
@@ -308,11 +363,15 @@ fn summary(found: &LefMacro) -> Result<MacroSummary, String> {
         for port in &pin.ports {
             shapes.extend(summary_shapes(&port.layers).map_err(|message| format!("pin {}: {message}", pin.name))?);
         }
+        let (gate_area, diffusion_area) =
+            summary_antenna(&pin.antenna_attrs).map_err(|message| format!("pin {}: {message}", pin.name))?;
         pins.push(PinSummary {
             name: pin.name.clone(),
             direction: pin.direction.as_ref().map(ToString::to_string),
             usage: pin.use_.as_ref().map(ToString::to_string),
             shapes,
+            gate_area,
+            diffusion_area,
         });
     }
     Ok(MacroSummary {

@@ -2,6 +2,7 @@
 // lib.rs   asterpad geometry core
 // ------------------------------------------------------------------------------
 
+pub mod antenna;
 pub mod cell;
 pub mod date;
 pub mod error;

@@ -67,6 +67,11 @@ fn macro_reads_back_with_its_size_site_and_pins() {
     assert_eq!(found.pins[1].direction.as_deref(), Some("OUTPUT"));
     assert_eq!(found.pins[2].direction.as_deref(), Some("INOUT"));
     assert_eq!(found.obstructions, abstract_shapes(&view.obstructions));
+
+    // One 0.5 x 1.0 um gate in each band; Y has the 0.75 x 1.0 um drain of each
+    let antenna: Vec<(Option<i64>, Option<i64>)> =
+        found.pins.iter().map(|pin| (pin.gate_area, pin.diffusion_area)).collect();
+    assert_eq!(antenna, [(Some(1_000_000), None), (None, Some(1_500_000)), (None, None), (None, None)]);
 }
 
 #[test]
@@ -190,9 +195,80 @@ fn openroad_reads_the_sites_and_macros() {
     assert_eq!(found_shapes, expected_shapes);
 }
 
+#[test]
+fn openroad_reads_the_antenna_areas() {
+    let cell = common::inverter();
+    let folder = common::scratch("lef_openroad_antenna");
+    let (site_lef, macro_lef) = written(&folder, &cell);
+    let tech_lef = common::pdk_root().join("sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef");
+    let script = common::case("lef_antenna.py");
+    let output = common::run(
+        &folder,
+        "openroad",
+        &["-no_init", "-exit", "-python", &script.display().to_string()],
+        &[
+            ("TECH_LEF", &tech_lef.display().to_string()),
+            ("SITE_LEF", &site_lef.display().to_string()),
+            ("MACRO_LEF", &macro_lef.display().to_string()),
+        ],
+        Duration::from_secs(60),
+    );
+    let mut found: Vec<String> = output.lines().filter(|line| line.starts_with("antenna ")).map(String::from).collect();
+    found.sort();
+    let expected = [
+        "antenna geometry_test_inv A 1.000000 none",
+        "antenna geometry_test_inv VGND none none",
+        "antenna geometry_test_inv VPWR none none",
+        "antenna geometry_test_inv Y none 1.500000",
+    ];
+    assert_eq!(found, expected, "{output}");
+}
+
 // ------------------------------------------------------------------------------
 // Refused inputs
 // ------------------------------------------------------------------------------
+
+#[test]
+fn pin_without_a_gate_or_a_net_is_refused() {
+    let folder = common::scratch("lef_antenna_refused");
+    let path = folder.join("macros.lef");
+
+    let mut cell = common::inverter();
+    cell.shapes.retain(|shape| !(shape.layer == geometry::layer::LICON1 && shape.rect.left == 1315));
+    let error = lef::write_macros(&path, &[&cell]).expect_err("no gate").to_string();
+    assert!(error.contains("geometry_test_inv") && error.contains("input pin drives no gate: A"), "{error}");
+
+    let mut cell = common::inverter();
+    if let Some(view) = cell.abstract_view.as_mut() {
+        view.pins[0].shapes[0].rect = Rect::new(3600, 7800, 3770, 7970);
+    }
+    let error = lef::write_macros(&path, &[&cell]).expect_err("no net").to_string();
+    assert!(error.contains("pin A") && error.contains("no net"), "{error}");
+    assert!(!path.exists(), "a refused cell left {}", path.display());
+}
+
+// Each garbled antenna line of a written LEF is refused by the reader.
+#[test]
+fn garbled_antenna_areas_are_refused() {
+    let cell = common::inverter();
+    let folder = common::scratch("lef_antenna_garbled");
+    let (_, macro_lef) = written(&folder, &cell);
+    let text = std::fs::read_to_string(&macro_lef).expect("read LEF");
+    let line = "ANTENNAGATEAREA 1.000000 ;";
+    assert!(text.contains(line), "{text}");
+    for (replacement, message) in [
+        ("ANTENNAGATEAREA 1.000000 ; ANTENNAGATEAREA 1.000000 ;", "given twice"),
+        ("ANTENNAGATEAREA 1.000000 LAYER met1 ;", "for one layer"),
+        ("ANTENNAGATEAREA 0.0000005 ;", "whole, positive"),
+        ("ANTENNAGATEAREA 0 ;", "whole, positive"),
+        ("ANTENNAPARTIALMETALAREA 1.000000 ;", "not read"),
+    ] {
+        let garbled = folder.join("garbled.lef");
+        std::fs::write(&garbled, text.replace(line, replacement)).expect("write garbled LEF");
+        let error = lef::read_macros(&garbled).expect_err(replacement).to_string();
+        assert!(error.contains("pin A") && error.contains(message), "{replacement}: {error}");
+    }
+}
 
 #[test]
 fn cell_without_abstract_is_refused() {
