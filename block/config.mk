@@ -24,5 +24,14 @@ export CORE_ASPECT_RATIO   = 1
 export CORE_MARGIN         = $(ASTERPAD_ROW_HEIGHT)
 export PLACE_DENSITY       = 0.70
 
+# Antennas
+# Global and detailed routing each repair and check antennas against the cells'
+# LEF areas. The library has no diode cell, so the repair inserts none, and
+# block/summary.tcl fails on any violation that is left.
+export SKIP_ANTENNA_REPAIR          = 0
+export SKIP_ANTENNA_REPAIR_POST_DRT = 0
+export MAX_REPAIR_ANTENNAS_ITER_GRT = 5
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
+
 # Seed
 export OR_SEED             = 7

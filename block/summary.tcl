@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# summary.tcl   area, instances and utilisation of the routed block
+# summary.tcl   area, instances, routing and antennas of the routed block
 # ------------------------------------------------------------------------------
 
 package require json
@@ -10,9 +10,11 @@ foreach name {ASTERPAD_RESULTS ASTERPAD_LOGS} {
     exit 1
   }
 }
-set odb     $::env(ASTERPAD_RESULTS)/6_final.odb
-set metrics $::env(ASTERPAD_LOGS)/5_2_route.json
-foreach file [list $odb $metrics] {
+set odb             $::env(ASTERPAD_RESULTS)/6_final.odb
+set metrics         $::env(ASTERPAD_LOGS)/5_2_route.json
+set global_metrics  $::env(ASTERPAD_LOGS)/5_1_grt.json
+set antenna_report  $::env(ASTERPAD_LOGS)/6_antenna_verbose.log
+foreach file [list $odb $metrics $global_metrics] {
   if {![file readable $file]} {
     puts stderr "summary.tcl: $file is missing"
     exit 1
@@ -75,4 +77,13 @@ foreach {label key} {
     exit 1
   }
   puts "$label [dict get $route $key]"
+}
+
+# Antennas of the final database
+source [file join [file dirname [info script]] antenna.tcl]
+file delete -force $antenna_report
+check_antennas -verbose -report_file $antenna_report
+if {[catch {antenna_result $antenna_report $global_metrics $metrics} message]} {
+  puts stderr "summary.tcl: $message"
+  exit 1
 }

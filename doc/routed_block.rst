@@ -84,8 +84,12 @@ or Liberty group is missing. The parts of the platform are listed below.
        Liberty file
      - build
    * - Technology LEF
-     - the kit's sky130_fd_sc_hd__nom.tlef, for layers and vias
+     - the kit's sky130_fd_sc_hd__nom.tlef, for layers, vias and antenna
+       rules
      - kit
+   * - Antenna diode
+     - none, because the library has no diode cell
+     - catalogue
    * - Power grid
      - VPWR and VGND on met1 followpins of 0.48 um, met4 straps of 1.6 um at
        a 23.04 um pitch, met5 straps of 1.6 um at a 24.42 um pitch
@@ -191,10 +195,57 @@ met4 and met5 straps, the pins and the signal wires.
 flow as its [routed] block. Its routed check passed: every row cell is used as
 now drawn, LVS matched 666 devices, and Magic's and KLayout's DRC found no
 violation, LU.2 and LU.3 among Magic's rules. signoff's note says that the
-block's timing, antennas and density are not checked there. Timing is
-section 5, and antennas and density are not checked.
+block's timing, antennas and density are not checked there. Antennas are
+section 5 and timing section 6. Density is not checked.
 
-5 Timing
+5 Antennas
+==========
+
+Every signal pin in the library's LEF carries the gate area that its net
+drives (ANTENNAGATEAREA) or the diffusion area that it reaches
+(ANTENNADIFFAREA), in um2 as in the kit's libraries. The geometry core traces
+each pin's net from its shapes through the drawn metal, li1, contacts, poly
+and diffusion. Gate area is poly over diffusion on the net, and diffusion
+area is the diffusion beside the gates on it. In asterpad__inv_1, A drives
+0.5 x (0.6 + 1.5) = 1.05 um2 of gate, and Y reaches drains 0.265 um wide,
+0.5565 um2 in all. The outputs of asterpad__tie_1 carry both areas, because
+each drives the other's gate. The LEF writer stops with an error when a pin
+lies on no drawn wire, an input drives no gate or an output reaches no
+diffusion.
+
+Global routing runs repair_antennas and check_antennas, and detailed routing
+repeats both up to 5 times (block/config.mk), against the antenna rules of the
+technology LEF. The library has no diode cell, so repair_antennas warns
+(GRT-0246) and changes nothing, and a violation would stay in the block.
+block/summary.tcl therefore fails `make block` when either routing step
+reports a violating net or pin. It also checks the final database again with
+`check_antennas -verbose` and gives the ratio nearest its limit. Because
+signoff does not judge antennas, the result below is the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Violating nets and pins after global routing
+     - 0 and 0
+   * - Violating nets and pins after detailed routing
+     - 0 and 0
+   * - Diodes inserted
+     - 0
+   * - Nets in the check of the final database
+     - 170
+   * - Ratio nearest its limit
+     - 23.40 of 400.00 (5.8 %), side area of met3 on clk at the gate of
+       clkbuf_0_clk/A
+
+The technology LEF gives one set of ratios for every gate, as does the kit's
+Magic technology. The cells' gates are thick oxide (g5v0d10v5), and no ratio
+for thick oxide was found in the kit on this machine, whose thick-oxide row
+library is not installed. The block is therefore checked against the
+thin-oxide ratios. Magic's own antenna check was not run on the block.
+
+6 Timing
 ========
 
 OpenSTA reads the final netlist and SDC of the flow with the SPEF that
@@ -238,7 +289,7 @@ through the input buffer, the two buffers of the fanout repair (each with a
 fanout of 8), a leaf inverter and the output buffer, from tree_in to
 tree_out[1], with an arrival of 1.286 ns at tt.
 
-6 Second estimate
+7 Second estimate
 =================
 
 The worst path is simulated again in ngspice by `asterpad-characterise path`,
@@ -291,14 +342,23 @@ of OpenSTA. The inverter input therefore takes less charge on a slow falling
 edge than its one Liberty pin capacitance, which the characteriser measures
 at the fastest slew and the smallest load, and OpenSTA is pessimistic there.
 
-7 Runs
+8 Runs
 ======
 
-Every figure of sections 3 to 6 was printed by `make` (targets block, timing,
-picture) and `asterpad-characterise path` on the commit that buffered the
-flip-flop's D input, on 2 cores, and `signoff run signoff/asterpad.toml --only
-routed` on the same build. The flow is seeded (OR_SEED) and starts from an
-empty folder. The clean CI run of the closing note printed the same summary
+Every figure of sections 3, 4, 6 and 7 was printed by `make` (targets block,
+timing, picture) and `asterpad-characterise path` on the commit that buffered
+the flip-flop's D input, on 2 cores, and `signoff run signoff/asterpad.toml
+--only routed` on the same build. The flow is seeded (OR_SEED) and starts from
+an empty folder. The clean CI run of the closing note printed the same summary
 and timing, with the flow taking under a minute on 2 cores and the test
 routed_path_agrees_with_opensta under 10 s for both corners (2 ngspice
 starts).
+
+The figures of section 5 were printed by block/summary.tcl on the commit
+that added its antenna result, after the steps of `make block` were run by
+hand with the committed Liberty files. The flow took 30 s on 2 cores and
+printed the summary of section 3 unchanged, and OpenSTA's reports of section
+6 from that run equal the earlier ones. `signoff run
+signoff/asterpad.toml --only routed,lef,rebuilt` passed on the same build,
+with LVS matching 666 devices. The path of section 7 was not simulated
+again.
