@@ -1,0 +1,21 @@
+* ------------------------------------------------------------------------------
+* model_no_element.spice   nwell diode subcircuit without its D element
+* ------------------------------------------------------------------------------
+
+.subckt nokit_nwell_diode a c mult=1
++ area=1 perim=1
+
+
+.model diodeint d
++ level = 3
+*
+* saturation currents
+*
++ js = 2e-018
++ jsw = 3e-018
++ n = 1.1
++ eg = 1.2
++ xti = 4.0
++ tref = 30
++ bv = {12/nokit_factor}
+.ends nokit_nwell_diode
