@@ -21,6 +21,8 @@ every cell from the netlist that `signoff extract` writes. The off current of a
 cell is the largest current over its static input states, with all its
 supplies summed. The sleep current is the current with every input low, and
 for the flip-flop the larger of its two stored values with CLK and D low.
+Neither figure holds the junction of the nwell to the substrate, because the
+extracted netlists lack it. Section 6 gives its bound.
 
 2 Reference device
 ==================
@@ -450,8 +452,9 @@ of one nfet_g5v0d10v5 and one pfet_g5v0d10v5, each off at VDS = VPWR and
 scaled to the widths of the extracted netlist, gives 3.885 pA at 27 C and
 339.1 pA at 125 C with A low, against 3.875 and 343.2 pA from the report, and
 7.30 fA and 11.47 pA with A high, against 7.52 fA and 12.19 pA. The test allows
-0.8 to 1.25 times. The extracted netlists hold no nwell to pwell diode, so that
-junction's leakage is missing from every cell.
+0.8 to 1.25 times. The extracted netlists hold no junction of the nwell to the
+substrate, so every figure above leaves it out. Section 6 bounds it beside
+them.
 
 5 Plot
 ======
@@ -463,7 +466,246 @@ device and of asterpad__inv_1 at tt, at both gmin values. It is written by
 .. image:: leakage_inv_1_tt.svg
    :width: 560
 
-6 Runs
+6 Well junction
+===============
+
+Every cell's nwell is held at VPWR through VPB and forms a junction with the
+p-type substrate at VGND and VNB, reverse biased by VPWR. The extracted
+netlists do not hold it, so the off and sleep currents of section 4 leave it
+out, and it is bounded here from the kit's model and each cell's drawn nwell.
+
+The combined model library that the characteriser's decks load holds one
+nwell diode, sky130_fd_pr__model__parasitic__diode_pd2nw, converted from the
+kit's nwdiode model. Its saturation currents and temperature law are those of
+sky130_fd_pr__model__parasitic__diode_ps2nw, the p-substrate to nwell diode of
+the kit's separate ngspice library. The subcircuit takes its area in um2 and
+its perimeter in um, as the kit's own calls of it do. The parameters that set
+its reverse current are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - js
+     - 4.21e-18 A per um2
+   * - jsw
+     - 4.94e-18 A per um
+   * - n
+     - 1.0791
+   * - ns
+     - 1 (not given, ngspice's default)
+   * - eg
+     - 1.17 eV
+   * - xti
+     - 5.2
+   * - tref
+     - 30 C
+
+None of them changes with the corner. Of this model, the corners change only
+the junction's capacitance and breakdown voltage, through sw_nw_pw_cj (9.0e-5,
+1.02e-4 and 7.76e-5 F/m2 at tt, ss and ff). ngspice scales each saturation
+current by (T/Tref)^(xti/n) exp((T/Tref - 1) eg/(n kT/q)), and the sidewall
+takes ns in place of n. Because ns is 1, the sidewall current rises faster
+with temperature than the area current, and it carries most of a cell's
+junction at 125 C. The hand calculation described below gives the current for
+each unit of nwell, at any corner and without gmin, as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temp (C)
+     - Area (pA/um2)
+     - Perimeter (pA/um)
+   * - -40
+     - 4.60e-12
+     - 1.82e-12
+   * - 27
+     - 2.65e-6
+     - 3.00e-6
+   * - 125
+     - 0.3131
+     - 0.8921
+
+The test junction_of_every_cell_from_three_starts
+(characterise/tests/junction.rs) takes each catalogue cell's nwell from its
+generator, merges it and measures its area and perimeter. It then places one
+instance of the model for each cell between ground and VPWR of the corner and
+runs an operating point at -40, 27 and 125 C with gmin 1e-18 S, in one deck
+for each of tt, ss and ff. The nwell reaches 0.33 um past both sides of a cell
+and above the row, so a lone cell counts that overhang. The drawn nwell of
+each cell alone and its junction current, the greatest over tt, ss and ff, are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Nwell area (um2)
+     - Nwell perimeter (um)
+     - -40 C (pA)
+     - 27 C (pA)
+     - 125 C (pA)
+   * - asterpad__inv_1
+     - 1.44
+     - 5.838
+     - 9.76
+     - 3.6e-6
+     - 4.83e-5
+     - 10.53
+   * - asterpad__buf_2
+     - 3.36
+     - 11.176
+     - 13.60
+     - 3.6e-6
+     - 7.40e-5
+     - 15.63
+   * - asterpad__tie_1
+     - 1.44
+     - 5.838
+     - 9.76
+     - 3.6e-6
+     - 4.83e-5
+     - 10.53
+   * - asterpad__dff_1
+     - 11.04
+     - 32.526
+     - 28.96
+     - 3.6e-6
+     - 1.77e-4
+     - 36.02
+   * - asterpad__tap_1
+     - 0.48
+     - 3.169
+     - 7.84
+     - 3.6e-6
+     - 3.55e-5
+     - 7.986
+   * - asterpad__fill_1
+     - 0.48
+     - 3.169
+     - 7.84
+     - 3.6e-6
+     - 3.55e-5
+     - 7.986
+   * - asterpad__fill_2
+     - 0.96
+     - 4.504
+     - 8.80
+     - 3.6e-6
+     - 4.19e-5
+     - 9.260
+   * - asterpad__fill_4
+     - 1.92
+     - 7.172
+     - 10.72
+     - 3.6e-6
+     - 5.48e-5
+     - 11.81
+   * - asterpad__fill_8
+     - 3.84
+     - 12.510
+     - 14.56
+     - 3.6e-6
+     - 8.04e-5
+     - 16.91
+
+The model's reverse current saturates within a few kT/q, so VPWR changes only
+gmin's share. At 125 C the three corners agree to four digits. At 27 C they
+differ by gmin's share alone, and at -40 C every figure is gmin's own current,
+1e-18 S times VPWR, while the model puts the junction of inv_1 there at
+4.5e-11 pA. The tap and the fill cells, which section 4 does not simulate, draw
+this junction current too.
+
+The junction at 125 C is set beside the off current of section 4 in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Off, section 4 (pA)
+     - Junction (pA)
+     - Junction over off
+   * - asterpad__inv_1
+     - tt
+     - 343.2
+     - 10.53
+     - 3.1 %
+   * - asterpad__inv_1
+     - ss
+     - 122.7
+     - 10.53
+     - 8.6 %
+   * - asterpad__inv_1
+     - ff
+     - 975.6
+     - 10.53
+     - 1.1 %
+   * - asterpad__buf_2
+     - tt
+     - 693.4
+     - 15.63
+     - 2.3 %
+   * - asterpad__buf_2
+     - ss
+     - 243.9
+     - 15.63
+     - 6.4 %
+   * - asterpad__buf_2
+     - ff
+     - 1988
+     - 15.63
+     - 0.79 %
+   * - asterpad__tie_1
+     - tt, ss, ff
+     - < 0.0001
+     - 10.53
+     - the whole current
+   * - asterpad__dff_1
+     - tt
+     - 2039
+     - 36.02
+     - 1.8 %
+   * - asterpad__dff_1
+     - ss
+     - 714.2
+     - 36.02
+     - 5.0 %
+   * - asterpad__dff_1
+     - ff
+     - 5933
+     - 36.02
+     - 0.61 %
+
+The share is largest at ss, where the off current is least. Against the sleep
+current it is larger again, up to 12 % for buf_2 at ss (129.6 pA). At 27 C the
+junction is below 0.01 % of the off current of inv_1, buf_2 and dff_1, and the
+tie cell's junction of 4.8e-5 pA lies below the 1e-4 pA that section 4
+resolves.
+
+Abutted cells share their nwell, so a row's junction is less than the sum of
+its cells' figures. The nine cells abutted in catalogue order (24.96 um) hold
+71.22 um2 and 56.80 um of nwell against 85.90 um2 and 111.84 um summed, and
+draw 72.97 pA at 125 C against 126.7 pA summed. Rows that share VPWR merge
+their nwells as well. The sum of the lone cells' figures therefore bounds any
+row or block of these cells, but not nwell that a block draws beyond its
+cells.
+
+The figures are compared with a hand calculation from the model's parameters
+(junction_matches_the_hand_calculation). It takes is = js area + jsw
+perimeter, each term with its own temperature law, and adds gmin times VPWR.
+For inv_1 at tt and 125 C it gives 10.534 pA against 10.534 pA from ngspice,
+and every figure of the table lies within a relative 2e-6 of its hand value.
+The test allows 2 %, which catches a factor of 2, a temperature taken in C or
+an area in nm2. Each deck is shown to load its own corner by a probe diode at
+1 V, whose capacitance at ss and ff is 1.1333 and 0.8622 times that at tt, the
+ratio of the kit's sw_nw_pw_cj. The nwell of every cell in the built GDS
+equals that of its generator, and no extracted netlist holds a junction.
+
+7 Runs
 ======
 
 The figures of section 2 were printed by `signoff sim signoff/asterpad.toml
@@ -471,4 +713,6 @@ reference` and by `ngspice -b -n benches/reference.sp`, those of the hand
 calculation by `cargo test --release -p study --test second_estimate`, and
 those of sections 4 and 5 by `make leakage`, on the commit that added this
 report. The deck check's cases are the tests of study/tests/cases.rs, and the
-fault is run by `signoff run signoff/asterpad.toml` in CI.
+fault is run by `signoff run signoff/asterpad.toml` in CI. The figures of
+section 6 were printed by `cargo test --release -p characterise --test junction
+-- --nocapture` on commit c61fb53, where all 18 of its tests passed.
