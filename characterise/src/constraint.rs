@@ -146,7 +146,7 @@ pub struct Layout {
     pub captured: bool,
 }
 
-fn search_plan(id: usize, label: String, layout: &Layout, high: f64) -> search::Plan {
+fn search_plan(id: usize, label: String, layout: &Layout, high: f64, most_steps: usize) -> search::Plan {
     search::Plan {
         id: format!("s{id}"),
         label,
@@ -158,6 +158,7 @@ fn search_plan(id: usize, label: String, layout: &Layout, high: f64) -> search::
         target: level(layout.captured, high),
         band: CAPTURE_BAND * high,
         settled: SETTLED * high,
+        most_steps,
     }
 }
 
@@ -358,7 +359,7 @@ pub fn stimulus_text(stimulus: &Stimulus, pins: &Pins, high: f64) -> String {
     text
 }
 
-pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, part: Part, index: &ConstraintIndex, models: &Path) -> Result<Plan> {
+pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, part: Part, index: &ConstraintIndex, models: &Path, most_steps: usize) -> Result<Plan> {
     let pins = pins(spec)?;
     let header = flop::header(spec, corner, netlist, models, &format!("{} search", part.name()), false, CONSTRAINT_LOAD)?;
     let high = header.high;
@@ -370,7 +371,7 @@ pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, part: Part, ind
                 for (column, data) in index.data.iter().enumerate() {
                     let layout = constraint(spec, high, check, edge, *clock, *data);
                     let label = format!("{} at clock slew {} ns, data slew {} ns", part.name(), slew_text(*clock), slew_text(*data));
-                    let plan = search_plan(searches.len(), label, &layout, high);
+                    let plan = search_plan(searches.len(), label, &layout, high, most_steps);
                     searches.push(Search { plan, stimulus: layout.stimulus, kind: Kind::Constraint { row, column } });
                 }
             }
@@ -386,7 +387,7 @@ pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, part: Part, ind
                             if captured { "rising" } else { "falling" },
                             slew_text(*clock)
                         );
-                        let plan = search_plan(searches.len(), label, &layout, high);
+                        let plan = search_plan(searches.len(), label, &layout, high, most_steps);
                         searches.push(Search { plan, stimulus: layout.stimulus, kind: Kind::Pulse { row, high: high_pulse, captured } });
                     }
                 }
@@ -407,19 +408,23 @@ pub fn plan(spec: &CellSpec, corner: &Corner, netlist: &Netlist, part: Part, ind
 // Figures
 // ------------------------------------------------------------------------------
 
-// Each search again from the deck's records. Setup is the negated passing x,
-// since D comes before the clock; hold and pulse width are x itself.
-pub fn read(plan: &Plan, text: &str) -> Result<Piece> {
+// Each search again from the deck's records, in the plan's order
+pub fn outcomes(plan: &Plan, text: &str) -> Result<Vec<search::Found>> {
     let ids: Vec<String> = plan.searches.iter().map(|search| search.plan.id.clone()).collect();
     let records = search::read(text, &ids)?;
     let place = |error: crate::Error| error.context(format!("{} at {}", plan.cell, plan.corner.name));
+    plan.searches.iter().map(|search| search::replay(&search.plan, &records[&search.plan.id]).map_err(place)).collect()
+}
+
+// Setup is the negated passing x, since D comes before the clock; hold and
+// pulse width are x itself.
+pub fn read(plan: &Plan, text: &str) -> Result<Piece> {
     let (rows, columns) = (plan.index.clock.len(), plan.index.data.len());
     let mut table = vec![vec![f64::NAN; columns]; rows];
     // By Q edge, then clock slew
     let mut highs = vec![vec![f64::NAN; rows]; 2];
     let mut lows = vec![vec![f64::NAN; rows]; 2];
-    for search in &plan.searches {
-        let found = search::replay(&search.plan, &records[&search.plan.id]).map_err(place)?;
+    for (search, found) in plan.searches.iter().zip(outcomes(plan, text)?) {
         match (search.kind, plan.part) {
             (Kind::Constraint { row, column }, Part::Constraint(check, _)) => {
                 // 0 - x rather than -x, so that a setup at zero is not written as -0
@@ -449,7 +454,7 @@ mod tests {
     }
 
     fn plan_of(part: Part) -> Plan {
-        plan(dff(), &corner(), &netlist(), part, &index(), Path::new("models.lib")).unwrap()
+        plan(dff(), &corner(), &netlist(), part, &index(), Path::new("models.lib"), search::MOST_STEPS).unwrap()
     }
 
     // Every wave rises in time over the whole x range
@@ -530,7 +535,7 @@ mod tests {
         assert!(setup.deck.contains("set numdgt=12"));
         assert!(setup.deck.contains("$&ft0"));
         assert_eq!(plan_of(Part::PulseWidth).searches.len(), 8);
-        assert!(plan(dff(), &corner(), &netlist(), Part::ClockToQ, &index(), Path::new("m")).is_err());
+        assert!(plan(dff(), &corner(), &netlist(), Part::ClockToQ, &index(), Path::new("m"), search::MOST_STEPS).is_err());
     }
 
     // Records of a flop whose delay of 500 ps grows near its constraint, by a

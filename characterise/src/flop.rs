@@ -19,16 +19,22 @@ use crate::netlist::Netlist;
 // Constraint index
 // ------------------------------------------------------------------------------
 
-// Setup, hold and pulse width are searched on the library's smallest slew, its
-// specify point 0.2 ns, and a large slew, so that the Verilog checks sit on a
-// grid point. D's index ends at the library's largest slew, so no D slew is
-// read beyond the table. The clock's ends at 1.65 ns: a clock edge of several
-// ns leaves both latches partly open at once, and at 6 ns the hand schematic's
-// capture delay was not monotonic in D's time, so a search there finds one
-// crossing of the 10 % limit among several. signoff's block checks hold a
-// register's clock slew to 150 ps.
-pub const CLOCK_SLEWS_NS: [f64; 3] = [0.03, 0.2, 1.65];
-pub const DATA_SLEWS_NS: [f64; 3] = [0.03, 0.2, 6.0];
+// Setup, hold and pulse width are searched on five slews of the library
+// index for each of D and the clock, so that bilinear interpolation at the
+// centre of every grid cell reads no more than 10 ps below a search there
+// (characterise/tests/constraint_centres.rs). Both axes need 0.438 and 0.887
+// ns. With the clock at 0.2 and 1.65 ns alone, hold read 18 to 29 ps low at
+// 0.925 ns, and with D at 0.2 and 0.887 ns alone, setup read 11 ps low at
+// 0.54 ns (tt, 14-step searches while the grid was chosen). 0.2 ns stays a
+// point on both axes for the Verilog checks.
+//
+// Both inputs stop at 1.65 ns, which their max_transition states. Past it a
+// rising D's setup bends from 305 to 425 ps over the slews to 6 ns at tt, so
+// holding 10 ps there takes three more D points, while a clock edge of several
+// ns leaves both latches partly open at once. The kit's own flip-flops stop
+// both inputs at 1.5 ns, and the flow's repair buffers a slower net.
+pub const CLOCK_SLEWS_NS: [f64; 5] = [0.03, 0.2, 0.438, 0.887, 1.65];
+pub const DATA_SLEWS_NS: [f64; 5] = [0.03, 0.2, 0.438, 0.887, 1.65];
 
 // Q's load in every search
 pub const CONSTRAINT_LOAD: f64 = 0.012e-12;
@@ -425,7 +431,7 @@ pub fn run_part(
             Ok(Ran { piece: Piece::ClockToQ(piece), seconds: run.seconds, transients: run.transients })
         }
         Part::Constraint(..) | Part::PulseWidth => {
-            let plan = crate::constraint::plan(spec, corner, netlist, part, index, models)?;
+            let plan = crate::constraint::plan(spec, corner, netlist, part, index, models, crate::search::MOST_STEPS)?;
             let run = crate::ngspice::run(folder, &stem, &plan.deck)?;
             let piece = crate::constraint::read(&plan, &run.text)?;
             Ok(Ran { piece, seconds: run.seconds, transients: run.transients })

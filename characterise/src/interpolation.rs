@@ -149,6 +149,73 @@ pub fn check(name: &str, table_index: &TableIndex, points: &Table, simulated: &T
     Ok(worst)
 }
 
+// ------------------------------------------------------------------------------
+// Constraint tables
+// ------------------------------------------------------------------------------
+
+// A setup or hold read from the tables may lie above the search at a centre by
+// any amount, because a larger constraint is safe, but below it by at most
+// this.
+pub const SHORTFALL: f64 = 10e-12;
+
+// Search less bilinear value: above zero on the unsafe side
+pub fn shortfall(centre: &Centre) -> f64 {
+    centre.simulated - centre.bilinear
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Extremes {
+    // Greatest shortfall, and the greatest margin on the safe side
+    pub unsafe_side: Centre,
+    pub safe_side: Centre,
+}
+
+// First of equals on either side
+pub fn extremes(centres: &[Centre]) -> Option<Extremes> {
+    let first = *centres.first()?;
+    let mut found = Extremes { unsafe_side: first, safe_side: first };
+    for centre in &centres[1..] {
+        if shortfall(centre) > shortfall(&found.unsafe_side) {
+            found.unsafe_side = *centre;
+        }
+        if shortfall(centre) < shortfall(&found.safe_side) {
+            found.safe_side = *centre;
+        }
+    }
+    Some(found)
+}
+
+pub fn describe_constraint(index: &TableIndex, centre: &Centre) -> String {
+    format!(
+        "clock slew {} to {} ns by data slew {} to {} ns: tables {:.2} ps, search {:.2} ps, {:.2} ps short against a bound of {:.2} ps",
+        tidy(index.slews[centre.slew] * 1e9),
+        tidy(index.slews[centre.slew + 1] * 1e9),
+        tidy(index.loads[centre.load] * 1e9),
+        tidy(index.loads[centre.load + 1] * 1e9),
+        centre.bilinear * 1e12,
+        centre.simulated * 1e12,
+        shortfall(centre) * 1e12,
+        SHORTFALL * 1e12
+    )
+}
+
+// The index's slews are the clock's and its loads the data's, as the tables
+// are [clock][data]. Both extremes come back when every centre holds.
+pub fn check_constraint(name: &str, index: &TableIndex, points: &Table, searched: &Table) -> Result<Extremes> {
+    let centres = compare(name, index, points, searched)?;
+    let found = extremes(&centres).expect("a checked grid has a centre");
+    let outside = centres.iter().filter(|centre| shortfall(centre) > SHORTFALL).count();
+    if outside > 0 {
+        return fail(format!(
+            "{name}: {outside} of {} centres read more than {} ps less than the search; the worst, at {}",
+            centres.len(),
+            SHORTFALL * 1e12,
+            describe_constraint(index, &found.unsafe_side)
+        ));
+    }
+    Ok(found)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -319,5 +386,81 @@ mod tests {
             assert!(error.0.contains("grid table has no figure at slew 2, load 0"), "{error}");
             assert!(check("x", &table_index(), &plane(), &moved(0, 1, bad)).is_err());
         }
+    }
+
+    // ------------------------------------------------------------------------------
+    // Constraint tables
+    // ------------------------------------------------------------------------------
+
+    // Clock slews by data slews, and a plane of setups on them
+    fn constraint_index() -> TableIndex {
+        TableIndex { slews: vec![0.03e-9, 0.2e-9, 1.65e-9], loads: vec![0.03e-9, 0.2e-9, 6e-9] }
+    }
+
+    fn constraint_plane(index: &TableIndex) -> Table {
+        index.slews.iter().map(|clock| index.loads.iter().map(|data| 150.0 * PS - 0.05 * clock + 0.04 * data).collect()).collect()
+    }
+
+    fn searched_with(at: (usize, usize), offset: f64) -> Table {
+        let index = constraint_index();
+        let centres = centres_of(&index).unwrap();
+        let mut table = constraint_plane(&centres);
+        table[at.0][at.1] += offset;
+        table
+    }
+
+    #[test]
+    fn constraint_shortfall_just_inside_and_just_past() {
+        let index = constraint_index();
+        let points = constraint_plane(&index);
+        let inside = check_constraint("setup", &index, &points, &searched_with((1, 0), 9.99 * PS)).unwrap();
+        assert_eq!((inside.unsafe_side.slew, inside.unsafe_side.load), (1, 0));
+        assert!((shortfall(&inside.unsafe_side) - 9.99 * PS).abs() < 1e-6 * PS);
+        let error = check_constraint("setup", &index, &points, &searched_with((1, 0), 10.01 * PS)).unwrap_err();
+        assert!(error.0.starts_with("setup: 1 of 4 centres") && error.0.contains("clock slew 0.2 to 1.65 ns by data slew 0.03 to 0.2 ns"), "{error}");
+    }
+
+    // A hold whose tables read high is safe however far off
+    #[test]
+    fn constraint_safe_side_has_no_bound() {
+        let index = constraint_index();
+        let points = constraint_plane(&index);
+        let found = check_constraint("hold", &index, &points, &searched_with((0, 1), -400.0 * PS)).unwrap();
+        assert_eq!((found.safe_side.slew, found.safe_side.load), (0, 1));
+        assert!((shortfall(&found.safe_side) + 400.0 * PS).abs() < 1e-6 * PS);
+        // Negative holds alike
+        let lower = |table: &Table| -> Table { table.iter().map(|row| row.iter().map(|value| value - 300.0 * PS).collect()).collect() };
+        let mut searched = lower(&searched_with((0, 0), 0.0));
+        searched[1][1] += 10.01 * PS;
+        assert!(check_constraint("hold", &index, &lower(&points), &searched).is_err());
+        searched[1][1] -= 0.02 * PS;
+        assert!(check_constraint("hold", &index, &lower(&points), &searched).is_ok());
+    }
+
+    #[test]
+    fn constraint_extremes_in_either_order() {
+        let short = Centre { slew: 0, load: 0, bilinear: 100.0 * PS, simulated: 108.0 * PS };
+        let shorter = Centre { slew: 1, load: 1, bilinear: 100.0 * PS, simulated: 109.0 * PS };
+        let high = Centre { slew: 0, load: 1, bilinear: 150.0 * PS, simulated: 100.0 * PS };
+        let higher = Centre { slew: 1, load: 0, bilinear: 160.0 * PS, simulated: 100.0 * PS };
+        for centres in [[short, shorter, high, higher], [higher, high, shorter, short]] {
+            let found = extremes(&centres).unwrap();
+            assert_eq!(found.unsafe_side, shorter);
+            assert_eq!(found.safe_side, higher);
+        }
+        assert_eq!(extremes(&[]), None);
+    }
+
+    #[test]
+    fn constraint_tables_missing_or_mis_sized_are_refused() {
+        let index = constraint_index();
+        let points = constraint_plane(&index);
+        assert!(check_constraint("x", &index, &points, &vec![]).is_err());
+        let mut holed = searched_with((0, 0), 0.0);
+        holed[1][0] = f64::NAN;
+        assert!(check_constraint("x", &index, &points, &holed).unwrap_err().0.contains("no figure at slew 1, load 0"));
+        let mut short = points.clone();
+        short[2].pop();
+        assert!(check_constraint("x", &index, &short, &searched_with((0, 0), 0.0)).is_err());
     }
 }

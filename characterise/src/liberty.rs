@@ -249,9 +249,11 @@ fn flop_pins(cell: &mut Group, spec: &CellSpec, figures: &CellFigures, flop: &Fl
             set(&mut pin, "rise_capacitance", float(capacitance.rise * 1e12));
             set(&mut pin, "fall_capacitance", float(capacitance.fall * 1e12));
         }
-        // The constraint tables end at a slower clock than the delay tables,
-        // so the clock's limit is theirs, and no tool reads them beyond it.
-        let largest = if clock { crate::flop::CLOCK_SLEWS_NS.iter().copied().fold(0.0, f64::max) } else { table_index.largest_slew() * 1e9 };
+        // The constraint tables end at slower edges than the delay tables, so
+        // each input's limit is the last slew of its own axis, and no tool reads
+        // them beyond it.
+        let axis = if clock { &flop.index.clock } else { &flop.index.data };
+        let largest = axis.iter().copied().fold(0.0, f64::max) * 1e9;
         set(&mut pin, "max_transition", float(largest));
         related(&mut pin);
         pin
@@ -612,7 +614,7 @@ mod tests {
         assert_eq!(attribute(clock, "clock").unwrap(), &Value::String("true".into()));
         let width = timing_of(clock, "CLK", "min_pulse_width").unwrap();
         let high = look_up(&back, width, "rise_constraint").unwrap();
-        assert_eq!(high.index_1.len(), 3);
+        assert_eq!(high.index_1.len(), crate::flop::ConstraintIndex::library().clock.len());
         assert!((high.values[1][0] - 0.3).abs() < 1e-9);
         let power = clock.groups.iter().find(|group| group.name == "internal_power").unwrap();
         let energy = look_up(&back, power, "rise_power").unwrap();
@@ -625,7 +627,7 @@ mod tests {
         assert!((hold.values[0][0] - 0.12).abs() < 1e-9);
         assert!(attribute(data, "clock").is_err());
         assert!((number(clock, "max_transition").unwrap() - 1.65).abs() < 1e-9);
-        assert!((number(data, "max_transition").unwrap() - 6.0).abs() < 1e-9);
+        assert!((number(data, "max_transition").unwrap() - 1.65).abs() < 1e-9);
         let output = child(cell, "pin", "Q").unwrap();
         assert_eq!(attribute(output, "function").unwrap().as_str(), Some("IQ"));
         let arc = timing_of(output, "CLK", "rising_edge").unwrap();

@@ -11,6 +11,8 @@ use crate::ngspice::{marker, number, Marker, POINT};
 // share of the reference delay.
 pub const DELAY_SHARE: f64 = 0.10;
 
+// Steps of a library search. A check that must resolve a constraint more
+// finely than the library's tables sets more in its own plans.
 pub const MOST_STEPS: usize = 8;
 
 // Brackets narrower than this end the search early
@@ -69,6 +71,7 @@ pub struct Plan {
     // Band around the new level, and around the old one before the edge
     pub band: f64,
     pub settled: f64,
+    pub most_steps: usize,
 }
 
 impl Plan {
@@ -225,7 +228,7 @@ pub fn run(plan: &Plan, judge: &mut dyn Judge) -> Result<Found> {
 
     let mut steps = 0;
     let mut last: Option<bool> = None;
-    while steps < MOST_STEPS {
+    while steps < plan.most_steps {
         if (failing - pass).abs() <= TOLERANCE {
             break;
         }
@@ -321,7 +324,7 @@ pub fn control(plan: &Plan, stimulus: &str) -> String {
 
     // Steps
     deck.push_str("if gp = 1\nif gv <> 1\nlet fstep = 0\nlet flast = 0\n");
-    writeln!(deck, "while fstep < {MOST_STEPS}").unwrap();
+    writeln!(deck, "while fstep < {}", plan.most_steps).unwrap();
     writeln!(deck, "if abs(fxf - fxp) <= {}\nbreak\nend", real(TOLERANCE)).unwrap();
     writeln!(deck, "let {X} = (fxp + fxf) / 2").unwrap();
     deck.push_str("if fhasp = 1\nif fhasf = 1\nlet ftheta = fhp / (fhp - fhf)\n");
@@ -516,6 +519,7 @@ mod tests {
             target: 3.0,
             band: 0.3,
             settled: 0.03,
+            most_steps: MOST_STEPS,
         }
     }
 
@@ -720,6 +724,27 @@ mod tests {
         assert!(read(&text.replacen("fl = ", "Error: no such vector fl\nfl = ", 1), &ids).is_err());
         assert!(read(&text.replacen(&format!("{RECORD} s0 step"), &format!("{RECORD} s0 leap"), 1), &ids).is_err());
         assert!(read(&text, &["s0".to_string(), "s1".to_string()]).unwrap_err().0.contains("s1"));
+    }
+
+    // A flop that misses at once past its boundary leaves no weight on the
+    // failing side, so the search bisects and stops at the plan's count.
+    #[test]
+    fn search_stops_at_its_own_step_count() {
+        let sharp = |x: f64| (x < 45e-12).then_some(REFERENCE);
+        let start = plan().fail.at(REFERENCE) - plan().pass.at(REFERENCE);
+        for steps in [MOST_STEPS, 10] {
+            let widest = start / f64::powi(2.0, steps as i32);
+            let mut finer = plan();
+            finer.most_steps = steps;
+            let mut judge = stub(sharp);
+            let found = run(&finer, &mut judge).unwrap();
+            assert_eq!(found.steps, steps);
+            assert_eq!(judge.calls.len(), 3 + steps);
+            assert!(found.fail - found.pass <= widest * 1.0001 && found.pass < 45e-12 && found.fail >= 45e-12, "{found:?}");
+        }
+        let mut finer = plan();
+        finer.most_steps = 12;
+        assert!(control(&finer, "tran 1p 1n\n").contains("while fstep < 12"));
     }
 
     #[test]
