@@ -8,6 +8,7 @@ pub mod dff;
 pub mod error;
 pub mod fill;
 pub mod inv;
+pub mod output;
 pub mod platform;
 pub mod rules;
 pub mod tap;

@@ -28,6 +28,12 @@ impl fmt::Display for Error {
 
 impl std::error::Error for Error {}
 
+impl From<cells::CellError> for Error {
+    fn from(error: cells::CellError) -> Self {
+        Error(error.to_string())
+    }
+}
+
 pub fn fail<T>(message: impl Into<String>) -> Result<T> {
     Err(Error::new(message))
 }

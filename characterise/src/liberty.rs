@@ -426,13 +426,18 @@ pub fn same(left: &Group, right: &Group) -> bool {
         && left.groups.iter().zip(&right.groups).all(|(a, b)| same(a, b))
 }
 
-pub fn save(path: &Path, library: &Group, header: &str) -> Result<()> {
+// Text of the library that liberty-io reads back as the same library
+pub fn checked_text(path: &Path, library: &Group, header: &str) -> Result<String> {
     let written = text(library, header)?;
     let back = parse(&written, &path.display().to_string())?;
     if !same(library, &back) {
         return fail(format!("{}: liberty-io reads back another library than was written", path.display()));
     }
-    write_text(path, &written)
+    Ok(written)
+}
+
+pub fn save(path: &Path, library: &Group, header: &str) -> Result<()> {
+    write_text(path, &checked_text(path, library, header)?)
 }
 
 // ------------------------------------------------------------------------------

@@ -6,11 +6,12 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
+use cells::output::{check_targets, FileSet};
 use characterise::catalog::{self, CellSpec, LIBRARY};
 use characterise::compare::{self, Comparison, Side};
 use characterise::corner::{self, Corner};
 use characterise::deck;
-use characterise::error::{fail, write_text, Error, Result};
+use characterise::error::{fail, Error, Result};
 use characterise::flop::{self, ConstraintIndex};
 use characterise::grid::{tidy, TableIndex, THRESHOLDS};
 use characterise::leakage;
@@ -30,7 +31,8 @@ Characterises the library's cells at every corner of the limits file and
 writes one Liberty file for each corner and one Verilog model for each cell.
 A flip-flop runs as six decks a corner: clock-to-Q, setup and hold for
 either D edge, and pulse width. The ngspice starts and transients are
-counted at the end.
+counted at the end. Every output folder is checked before the first deck,
+and a run's files are written only when all of them can be.
 With compare, prints asterpad__inv_1 beside the kit's hvsbt_inv_x1, and
 asterpad__buf_2 beside hvsbt_inv_x1 driving hvsbt_inv_x2, at one corner,
 input slew and load. With path, simulates the routed block's reported path
@@ -227,6 +229,14 @@ fn area(folder: &Path, cell: &str) -> Result<f64> {
     lef::area(&folder.join(format!("{cell}.lef")), cell)
 }
 
+fn liberty_path(options: &Options, corner: &Corner) -> PathBuf {
+    options.lib.join(format!("{}.lib", corner.library_name(LIBRARY)))
+}
+
+fn verilog_path(options: &Options, spec: &CellSpec) -> PathBuf {
+    options.verilog.join(format!("{}.v", spec.name))
+}
+
 // ------------------------------------------------------------------------------
 // Library run
 // ------------------------------------------------------------------------------
@@ -240,6 +250,12 @@ fn characterise(options: &Options) -> Result<()> {
         return fail(format!("{} is missing", models.display()));
     }
     let corners = corner::select(&corner::read_corners(&options.limits)?, &options.corners)?;
+
+    // Output folders, before the first deck
+    let targets: Vec<PathBuf> =
+        corners.iter().map(|corner| liberty_path(options, corner)).chain(cells.iter().map(|spec| verilog_path(options, spec))).collect();
+    check_targets(&targets)?;
+
     let areas = cells.iter().map(|spec| area(&options.lef, spec.name)).collect::<Result<Vec<_>>>()?;
     let table_index = TableIndex::library();
     table_index.check()?;
@@ -259,6 +275,7 @@ fn characterise(options: &Options) -> Result<()> {
     };
 
     // Liberty, one file a corner
+    let mut files = FileSet::new();
     let mut typical = None;
     for corner in &corners {
         let mut entries: Vec<(&CellSpec, f64, CellFigures)> = Vec::new();
@@ -277,17 +294,17 @@ fn characterise(options: &Options) -> Result<()> {
             entries.push((spec, *area, figures));
         }
         let library = liberty::library_group(corner, &table_index, LIBRARY, &entries);
-        let path = options.lib.join(format!("{}.lib", corner.library_name(LIBRARY)));
-        liberty::save(&path, &library, &header(corner, cells.iter().any(|spec| spec.is_sequential())))?;
-        println!("wrote {}", path.display());
+        let path = liberty_path(options, corner);
+        let text = liberty::checked_text(&path, &library, &header(corner, cells.iter().any(|spec| spec.is_sequential())))?;
+        files.write(&path, &text)?;
         if corner.process == "tt" || typical.is_none() {
-            typical = Some((corner.clone(), path));
+            typical = Some((corner.clone(), path, text));
         }
     }
 
     // Verilog from the typical Liberty
-    let (corner, path) = typical.expect("a corner");
-    let library = liberty::read(&path)?;
+    let (corner, path, text) = typical.expect("a corner");
+    let library = liberty::parse(&text, &path.display().to_string())?;
     let (slew_index, load_index) = (table_index.slew_index(verilog::SPECIFY_SLEW)?, table_index.load_index(verilog::SPECIFY_LOAD)?);
     let source = format!(
         "{}\nat input slew {} ns and load {} pF (row {}, column {})",
@@ -298,7 +315,6 @@ fn characterise(options: &Options) -> Result<()> {
         load_index + 1
     );
     for spec in &cells {
-        let path = options.verilog.join(format!("{}.v", spec.name));
         let text = if spec.is_sequential() {
             let timing = verilog::flop_timing(spec, &library, &table_index, &index)?;
             verilog::flop_module(spec, &timing, &corner.library_name(LIBRARY))?
@@ -306,7 +322,13 @@ fn characterise(options: &Options) -> Result<()> {
             let delays = verilog::path_delays(spec, &library, slew_index, load_index)?;
             verilog::module(spec, &delays, &source)?
         };
-        write_text(&path, &text)?;
+        files.write(&verilog_path(options, spec), &text)?;
+    }
+
+    // Every file or none
+    let written = files.commit()?;
+    for path in written.iter().take(corners.len()) {
+        println!("wrote {}", path.display());
     }
     println!("wrote {} Verilog models in {}", cells.len(), options.verilog.display());
     println!("{}", counts());
@@ -379,6 +401,7 @@ fn path_run(options: &Options) -> Result<()> {
 
 const PLOT_CELL: &str = "asterpad__inv_1";
 const PLOT_CORNER: &str = "tt";
+const LEAKAGE_TABLES: [&str; 3] = ["leakage.txt", "leakage.csv", "states.csv"];
 
 fn leakage_run(options: &Options) -> Result<()> {
     let started = Instant::now();
@@ -388,6 +411,12 @@ fn leakage_run(options: &Options) -> Result<()> {
         return fail(format!("{} is missing", models.display()));
     }
     let corners = corner::select(&corner::read_corners(&options.limits)?, &options.corners)?;
+
+    // Output folder, before the first deck
+    let plot = options.out.join(format!("{PLOT_CELL}_{PLOT_CORNER}.svg"));
+    let targets: Vec<PathBuf> = LEAKAGE_TABLES.iter().map(|name| options.out.join(name)).chain([plot.clone()]).collect();
+    check_targets(&targets)?;
+
     let setting = leakage::Setting {
         cells: &cells,
         corners: &corners,
@@ -404,16 +433,21 @@ fn leakage_run(options: &Options) -> Result<()> {
     }
     let text = leakage::table(&report.rows, &report.skipped);
     print!("\n{text}");
-    write_text(&options.out.join("leakage.txt"), &text)?;
-    write_text(&options.out.join("leakage.csv"), &leakage::csv(&report.rows))?;
-    write_text(&options.out.join("states.csv"), &leakage::states_csv(&report.readings))?;
+
     // The reference device, from its bench in plain ngspice
     let log = study::plain::run("ngspice", &options.reference, &options.work.join("reference"))
         .map_err(|error| Error::new(format!("{}: {error}", options.reference.display())))?;
     let mut series = vec![leakage::reference_series(&log, "nfet_01v8 2/0.15, VDS 1.8 V, gmin 1e-18")?];
     series.extend(leakage::off_series(&report.rows, PLOT_CELL, PLOT_CORNER)?);
-    let plot = options.out.join(format!("{PLOT_CELL}_{PLOT_CORNER}.svg"));
-    write_text(&plot, &leakage::svg(&format!("Off current: {PLOT_CELL} at {PLOT_CORNER} and the reference device"), &series)?)?;
+    let svg = leakage::svg(&format!("Off current: {PLOT_CELL} at {PLOT_CORNER} and the reference device"), &series)?;
+
+    // Tables and plot, every file or none
+    let mut files = FileSet::new();
+    let contents = [text, leakage::csv(&report.rows), leakage::states_csv(&report.readings), svg];
+    for (path, content) in targets.iter().zip(contents) {
+        files.write(path, content)?;
+    }
+    files.commit()?;
     println!("reference bench {}: 1 more ngspice start", options.reference.display());
     println!("\nwrote leakage.txt, leakage.csv, states.csv and {} in {}", plot.file_name().and_then(|name| name.to_str()).unwrap_or(""), options.out.display());
     println!("ngspice starts: {} decks, total {:.1} s", report.starts, started.elapsed().as_secs_f64());
