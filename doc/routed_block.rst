@@ -53,7 +53,10 @@ The platform folder is written from the row template and the catalogue where
 its values come from, and by hand where they do not. `make platform` runs
 `asterpad-cells --platform`, which writes the generated files into
 build/platform and stops with an error naming the cell when a cell's LEF, GDS
-or Liberty group is missing. The parts of the platform are listed below.
+or Liberty group is missing. Every GDS that the platform lists is read through
+gds21 and must hold the cell's structure, and the whole Liberty file is read
+through liberty-io, before the first file is written. The files are written
+only when all of them can be. The parts of the platform are listed below.
 
 .. list-table::
    :header-rows: 1

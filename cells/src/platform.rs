@@ -5,8 +5,12 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 
+use gds21::GdsLibrary;
+use liberty_io::{Group, Value};
+
 use crate::catalog::{Class, Entry, Role};
 use crate::error::CellError;
+use crate::output::{check_targets, FileSet};
 use crate::template::{self, tap_distance_faults, DOUBLE_CELL_SITES, SITE_WIDTH, TAP_DISTANCE};
 use crate::template::{MET1_OFFSET, MET1_PITCH, VERTICAL_OFFSET, VERTICAL_PITCH};
 use crate::views::{GDS_FOLDER, LEF_FOLDER, SITE_LEF};
@@ -280,97 +284,47 @@ pub fn merged_lef(entries: &[Entry], views: &Path) -> Result<String, CellError> 
 // Liberty
 // ------------------------------------------------------------------------------
 
-fn is_word(character: char) -> bool {
-    character.is_ascii_alphanumeric() || character == '_'
+// liberty-io reads the first group and one token past it, and ignores the rest.
+// The file is therefore read as the body of a wrapping group, so that text after
+// the library group is read too. A stray closing brace ends the wrapper early,
+// which shows as text left over behind the token that follows.
+const WRAPPER_START: &str = "asterpad_file () {\n";
+const WRAPPER_END: &str   = "\n} ;\n";
+
+// The library group of a whole Liberty text
+pub fn liberty_library(text: &str) -> Result<Group, String> {
+    let wrapped = format!("{WRAPPER_START}{text}{WRAPPER_END}");
+    let mut characters = wrapped.chars();
+    let wrapper = liberty_io::read_liberty_chars(characters.by_ref())
+        .map_err(|error| format!("liberty-io cannot read it: {error}"))?;
+    if characters.any(|character| !character.is_whitespace()) {
+        return Err("it closes a group that it never opened".to_string());
+    }
+    let libraries = wrapper.groups.iter().filter(|group| group.name == "library").count();
+    match wrapper.groups.as_slice() {
+        _ if libraries == 0 => Err("it holds no library group".to_string()),
+        _ if libraries > 1 => Err(format!("it holds {libraries} library groups")),
+        [library] if wrapper.attributes.is_empty() && wrapper.defines.is_empty() => Ok(library.clone()),
+        _ => Err("it holds statements outside its library group".to_string()),
+    }
 }
 
-fn skip_space(characters: &[char], mut index: usize) -> usize {
-    while characters.get(index).is_some_and(|character| character.is_whitespace()) {
-        index += 1;
-    }
-    index
-}
-
-// ("name") or (name) after a group keyword, and the index past it
-fn group_name(characters: &[char], index: usize) -> Option<(String, usize)> {
-    let mut index = skip_space(characters, index);
-    if characters.get(index) != Some(&'(') {
-        return None;
-    }
-    index = skip_space(characters, index + 1);
-    let quoted = characters.get(index) == Some(&'"');
-    if quoted {
-        index += 1;
-    }
-    let start = index;
-    while characters.get(index).is_some_and(|character| {
-        if quoted {
-            *character != '"'
-        } else {
-            !character.is_whitespace() && *character != ')' && *character != '"'
-        }
-    }) {
-        index += 1;
-    }
-    let name: String = characters[start..index].iter().collect();
-    if quoted {
-        if characters.get(index) != Some(&'"') {
-            return None;
-        }
-        index += 1;
-    }
-    index = skip_space(characters, index);
-    if name.is_empty() || characters.get(index) != Some(&')') {
-        return None;
-    }
-    Some((name, index + 1))
-}
-
-// Names of the groups of one kind, outside comments and strings
-pub fn liberty_groups(text: &str, kind: &str) -> Result<Vec<String>, String> {
-    let characters: Vec<char> = text.chars().collect();
-    let mut names = Vec::new();
-    let mut index = 0;
-    while index < characters.len() {
-        let here = characters[index];
-        if here == '/' && characters.get(index + 1) == Some(&'*') {
-            let close = (index + 2..characters.len().saturating_sub(1))
-                .find(|at| characters[*at] == '*' && characters[at + 1] == '/')
-                .ok_or("a comment is never closed")?;
-            index = close + 2;
-        } else if here == '"' {
-            let close = (index + 1..characters.len())
-                .find(|at| characters[*at] == '"')
-                .ok_or("a string is never closed")?;
-            index = close + 1;
-        } else if is_word(here) {
-            let start = index;
-            while index < characters.len() && is_word(characters[index]) {
-                index += 1;
-            }
-            let word: String = characters[start..index].iter().collect();
-            if word == kind {
-                if let Some((name, next)) = group_name(&characters, index) {
-                    names.push(name);
-                    index = next;
-                }
-            }
-        } else {
-            index += 1;
-        }
-    }
-    Ok(names)
+pub fn cell_names(library: &Group) -> Vec<&str> {
+    library
+        .groups
+        .iter()
+        .filter(|group| group.name == "cell")
+        .filter_map(|group| group.arguments.first().and_then(Value::as_str))
+        .collect()
 }
 
 fn check_liberty(entries: &[Entry], path: &Path) -> Result<(), CellError> {
     let text = fs::read_to_string(path)
         .map_err(|error| fail(format!("cannot read the Liberty file {}: {error}", path.display())))?;
-    let garbled = |message: String| fail(format!("the Liberty file {}: {message}", path.display()));
-    if liberty_groups(&text, "library").map_err(garbled)?.is_empty() {
-        return Err(fail(format!("the Liberty file {} holds no library group", path.display())));
-    }
-    let cells = liberty_groups(&text, "cell").map_err(garbled)?;
-    match entries.iter().find(|entry| !cells.iter().any(|name| name == entry.name)) {
+    let library =
+        liberty_library(&text).map_err(|message| fail(format!("the Liberty file {}: {message}", path.display())))?;
+    let cells = cell_names(&library);
+    match entries.iter().find(|entry| !cells.contains(&entry.name)) {
         Some(entry) => Err(fail(format!("{}: no cell group in the Liberty file {}", entry.name, path.display()))),
         None => Ok(()),
     }
@@ -390,13 +344,20 @@ fn make_path(path: &Path) -> Result<String, CellError> {
     Ok(text.to_string())
 }
 
+// The GDS must read through gds21 and hold the cell's own structure.
 fn gds_path(entry: &Entry, views: &Path) -> Result<String, CellError> {
     let path = views.join(GDS_FOLDER).join(format!("{}.gds", entry.name));
     match fs::metadata(&path) {
-        Ok(found) if found.is_file() && found.len() > 0 => make_path(&path),
-        Ok(_) => Err(fail(format!("{}: the GDS {} is empty or not a file", entry.name, path.display()))),
-        Err(error) => Err(fail(format!("{}: no GDS at {}: {error}", entry.name, path.display()))),
+        Ok(found) if found.is_file() && found.len() > 0 => {}
+        Ok(_) => return Err(fail(format!("{}: the GDS {} is empty or not a file", entry.name, path.display()))),
+        Err(error) => return Err(fail(format!("{}: no GDS at {}: {error}", entry.name, path.display()))),
     }
+    let library = GdsLibrary::open(&path)
+        .map_err(|error| fail(format!("{}: gds21 cannot read the GDS {}: {error}", entry.name, path.display())))?;
+    if !library.structs.iter().any(|structure| structure.name == entry.name) {
+        return Err(fail(format!("{}: the GDS {} holds no structure of that name", entry.name, path.display())));
+    }
+    make_path(&path)
 }
 
 // ------------------------------------------------------------------------------
@@ -441,7 +402,11 @@ pub fn platform(entries: &[Entry], views: &Path, liberty: &Path, out: &Path) -> 
     check_liberty(entries, liberty)?;
     let liberty = make_path(liberty)?;
 
-    fs::create_dir_all(out).map_err(|error| fail(format!("{}: {error}", out.display())))?;
+    // The merged LEF makes the folder, whose full path cells.mk gives.
+    let targets: Vec<PathBuf> = [MERGED_LEF, TRACKS_TCL, TAPCELL_TCL, CELLS_MK].iter().map(|name| out.join(name)).collect();
+    check_targets(&targets)?;
+    let mut files = FileSet::new();
+    files.write(&targets[0], lef)?;
     let folder = PathBuf::from(make_path(out)?);
     let place = |name: &str| folder.join(name).to_string_lossy().into_owned();
     let variables = [
@@ -462,19 +427,10 @@ pub fn platform(entries: &[Entry], views: &Path, liberty: &Path, out: &Path) -> 
         ("TAPCELL_TCL", place(TAPCELL_TCL)),
     ];
 
-    let files = [
-        (MERGED_LEF, lef),
-        (TRACKS_TCL, tracks_tcl()),
-        (TAPCELL_TCL, tapcell_tcl(&roles)),
-        (CELLS_MK, cells_mk(&variables)),
-    ];
-    let mut written = Vec::new();
-    for (name, text) in files {
-        let path = folder.join(name);
-        fs::write(&path, text).map_err(|error| fail(format!("cannot write {}: {error}", path.display())))?;
-        written.push(path);
-    }
-    Ok(written)
+    files.write(&targets[1], tracks_tcl())?;
+    files.write(&targets[2], tapcell_tcl(&roles))?;
+    files.write(&targets[3], cells_mk(&variables))?;
+    files.commit()
 }
 
 // ------------------------------------------------------------------------------
@@ -689,13 +645,37 @@ mod tests {
 
     // Liberty text
     #[test]
-    fn liberty_groups_are_found_outside_comments_and_strings() {
+    fn cell_names_are_read_outside_comments_and_strings() {
         let text = "library (\"lib\") {\n  /* cell (\"in_comment\") { } */\n  comment : \"cell (in_string)\";\n  \
                     cell (\"quoted\") { }\n  cell(bare){ }\n  cell ( \"spaced\" ) { }\n  test_cell (prefixed) { }\n}\n";
-        assert_eq!(liberty_groups(text, "cell").expect("groups"), ["quoted", "bare", "spaced"]);
-        assert_eq!(liberty_groups(text, "library").expect("groups"), ["lib"]);
-        assert!(liberty_groups("library (x) { /* open", "cell").is_err());
-        assert!(liberty_groups("library (x) { comment : \"open", "cell").is_err());
+        let library = liberty_library(text).expect("a library");
+        assert_eq!(library.arguments.first().and_then(Value::as_str), Some("lib"));
+        assert_eq!(cell_names(&library), ["quoted", "bare", "spaced"]);
+    }
+
+    #[test]
+    fn liberty_text_must_be_one_whole_library() {
+        let whole = "library (lib) {\n  cell (a) { area : 1.0 ; }\n}\n";
+        assert!(liberty_library(whole).is_ok());
+        let refused = [
+            ("library (lib) {\n  cell (a) { area : 1.0 ; }\n", "liberty-io cannot read it"),
+            ("library (lib) {\n  cell (a) { area : 1.0 ; }\n}\n}\n", "closes a group"),
+            ("library (lib) {\n  cell (a) { area : 1.0 ; }\n}\n} }\n", "closes a group"),
+            ("library (lib) { /* open\n}\n", "liberty-io cannot read it"),
+            ("library (lib) { comment : \"open ;\n}\n", "liberty-io cannot read it"),
+            ("library (lib) { }\n/* open\n", "liberty-io cannot read it"),
+            ("library (lib) { }\nleft_over\n", "liberty-io cannot read it"),
+            ("library (lib) { }\nleft_over : 1 ;\n", "outside its library group"),
+            ("left_over : 1 ;\nlibrary (lib) { }\n", "outside its library group"),
+            ("library (lib) { }\ncell (a) { }\n", "outside its library group"),
+            ("library (one) { }\nlibrary (two) { }\n", "2 library groups"),
+            ("cell (a) { }\n", "no library group"),
+            ("", "no library group"),
+        ];
+        for (text, expected) in refused {
+            let message = liberty_library(text).expect_err(text);
+            assert!(message.contains(expected), "{text:?}: {message}");
+        }
     }
 
     #[test]

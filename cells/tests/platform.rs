@@ -20,6 +20,11 @@ const SUBSET: [&str; 6] = [
 
 const NOTICE: &str = "# Written by asterpad-cells --platform";
 
+const TT_LIBERTY: &str = "lib/asterpad__tt_025C_3v30.lib";
+
+// A GDS as text, where the binary stream belongs
+const TEXT_GDS: &str = "HEADER 600\nBGNLIB\nLIBNAME asterpad__inv_1\nUNITS 0.001 1e-09\nENDLIB\n";
+
 // ------------------------------------------------------------------------------
 // Files and folders
 // ------------------------------------------------------------------------------
@@ -265,6 +270,36 @@ fn empty_gds_fails() {
 }
 
 #[test]
+fn text_named_gds_fails() {
+    let folder = scratch("text_gds");
+    let views = views(&folder, &subset());
+    let path = views.join("gds/asterpad__inv_1.gds");
+    fs::write(&path, TEXT_GDS).expect("a text file named .gds");
+    let error = failure(&folder, &views, &case("cells.lib"));
+    assert!(error.contains("asterpad__inv_1: gds21 cannot read the GDS") && error.contains(text(&path)), "{error}");
+}
+
+#[test]
+fn gds_cut_short_fails() {
+    let folder = scratch("cut_gds");
+    let views = views(&folder, &subset());
+    let path = views.join("gds/asterpad__tie_1.gds");
+    let bytes = fs::read(&path).expect("a GDS");
+    fs::write(&path, &bytes[..bytes.len() - 4]).expect("a cut GDS");
+    let error = failure(&folder, &views, &case("cells.lib"));
+    assert!(error.contains("asterpad__tie_1: gds21 cannot read the GDS"), "{error}");
+}
+
+#[test]
+fn gds_of_another_cell_fails() {
+    let folder = scratch("other_gds");
+    let views = views(&folder, &subset());
+    fs::copy(views.join("gds/asterpad__buf_2.gds"), views.join("gds/asterpad__inv_1.gds")).expect("a GDS copied");
+    let error = failure(&folder, &views, &case("cells.lib"));
+    assert!(error.contains("asterpad__inv_1: the GDS") && error.contains("holds no structure"), "{error}");
+}
+
+#[test]
 fn path_that_make_would_split_fails() {
     let folder = scratch("spaced");
     let spaced = folder.join("two words");
@@ -328,7 +363,36 @@ fn liberty_with_an_open_comment_fails() {
     let text = fs::read_to_string(case("cells.lib")).expect("a case") + "/* never closed\n";
     fs::write(&path, text).expect("a garbled Liberty file");
     let error = failure(&folder, &views, &path);
-    assert!(error.contains("never closed"), "{error}");
+    assert!(error.contains("open.lib: liberty-io cannot read it"), "{error}");
+}
+
+// The whole file is read, and nothing may follow the library group.
+#[test]
+fn liberty_cut_short_fails() {
+    let folder = scratch("liberty_cut");
+    let views = views(&folder, &subset());
+    let path = folder.join("cut.lib");
+    let text = fs::read(repository().join(TT_LIBERTY)).expect("the committed Liberty file");
+    fs::write(&path, &text[..text.len() - 200]).expect("a cut Liberty file");
+    let error = failure(&folder, &views, &path);
+    assert!(error.contains("cut.lib: liberty-io cannot read it"), "{error}");
+}
+
+#[test]
+fn liberty_with_text_after_its_library_fails() {
+    let folder = scratch("liberty_after");
+    let views = views(&folder, &subset());
+    let whole = fs::read_to_string(case("cells.lib")).expect("a case");
+    for (name, after, expected) in [
+        ("brace.lib", "}\n", "closes a group that it never opened"),
+        ("second.lib", "library (other) { }\n", "2 library groups"),
+        ("attribute.lib", "delay_model : table_lookup ;\n", "outside its library group"),
+    ] {
+        let path = folder.join(name);
+        fs::write(&path, whole.clone() + after).expect("a Liberty file");
+        let error = failure(&folder, &views, &path);
+        assert!(error.contains(name) && error.contains(expected), "{error}");
+    }
 }
 
 // ------------------------------------------------------------------------------
@@ -348,7 +412,7 @@ fn command_writes_the_platform_of_the_catalogue() {
     let folder = scratch("command");
     let views = views(&folder, CATALOGUE);
     let out = folder.join("platform");
-    let liberty = repository().join("lib/asterpad__tt_025C_3v30.lib");
+    let liberty = repository().join(TT_LIBERTY);
     let result = command(&["--platform", text(&out), "--views", text(&views), "--liberty", text(&liberty)]);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
     let mk = fs::read_to_string(out.join(CELLS_MK)).expect("cells.mk");
@@ -394,4 +458,71 @@ fn command_refuses_bad_platform_arguments() {
             "{arguments:?}"
         );
     }
+}
+
+// The two inputs that a run once took in, and an output folder under a file
+fn command_failure(name: &str, spoil: impl Fn(&Path, &Path) -> PathBuf) -> (String, PathBuf) {
+    let folder = scratch(name);
+    let views = views(&folder, CATALOGUE);
+    let liberty = spoil(&folder, &views);
+    let out = folder.join("platform");
+    let result = command(&["--platform", text(&out), "--views", text(&views), "--liberty", text(&liberty)]);
+    assert_eq!(result.status.code(), Some(1), "{}", String::from_utf8_lossy(&result.stdout));
+    assert!(!out.exists(), "a failed run made {}", out.display());
+    (String::from_utf8_lossy(&result.stderr).into_owned(), folder)
+}
+
+#[test]
+fn command_refuses_a_text_gds() {
+    let (message, folder) = command_failure("command_text_gds", |_, views| {
+        fs::write(views.join("gds/asterpad__dff_1.gds"), TEXT_GDS).expect("a text file named .gds");
+        repository().join(TT_LIBERTY)
+    });
+    assert!(message.contains("asterpad__dff_1: gds21 cannot read the GDS"), "{message}");
+    fs::remove_dir_all(&folder).expect("scratch removed");
+}
+
+#[test]
+fn command_refuses_a_liberty_file_cut_short() {
+    let (message, folder) = command_failure("command_cut_liberty", |folder, _| {
+        let path = folder.join("cut.lib");
+        let text = fs::read(repository().join(TT_LIBERTY)).expect("the committed Liberty file");
+        fs::write(&path, &text[..text.len() - 200]).expect("a cut Liberty file");
+        path
+    });
+    assert!(message.contains("cut.lib: liberty-io cannot read it"), "{message}");
+    fs::remove_dir_all(&folder).expect("scratch removed");
+}
+
+#[test]
+fn command_refuses_an_output_folder_under_a_file() {
+    let folder = scratch("command_under_file");
+    let views = views(&folder, CATALOGUE);
+    let plain = folder.join("plain");
+    fs::write(&plain, "a file where a folder should be").expect("a file");
+    let out = plain.join("platform");
+    let liberty = repository().join(TT_LIBERTY);
+    let result = command(&["--platform", text(&out), "--views", text(&views), "--liberty", text(&liberty)]);
+    assert_eq!(result.status.code(), Some(1));
+    let message = String::from_utf8_lossy(&result.stderr);
+    assert!(message.contains(&format!("{} cannot be made", out.display())), "{message}");
+    assert_eq!(fs::read_to_string(&plain).expect("the file"), "a file where a folder should be");
+    fs::remove_dir_all(&folder).expect("scratch removed");
+}
+
+#[test]
+fn command_writes_no_file_when_one_cannot_be_placed() {
+    let folder = scratch("command_blocked");
+    let views = views(&folder, CATALOGUE);
+    let out = folder.join("platform");
+    let blocked = out.join(CELLS_MK);
+    fs::create_dir_all(&blocked).expect("a folder where cells.mk goes");
+    let liberty = repository().join(TT_LIBERTY);
+    let result = command(&["--platform", text(&out), "--views", text(&views), "--liberty", text(&liberty)]);
+    assert_eq!(result.status.code(), Some(1));
+    let message = String::from_utf8_lossy(&result.stderr);
+    assert!(message.contains(&format!("{} is a folder", blocked.display())), "{message}");
+    let left: Vec<_> = fs::read_dir(&out).expect("the platform folder").map(|entry| entry.expect("an entry").path()).collect();
+    assert_eq!(left, [blocked]);
+    fs::remove_dir_all(&folder).expect("scratch removed");
 }

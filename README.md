@@ -51,9 +51,9 @@ The Rust crates below are taken from crates.io and locked in Cargo.lock. Each is
 
 | Crate      | Version     | Used for                                  |
 |------------|-------------|-------------------------------------------|
-| gds21      | 3.0.0-pre.2 | GDS writing and reading                    |
+| gds21      | 3.0.0-pre.2 | GDS writing and reading, also of every GDS that the platform lists |
 | lef21      | 3.0.0-pre.2 | LEF writing and reading                    |
-| liberty-io | 0.0.4       | Liberty reading; the characteriser builds its tree and writes it with a writer of its own, because liberty-io has none, then reads the file back through liberty-io |
+| liberty-io | 0.0.4       | Liberty reading. The characteriser builds its tree and writes it with a writer of its own, because liberty-io has none, and reads the text back through liberty-io before the file is written. The platform reads the whole Liberty file that it lists. |
 | serde_json | 1.0.157     | reading OpenSTA's path reports in JSON     |
 | toml       | 0.5.11      | reading the locked limits and the sign-off configuration |
 
