@@ -21,6 +21,11 @@ use crate::ngspice::{self, DONE, POINT};
 const SLAVE: &str = "flop_slave";
 const MASTER: &str = "flop_master";
 
+// A clock edge that moves Q also turns the slave and Q's driver, so it
+// should cost more than an edge with Q at rest. A Q arc below zero by more
+// than this share of the clock's rise energy is taken as a measuring fault.
+pub const ARC_FLOOR: f64 = 0.1;
+
 // ------------------------------------------------------------------------------
 // Plan
 // ------------------------------------------------------------------------------
@@ -296,11 +301,9 @@ fn write_deck(plan: &mut Plan, header: &str, slave: &str, master: &str, inverted
                 .unwrap();
                 writeln!(deck, "meas tran {} integ i(vload_{output}) from={start:.6e} to={end:.6e}", name("ql")).unwrap();
             }
-            if !matches!(window.kind, Kind::Data(_)) {
-                for supply in &energised {
-                    writeln!(deck, "meas tran {} integ i(v{supply}) from={start:.6e} to={end:.6e}", name(&format!("q{supply}"))).unwrap();
-                    writeln!(deck, "meas tran {} find i(v{supply}) at={end:.6e}", name(&format!("i{supply}"))).unwrap();
-                }
+            for supply in &energised {
+                writeln!(deck, "meas tran {} integ i(v{supply}) from={start:.6e} to={end:.6e}", name(&format!("q{supply}"))).unwrap();
+                writeln!(deck, "meas tran {} find i(v{supply}) at={end:.6e}", name(&format!("i{supply}"))).unwrap();
             }
             writeln!(deck, "meas tran {} find v({output}) at={end:.6e}", name("v")).unwrap();
         }
@@ -387,9 +390,6 @@ fn window_figures(plan: &Plan, run: &Transient, index: usize, values: &BTreeMap<
         }
         found.capacitance = swing / high;
     }
-    if matches!(window.kind, Kind::Data(_)) {
-        return Ok(found);
-    }
 
     // Energy from the supplies, less the load's share
     let mut supplied = 0.0;
@@ -442,6 +442,7 @@ pub fn figures(plan: &Plan, values: &BTreeMap<String, f64>) -> Result<ClockToQ> 
     let empty = || vec![vec![f64::NAN; index.loads.len()]; index.slews.len()];
     let mut edges = [0, 1].map(|_| EdgeTables { delay: empty(), slew: empty(), energy: empty() });
     let mut clock_energy = [vec![f64::NAN; index.slews.len()], vec![f64::NAN; index.slews.len()]];
+    let mut data_energy = clock_energy.clone();
     let mut capacitance = BTreeMap::new();
     for run in &plan.transients {
         let mut clock_rise = Vec::new();
@@ -459,8 +460,20 @@ pub fn figures(plan: &Plan, values: &BTreeMap<String, f64>) -> Result<ClockToQ> 
                     tables.energy[run.slew][run.load] = found.energy;
                     cycle += found.energy;
                 }
-                Kind::Data(true) => data.rise = found.capacitance,
-                Kind::Data(false) => data.fall = found.capacitance,
+                Kind::Data(level) => {
+                    if level {
+                        data.rise = found.capacitance;
+                    } else {
+                        data.fall = found.capacitance;
+                    }
+                    if run.load == 0 {
+                        if !(found.energy.is_finite() && found.energy > 0.0) {
+                            let way = if level { "rising" } else { "falling" };
+                            return fail(format!("a {way} D takes {:.4} fJ, not a positive energy, at {}", found.energy * 1e15, run.label));
+                        }
+                        data_energy[usize::from(level)][run.slew] = found.energy;
+                    }
+                }
                 Kind::ClockRise(_) => {
                     clock_rise.push(found.energy);
                     clock_charge[1].push(found.capacitance);
@@ -506,14 +519,49 @@ pub fn figures(plan: &Plan, values: &BTreeMap<String, f64>) -> Result<ClockToQ> 
             return fail(format!("Q's {way} slew of {:.4} ns is beyond the library's largest slew of {} ns", slew * 1e9, tidy(ceiling * 1e9)));
         }
     }
+    if data_energy.iter().flatten().any(|value| !value.is_finite()) {
+        return fail("D's energy has a hole: no transient at the first load of some slew");
+    }
     if clock_energy.iter().flatten().any(|value| !value.is_finite()) {
         return fail("the clock energy has a hole: no transient at the first load of some slew");
     }
+    arc_energy(&mut edges, &clock_energy[1], index)?;
     if capacitance.values().any(|pin| !(pin.rise > 0.0 && pin.fall > 0.0)) || capacitance.len() != 2 {
         return fail("the pin capacitance has no value at the first grid point");
     }
     let leakage = plan.statics.iter().map(|state| Ok((state.state.clone(), leakage(plan, state, values)?))).collect::<Result<Vec<_>>>()?;
-    Ok(ClockToQ { edges, clock_energy, capacitance, leakage })
+    Ok(ClockToQ { edges, clock_energy, data_energy, capacitance, leakage })
+}
+
+// A power tool adds the Q arc's energy to the CLK pin's own for a clock edge
+// that moves Q. The Q arc is therefore the edge's energy less the clock's
+// rise energy at that slew exactly as the CLK pin states it (the greater of
+// the two rest states), so that the sum is the edge's measured energy. The
+// rest state at Q's own level is not used: with D and Q low it cost 106.7
+// against 124.8 fJ in the characteriser's run at tt, 0.2 ns, which would put
+// the sum for a falling Q 7 % over the edge.
+fn arc_energy(edges: &mut [EdgeTables; 2], clock_rise: &[f64], index: &TableIndex) -> Result<()> {
+    for (edge, tables) in edges.iter_mut().enumerate() {
+        let way = if edge == 1 { "rise" } else { "fall" };
+        for (slew, row) in tables.energy.iter_mut().enumerate() {
+            let clock = clock_rise[slew];
+            for (load, energy) in row.iter_mut().enumerate() {
+                let arc = *energy - clock;
+                if arc < -ARC_FLOOR * clock.abs() {
+                    return fail(format!(
+                        "Q's {way} at slew {} ns, load {} pF takes {:.4} fJ, {:.4} fJ less than the clock's rise with Q at rest and beyond {:.0} % of it",
+                        tidy(index.slews[slew] * 1e9),
+                        tidy(index.loads[load] * 1e12),
+                        *energy * 1e15,
+                        -arc * 1e15,
+                        ARC_FLOOR * 100.0
+                    ));
+                }
+                *energy = arc;
+            }
+        }
+    }
+    Ok(())
 }
 
 pub fn read(plan: &Plan, text: &str) -> Result<ClockToQ> {
@@ -583,7 +631,12 @@ mod tests {
                 put("s", 0.2e-9);
                 let load = plan.table_index.loads[run.load] * 3.3;
                 put("ql", if q { load } else { -load });
-                put("qvpwr", if matches!(window.kind, Kind::Capture(true)) { -(load + 20e-15) } else { -10e-15 });
+                let supplied = match window.kind {
+                    Kind::Capture(true) => -(load + 50e-15),
+                    Kind::Capture(false) => -50e-15,
+                    _ => -10e-15,
+                };
+                put("qvpwr", supplied);
                 put("ivpwr", 0.0);
                 put("qvpb", 0.0);
                 put("ivpb", 0.0);
@@ -667,9 +720,13 @@ mod tests {
         assert!((found.clock_energy[1][0] - 3.3e-14).abs() < 1e-22);
         assert!((found.leakage[0].1 - 3.3e-11).abs() < 1e-20);
         assert_eq!(found.leakage.len(), 8);
-        // Load's share left out of the rising edge
+        // Load's share and the clock's rise left out of the rising edge
         let rising = found.edges[1].energy[0][1];
-        assert!((rising - 3.3 * 20e-15).abs() < 1e-22, "{rising}");
+        assert!((rising - 3.3 * 40e-15).abs() < 1e-22, "{rising}");
+        assert!((found.edges[0].energy[1][0] - 3.3 * 40e-15).abs() < 1e-22);
+        for energies in &found.data_energy {
+            assert!(energies.iter().all(|energy| (energy - 3.3e-14).abs() < 1e-22), "{energies:?}");
+        }
     }
 
     #[test]
@@ -686,7 +743,81 @@ mod tests {
             let found = figures(&plan, &values).unwrap();
             assert!((found.clock_energy[1][0] - 3.3 * 30e-15).abs() < 1e-22);
             assert!((found.capacitance["CLK"].rise - 3e-15).abs() < 1e-20);
+            // Both Q arcs less the greater rest state, as the CLK pin states it
+            for edge in &found.edges {
+                assert!(edge.energy[0].iter().all(|energy| (energy - 3.3 * 20e-15).abs() < 1e-22), "{:?}", edge.energy[0]);
+            }
+            assert!((found.edges[1].energy[1][0] - 3.3 * 40e-15).abs() < 1e-22);
         }
+    }
+
+    // The Liberty sum of the Q arc and the CLK pin's rise is the edge's own
+    // energy at every point
+    #[test]
+    fn q_arc_and_clock_rise_add_up_to_the_edge() {
+        let plan = plan();
+        let mut values = values(&plan);
+        let (prefix, at) = window(&plan, 1, 0, Kind::ClockRise(false));
+        set(&mut values, &measure(&prefix, at, "qvpwr"), -14e-15);
+        let (prefix, at) = window(&plan, 1, 1, Kind::Capture(false));
+        set(&mut values, &measure(&prefix, at, "qvpwr"), -61e-15);
+        let found = figures(&plan, &values).unwrap();
+        let sum = found.edges[0].energy[1][1] + found.clock_energy[1][1];
+        assert!((sum - 3.3 * 61e-15).abs() < 1e-22, "{sum}");
+        assert!((found.clock_energy[1][1] - 3.3 * 14e-15).abs() < 1e-22);
+    }
+
+    #[test]
+    fn q_arc_just_past_its_floor_is_refused() {
+        let plan = plan();
+        let clock = 3.3 * 10e-15;
+        for (share, ok) in [(0.99, true), (1.01, false)] {
+            let mut values = values(&plan);
+            let (prefix, at) = window(&plan, 1, 1, Kind::Capture(false));
+            let energy = clock * (1.0 - ARC_FLOOR * share);
+            set(&mut values, &measure(&prefix, at, "qvpwr"), -energy / 3.3);
+            let found = figures(&plan, &values);
+            assert_eq!(found.is_ok(), ok, "{share}");
+            if let Ok(found) = found {
+                assert!((found.edges[0].energy[1][1] + clock * ARC_FLOOR * share).abs() < 1e-22);
+            } else {
+                assert!(found.unwrap_err().0.contains("Q's fall at slew 1 ns, load 0.01 pF"));
+            }
+        }
+    }
+
+    #[test]
+    fn data_energy_must_be_positive() {
+        let plan = plan();
+        let (prefix, at) = window(&plan, 1, 0, Kind::Data(false));
+        for (charge, ok) in [(-1e-20, true), (1e-20, false)] {
+            let mut values = values(&plan);
+            set(&mut values, &measure(&prefix, at, "qvpwr"), charge);
+            let found = figures(&plan, &values);
+            assert_eq!(found.is_ok(), ok, "{charge}");
+            if !ok {
+                assert!(found.unwrap_err().0.contains("falling D"));
+            }
+        }
+        // VPB's charge counts as well as VPWR's
+        let mut values = values(&plan);
+        set(&mut values, &measure(&prefix, at, "qvpb"), -5e-15);
+        let found = figures(&plan, &values).unwrap();
+        assert!((found.data_energy[0][1] - 3.3 * 15e-15).abs() < 1e-22);
+        assert!((found.data_energy[1][1] - 3.3 * 10e-15).abs() < 1e-22);
+    }
+
+    #[test]
+    fn data_energy_with_a_hole_or_a_missing_value_is_refused() {
+        let mut plan = plan();
+        let mut values = values(&plan);
+        let (prefix, at) = window(&plan, 0, 0, Kind::Data(true));
+        values.remove(&measure(&prefix, at, "ivpb"));
+        assert!(figures(&plan, &values).unwrap_err().0.contains("ivpb"));
+        let run = plan.transients.iter_mut().find(|run| run.slew == 1 && run.load == 0).unwrap();
+        run.windows.retain(|window| !matches!(window.kind, Kind::Data(_)));
+        let values = self::values(&plan);
+        assert!(figures(&plan, &values).unwrap_err().0.contains("D's energy has a hole"));
     }
 
     #[test]
@@ -717,17 +848,25 @@ mod tests {
         }
     }
 
+    // The clock's rise returns charge here, so that the Q arcs stay above
+    // their floor and only the cycle is judged.
     #[test]
     fn energy_over_a_cycle_must_be_positive() {
         let plan = plan();
         let (prefix, at) = window(&plan, 0, 1, Kind::Capture(true));
         let load = plan.table_index.loads[1] * 3.3;
         let mut values = values(&plan);
-        // The falling capture takes 10 fC, so 10 fC less beyond the load nets zero.
-        set(&mut values, &measure(&prefix, at, "qvpwr"), -(load - 9.99e-15));
+        for level in [true, false] {
+            let (rest, rise) = window(&plan, 0, 0, Kind::ClockRise(level));
+            set(&mut values, &measure(&rest, rise, "qvpwr"), 50e-15);
+            let (rest, fall) = window(&plan, 0, 0, Kind::ClockFall(level));
+            set(&mut values, &measure(&rest, fall, "qvpwr"), -60e-15);
+        }
+        // The falling capture takes 50 fC, so 50 fC less beyond the load nets zero.
+        set(&mut values, &measure(&prefix, at, "qvpwr"), -(load - 49.99e-15));
         assert!(figures(&plan, &values).is_ok());
-        set(&mut values, &measure(&prefix, at, "qvpwr"), -(load - 10.01e-15));
-        assert!(figures(&plan, &values).unwrap_err().0.contains("energy"));
+        set(&mut values, &measure(&prefix, at, "qvpwr"), -(load - 50.01e-15));
+        assert!(figures(&plan, &values).unwrap_err().0.contains("over Q's rise and fall"));
     }
 
     #[test]
@@ -748,6 +887,12 @@ mod tests {
         let text: String = plan.expected.iter().map(|(name, _)| format!("{name} = 1e-12\n")).collect();
         assert!(read(&plan, &text).unwrap_err().0.contains("stops before"));
         let garbled = format!("{}{}\n", text.replacen("= 1e-12", "= 1e-1x2", 1), DONE);
+        assert!(read(&plan, &garbled).unwrap_err().0.contains("garbled"));
+        // A D window's supply charge
+        let (prefix, at) = window(&plan, 0, 0, Kind::Data(false));
+        let name = measure(&prefix, at, "qvpwr");
+        assert!(plan.expected.iter().any(|(expected, _)| *expected == name));
+        let garbled = format!("{}{}\n", text.replace(&format!("{name} = 1e-12"), &format!("{name} = 1e-1x2")), DONE);
         assert!(read(&plan, &garbled).unwrap_err().0.contains("garbled"));
     }
 

@@ -183,14 +183,19 @@ pub fn pins(spec: &CellSpec) -> Result<Pins> {
 // Clock-to-Q deck, on the library grid
 #[derive(Debug, Clone, PartialEq)]
 pub struct ClockToQ {
-    // By Q edge, falling first
+    // By Q edge, falling first; energies less the clock's rise
     pub edges: [EdgeTables; 2],
     // By clock edge, falling first, then by slew
     pub clock_energy: [Vec<f64>; 2],
+    // By D edge with the clock low, falling first, then by slew
+    pub data_energy: [Vec<f64>; 2],
     pub capacitance: BTreeMap<String, PinCapacitance>,
     pub leakage: Vec<(State, f64)>,
 }
 
+// A corner makes six pieces, so the clock-to-Q variant's size costs nothing
+// and it is not boxed.
+#[allow(clippy::large_enum_variant)]
 #[derive(Debug, Clone, PartialEq)]
 pub enum Piece {
     ClockToQ(ClockToQ),
@@ -206,6 +211,7 @@ pub struct FlopFigures {
     pub index: ConstraintIndex,
     pub clock_to_q: [EdgeTables; 2],
     pub clock_energy: [Vec<f64>; 2],
+    pub data_energy: [Vec<f64>; 2],
     // By D edge, falling first
     pub setup: [Table; 2],
     pub hold: [Table; 2],
@@ -275,8 +281,10 @@ pub fn assemble(spec: &CellSpec, corner: &str, index: &ConstraintIndex, table_in
             full(&format!("{place}: the clock-to-Q {way} {kind} table"), table, table_index.slews.len(), table_index.loads.len())?;
         }
     }
-    for (way, energies) in ["fall", "rise"].iter().zip(&clock_to_q.clock_energy) {
-        full(&format!("{place}: the clock {way} energy"), &vec![energies.clone()], 1, table_index.slews.len())?;
+    for (pin, table) in [("clock", &clock_to_q.clock_energy), ("D", &clock_to_q.data_energy)] {
+        for (way, energies) in ["fall", "rise"].iter().zip(table) {
+            full(&format!("{place}: the {pin} {way} energy"), &vec![energies.clone()], 1, table_index.slews.len())?;
+        }
     }
 
     // Setup plus hold is the width of the window in which D must not move.
@@ -302,6 +310,7 @@ pub fn assemble(spec: &CellSpec, corner: &str, index: &ConstraintIndex, table_in
         index: index.clone(),
         clock_to_q: clock_to_q.edges,
         clock_energy: clock_to_q.clock_energy,
+        data_energy: clock_to_q.data_energy,
         setup,
         hold,
         high,
@@ -472,6 +481,7 @@ pub mod tests_support {
             Piece::ClockToQ(ClockToQ {
                 edges: [edge_tables(table_index, 0.5e-9), edge_tables(table_index, 0.6e-9)],
                 clock_energy: [vec![1e-14; table_index.slews.len()], vec![2e-14; table_index.slews.len()]],
+                data_energy: [vec![1.4e-13; table_index.slews.len()], vec![0.8e-13; table_index.slews.len()]],
                 capacitance,
                 leakage: vec![(state, 1e-11)],
             }),
@@ -579,6 +589,21 @@ mod tests {
             low.pop();
         }
         assert!(assemble(&DFF, "tt", &index, &table_index, short).is_err());
+    }
+
+    #[test]
+    fn data_energy_with_a_hole_or_a_short_row_is_refused() {
+        let (table_index, index) = (TableIndex::library(), ConstraintIndex::library());
+        let mut holed = pieces(&table_index, &index);
+        if let Piece::ClockToQ(figures) = &mut holed[0] {
+            figures.data_energy[1][4] = f64::NAN;
+        }
+        assert!(assemble(&DFF, "tt", &index, &table_index, holed).unwrap_err().0.contains("the D rise energy has a hole"));
+        let mut short = pieces(&table_index, &index);
+        if let Piece::ClockToQ(figures) = &mut short[0] {
+            figures.data_energy[0].pop();
+        }
+        assert!(assemble(&DFF, "tt", &index, &table_index, short).unwrap_err().0.contains("the D fall energy is not 1 by 10"));
     }
 
     #[test]

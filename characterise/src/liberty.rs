@@ -28,7 +28,7 @@ pub const ENERGY_TEMPLATE: &str = "energy_template";
 // Flip-flops only
 pub const CONSTRAINT_TEMPLATE: &str = "constraint_template";
 pub const PULSE_TEMPLATE: &str = "pulse_template";
-pub const CLOCK_ENERGY_TEMPLATE: &str = "clock_energy_template";
+pub const PIN_ENERGY_TEMPLATE: &str = "pin_energy_template";
 
 // ------------------------------------------------------------------------------
 // Tree building
@@ -154,7 +154,7 @@ fn flop_templates(flop: &FlopFigures, table_index: &TableIndex) -> Vec<Group> {
     let mut pulse = group("lu_table_template", vec![quoted(PULSE_TEMPLATE)]);
     set(&mut pulse, "variable_1", quoted("related_pin_transition"));
     push(&mut pulse, "index_1", vec![quoted(&row(&flop.index.clock, 1e9, 5))]);
-    let mut energy = group("power_lut_template", vec![quoted(CLOCK_ENERGY_TEMPLATE)]);
+    let mut energy = group("power_lut_template", vec![quoted(PIN_ENERGY_TEMPLATE)]);
     set(&mut energy, "variable_1", quoted("input_transition_time"));
     push(&mut energy, "index_1", vec![quoted(&row(&table_index.slews, 1e9, 5))]);
     vec![constraint, pulse, energy]
@@ -257,13 +257,18 @@ fn flop_pins(cell: &mut Group, spec: &CellSpec, figures: &CellFigures, flop: &Fl
         pin
     };
 
+    // Pin energies by the pin's own slew
+    let pin_energy = |energies: &[Vec<f64>; 2]| {
+        let mut power_group = group("internal_power", vec![]);
+        for (edge, way) in [(1, "rise"), (0, "fall")] {
+            power_group.groups.push(table_group(&format!("{way}_power"), PIN_ENERGY_TEMPLATE, &vec![energies[edge].clone()], 1e12, 6));
+        }
+        power_group
+    };
+
     // Clock: its own energy, and the least pulses
     let mut clock = input(&flop.pins.clock, true);
-    let mut power_group = group("internal_power", vec![]);
-    for (edge, way) in [(1, "rise"), (0, "fall")] {
-        power_group.groups.push(table_group(&format!("{way}_power"), CLOCK_ENERGY_TEMPLATE, &vec![flop.clock_energy[edge].clone()], 1e12, 6));
-    }
-    clock.groups.push(power_group);
+    clock.groups.push(pin_energy(&flop.clock_energy));
     let mut width = group("timing", vec![]);
     set(&mut width, "related_pin", quoted(&flop.pins.clock));
     set(&mut width, "timing_type", quoted("min_pulse_width"));
@@ -271,8 +276,9 @@ fn flop_pins(cell: &mut Group, spec: &CellSpec, figures: &CellFigures, flop: &Fl
     width.groups.push(table_group("fall_constraint", PULSE_TEMPLATE, &vec![flop.low.clone()], 1e9, 5));
     clock.groups.push(width);
 
-    // Data: setup and hold on the rising clock
+    // Data: its energy with the clock low, setup and hold on the rising clock
     let mut data = input(&flop.pins.data, false);
+    data.groups.push(pin_energy(&flop.data_energy));
     for (kind, tables) in [("setup_rising", &flop.setup), ("hold_rising", &flop.hold)] {
         let mut timing = group("timing", vec![]);
         set(&mut timing, "related_pin", quoted(&flop.pins.clock));
@@ -290,7 +296,8 @@ fn flop_pins(cell: &mut Group, spec: &CellSpec, figures: &CellFigures, flop: &Fl
         }
     }
 
-    // Output
+    // Output. The Q arc's energy excludes the CLK pin's rise energy, which a
+    // power tool adds for the same edge.
     let mut pin = group("pin", vec![quoted(&flop.pins.output)]);
     set(&mut pin, "direction", quoted("output"));
     set(&mut pin, "function", quoted(storage.state));
@@ -619,6 +626,12 @@ mod tests {
         assert_eq!(energy.index_1.len(), TableIndex::library().slews.len());
         assert!((energy.values[0][0] - 0.02).abs() < 1e-9);
         let data = child(cell, "pin", "D").unwrap();
+        let power = data.groups.iter().find(|group| group.name == "internal_power").unwrap();
+        assert!(attribute(power, "related_pin").is_err());
+        let rising = look_up(&back, power, "rise_power").unwrap();
+        let falling = look_up(&back, power, "fall_power").unwrap();
+        assert_eq!(rising.index_1.len(), TableIndex::library().slews.len());
+        assert!((rising.values[9][0] - 0.08).abs() < 1e-9 && (falling.values[0][0] - 0.14).abs() < 1e-9);
         let setup = look_up(&back, timing_of(data, "CLK", "setup_rising").unwrap(), "rise_constraint").unwrap();
         assert!((setup.values[2][1] + 0.04).abs() < 1e-9);
         let hold = look_up(&back, timing_of(data, "CLK", "hold_rising").unwrap(), "fall_constraint").unwrap();
@@ -641,7 +654,7 @@ mod tests {
         let spec = crate::catalog::find("asterpad__inv_1").unwrap();
         let library = library_group(&corner(), &table_index, "asterpad", &[(spec, 5.8608, figures(&table_index))]);
         let written = text(&library, "").unwrap();
-        for name in [CONSTRAINT_TEMPLATE, PULSE_TEMPLATE, CLOCK_ENERGY_TEMPLATE, "\"ff\"", "clock :"] {
+        for name in [CONSTRAINT_TEMPLATE, PULSE_TEMPLATE, PIN_ENERGY_TEMPLATE, "\"ff\"", "clock :"] {
             assert!(!written.contains(name), "{name}");
         }
         assert!(text(&flop_library(), "").unwrap().contains(CONSTRAINT_TEMPLATE));

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-use characterise::catalog::{self, CellSpec, LIBRARY};
+use characterise::catalog::{self, CellSpec, PgType, PowerPin, LIBRARY};
 use characterise::compare::{self, Comparison, Side};
 use characterise::corner::{self, Corner};
 use characterise::deck;
@@ -170,16 +170,24 @@ fn pdk_root() -> Result<PathBuf> {
 }
 
 // The flip-flop's paragraph is written only with a flip-flop in the library.
-fn header(corner: &Corner, sequential: bool) -> String {
+fn header(corner: &Corner, cells: &[&CellSpec]) -> String {
     let mut text = common_header(corner);
-    if sequential {
+    text.push_str(&supplies_text(corner, cells));
+    text.push_str(&format!(
+        "\nLeakage is the DC power of every source in each input state, with gmin\n\
+         at {:.0e}. Written by asterpad-characterise; rebuild with make views.",
+        deck::LEAKAGE_GMIN
+    ));
+    if cells.iter().any(|spec| spec.is_sequential()) {
         text.push_str(&format!(
             "\nFlip-flops: the setup (hold) is the least time between the D and the\n\
              clock 50 % points for which Q still takes the new (old) value within\n\
              {:.0} % of its own clock-to-Q delay. It is searched on {} clock by {} data\n\
              slews with Q at {} pF, and the least high and low clock pulses, between\n\
-             their 50 % points, are judged alike. Leakage states include the stored\n\
-             value, as Q.",
+             their 50 % points, are judged alike. The Q arc's energy is the clock\n\
+             edge's less the CLK pin's rise energy at the same slew, so that the two\n\
+             add up to the edge once. D's energy is taken with CLK low. Leakage\n\
+             states include the stored value, as Q.",
             search::DELAY_SHARE * 100.0,
             ConstraintIndex::library().clock.len(),
             ConstraintIndex::library().data.len(),
@@ -198,11 +206,7 @@ fn common_header(corner: &Corner) -> String {
          the output's {:.0} % crossing, and slews from {:.0} % to {:.0} % of the\n\
          swing, rising and falling alike. Each input edge is a straight ramp from\n\
          rail to rail whose {:.0} % to {:.0} % time is the slew. Pin capacitance is\n\
-         the input's charge over its swing at the first grid point. Energies are\n\
-         internal: from the supplies, less leakage and less the load's CV^2 on\n\
-         the rising edge. Leakage is the DC power of every source in each input\n\
-         state, with gmin at {:.0e}. Written by asterpad-characterise; rebuild\n\
-         with make views.",
+         the input's charge over its swing at the first grid point.",
         corner.process,
         corner.temp,
         corner.vdd,
@@ -211,9 +215,41 @@ fn common_header(corner: &Corner) -> String {
         THRESHOLDS.slew_lower * 100.0,
         THRESHOLDS.slew_upper * 100.0,
         THRESHOLDS.slew_lower * 100.0,
-        THRESHOLDS.slew_upper * 100.0,
-        deck::LEAKAGE_GMIN
+        THRESHOLDS.slew_upper * 100.0
     )
+}
+
+// Supplies with a voltage, the primary one first
+fn energised(corner: &Corner, cells: &[&CellSpec]) -> Vec<&'static PowerPin> {
+    let mut found: Vec<&'static PowerPin> = cells.iter().flat_map(|spec| spec.power.iter()).filter(|pin| deck::rail_volts(pin.rail, corner) != 0.0).collect();
+    found.sort_by_key(|pin| (pin.pg_type != PgType::PrimaryPower, pin.name));
+    found.dedup_by_key(|pin| pin.name);
+    found
+}
+
+fn supplies_text(corner: &Corner, cells: &[&CellSpec]) -> String {
+    let pins = energised(corner, cells);
+    let names: Vec<&str> = pins.iter().map(|pin| pin.name).collect();
+    let list = match names.as_slice() {
+        [] => "none".to_string(),
+        [one] => one.to_string(),
+        [rest @ .., last] => format!("{} and {last}", rest.join(", ")),
+    };
+    let mut text = format!(
+        "\nEnergies are internal. They sum the charge that each energised supply\n\
+         ({list}) gives, times its voltage, less leakage and less the load's\n\
+         CV^2 on the rising edge."
+    );
+    let primary = pins.iter().find(|pin| pin.pg_type == PgType::PrimaryPower);
+    if let (Some(well), Some(primary)) = (pins.iter().find(|pin| pin.pg_type == PgType::Nwell), primary) {
+        text.push_str(&format!(
+            "\n{} is counted because a placed row's taps tie it to {}, which then\n\
+             gives the PMOS devices' well charge. One edge draws that charge and\n\
+             the opposite edge returns it.",
+            well.name, primary.name
+        ));
+    }
+    text
 }
 
 fn chosen_cells(names: &[String]) -> Result<Vec<&'static CellSpec>> {
@@ -278,7 +314,7 @@ fn characterise(options: &Options) -> Result<()> {
         }
         let library = liberty::library_group(corner, &table_index, LIBRARY, &entries);
         let path = options.lib.join(format!("{}.lib", corner.library_name(LIBRARY)));
-        liberty::save(&path, &library, &header(corner, cells.iter().any(|spec| spec.is_sequential())))?;
+        liberty::save(&path, &library, &header(corner, &cells))?;
         println!("wrote {}", path.display());
         if corner.process == "tt" || typical.is_none() {
             typical = Some((corner.clone(), path));
