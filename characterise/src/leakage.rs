@@ -77,20 +77,13 @@ pub fn tag(cell: &str) -> String {
     short.chars().map(|c| if c.is_ascii_alphanumeric() { c.to_ascii_lowercase() } else { '_' }).collect()
 }
 
-// A fill cell's extracted netlist holds resistors from its floating wells,
-// so transistors are counted by their model rather than taken from the
-// netlist's device count.
-pub fn transistors(text: &str, cell: &str) -> Result<usize> {
-    Ok(netlist::elements(text, cell)?.devices.iter().filter(|device| device.model.contains("fet")).count())
-}
-
 // None for a cell without a transistor, which draws no DC current
 pub fn member(spec: &'static CellSpec, path: &Path, corner: &Corner) -> Result<Option<Member>> {
     let whole = std::fs::canonicalize(path).map_err(|error| Error::new(format!("{}: {error}", path.display())))?;
     let text = read_text(&whole)?;
     let netlist = netlist::parse(&text, spec.name, &whole)?;
     netlist.check(spec)?;
-    if transistors(&text, spec.name)? == 0 {
+    if netlist.devices == 0 {
         return Ok(None);
     }
     let supplies = netlist
@@ -595,8 +588,7 @@ pub fn run(setting: &Setting) -> Result<Report> {
     }
     let mut skipped = Vec::new();
     for spec in setting.cells {
-        let path = netlist_path(setting.netlists, spec.name);
-        if transistors(&read_text(&path)?, spec.name)? == 0 {
+        if netlist::read(&netlist_path(setting.netlists, spec.name), spec.name)?.devices == 0 {
             skipped.push(spec.name);
         }
     }
@@ -980,12 +972,17 @@ mod tests {
     }
 
     #[test]
-    fn fill_with_resistors_has_no_transistor() {
+    fn fill_with_resistors_is_no_member() {
+        let folder = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../build/characterise-work/unit/leakage-fill");
+        std::fs::create_dir_all(&folder).unwrap();
         let fill = ".subckt asterpad__fill_1 VGND VNB VPB VPWR\nCw0 VGND VPWR 8.78e-18\nRfloat0 vnb_ 0 1e15\n.ends\n";
-        assert_eq!(transistors(fill, "asterpad__fill_1").unwrap(), 0);
-        assert_eq!(netlist::parse(fill, "asterpad__fill_1", Path::new("fill.spice")).unwrap().devices, 1);
-        assert_eq!(transistors(INVERTER, "asterpad__inv_1").unwrap(), 2);
-        assert!(transistors(&INVERTER.replace(".ends", ""), "asterpad__inv_1").is_err());
+        let path = folder.join("asterpad__fill_1.spice");
+        std::fs::write(&path, fill).unwrap();
+        assert!(member(find("asterpad__fill_1").unwrap(), &path, &corner()).unwrap().is_none());
+        std::fs::write(&path, fill.replace("vnb_ 0", "VPWR 0")).unwrap();
+        assert!(member(find("asterpad__fill_1").unwrap(), &path, &corner()).unwrap().is_some());
+        std::fs::write(&path, fill.replace(".ends", "")).unwrap();
+        assert!(member(find("asterpad__fill_1").unwrap(), &path, &corner()).is_err());
     }
 
     #[test]

@@ -2,7 +2,7 @@
 // netlist.rs   ports and devices of a cell's SPICE subcircuit
 // ------------------------------------------------------------------------------
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use crate::catalog::CellSpec;
@@ -14,7 +14,9 @@ pub struct Netlist {
     pub path: PathBuf,
     pub name: String,
     pub ports: Vec<String>,
-    // Non-capacitor elements
+    // Elements that can carry DC current between the cell's terminals: all
+    // but capacitors, resistors and inductors, and each chain of resistors or
+    // inductors that joins two terminals
     pub devices: usize,
 }
 
@@ -39,10 +41,47 @@ fn cards(text: &str) -> Vec<String> {
     found
 }
 
+// Groups of nodes joined by resistors or inductors that hold two or more
+// terminals, which are the ports and ground. Magic ties each floating well to
+// ground through a resistor (Rfloat), which joins no second terminal.
+fn joining_chains(ports: &[String], links: &[(String, String)]) -> usize {
+    let mut group: BTreeMap<String, usize> = BTreeMap::new();
+    let mut parent: Vec<usize> = Vec::new();
+    fn root(parent: &mut [usize], mut at: usize) -> usize {
+        while parent[at] != at {
+            parent[at] = parent[parent[at]];
+            at = parent[at];
+        }
+        at
+    }
+    let mut index = |node: &str, parent: &mut Vec<usize>| {
+        let lower = node.to_ascii_lowercase();
+        let name = if lower == "gnd" { "0".to_string() } else { lower };
+        *group.entry(name).or_insert_with(|| {
+            parent.push(parent.len());
+            parent.len() - 1
+        })
+    };
+    for (from, to) in links {
+        let (from, to) = (index(from, &mut parent), index(to, &mut parent));
+        let (from, to) = (root(&mut parent, from), root(&mut parent, to));
+        parent[from] = to;
+    }
+    let terminals: BTreeSet<String> = ports.iter().map(|port| port.to_ascii_lowercase()).chain(["0".to_string()]).collect();
+    let mut held: BTreeMap<usize, usize> = BTreeMap::new();
+    for terminal in &terminals {
+        if let Some(&at) = group.get(terminal) {
+            *held.entry(root(&mut parent, at)).or_default() += 1;
+        }
+    }
+    held.values().filter(|count| **count >= 2).count()
+}
+
 pub fn parse(text: &str, cell: &str, path: &Path) -> Result<Netlist> {
     let place = path.display();
     let mut ports = None;
     let mut devices = 0;
+    let mut links = Vec::new();
     let mut closed = false;
     for card in cards(text) {
         let words: Vec<&str> = card.split_whitespace().collect();
@@ -58,7 +97,11 @@ pub fn parse(text: &str, cell: &str, path: &Path) -> Result<Netlist> {
             }
             Some(_) if keyword == ".subckt" => return fail(format!("{place}: {cell} holds a nested .subckt")),
             Some(_) if keyword.starts_with('.') => {}
-            Some(_) if keyword.starts_with('c') => {}
+            Some(_) if keyword.starts_with('c') || keyword.starts_with('k') => {}
+            // A card too short to read is counted, and left to ngspice
+            Some(_) if (keyword.starts_with('r') || keyword.starts_with('l')) && words.len() >= 3 => {
+                links.push((words[1].to_string(), words[2].to_string()));
+            }
             Some(_) => devices += 1,
         }
     }
@@ -69,6 +112,7 @@ pub fn parse(text: &str, cell: &str, path: &Path) -> Result<Netlist> {
     if !closed {
         return fail(format!("{place}: .subckt {cell} has no .ends"));
     }
+    devices += joining_chains(&ports, &links);
     Ok(Netlist { path: path.to_path_buf(), name: cell.to_string(), ports, devices })
 }
 
@@ -221,5 +265,37 @@ mod tests {
     fn capacitor_only_cell_has_no_device() {
         let text = ".subckt asterpad__fill_1 VGND VNB VPB VPWR\nC0 VPWR VGND 0.1f\n.ends\n";
         assert_eq!(parse(text, "asterpad__fill_1", Path::new("fill.spice")).unwrap().devices, 0);
+    }
+
+    const FILL: &str = "* asterpad__fill_1, extracted by Magic\n.subckt asterpad__fill_1 VGND VNB VPB VPWR\nCw0 VGND VPWR 8.78e-18\nCw1 VGND vnb_ 1.4433e-16\nCw5 vnb_ vpb_ 3.803e-16\nRfloat0 vnb_ 0 1e15\nRfloat1 vpb_ 0 1e15\n.ends asterpad__fill_1\n";
+
+    fn fill_devices(text: &str) -> usize {
+        parse(text, "asterpad__fill_1", Path::new("fill.spice")).unwrap().devices
+    }
+
+    #[test]
+    fn floating_well_resistors_are_no_device() {
+        assert_eq!(fill_devices(FILL), 0);
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0", "Rfloat1 vpb_ GND")), 0);
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0 1e15", "Rfloat1 VPWR VPWR 1e15")), 0);
+    }
+
+    #[test]
+    fn resistors_that_join_two_terminals_are_a_device() {
+        // Straight across the supplies, in either order
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0", "Rfloat1 VPWR VGND")), 1);
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0", "Rfloat1 VGND VPWR")), 1);
+        // A port to ground, and a chain through two internal nodes
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0", "Rfloat1 vpwr 0")), 1);
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0 1e15", "R1 VPWR n1 1e15\nR2 n2 n1 1e15\nL3 n2 VNB 1n")), 1);
+        // Rfloat0 and the chain to VPB meet at ground
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0 1e15", "R1 vnb_ VPB 1e15")), 1);
+    }
+
+    #[test]
+    fn other_elements_and_short_cards_are_devices() {
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0 1e15", "D1 vpb_ VPWR diode")), 1);
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0 1e15", "XM1 VPWR vpb_ VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5")), 1);
+        assert_eq!(fill_devices(&FILL.replace("Rfloat1 vpb_ 0 1e15", "Rfloat1 vpb_")), 1);
     }
 }

@@ -73,8 +73,9 @@ pub fn netlist_path(folder: &Path, cell: &str) -> PathBuf {
 // One deck
 // ------------------------------------------------------------------------------
 
-// A cell whose netlist holds no device other than capacitors draws no DC
-// current, so its one state leaks nothing and needs no run.
+// A cell whose netlist holds no device (the tap, and the fill cells with
+// their floating wells' resistors) draws no DC current, so its one state
+// leaks nothing and needs no run.
 fn quiet(job: &Job, netlist: &Netlist) -> Option<CellFigures> {
     (job.spec.is_physical() && netlist.devices == 0).then(|| CellFigures {
         cell: job.spec.name.to_string(),
@@ -182,6 +183,28 @@ pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Pat
 mod tests {
     use super::*;
     use crate::flop::tests_support::{corner, dff};
+
+    const FILL: &str = ".subckt asterpad__fill_1 VGND VNB VPB VPWR\nCw0 VGND VPWR 8.78e-18\nCw5 vnb_ vpb_ 3.803e-16\nRfloat0 vnb_ 0 1e15\nRfloat1 vpb_ 0 1e15\n.ends asterpad__fill_1\n";
+
+    #[test]
+    fn fill_with_floating_well_resistors_needs_no_run() {
+        let spec = crate::catalog::find("asterpad__fill_1").unwrap();
+        let job = Job::new(spec, corner(), PathBuf::from("fill.spice"));
+        let netlist = netlist::parse(FILL, spec.name, Path::new("fill.spice")).unwrap();
+        let figures = quiet(&job, &netlist).expect("no run");
+        assert_eq!(figures.leakage, vec![(Default::default(), 0.0)]);
+        assert!(figures.arcs.is_empty());
+    }
+
+    #[test]
+    fn fill_with_a_path_across_its_supplies_runs() {
+        let spec = crate::catalog::find("asterpad__fill_1").unwrap();
+        let job = Job::new(spec, corner(), PathBuf::from("fill.spice"));
+        for text in [FILL.replace("vpb_ 0", "VPWR 0"), FILL.replace("Rfloat1 vpb_ 0 1e15", "D1 VGND VPWR diode")] {
+            let netlist = netlist::parse(&text, spec.name, Path::new("fill.spice")).unwrap();
+            assert!(quiet(&job, &netlist).is_none(), "{text}");
+        }
+    }
 
     #[test]
     fn a_flop_runs_six_decks_and_a_gate_one() {
