@@ -115,6 +115,13 @@ pub struct Plan {
     pub expected: Vec<(String, String)>,
 }
 
+impl Plan {
+    // Transients and operating points
+    pub fn points(&self) -> usize {
+        self.transients.len() + self.statics.len()
+    }
+}
+
 pub fn measure(prefix: &str, what: &str, edge: usize) -> String {
     format!("{prefix}{what}{}", edge + 1)
 }
@@ -386,6 +393,7 @@ mod tests {
         assert_eq!(plan.deck.matches("\ntran ").count(), plan.transients.len());
         assert_eq!(ngspice::count_transients(&plan.deck.replace("echo \"", "").replace("\"\n", "\n")), plan.transients.len());
         assert_eq!(plan.deck.matches("\nop\n").count(), 2);
+        assert_eq!(plan.points(), plan.transients.len() + 2);
         assert!(plan.deck.contains(".lib \"models.lib\" tt"));
         assert!(plan.deck.contains("option gmin=1e-18"));
         assert!(plan.deck.contains("xdut a vgnd vnb vpb vpwr y asterpad__inv_1"));

@@ -156,6 +156,8 @@ pub struct Plan {
     pub members: Vec<Member>,
     pub deck: String,
     pub expected: Vec<(String, String)>,
+    // Operating points
+    pub points: usize,
 }
 
 pub fn value_name(step: usize, temp: usize, gmin: usize, tag: &str, what: &str) -> String {
@@ -227,6 +229,7 @@ pub fn plan(corner: &Corner, members: &[Member], models: &Path) -> Result<Plan> 
     writeln!(deck, "set num_threads=1").unwrap();
     let stored = members.iter().any(|member| member.storage.is_some());
     let steps = members.iter().map(|member| member.states.len()).max().unwrap_or(0);
+    let mut points = 0;
     for step in 0..steps {
         let active: Vec<&Member> = members.iter().filter(|member| step < member.states.len()).collect();
         if stored {
@@ -254,6 +257,7 @@ pub fn plan(corner: &Corner, members: &[Member], models: &Path) -> Result<Plan> 
                     writeln!(deck, "option gmin={gmin:e}").unwrap();
                 }
                 writeln!(deck, "op").unwrap();
+                points += 1;
                 for member in &active {
                     let label = point_label(member, corner, step, temp_index, gmin_index);
                     for source in member.energised() {
@@ -272,7 +276,7 @@ pub fn plan(corner: &Corner, members: &[Member], models: &Path) -> Result<Plan> 
         }
     }
     writeln!(deck, "echo \"{DONE}\"\nquit\n.endc\n.end").unwrap();
-    Ok(Plan { corner: corner.clone(), members: members.to_vec(), deck, expected })
+    Ok(Plan { corner: corner.clone(), members: members.to_vec(), deck, expected, points })
 }
 
 // ------------------------------------------------------------------------------
@@ -574,9 +578,9 @@ fn run_corner(corner: &Corner, setting: &Setting, starts: &AtomicUsize) -> Corne
         std::fs::create_dir_all(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
         let folder = std::fs::canonicalize(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
         starts.fetch_add(1, Ordering::SeqCst);
-        let run = ngspice::run(&folder, &format!("leakage.{}", corner.name), &plan.deck)?;
-        let values = ngspice::read_values(&run.text, &plan.expected)?;
-        Ok((read(&plan, &values)?, run.seconds))
+        let run = ngspice::run(&folder, &format!("leakage.{}", corner.name), &plan.deck, plan.points)?;
+        let readings = run.read(|text| read(&plan, &ngspice::read_values(text, &plan.expected)?))?;
+        Ok((readings, run.seconds))
     };
     inner().map_err(|error| error.context(place))
 }
@@ -807,6 +811,7 @@ mod tests {
     fn deck_sweeps_inside_one_run() {
         let plan = plan(&corner(), &[inverter()], Path::new("models.lib")).unwrap();
         assert_eq!(plan.deck.matches("\nop\n").count(), 2 * TEMPERATURES.len() * GMINS.len());
+        assert_eq!(plan.points, 2 * TEMPERATURES.len() * GMINS.len());
         assert!(plan.deck.contains(".option seed=1 noinit gmin=1e-18"));
         assert!(plan.deck.contains("option temp=125"));
         assert!(plan.deck.contains("option gmin=1e-12"));
@@ -827,6 +832,7 @@ mod tests {
         let flop = Member { storage: Some(storage), states: logic::states(&["CLK", "D", "Q"]), tag: "dff_1".into(), spec, ..inverter() };
         let plan = plan(&corner(), &[inverter(), flop], Path::new("models.lib")).unwrap();
         assert_eq!(plan.deck.matches("\nreset\n").count(), 8);
+        assert_eq!(plan.points, plan.deck.matches("\nop\n").count());
         assert!(plan.deck.contains(".nodeset v(xdff_1.slave_bar)={dff_1_slave} v(xdff_1.master)={dff_1_master}"));
         // CLK low, D high, Q low: the slave's gate high, the master at D's inverse
         let member = &plan.members[1];

@@ -4,12 +4,14 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::fs::File;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::time::Instant;
 
-use crate::error::{fail, read_text, write_text, Error, Result};
+use study::allowance::{self, Bound, Ending};
+
+use crate::error::{fail, write_text, Error, Result};
 
 pub const DONE: &str = "characterise-done";
 pub const POINT: &str = "point";
@@ -199,11 +201,49 @@ pub struct Run {
     pub text: String,
     pub seconds: f64,
     pub transients: usize,
+    pub log: PathBuf,
 }
 
-// One batch run in its own folder. Both streams go to one log, line by line,
-// so that an error stands after the point that caused it.
-pub fn run(folder: &Path, stem: &str, deck: &str) -> Result<Run> {
+impl Run {
+    // A reading of the output whose failure names the log
+    pub fn read<T>(&self, reader: impl FnOnce(&str) -> Result<T>) -> Result<T> {
+        reader(&self.text).map_err(|error| Error::new(format!("{error}; see {}", self.log.display())))
+    }
+}
+
+// A point label, a transient's mark or ngspice's own line at an analysis
+// starts a point of the allowance. Hand decks of the tests have only the last.
+pub fn begins_point(trimmed: &str) -> bool {
+    trimmed == TRANSIENT || matches!(marker(trimmed), Some(Marker::Point(_))) || allowance::begins_analysis(trimmed)
+}
+
+fn last_point(text: &str) -> String {
+    let mut labels = text.rsplit(['\n', '\r']).filter_map(|line| match marker(line.trim()) {
+        Some(Marker::Point(label)) => Some(label),
+        _ => None,
+    });
+    labels.next().map_or("before the first point".to_string(), |label| format!("after point {label}"))
+}
+
+// The first error, with the line after it when it ends in a colon, else the
+// last line printed
+pub fn first_error(text: &str) -> String {
+    let lines: Vec<&str> = text.split(['\n', '\r']).map(str::trim).filter(|line| !line.is_empty()).collect();
+    let quote = match lines.iter().position(|line| is_error(line)) {
+        Some(at) if lines[at].ends_with(':') && at + 1 < lines.len() => format!("{} {}", lines[at], lines[at + 1]),
+        Some(at) => lines[at].to_string(),
+        None => match lines.last() {
+            Some(line) => format!("no error printed, last line {line}"),
+            None => "no output".to_string(),
+        },
+    };
+    format!("{quote:.200}")
+}
+
+// One batch run in its own folder, which may run this many points
+// (transients and operating points). Both streams go to one log, line by
+// line, so that an error stands after the point that caused it.
+pub fn run(folder: &Path, stem: &str, deck: &str, points: usize) -> Result<Run> {
     let deck_path = folder.join(format!("{stem}.sp"));
     let log_path = folder.join(format!("{stem}.log"));
     write_text(&folder.join(".spiceinit"), SPICEINIT)?;
@@ -212,7 +252,7 @@ pub fn run(folder: &Path, stem: &str, deck: &str) -> Result<Run> {
     let errors = log.try_clone().map_err(|error| Error::new(format!("{}: {error}", log_path.display())))?;
     let started = Instant::now();
     STARTS.fetch_add(1, Ordering::SeqCst);
-    let status = Command::new("stdbuf")
+    let mut child = Command::new("stdbuf")
         .args(["-oL", "-eL", "ngspice", "-b"])
         .arg(format!("{stem}.sp"))
         .current_dir(folder)
@@ -220,18 +260,28 @@ pub fn run(folder: &Path, stem: &str, deck: &str) -> Result<Run> {
         .stdin(Stdio::null())
         .stdout(Stdio::from(log))
         .stderr(Stdio::from(errors))
-        .status()
+        .spawn()
         .map_err(|error| Error::new(format!("cannot start ngspice through stdbuf: {error}")))?;
+    let bound = Bound::for_points(points);
+    let ending = allowance::wait(&mut child, &log_path, &bound, &begins_point)
+        .map_err(|error| Error::new(format!("cannot wait for ngspice: {error}; see {}", log_path.display())))?;
     let seconds = started.elapsed().as_secs_f64();
-    let text = read_text(&log_path)?;
+    let bytes = std::fs::read(&log_path).map_err(|error| Error::new(format!("{}: {error}", log_path.display())))?;
+    let text = String::from_utf8_lossy(&bytes).into_owned();
     let transients = count_transients(&text);
     TRANSIENTS.fetch_add(transients, Ordering::SeqCst);
-    if !status.success() {
-        let tail: Vec<&str> = text.lines().rev().filter(|line| !line.trim().is_empty()).take(3).collect();
-        let point = text.lines().rev().find_map(|line| line.trim().strip_prefix("point ")).unwrap_or("the deck's start");
-        return fail(format!("ngspice exited with {status} ({}), after {point}; see {}", tail.join(" / "), log_path.display()));
+    match ending {
+        Ending::Stopped(overrun) => fail(format!(
+            "ngspice {} ({points} points at most), so it was stopped {}; see {}",
+            overrun.describe(&bound),
+            last_point(&text),
+            log_path.display()
+        )),
+        Ending::Exited(status) if !status.success() => {
+            fail(format!("ngspice exited with {status} ({}), {}; see {}", first_error(&text), last_point(&text), log_path.display()))
+        }
+        Ending::Exited(_) => Ok(Run { text, seconds, transients, log: log_path }),
     }
-    Ok(Run { text, seconds, transients })
 }
 
 #[cfg(test)]
@@ -314,6 +364,43 @@ mod tests {
         let text = format!("{TRANSIENT}\npoint m0_\n {TRANSIENT} \nx = 1\n{TRANSIENT}s\n");
         assert_eq!(count_transients(&text), 2);
         assert_eq!(count_transients(""), 0);
+    }
+
+    #[test]
+    fn first_error_is_quoted_rather_than_the_last_lines() {
+        let text = "Note: x\nError: unknown subckt: xdut.xmn y a\n    in line no. 2\n    Simulation interrupted due to error!\n\nError: incomplete or empty netlist\n";
+        assert_eq!(first_error(text), "Error: unknown subckt: xdut.xmn y a");
+        let colon = "Error on line 3 or its substitute:\n  m.xdut.mmn y a vgnd nfet\ncould not find a valid modelname\n";
+        assert_eq!(first_error(colon), "Error on line 3 or its substitute: m.xdut.mmn y a vgnd nfet");
+        let progress = " Reference value :  5.01839e-09\r Reference value :  5.01840e-09\r";
+        assert_eq!(first_error(progress), "no error printed, last line Reference value :  5.01840e-09");
+        assert_eq!(first_error(""), "no output");
+        assert!(first_error(&format!("Error: {}\n", "x".repeat(500))).len() <= 200);
+    }
+
+    #[test]
+    fn last_point_is_found_among_progress_lines() {
+        assert_eq!(last_point("Circuit: x\n"), "before the first point");
+        assert_eq!(last_point("point m0_\nx = 1\nRef 1\rpoint m1_\r Ref 2\r"), "after point m1_");
+        assert_eq!(last_point("point m0_\npointless\n"), "after point m0_");
+    }
+
+    #[test]
+    fn points_begin_at_labels_marks_and_analyses() {
+        assert!(begins_point("point m0_"));
+        assert!(begins_point(TRANSIENT));
+        assert!(begins_point("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"));
+        assert!(!begins_point("pointless"));
+        assert!(!begins_point("Reference value :  5.01839e-09"));
+        assert!(!begins_point(DONE));
+    }
+
+    #[test]
+    fn a_failed_reading_names_the_log() {
+        let run = Run { text: "m0_d1 =\n".into(), seconds: 1.0, transients: 0, log: PathBuf::from("work/inv.tt.log") };
+        let error = run.read(|text| read_values(text, &expected(&["m0_d1"]))).unwrap_err();
+        assert!(error.0.contains("m0_d1") && error.0.ends_with("; see work/inv.tt.log"), "{error}");
+        assert_eq!(run.read(|text| Ok(text.len())).unwrap(), 8);
     }
 
     #[test]

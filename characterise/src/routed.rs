@@ -30,6 +30,9 @@ const SETTLE_FLOOR: f64 = 1e-9;
 const LEAD: f64 = 0.2e-9;
 const STEPS_PER_SLEW: f64 = 20.0;
 
+// One transient holds both edges
+const TRANSIENTS: usize = 1;
+
 const SUPPLY: &str = "vpwr";
 const GROUND: &str = "0";
 
@@ -549,9 +552,8 @@ fn simulate(job: Job, netlists: &BTreeMap<String, Netlist>, setting: &Setting) -
     let folder = setting.work.join(format!("path-{}", job.corner.name));
     std::fs::create_dir_all(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
     let started = Instant::now();
-    let run = ngspice::run(&whole(&folder)?, "path", &plan.deck)?;
-    let values = ngspice::read_values(&run.text, &plan.expected)?;
-    let arrivals = arrivals(&job.path, &plan, &values)?;
+    let run = ngspice::run(&whole(&folder)?, "path", &plan.deck, TRANSIENTS)?;
+    let arrivals = run.read(|text| arrivals(&job.path, &plan, &ngspice::read_values(text, &plan.expected)?))?;
     Ok(CornerRun { corner: job.corner, path: job.path, reports: job.reports, arrivals, seconds: started.elapsed().as_secs_f64() })
 }
 

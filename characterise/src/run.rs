@@ -111,10 +111,12 @@ pub fn characterise(job: &Job, table_index: &TableIndex, models: &Path, folder: 
             return Ok(Outcome { figures, piece: None, seconds: None, transients: 0 });
         }
         let plan = deck::plan(job.spec, &job.corner, &netlist, table_index, &whole(models)?)?;
-        let run = ngspice::run(&whole(folder)?, &format!("{}.{}", job.spec.name, job.corner.name), &plan.deck)?;
-        let values = ngspice::read_values(&run.text, &plan.expected)?;
-        let measured = measure::read(&plan, &values)?;
-        let figures = measure::assemble(&plan, &measured)?;
+        let run = ngspice::run(&whole(folder)?, &format!("{}.{}", job.spec.name, job.corner.name), &plan.deck, plan.points())?;
+        let figures = run.read(|text| {
+            let values = ngspice::read_values(text, &plan.expected)?;
+            let measured = measure::read(&plan, &values)?;
+            measure::assemble(&plan, &measured)
+        })?;
         Ok(Outcome { figures, piece: None, seconds: Some(run.seconds), transients: run.transients })
     };
     inner().map_err(|error| error.context(&place))

@@ -13,6 +13,9 @@ pub const DELAY_SHARE: f64 = 0.10;
 
 pub const MOST_STEPS: usize = 8;
 
+// Reference, both starts and every step
+pub const MOST_TRANSIENTS: usize = 3 + MOST_STEPS;
+
 // Brackets narrower than this end the search early
 pub const TOLERANCE: f64 = 1e-12;
 
@@ -553,6 +556,7 @@ mod tests {
         let found = run(&plan(), &mut judge).unwrap();
         assert!(found.steps <= MOST_STEPS);
         assert_eq!(judge.calls.len(), 3 + found.steps);
+        assert!(judge.calls.len() <= MOST_TRANSIENTS);
 
         // The reference is itself a little late, which moves the boundary from
         // 45 ps to where the delay meets 1.1 times it.

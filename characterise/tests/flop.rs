@@ -125,7 +125,7 @@ fn sweep_values(text: &str, points: usize) -> Vec<(Option<f64>, f64)> {
 fn swept(spec: &CellSpec, corner: &Corner, sweep: &Sweep, test: &str) -> f64 {
     let deck = sweep_deck(spec, corner, sweep, test);
     let folder = common::folder(test);
-    let run = ngspice::run(&folder, test, &deck).expect("ngspice run");
+    let run = ngspice::run(&folder, test, &deck, sweep.offsets.len() + 1).expect("ngspice run");
     let values = sweep_values(&run.text, sweep.offsets.len() + 1);
     let captured = |(delay, level): &(Option<f64>, f64)| {
         let target = if sweep.captured { corner.vdd } else { 0.0 };
@@ -284,7 +284,7 @@ fn q_holds_its_level_when_four_d_pins_open() {
     }
     deck.push_str("echo characterise-done\nquit\n.endc\n.end\n");
     let expected: Vec<&str> = names.iter().map(|(name, _)| name.as_str()).collect();
-    let (_, values) = common::simulate("flop_kick", &deck, &expected);
+    let (_, values) = common::simulate("flop_kick", &deck, 1, &expected);
 
     for (name, high) in &names {
         let value = values[name.as_str()];

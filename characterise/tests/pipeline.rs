@@ -46,6 +46,27 @@ fn failed_measure_names_cell_corner_and_point() {
     eprintln!("{error}");
     assert!(error.0.starts_with("asterpad__inv_1 at tt: "), "{error}");
     assert!(error.0.contains("failed") && error.0.contains("slew 0.08 ns, load 0.004 pF"), "{error}");
+    assert!(error.0.contains(&log_path(&folder, "asterpad__inv_1.tt")), "{error}");
+}
+
+fn log_path(folder: &Path, stem: &str) -> String {
+    std::fs::canonicalize(folder).unwrap().join(format!("{stem}.log")).display().to_string()
+}
+
+// ngspice stops at either netlist before any point, and its last line is then
+// "incomplete or empty netlist", which says nothing of the cause.
+#[test]
+fn garbled_netlist_quotes_the_first_error() {
+    for (case, first) in [("unknown_subckt", "Error: unknown subckt: xdut.xmn"), ("too_few_nodes", "Error: too few nodes: ry y")] {
+        let folder = common::folder(&format!("pipeline_{case}"));
+        let error = run::characterise(&job(&format!("{case}/asterpad__inv_1.spice"), "tt"), &small_index(), &common::models(), &folder).unwrap_err();
+        eprintln!("{error}");
+        assert!(error.0.starts_with("asterpad__inv_1 at tt: ngspice exited with exit status: 1 ("), "{error}");
+        assert!(error.0.contains(first), "{case}: {error}");
+        assert!(!error.0.contains("incomplete or empty netlist"), "{case}: {error}");
+        assert!(error.0.contains("before the first point"), "{case}: {error}");
+        assert!(error.0.contains(&log_path(&folder, "asterpad__inv_1.tt")), "{case}: {error}");
+    }
 }
 
 // ------------------------------------------------------------------------------

@@ -14,7 +14,7 @@ use crate::Finding;
 pub const GMIN_LIMIT: f64 = 1e-18;
 pub const DEFAULT_GMIN: f64 = 1e-12;
 
-const ANALYSES: [&str; 16] = [
+pub const ANALYSES: [&str; 16] = [
     "ac", "dc", "disto", "hb", "noise", "op", "pss", "pz", "resume", "run", "sens", "sp", "step", "tf", "tran", "linearize",
 ];
 const OPTION_CARDS: [&str; 3] = [".option", ".options", ".opt"];

@@ -2,6 +2,7 @@
 // lib.rs   asterpad leakage study and deck check
 // ------------------------------------------------------------------------------
 
+pub mod allowance;
 pub mod deck;
 pub mod number;
 pub mod plain;

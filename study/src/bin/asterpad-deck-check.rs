@@ -41,6 +41,12 @@ fn arguments() -> Result<Arguments, String> {
     Ok(parsed)
 }
 
+// Failures go to stderr as well, so that make shows them with the other errors
+fn report_failure(line: &str) {
+    println!("{line}");
+    eprintln!("{line}");
+}
+
 fn main() -> ExitCode {
     let arguments = match arguments() {
         Ok(arguments) => arguments,
@@ -59,7 +65,7 @@ fn main() -> ExitCode {
             println!("pass {}: gmin {:e} S from line {}, at most {GMIN_LIMIT:e} S", path.display(), setting.value, setting.line);
         } else {
             for finding in &outcome.findings {
-                println!("FAIL {finding}");
+                report_failure(&format!("FAIL {finding}"));
             }
             failures += 1;
         }
@@ -73,14 +79,14 @@ fn main() -> ExitCode {
                 reference.display()
             ),
             Err(finding) => {
-                println!("FAIL {finding}");
+                report_failure(&format!("FAIL {finding}"));
                 failures += 1;
             }
         }
     }
 
     if failures > 0 {
-        println!("deck check failed: {failures} failure(s)");
+        report_failure(&format!("deck check failed: {failures} failure(s)"));
         ExitCode::FAILURE
     } else {
         ExitCode::SUCCESS

@@ -1,0 +1,8 @@
+* ------------------------------------------------------------------------------
+* asterpad__inv_1.spice   inverter whose pull-down calls no known subcircuit
+* ------------------------------------------------------------------------------
+
+.subckt asterpad__inv_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB asterpad__no_such_nfet w=0.75 l=0.5
+XMP Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.9 l=0.5
+.ends asterpad__inv_1

@@ -43,7 +43,24 @@ CI (.ci/run) must end within 60 minutes on 2 cores. The times of the clean run o
 | Routed block through OpenROAD-flow-scripts        | 2 min    | 38 s, and OpenSTA about 1 s a corner |
 | Whole CI run                                      | 60 min   | 12 min 14 s |
 
+A later run of `asterpad-characterise --jobs 2`, after the fill cells stopped starting ngspice, made 18 ngspice starts for the same 1646 transients and wrote the same Liberty and Verilog files, in 3 min 14 s on 8 shared cores.
+
 The flip-flop's setup, hold and pulse width come from searches in ngspice's control language, one deck for each corner and constraint, with at most 8 steps each. Its clock-to-Q tables use the library's grid, and its constraint tables a grid of 3 CLK slews by 3 D slews.
+
+Every ngspice run that the project starts is bounded in time, because ngspice offers no count that ends a transient which creeps on at tiny steps. Its itl4 bounds the iterations of one time point, and ngspice 45 answers itl5 with "option itl5 is currently unsupported" and runs on (tried on the inverter at ss with a 0.03 ns input and 23.4559 fF, still running after 40 s). A point is a transient or an operating point of a deck, and the characteriser gives each run the number of points that its plan can run (a search counts its reference, both starts and 8 steps). For a plain bench such as the reference device's, each analysis is a point. A run is stopped when no point begins within 60 s of its start, when 30 s pass after a point with no next point or end, or when the run takes longer than 60 s plus 30 s plus 5 s for each point. Only the run's own process is stopped, and the failure names the cell, the corner, the last point reached and the log.
+
+The allowances rest on the times below. They were measured on `asterpad-characterise --jobs 2` and `asterpad-characterise leakage --jobs 2` at 176f153, with every ngspice output line timed as it was printed, on 8 cores with a load average near 8.
+
+| Stretch of a run                                   | Worst measured | Allowance |
+|----------------------------------------------------|----------------|-----------|
+| Start to the first point (model loading), 30 runs  | 6.7 s          | 60 s      |
+| One flip-flop transient                            | 0.73 s         | 30 s      |
+| One inverter or buffer transient                   | 0.04 s         | 30 s      |
+| One operating point of a leakage deck              | 0.05 s         | 30 s      |
+| Mean point of a deck (flip-flop clock-to-Q at tt, 108 points in 39.0 s) | 0.36 s | 5 s |
+| Reference bench, whole run of 5 analyses           | 3.2 s          | 115 s     |
+
+The largest allowance, 750 s, goes to the flip-flop's pulse-width deck of 12 searches (132 points), which ran in 38.0 s at tt. The routed path's deck of one transient took 3.2 s in all at tt (`asterpad-characterise path` on the OpenSTA path reports of tests/fixtures and the hand-written SPEF of tests/cases), and section 7 of asterpad routed block gives under 10 s for both of its corners together.
 
 ## 3 Crates
 
@@ -68,12 +85,12 @@ The repository is laid out as follows.
 | geometry/       | layers, shapes and cells, with GDS, LEF and Magic .mag writers     |
 | cells/          | the cell catalogue, the row template and the cell generators; cells/NAME/NAME.spice holds each hand-written schematic |
 | characterise/   | ngspice decks and measurements, Liberty and Verilog writers, the routed path's second estimate and the per-cell leakage report |
-| study/          | the leakage deck check (asterpad-deck-check)                       |
+| study/          | the leakage deck check (asterpad-deck-check) and the time allowance of every ngspice run |
 | benches/        | sign-off benches: the reference device of the leakage study        |
 | lef/, lib/, verilog/ | committed views                                             |
 | block/          | the routed block: its netlist generator, constraints, OpenROAD-flow-scripts configuration, hand-written platform files (block/platform/) and OpenSTA script |
 | signoff/        | sign-off configurations, the locked limits and the pending list    |
 | doc/            | design review and reports                                         |
-| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review, platform LEF and Liberty pieces, a hand-written SPEF and path reports, copies of the reference bench for the deck check |
+| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review, platform LEF and Liberty pieces, a hand-written SPEF and path reports, copies of the reference bench for the deck check, garbled inverter netlists, and stand-in ngspice programs that never end, print garbage or fail (tests/cases/ngspice/) |
 | tests/faults/   | deliberate test bugs that signoff's fault run plants: the reference bench without its gmin line |
 | tests/fixtures/ | files made by other tools: the routed block's SDC and OpenSTA path reports |
