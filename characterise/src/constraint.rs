@@ -112,6 +112,13 @@ pub struct Plan {
     pub deck: String,
 }
 
+impl Plan {
+    // Transients that the deck can run
+    pub fn points(&self) -> usize {
+        self.searches.iter().map(|search| search.plan.most_transients()).sum()
+    }
+}
+
 fn level(high: bool, volts: f64) -> f64 {
     if high {
         volts

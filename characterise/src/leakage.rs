@@ -77,20 +77,13 @@ pub fn tag(cell: &str) -> String {
     short.chars().map(|c| if c.is_ascii_alphanumeric() { c.to_ascii_lowercase() } else { '_' }).collect()
 }
 
-// A fill cell's extracted netlist holds resistors from its floating wells,
-// so transistors are counted by their model rather than taken from the
-// netlist's device count.
-pub fn transistors(text: &str, cell: &str) -> Result<usize> {
-    Ok(netlist::elements(text, cell)?.devices.iter().filter(|device| device.model.contains("fet")).count())
-}
-
 // None for a cell without a transistor, which draws no DC current
 pub fn member(spec: &'static CellSpec, path: &Path, corner: &Corner) -> Result<Option<Member>> {
     let whole = std::fs::canonicalize(path).map_err(|error| Error::new(format!("{}: {error}", path.display())))?;
     let text = read_text(&whole)?;
     let netlist = netlist::parse(&text, spec.name, &whole)?;
     netlist.check(spec)?;
-    if transistors(&text, spec.name)? == 0 {
+    if netlist.devices == 0 {
         return Ok(None);
     }
     let supplies = netlist
@@ -163,6 +156,8 @@ pub struct Plan {
     pub members: Vec<Member>,
     pub deck: String,
     pub expected: Vec<(String, String)>,
+    // Operating points
+    pub points: usize,
 }
 
 pub fn value_name(step: usize, temp: usize, gmin: usize, tag: &str, what: &str) -> String {
@@ -234,6 +229,7 @@ pub fn plan(corner: &Corner, members: &[Member], models: &Path) -> Result<Plan> 
     writeln!(deck, "set num_threads=1").unwrap();
     let stored = members.iter().any(|member| member.storage.is_some());
     let steps = members.iter().map(|member| member.states.len()).max().unwrap_or(0);
+    let mut points = 0;
     for step in 0..steps {
         let active: Vec<&Member> = members.iter().filter(|member| step < member.states.len()).collect();
         if stored {
@@ -261,6 +257,7 @@ pub fn plan(corner: &Corner, members: &[Member], models: &Path) -> Result<Plan> 
                     writeln!(deck, "option gmin={gmin:e}").unwrap();
                 }
                 writeln!(deck, "op").unwrap();
+                points += 1;
                 for member in &active {
                     let label = point_label(member, corner, step, temp_index, gmin_index);
                     for source in member.energised() {
@@ -279,7 +276,7 @@ pub fn plan(corner: &Corner, members: &[Member], models: &Path) -> Result<Plan> 
         }
     }
     writeln!(deck, "echo \"{DONE}\"\nquit\n.endc\n.end").unwrap();
-    Ok(Plan { corner: corner.clone(), members: members.to_vec(), deck, expected })
+    Ok(Plan { corner: corner.clone(), members: members.to_vec(), deck, expected, points })
 }
 
 // ------------------------------------------------------------------------------
@@ -581,9 +578,9 @@ fn run_corner(corner: &Corner, setting: &Setting, starts: &AtomicUsize) -> Corne
         std::fs::create_dir_all(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
         let folder = std::fs::canonicalize(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
         starts.fetch_add(1, Ordering::SeqCst);
-        let run = ngspice::run(&folder, &format!("leakage.{}", corner.name), &plan.deck)?;
-        let values = ngspice::read_values(&run.text, &plan.expected)?;
-        Ok((read(&plan, &values)?, run.seconds))
+        let run = ngspice::run(&folder, &format!("leakage.{}", corner.name), &plan.deck, plan.points)?;
+        let readings = run.read(|text| read(&plan, &ngspice::read_values(text, &plan.expected)?))?;
+        Ok((readings, run.seconds))
     };
     inner().map_err(|error| error.context(place))
 }
@@ -595,8 +592,7 @@ pub fn run(setting: &Setting) -> Result<Report> {
     }
     let mut skipped = Vec::new();
     for spec in setting.cells {
-        let path = netlist_path(setting.netlists, spec.name);
-        if transistors(&read_text(&path)?, spec.name)? == 0 {
+        if netlist::read(&netlist_path(setting.netlists, spec.name), spec.name)?.devices == 0 {
             skipped.push(spec.name);
         }
     }
@@ -815,6 +811,7 @@ mod tests {
     fn deck_sweeps_inside_one_run() {
         let plan = plan(&corner(), &[inverter()], Path::new("models.lib")).unwrap();
         assert_eq!(plan.deck.matches("\nop\n").count(), 2 * TEMPERATURES.len() * GMINS.len());
+        assert_eq!(plan.points, 2 * TEMPERATURES.len() * GMINS.len());
         assert!(plan.deck.contains(".option seed=1 noinit gmin=1e-18"));
         assert!(plan.deck.contains("option temp=125"));
         assert!(plan.deck.contains("option gmin=1e-12"));
@@ -835,6 +832,7 @@ mod tests {
         let flop = Member { storage: Some(storage), states: logic::states(&["CLK", "D", "Q"]), tag: "dff_1".into(), spec, ..inverter() };
         let plan = plan(&corner(), &[inverter(), flop], Path::new("models.lib")).unwrap();
         assert_eq!(plan.deck.matches("\nreset\n").count(), 8);
+        assert_eq!(plan.points, plan.deck.matches("\nop\n").count());
         assert!(plan.deck.contains(".nodeset v(xdff_1.slave_bar)={dff_1_slave} v(xdff_1.master)={dff_1_master}"));
         // CLK low, D high, Q low: the slave's gate high, the master at D's inverse
         let member = &plan.members[1];
@@ -980,12 +978,17 @@ mod tests {
     }
 
     #[test]
-    fn fill_with_resistors_has_no_transistor() {
+    fn fill_with_resistors_is_no_member() {
+        let folder = std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../build/characterise-work/unit/leakage-fill");
+        std::fs::create_dir_all(&folder).unwrap();
         let fill = ".subckt asterpad__fill_1 VGND VNB VPB VPWR\nCw0 VGND VPWR 8.78e-18\nRfloat0 vnb_ 0 1e15\n.ends\n";
-        assert_eq!(transistors(fill, "asterpad__fill_1").unwrap(), 0);
-        assert_eq!(netlist::parse(fill, "asterpad__fill_1", Path::new("fill.spice")).unwrap().devices, 1);
-        assert_eq!(transistors(INVERTER, "asterpad__inv_1").unwrap(), 2);
-        assert!(transistors(&INVERTER.replace(".ends", ""), "asterpad__inv_1").is_err());
+        let path = folder.join("asterpad__fill_1.spice");
+        std::fs::write(&path, fill).unwrap();
+        assert!(member(find("asterpad__fill_1").unwrap(), &path, &corner()).unwrap().is_none());
+        std::fs::write(&path, fill.replace("vnb_ 0", "VPWR 0")).unwrap();
+        assert!(member(find("asterpad__fill_1").unwrap(), &path, &corner()).unwrap().is_some());
+        std::fs::write(&path, fill.replace(".ends", "")).unwrap();
+        assert!(member(find("asterpad__fill_1").unwrap(), &path, &corner()).is_err());
     }
 
     #[test]

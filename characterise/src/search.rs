@@ -15,6 +15,7 @@ pub const DELAY_SHARE: f64 = 0.10;
 // finely than the library's tables sets more in its own plans.
 pub const MOST_STEPS: usize = 8;
 
+
 // Brackets narrower than this end the search early
 pub const TOLERANCE: f64 = 1e-12;
 
@@ -75,6 +76,11 @@ pub struct Plan {
 }
 
 impl Plan {
+    // Reference, both starts and every step
+    pub fn most_transients(&self) -> usize {
+        3 + self.most_steps
+    }
+
     pub fn limit(&self, reference: f64) -> f64 {
         (1.0 + DELAY_SHARE) * reference
     }
@@ -557,6 +563,7 @@ mod tests {
         let found = run(&plan(), &mut judge).unwrap();
         assert!(found.steps <= MOST_STEPS);
         assert_eq!(judge.calls.len(), 3 + found.steps);
+        assert!(judge.calls.len() <= plan().most_transients());
 
         // The reference is itself a little late, which moves the boundary from
         // 45 ps to where the delay meets 1.1 times it.

@@ -68,12 +68,12 @@ fn search_centres(corner: &Corner, part: Part, centres: &ConstraintIndex) -> Cen
     let plan = constraint::plan(spec, corner, &netlist, part, centres, &models, CENTRE_STEPS).unwrap();
     let folder = std::fs::canonicalize(common::folder("constraint_centres")).unwrap();
     let stem = format!("{}.{}", corner.name, part.name());
-    let run = ngspice::run(&folder, &stem, &plan.deck).unwrap_or_else(|error| panic!("{stem}: {error}"));
-    let Piece::Constraint(_, _, searched) = constraint::read(&plan, &run.text).unwrap_or_else(|error| panic!("{stem}: {error}")) else {
+    let run = ngspice::run(&folder, &stem, &plan.deck, plan.points()).unwrap_or_else(|error| panic!("{stem}: {error}"));
+    let Piece::Constraint(_, _, searched) = run.read(|text| constraint::read(&plan, text)).unwrap_or_else(|error| panic!("{stem}: {error}")) else {
         panic!("{stem}: no constraint table")
     };
     let mut brackets = vec![vec![f64::NAN; centres.data.len()]; centres.clock.len()];
-    for (search, found) in plan.searches.iter().zip(constraint::outcomes(&plan, &run.text).unwrap()) {
+    for (search, found) in plan.searches.iter().zip(run.read(|text| constraint::outcomes(&plan, text)).unwrap()) {
         let Kind::Constraint { row, column } = search.kind else { panic!("{stem}: a search of another kind") };
         brackets[row][column] = (found.fail - found.pass).abs();
     }
@@ -96,10 +96,11 @@ fn constraint_centres_lie_within_ten_ps_or_on_the_safe_side() {
     let results: Mutex<Vec<Centres>> = Mutex::new(Vec::new());
     std::thread::scope(|scope| {
         for _ in 0..WORKERS {
-            scope.spawn(|| loop {
-                let Some((corner, part)) = decks.get(next.fetch_add(1, Ordering::SeqCst)) else { break };
-                let found = search_centres(corner, *part, &centres);
-                results.lock().unwrap().push(found);
+            scope.spawn(|| {
+                while let Some((corner, part)) = decks.get(next.fetch_add(1, Ordering::SeqCst)) {
+                    let found = search_centres(corner, *part, &centres);
+                    results.lock().unwrap().push(found);
+                }
             });
         }
     });

@@ -189,7 +189,7 @@ fn flop_edges_cost_what_the_liberty_sums() {
     let windows = windows();
     let (deck, names) = deck_text(&corner, &windows);
     let expected: Vec<&str> = names.iter().map(String::as_str).collect();
-    let (_, values) = common::simulate("flop_energy", &deck, &expected);
+    let (_, values) = common::simulate("flop_energy", &deck, 1, &expected);
 
     let mut misses = Vec::new();
     for window in &windows {

@@ -346,7 +346,7 @@ fn study() -> &'static Study {
         for corner in &corners {
             let (text, expected) = deck(corner, &wells, &model);
             let stem = format!("junction_{}", corner.name);
-            let run = ngspice::run(&folder, &stem, &text).unwrap_or_else(|error| panic!("{stem}: {error}"));
+            let run = ngspice::run(&folder, &stem, &text, TEMPERATURES.len()).unwrap_or_else(|error| panic!("{stem}: {error}"));
             let read = readings(&run.text, &expected).unwrap_or_else(|error| panic!("{stem}: {error}; see {}", folder.join(format!("{stem}.log")).display()));
             values.insert(corner.name.clone(), read);
         }
