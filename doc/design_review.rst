@@ -12,7 +12,9 @@ review gave findings R1 to R11, and a second review raised two cases against
 the level shifter and the receiver. The changes made for those two cases went
 to a fresh reviewer (C1 to C7), and the revised plan of the flip-flop, the
 routed block and the row template went to two more (D1 to D4, T1 and T2).
-Every case is listed here with its fix and with the test or run that covers
+The drawn flip-flop and the gmin change were reviewed in turn (F1 to F3, G1
+to G3), and a review of main at 176f153 ran the views against simulations of
+its own (M1 to M5). Every case is listed here with its fix and with the test or run that covers
 it. A test that belongs to a part not built yet is named with that part, and
 its row stays in signoff/pending until the part and its bench exist.
 
@@ -672,3 +674,110 @@ below.
      - low
      - The comment says only that the default gmin would add 1.8 pA.
      - The locked limits file, which `signoff lock` compares.
+
+7 Review of main at 176f153
+===========================
+
+A review of main at 176f153 ran the views against simulations that the
+characteriser never saw, probed the tools with bad inputs and read the LEF as
+a router would. Its five findings are listed below with V3 of the review of
+the level shifter's targets, whose cover is the flip-flop's measured time.
+The figures of the cover column come from the runs that each names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The setup and hold tables of asterpad__dff_1 had 3 clock slews (0.03,
+       0.2 and 1.65 ns) by 3 D slews (0.03, 0.2 and 6 ns). At tt, with a
+       0.1 ns clock and a 1.0 ns D edge, a D edge swept in 5 ps steps needed
+       260 ps of setup for a rising D and 235 ps for a falling D, where the
+       tables gave 183.6 and 163.2 ps.
+     - high
+     - Both axes now hold 0.03, 0.2, 0.438, 0.887 and 1.65 ns, and D's
+       max_transition is 1.65 ns, as the clock's already was. Searches run
+       while the grid was chosen found that hold reads 18 to 29 ps low at a
+       0.925 ns clock without the two inner clock points, and setup 11 ps low
+       at a 0.54 ns D edge without 0.438 ns. Holding 10 ps out to 6 ns would
+       take three more D points, and the kit's own flip-flops stop both
+       inputs at 1.5 ns.
+     - The test constraint_centres_lie_within_ten_ps_or_on_the_safe_side
+       (characterise/tests/constraint_centres.rs) searches every centre of
+       every table at tt and ss on the extracted netlist with 14 steps, in 8
+       ngspice starts. Run at c0f446e, the tables read at most 3.94 ps below
+       a search at tt (falling setup) and 4.71 ps at ss (rising setup), and
+       at most 16.82 ps above one. The rule has its own unit tests in
+       interpolation.rs.
+   * - M2
+     - The Q arc's internal energy (254.1 fJ for Q rising at tt, 0.2 ns,
+       12 fF) held the clock edge, and the CLK pin's rise energy (124.8 fJ)
+       held it again, so a tool that sums every pin counted 379 fJ for an
+       edge of 254 fJ. D had no internal energy, while a D edge with CLK low
+       costs 82.8 fJ rising and 139.7 fJ falling.
+     - medium
+     - The Q arc is the edge's energy less the CLK pin's rise energy as the
+       file states it, and D carries its own rise and fall energy by slew,
+       taken with CLK low. The Liberty header names the supplies that the
+       energies sum (VPWR and VPB).
+     - The test flop_edges_cost_what_the_liberty_sums
+       (characterise/tests/energy.rs): one plain transient of the extracted
+       flip-flop at tt, 0.2 ns and 12 fF gave 254.07 and 250.95 fJ for the
+       clock edges that raise and lower Q, and 82.80 and 139.66 fJ for the D
+       edges, each within 0.02 % of the Liberty sums.
+   * - M3
+     - An ngspice run that never returns stalled `make` with no message, in
+       the characteriser and in the deck check's reference run. Among the
+       cases is the inverter at ss with a 0.03 ns input and 23.4559 fF.
+     - medium
+     - ngspice has no count that ends such a transient (itl5 is refused as
+       unsupported), so every run is bounded in time by its deck's points:
+       60 s to the first point, 30 s from one point to the next and 5 s a
+       point over the whole run. Only the run's own process is stopped, and
+       the message names the cell, corner, last point and log.
+     - The tests of characterise/tests/hang.rs, among them
+       inverter_at_an_unlucky_load_is_stopped and
+       ngspice_that_never_ends_fails_the_characteriser, and
+       reference_run_that_never_ends_fails_on_stderr
+       (study/tests/deck_check.rs), which must fail in bounded time.
+   * - M4
+     - `asterpad-characterise ... --verilog DIR` with an unwritable DIR
+       wrote both Liberty files and then failed, after every deck. One view
+       that `asterpad-cells --out` could not write left the other 27 behind.
+       `asterpad-cells --platform` took a GDS that was text and a Liberty
+       file cut 200 bytes short.
+     - medium
+     - Every output folder is checked before the first deck, and a run's
+       files are written under temporary names and renamed only when all of
+       them were written. The platform reads each GDS through gds21 and the
+       whole Liberty file through liberty-io before it writes.
+     - characterise/tests/output.rs (among them
+       verilog_folder_under_a_file_stops_the_run_before_any_deck),
+       cells/tests/output.rs (folder_in_place_of_one_view_leaves_no_other),
+       and command_refuses_a_text_gds and
+       command_refuses_a_liberty_file_cut_short in cells/tests/platform.rs.
+   * - M5
+     - No asterpad LEF carried ANTENNAGATEAREA or ANTENNADIFFAREA, so the
+       router could neither check nor repair antennas on the cells.
+     - medium
+     - Each signal pin's gate and diffusion area is traced by net through
+       the drawn layers and written in the LEF. The routed block's flow runs
+       its antenna check and fails on a violation, because the library has
+       no diode cell with which to repair one.
+     - inverter_areas_match_the_hand_calculation (cells/tests/antenna.rs),
+       and the block's antenna result in the routed block report, section 5
+       (no violating net or pin, the worst ratio 23.40 of 400).
+   * - V3
+     - Bilinear error falls with the square of the grid spacing, so removing
+       the 76 ps miss of M1 needs a finer D axis, and the centre check adds
+       searches of its own, which the flip-flop's 5 min line of the CI budget
+       cannot hold.
+     - low
+     - The budget line of the flip-flop's constraints is 11 min.
+     - The flip-flop's characterisation and centre test times of this step's
+       CI run on 2 cores, in asterpad, section 2 Set-up.

@@ -4,17 +4,23 @@
 /* the output's 50 % crossing, and slews from 20 % to 80 % of the               */
 /* swing, rising and falling alike. Each input edge is a straight ramp from     */
 /* rail to rail whose 20 % to 80 % time is the slew. Pin capacitance is         */
-/* the input's charge over its swing at the first grid point. Energies are      */
-/* internal: from the supplies, less leakage and less the load's CV^2 on        */
-/* the rising edge. Leakage is the DC power of every source in each input       */
-/* state, with gmin at 1e-18. Written by asterpad-characterise; rebuild         */
-/* with make views.                                                             */
+/* the input's charge over its swing at the first grid point.                   */
+/* Energies are internal. They sum the charge that each energised supply        */
+/* (VPWR and VPB) gives, times its voltage, less leakage and less the load's    */
+/* CV^2 on the rising edge.                                                     */
+/* VPB is counted because a placed row's taps tie it to VPWR, which then        */
+/* gives the PMOS devices' well charge. One edge draws that charge and          */
+/* the opposite edge returns it.                                                */
+/* Leakage is the DC power of every source in each input state, with gmin       */
+/* at 1e-18. Written by asterpad-characterise; rebuild with make views.         */
 /* Flip-flops: the setup (hold) is the least time between the D and the         */
 /* clock 50 % points for which Q still takes the new (old) value within         */
-/* 10 % of its own clock-to-Q delay. It is searched on 3 clock by 3 data        */
+/* 10 % of its own clock-to-Q delay. It is searched on 5 clock by 5 data        */
 /* slews with Q at 0.012 pF, and the least high and low clock pulses, between   */
-/* their 50 % points, are judged alike. Leakage states include the stored       */
-/* value, as Q.                                                                 */
+/* their 50 % points, are judged alike. The Q arc's energy is the clock         */
+/* edge's less the CLK pin's rise energy at the same slew, so that the two      */
+/* add up to the edge once. D's energy is taken with CLK low. Leakage           */
+/* states include the stored value, as Q.                                       */
 
 library ("asterpad__ss_100C_3v00") {
     bus_naming_style : "%s[%d]";
@@ -68,16 +74,16 @@ library ("asterpad__ss_100C_3v00") {
         variable_2 : "total_output_net_capacitance";
     }
     lu_table_template ("constraint_template") {
-        index_1 ("0.03000, 0.20000, 1.65000");
-        index_2 ("0.03000, 0.20000, 6.00000");
+        index_1 ("0.03000, 0.20000, 0.43800, 0.88700, 1.65000");
+        index_2 ("0.03000, 0.20000, 0.43800, 0.88700, 1.65000");
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
     }
     lu_table_template ("pulse_template") {
-        index_1 ("0.03000, 0.20000, 1.65000");
+        index_1 ("0.03000, 0.20000, 0.43800, 0.88700, 1.65000");
         variable_1 : "related_pin_transition";
     }
-    power_lut_template ("clock_energy_template") {
+    power_lut_template ("pin_energy_template") {
         index_1 ("0.03000, 0.06470, 0.12500, 0.20000, 0.43800, 0.88700, 1.65000, 2.78000, 4.29000, 6.00000");
         variable_1 : "input_transition_time";
     }
@@ -442,10 +448,10 @@ library ("asterpad__ss_100C_3v00") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.004194;
             internal_power () {
-                rise_power ("clock_energy_template") {
+                rise_power ("pin_energy_template") {
                     values ("0.103883, 0.103089, 0.102375, 0.102104, 0.104087, 0.111953, 0.129686, 0.158660, 0.199541, 0.247210");
                 }
-                fall_power ("clock_energy_template") {
+                fall_power ("pin_energy_template") {
                     values ("0.139136, 0.138480, 0.137912, 0.137764, 0.139858, 0.147852, 0.164984, 0.193516, 0.234065, 0.281354");
                 }
             }
@@ -453,10 +459,10 @@ library ("asterpad__ss_100C_3v00") {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_template") {
-                    values ("0.41388, 0.43737, 0.81562");
+                    values ("0.41388, 0.43737, 0.53468, 0.65896, 0.81562");
                 }
                 fall_constraint ("pulse_template") {
-                    values ("0.38563, 0.42617, 0.88218");
+                    values ("0.38563, 0.42617, 0.53982, 0.69256, 0.88218");
                 }
             }
         }
@@ -464,36 +470,52 @@ library ("asterpad__ss_100C_3v00") {
             capacitance : 0.004057;
             direction : "input";
             fall_capacitance : 0.004055;
-            max_transition : 6.0;
+            max_transition : 1.65;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.004057;
+            internal_power () {
+                rise_power ("pin_energy_template") {
+                    values ("0.067955, 0.067446, 0.067274, 0.067560, 0.070547, 0.079029, 0.097188, 0.126985, 0.168592, 0.216808");
+                }
+                fall_power ("pin_energy_template") {
+                    values ("0.112288, 0.111998, 0.112117, 0.112710, 0.116448, 0.126166, 0.144811, 0.175298, 0.217613, 0.266480");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    values ("0.18169, 0.22983, 0.77424", \
-                        "0.14117, 0.18883, 0.71794", \
-                        "-0.00193, 0.04057, 0.54318");
+                    values ("0.18169, 0.22983, 0.29325, 0.37627, 0.47355", \
+                        "0.14117, 0.18883, 0.25097, 0.33117, 0.43774", \
+                        "0.09545, 0.14317, 0.20420, 0.28276, 0.37211", \
+                        "0.04415, 0.09132, 0.15001, 0.22737, 0.32433", \
+                        "-0.00193, 0.04057, 0.09308, 0.16824, 0.25998");
                 }
                 fall_constraint ("constraint_template") {
-                    values ("0.02653, 0.08183, 0.85911", \
-                        "-0.01532, 0.03507, 0.80195", \
-                        "-0.28708, -0.23543, 0.54816");
+                    values ("0.02653, 0.08183, 0.15137, 0.25126, 0.37940", \
+                        "-0.01532, 0.03507, 0.10336, 0.20247, 0.33041", \
+                        "-0.08627, -0.03303, 0.03483, 0.13628, 0.27303", \
+                        "-0.17537, -0.12939, -0.06264, 0.03222, 0.16863", \
+                        "-0.28708, -0.23543, -0.16305, -0.07781, 0.05299");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    values ("-0.09155, -0.13963, -0.55842", \
-                        "-0.05072, -0.10040, -0.51752", \
-                        "0.10304, 0.05117, -0.38371");
+                    values ("-0.09155, -0.13963, -0.19742, -0.26778, -0.34835", \
+                        "-0.05072, -0.10040, -0.15809, -0.22375, -0.30211", \
+                        "-0.00090, -0.05404, -0.11173, -0.17900, -0.24854", \
+                        "0.04213, 0.00000, -0.05275, -0.12889, -0.20787", \
+                        "0.10304, 0.05117, 0.00000, -0.06458, -0.14970");
                 }
                 fall_constraint ("constraint_template") {
-                    values ("0.08486, 0.03258, -0.52331", \
-                        "0.13128, 0.07866, -0.49132", \
-                        "0.38447, 0.33529, -0.26197");
+                    values ("0.08486, 0.03258, -0.02245, -0.09946, -0.19858", \
+                        "0.13128, 0.07866, 0.02142, -0.05073, -0.15422", \
+                        "0.19925, 0.14664, 0.08948, 0.01264, -0.07819", \
+                        "0.28686, 0.23523, 0.17991, 0.10603, 0.00125", \
+                        "0.38447, 0.33529, 0.28647, 0.20647, 0.10399");
                 }
             }
         }
@@ -559,28 +581,28 @@ library ("asterpad__ss_100C_3v00") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_template") {
-                    values ("0.209013, 0.209356, 0.209541, 0.209665, 0.209838, 0.210207, 0.210709, 0.207578, 0.207564, 0.207728", \
-                        "0.208311, 0.208608, 0.208771, 0.208883, 0.209054, 0.209421, 0.209925, 0.210374, 0.208630, 0.208801", \
-                        "0.207687, 0.207915, 0.208039, 0.208137, 0.208302, 0.208672, 0.209175, 0.209624, 0.209915, 0.210082", \
-                        "0.207430, 0.207590, 0.207686, 0.207763, 0.207925, 0.208298, 0.208804, 0.209250, 0.209545, 0.208857", \
-                        "0.209498, 0.209519, 0.209543, 0.209588, 0.209741, 0.210109, 0.210125, 0.211065, 0.210939, 0.211101", \
-                        "0.217676, 0.217592, 0.217565, 0.217594, 0.217727, 0.218344, 0.218596, 0.219056, 0.219348, 0.219529", \
-                        "0.236280, 0.236023, 0.235981, 0.235990, 0.236117, 0.236468, 0.236968, 0.237422, 0.237734, 0.237887", \
-                        "0.267104, 0.266902, 0.266849, 0.266949, 0.266964, 0.267295, 0.267774, 0.268243, 0.268558, 0.268730", \
-                        "0.310910, 0.310801, 0.310799, 0.310794, 0.310827, 0.311131, 0.311601, 0.312062, 0.312396, 0.312573", \
-                        "0.362104, 0.361981, 0.361912, 0.361898, 0.361980, 0.362261, 0.362720, 0.363180, 0.363522, 0.363710");
+                    values ("0.105130, 0.105474, 0.105658, 0.105782, 0.105956, 0.106325, 0.106826, 0.103695, 0.103681, 0.103846", \
+                        "0.105221, 0.105519, 0.105682, 0.105794, 0.105965, 0.106332, 0.106836, 0.107285, 0.105540, 0.105712", \
+                        "0.105312, 0.105540, 0.105664, 0.105762, 0.105927, 0.106297, 0.106800, 0.107249, 0.107540, 0.107707", \
+                        "0.105327, 0.105486, 0.105583, 0.105660, 0.105821, 0.106194, 0.106701, 0.107146, 0.107441, 0.106753", \
+                        "0.105412, 0.105432, 0.105456, 0.105502, 0.105654, 0.106022, 0.106039, 0.106978, 0.106852, 0.107015", \
+                        "0.105724, 0.105639, 0.105612, 0.105641, 0.105774, 0.106391, 0.106644, 0.107104, 0.107396, 0.107577", \
+                        "0.106595, 0.106337, 0.106295, 0.106304, 0.106432, 0.106783, 0.107282, 0.107737, 0.108048, 0.108202", \
+                        "0.108444, 0.108242, 0.108189, 0.108289, 0.108304, 0.108635, 0.109114, 0.109583, 0.109898, 0.110070", \
+                        "0.111369, 0.111260, 0.111258, 0.111253, 0.111286, 0.111590, 0.112060, 0.112521, 0.112855, 0.113032", \
+                        "0.114894, 0.114771, 0.114702, 0.114688, 0.114770, 0.115051, 0.115510, 0.115970, 0.116312, 0.116499");
                 }
                 fall_power ("energy_template") {
-                    values ("0.205335, 0.205806, 0.206039, 0.206200, 0.206469, 0.206986, 0.207679, 0.208367, 0.204895, 0.205073", \
-                        "0.204630, 0.205028, 0.205230, 0.205387, 0.205653, 0.206172, 0.206865, 0.207549, 0.208042, 0.208317", \
-                        "0.204049, 0.204354, 0.204519, 0.204663, 0.204927, 0.205445, 0.206141, 0.206823, 0.207318, 0.207590", \
-                        "0.203952, 0.204164, 0.204301, 0.204432, 0.204695, 0.205212, 0.205908, 0.205680, 0.206276, 0.207356", \
-                        "0.206571, 0.206646, 0.206720, 0.206833, 0.207093, 0.207613, 0.208306, 0.208508, 0.209480, 0.209287", \
-                        "0.215813, 0.215818, 0.215867, 0.215974, 0.216239, 0.216501, 0.217191, 0.218135, 0.218370, 0.218653", \
-                        "0.234493, 0.234345, 0.234393, 0.234502, 0.234767, 0.235294, 0.235991, 0.236819, 0.237167, 0.237433", \
-                        "0.264815, 0.264815, 0.264870, 0.264977, 0.265245, 0.265780, 0.266473, 0.267147, 0.267730, 0.267910", \
-                        "0.307339, 0.307340, 0.307396, 0.307510, 0.307785, 0.308379, 0.309012, 0.309683, 0.310165, 0.310443", \
-                        "0.356429, 0.356424, 0.356489, 0.356596, 0.356876, 0.357414, 0.358106, 0.358772, 0.359263, 0.359532");
+                    values ("0.101453, 0.101924, 0.102156, 0.102317, 0.102586, 0.103103, 0.103797, 0.104484, 0.101013, 0.101191", \
+                        "0.101541, 0.101939, 0.102140, 0.102298, 0.102564, 0.103083, 0.103776, 0.104460, 0.104952, 0.105228", \
+                        "0.101674, 0.101979, 0.102144, 0.102288, 0.102552, 0.103070, 0.103766, 0.104448, 0.104943, 0.105215", \
+                        "0.101848, 0.102061, 0.102197, 0.102328, 0.102591, 0.103108, 0.103804, 0.103576, 0.104172, 0.105253", \
+                        "0.102484, 0.102560, 0.102633, 0.102747, 0.103006, 0.103526, 0.104220, 0.104421, 0.105393, 0.105200", \
+                        "0.103861, 0.103865, 0.103915, 0.104021, 0.104287, 0.104548, 0.105239, 0.106183, 0.106418, 0.106701", \
+                        "0.104807, 0.104659, 0.104708, 0.104816, 0.105081, 0.105609, 0.106305, 0.107133, 0.107481, 0.107748", \
+                        "0.106155, 0.106155, 0.106210, 0.106317, 0.106585, 0.107120, 0.107813, 0.108487, 0.109070, 0.109250", \
+                        "0.107798, 0.107799, 0.107855, 0.107969, 0.108244, 0.108838, 0.109471, 0.110142, 0.110624, 0.110902", \
+                        "0.109219, 0.109214, 0.109279, 0.109386, 0.109666, 0.110204, 0.110896, 0.111562, 0.112053, 0.112322");
                 }
             }
         }

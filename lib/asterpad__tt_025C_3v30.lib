@@ -4,17 +4,23 @@
 /* the output's 50 % crossing, and slews from 20 % to 80 % of the               */
 /* swing, rising and falling alike. Each input edge is a straight ramp from     */
 /* rail to rail whose 20 % to 80 % time is the slew. Pin capacitance is         */
-/* the input's charge over its swing at the first grid point. Energies are      */
-/* internal: from the supplies, less leakage and less the load's CV^2 on        */
-/* the rising edge. Leakage is the DC power of every source in each input       */
-/* state, with gmin at 1e-18. Written by asterpad-characterise; rebuild         */
-/* with make views.                                                             */
+/* the input's charge over its swing at the first grid point.                   */
+/* Energies are internal. They sum the charge that each energised supply        */
+/* (VPWR and VPB) gives, times its voltage, less leakage and less the load's    */
+/* CV^2 on the rising edge.                                                     */
+/* VPB is counted because a placed row's taps tie it to VPWR, which then        */
+/* gives the PMOS devices' well charge. One edge draws that charge and          */
+/* the opposite edge returns it.                                                */
+/* Leakage is the DC power of every source in each input state, with gmin       */
+/* at 1e-18. Written by asterpad-characterise; rebuild with make views.         */
 /* Flip-flops: the setup (hold) is the least time between the D and the         */
 /* clock 50 % points for which Q still takes the new (old) value within         */
-/* 10 % of its own clock-to-Q delay. It is searched on 3 clock by 3 data        */
+/* 10 % of its own clock-to-Q delay. It is searched on 5 clock by 5 data        */
 /* slews with Q at 0.012 pF, and the least high and low clock pulses, between   */
-/* their 50 % points, are judged alike. Leakage states include the stored       */
-/* value, as Q.                                                                 */
+/* their 50 % points, are judged alike. The Q arc's energy is the clock         */
+/* edge's less the CLK pin's rise energy at the same slew, so that the two      */
+/* add up to the edge once. D's energy is taken with CLK low. Leakage           */
+/* states include the stored value, as Q.                                       */
 
 library ("asterpad__tt_025C_3v30") {
     bus_naming_style : "%s[%d]";
@@ -68,16 +74,16 @@ library ("asterpad__tt_025C_3v30") {
         variable_2 : "total_output_net_capacitance";
     }
     lu_table_template ("constraint_template") {
-        index_1 ("0.03000, 0.20000, 1.65000");
-        index_2 ("0.03000, 0.20000, 6.00000");
+        index_1 ("0.03000, 0.20000, 0.43800, 0.88700, 1.65000");
+        index_2 ("0.03000, 0.20000, 0.43800, 0.88700, 1.65000");
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
     }
     lu_table_template ("pulse_template") {
-        index_1 ("0.03000, 0.20000, 1.65000");
+        index_1 ("0.03000, 0.20000, 0.43800, 0.88700, 1.65000");
         variable_1 : "related_pin_transition";
     }
-    power_lut_template ("clock_energy_template") {
+    power_lut_template ("pin_energy_template") {
         index_1 ("0.03000, 0.06470, 0.12500, 0.20000, 0.43800, 0.88700, 1.65000, 2.78000, 4.29000, 6.00000");
         variable_1 : "input_transition_time";
     }
@@ -442,10 +448,10 @@ library ("asterpad__tt_025C_3v30") {
             related_power_pin : "VPWR";
             rise_capacitance : 0.004273;
             internal_power () {
-                rise_power ("clock_energy_template") {
+                rise_power ("pin_energy_template") {
                     values ("0.125666, 0.124680, 0.124164, 0.124815, 0.131930, 0.150678, 0.188883, 0.249042, 0.332260, 0.427965");
                 }
-                fall_power ("clock_energy_template") {
+                fall_power ("pin_energy_template") {
                     values ("0.169557, 0.168670, 0.168361, 0.169230, 0.176625, 0.196138, 0.233857, 0.293868, 0.377093, 0.472800");
                 }
             }
@@ -453,10 +459,10 @@ library ("asterpad__tt_025C_3v30") {
                 related_pin : "CLK";
                 timing_type : "min_pulse_width";
                 rise_constraint ("pulse_template") {
-                    values ("0.28704, 0.32353, 0.58192");
+                    values ("0.28704, 0.32353, 0.39374, 0.48628, 0.58192");
                 }
                 fall_constraint ("pulse_template") {
-                    values ("0.27647, 0.33504, 0.78742");
+                    values ("0.27647, 0.33504, 0.43977, 0.58875, 0.78742");
                 }
             }
         }
@@ -464,36 +470,52 @@ library ("asterpad__tt_025C_3v30") {
             capacitance : 0.004137;
             direction : "input";
             fall_capacitance : 0.004136;
-            max_transition : 6.0;
+            max_transition : 1.65;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
             rise_capacitance : 0.004137;
+            internal_power () {
+                rise_power ("pin_energy_template") {
+                    values ("0.081346, 0.080966, 0.081341, 0.082787, 0.090862, 0.110656, 0.149256, 0.210505, 0.294557, 0.390916");
+                }
+                fall_power ("pin_energy_template") {
+                    values ("0.136782, 0.136712, 0.137575, 0.139625, 0.149087, 0.170571, 0.211165, 0.274264, 0.360042, 0.457903");
+                }
+            }
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("constraint_template") {
-                    values ("0.11586, 0.15925, 0.44416", \
-                        "0.08133, 0.12473, 0.39627", \
-                        "0.00000, 0.06115, 0.31829");
+                    values ("0.11586, 0.15925, 0.20722, 0.26322, 0.32339", \
+                        "0.08133, 0.12473, 0.16979, 0.22218, 0.28076", \
+                        "0.05164, 0.09396, 0.13626, 0.18605, 0.25312", \
+                        "0.02124, 0.06495, 0.10880, 0.17421, 0.23382", \
+                        "0.00000, 0.06115, 0.08027, 0.12970, 0.19782");
                 }
                 fall_constraint ("constraint_template") {
-                    values ("0.01622, 0.07018, 0.87929", \
-                        "-0.02453, 0.02741, 0.81982", \
-                        "-0.20317, -0.15619, 0.64055");
+                    values ("0.01622, 0.07018, 0.13513, 0.22719, 0.35506", \
+                        "-0.02453, 0.02741, 0.09157, 0.18420, 0.31199", \
+                        "-0.08094, -0.02829, 0.03486, 0.12822, 0.26569", \
+                        "-0.14436, -0.08796, -0.02432, 0.05933, 0.19800", \
+                        "-0.20317, -0.15619, -0.10086, 0.00000, 0.11465");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
                 rise_constraint ("constraint_template") {
-                    values ("-0.06059, -0.10119, -0.25123", \
-                        "-0.02569, -0.06465, -0.23714", \
-                        "0.07256, 0.03124, -0.16014");
+                    values ("-0.06059, -0.10119, -0.14030, -0.18776, -0.22236", \
+                        "-0.02569, -0.06465, -0.10792, -0.15229, -0.19330", \
+                        "0.00265, -0.03700, -0.06972, -0.11638, -0.16606", \
+                        "0.03701, 0.00000, -0.04764, -0.08899, -0.13860", \
+                        "0.07256, 0.03124, -0.01717, -0.06027, -0.10024");
                 }
                 fall_constraint ("constraint_template") {
-                    values ("0.06019, 0.00987, -0.59082", \
-                        "0.10421, 0.05341, -0.55656", \
-                        "0.27768, 0.23917, -0.40004");
+                    values ("0.06019, 0.00987, -0.04192, -0.11741, -0.21944", \
+                        "0.10421, 0.05341, 0.00161, -0.07514, -0.17831", \
+                        "0.15709, 0.10810, 0.05590, -0.02077, -0.12717", \
+                        "0.21596, 0.16756, 0.11752, 0.04171, -0.06337", \
+                        "0.27768, 0.23917, 0.18197, 0.10767, 0.00165");
                 }
             }
         }
@@ -559,28 +581,28 @@ library ("asterpad__tt_025C_3v30") {
             internal_power () {
                 related_pin : "CLK";
                 rise_power ("energy_template") {
-                    values ("0.255019, 0.254838, 0.254724, 0.254679, 0.254738, 0.255074, 0.255653, 0.256220, 0.251921, 0.250580", \
-                        "0.254046, 0.253858, 0.253748, 0.253701, 0.253760, 0.254104, 0.254675, 0.255247, 0.253242, 0.252812", \
-                        "0.253453, 0.253264, 0.253153, 0.253105, 0.253167, 0.253513, 0.254086, 0.252987, 0.253423, 0.253624", \
-                        "0.253994, 0.253806, 0.253696, 0.253645, 0.253714, 0.254056, 0.254630, 0.254069, 0.254439, 0.254963", \
-                        "0.261379, 0.261185, 0.261065, 0.261016, 0.261078, 0.261417, 0.261987, 0.261960, 0.262447, 0.262585", \
-                        "0.281175, 0.281301, 0.281175, 0.281117, 0.281161, 0.281161, 0.281721, 0.282621, 0.282733, 0.282955", \
-                        "0.321800, 0.321772, 0.321456, 0.321563, 0.321580, 0.321875, 0.322427, 0.322811, 0.323246, 0.323672", \
-                        "0.386825, 0.386582, 0.386435, 0.386247, 0.386247, 0.386622, 0.387030, 0.387606, 0.388045, 0.388298", \
-                        "0.476407, 0.476169, 0.476009, 0.475915, 0.475896, 0.476115, 0.476598, 0.477175, 0.477635, 0.477905", \
-                        "0.579246, 0.578991, 0.578815, 0.578709, 0.578656, 0.578841, 0.579257, 0.579804, 0.580279, 0.580584");
+                    values ("0.129354, 0.129172, 0.129058, 0.129013, 0.129072, 0.129408, 0.129988, 0.130554, 0.126255, 0.124914", \
+                        "0.129366, 0.129178, 0.129069, 0.129021, 0.129080, 0.129424, 0.129995, 0.130567, 0.128562, 0.128132", \
+                        "0.129289, 0.129100, 0.128989, 0.128941, 0.129003, 0.129349, 0.129922, 0.128823, 0.129258, 0.129460", \
+                        "0.129179, 0.128991, 0.128881, 0.128830, 0.128899, 0.129241, 0.129815, 0.129254, 0.129624, 0.130147", \
+                        "0.129449, 0.129255, 0.129135, 0.129086, 0.129147, 0.129486, 0.130057, 0.130030, 0.130517, 0.130655", \
+                        "0.130497, 0.130623, 0.130498, 0.130440, 0.130483, 0.130484, 0.131044, 0.131944, 0.132055, 0.132277", \
+                        "0.132917, 0.132888, 0.132573, 0.132679, 0.132697, 0.132992, 0.133543, 0.133928, 0.134362, 0.134789", \
+                        "0.137783, 0.137539, 0.137393, 0.137204, 0.137204, 0.137579, 0.137987, 0.138564, 0.139002, 0.139255", \
+                        "0.144147, 0.143909, 0.143748, 0.143655, 0.143636, 0.143854, 0.144338, 0.144915, 0.145375, 0.145645", \
+                        "0.151281, 0.151026, 0.150850, 0.150744, 0.150691, 0.150876, 0.151292, 0.151839, 0.152314, 0.152618");
                 }
                 fall_power ("energy_template") {
-                    values ("0.250877, 0.250800, 0.250784, 0.250844, 0.251051, 0.251559, 0.252309, 0.253071, 0.248451, 0.249122", \
-                        "0.249893, 0.249807, 0.249796, 0.249850, 0.250060, 0.250570, 0.251321, 0.252086, 0.252639, 0.250423", \
-                        "0.249439, 0.249355, 0.249343, 0.249395, 0.249610, 0.250122, 0.250872, 0.251631, 0.250503, 0.250961", \
-                        "0.250292, 0.250208, 0.250192, 0.250248, 0.250461, 0.250975, 0.251723, 0.251375, 0.251987, 0.253349", \
-                        "0.258353, 0.258269, 0.258251, 0.258310, 0.258532, 0.259043, 0.259795, 0.260551, 0.260579, 0.260810", \
-                        "0.278868, 0.278794, 0.278779, 0.278841, 0.279064, 0.279256, 0.280019, 0.281089, 0.281323, 0.281646", \
-                        "0.318650, 0.318406, 0.318568, 0.318639, 0.318864, 0.319209, 0.319954, 0.320881, 0.321261, 0.321759", \
-                        "0.381162, 0.381202, 0.381079, 0.381145, 0.381377, 0.381913, 0.382659, 0.383415, 0.384075, 0.384289", \
-                        "0.466853, 0.466787, 0.466857, 0.466855, 0.467086, 0.467607, 0.468351, 0.469096, 0.469659, 0.469968", \
-                        "0.564798, 0.564724, 0.564722, 0.564784, 0.565026, 0.565537, 0.566230, 0.566965, 0.567529, 0.567912");
+                    values ("0.125211, 0.125134, 0.125118, 0.125178, 0.125385, 0.125894, 0.126643, 0.127406, 0.122786, 0.123457", \
+                        "0.125213, 0.125127, 0.125116, 0.125170, 0.125380, 0.125891, 0.126641, 0.127406, 0.127959, 0.125743", \
+                        "0.125275, 0.125191, 0.125179, 0.125231, 0.125446, 0.125958, 0.126708, 0.127467, 0.126339, 0.126797", \
+                        "0.125476, 0.125393, 0.125377, 0.125433, 0.125645, 0.126160, 0.126908, 0.126560, 0.127172, 0.128533", \
+                        "0.126422, 0.126339, 0.126321, 0.126380, 0.126601, 0.127112, 0.127865, 0.128620, 0.128648, 0.128879", \
+                        "0.128191, 0.128117, 0.128102, 0.128163, 0.128387, 0.128579, 0.129342, 0.130411, 0.130646, 0.130969", \
+                        "0.129767, 0.129522, 0.129684, 0.129756, 0.129980, 0.130325, 0.131071, 0.131997, 0.132378, 0.132875", \
+                        "0.132119, 0.132160, 0.132037, 0.132103, 0.132335, 0.132870, 0.133616, 0.134373, 0.135032, 0.135247", \
+                        "0.134593, 0.134527, 0.134597, 0.134595, 0.134826, 0.135347, 0.136091, 0.136836, 0.137399, 0.137708", \
+                        "0.136833, 0.136759, 0.136757, 0.136819, 0.137060, 0.137572, 0.138265, 0.139000, 0.139564, 0.139947");
                 }
             }
         }
