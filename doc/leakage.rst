@@ -2,9 +2,9 @@
 .. leakage.rst   off and sleep current of the reference device and every cell
 .. ------------------------------------------------------------------------------
 
-=====================
+======================
 asterpad leakage study
-=====================
+======================
 
 1 Method
 ========

@@ -45,9 +45,9 @@ CI (.ci/run) must end within 60 minutes on 2 cores. The times of the clean run o
 
 A later run of `asterpad-characterise --jobs 2`, after the fill cells stopped starting ngspice, made 18 ngspice starts for the same 1646 transients and wrote the same Liberty and Verilog files, in 3 min 14 s on 8 shared cores.
 
-The flip-flop's setup, hold and pulse width come from searches in ngspice's control language, one deck for each corner and constraint, with at most 8 steps each. Its clock-to-Q tables use the library's grid, and its constraint tables a grid of 3 CLK slews by 3 D slews.
+The flip-flop's setup, hold and pulse width come from searches in ngspice's control language, one deck for each corner and constraint, with at most 8 steps each. Its clock-to-Q tables use the library's grid, and its constraint tables a grid of 5 CLK slews by 5 D slews (0.03, 0.2, 0.438, 0.887 and 1.65 ns), which is also the max_transition of both pins. A search reports the passing end of its last bracket, so a table lies on the safe side of the true constraint by up to that bracket. The test constraint_centres_lie_within_ten_ps_or_on_the_safe_side searches the centre of every grid cell at tt and ss with 14 steps and fails where the tables read more than 10 ps below it.
 
-Every ngspice run that the project starts is bounded in time, because ngspice offers no count that ends a transient which creeps on at tiny steps. Its itl4 bounds the iterations of one time point, and ngspice 45 answers itl5 with "option itl5 is currently unsupported" and runs on (tried on the inverter at ss with a 0.03 ns input and 23.4559 fF, still running after 40 s). A point is a transient or an operating point of a deck, and the characteriser gives each run the number of points that its plan can run (a search counts its reference, both starts and 8 steps). For a plain bench such as the reference device's, each analysis is a point. A run is stopped when no point begins within 60 s of its start, when 30 s pass after a point with no next point or end, or when the run takes longer than 60 s plus 30 s plus 5 s for each point. Only the run's own process is stopped, and the failure names the cell, the corner, the last point reached and the log.
+Every ngspice run that the project starts is bounded in time, because ngspice offers no count that ends a transient which creeps on at tiny steps. Its itl4 bounds the iterations of one time point, and ngspice 45 answers itl5 with "option itl5 is currently unsupported" and runs on (tried on the inverter at ss with a 0.03 ns input and 23.4559 fF, still running after 40 s). A point is a transient or an operating point of a deck, and the characteriser gives each run the number of points that its plan can run (a search counts its reference, both starts and its steps, 8 in the library's searches). For a plain bench such as the reference device's, each analysis is a point. A run is stopped when no point begins within 60 s of its start, when 30 s pass after a point with no next point or end, or when the run takes longer than 60 s plus 30 s plus 5 s for each point. Only the run's own process is stopped, and the failure names the cell, the corner, the last point reached and the log.
 
 The allowances rest on the times below. They were measured on `asterpad-characterise --jobs 2` and `asterpad-characterise leakage --jobs 2` at 176f153, with every ngspice output line timed as it was printed, on 8 cores with a load average near 8.
 
