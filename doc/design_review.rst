@@ -710,10 +710,10 @@ The figures of the cover column come from the runs that each names.
      - The test constraint_centres_lie_within_ten_ps_or_on_the_safe_side
        (characterise/tests/constraint_centres.rs) searches every centre of
        every table at tt and ss on the extracted netlist with 14 steps, in 8
-       ngspice starts. Run at c0f446e, the tables read at most 3.94 ps below
-       a search at tt (falling setup) and 4.71 ps at ss (rising setup), and
-       at most 16.82 ps above one. The rule has its own unit tests in
-       interpolation.rs.
+       ngspice starts. Run on the CI build of f94218a, the tables read at
+       most 3.94 ps below a search at tt (falling setup) and 4.71 ps at ss
+       (rising setup), and at most 16.82 ps above one. The rule has its own
+       unit tests in interpolation.rs.
    * - M2
      - The Q arc's internal energy (254.1 fJ for Q rising at tt, 0.2 ns,
        12 fF) held the clock edge, and the CLK pin's rise energy (124.8 fJ)

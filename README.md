@@ -19,7 +19,7 @@ The cells built so far are listed below. They come from one catalogue in the cel
 | asterpad__tap_1  | ntap to VPWR, ptap to VGND  | none                                       | 0.48 um, 1 site  |
 | asterpad__fill_N | rails and wells only        | none                                       | N sites, N = 1, 2, 4, 8 |
 
-The row's nwell edge lies 1.765 um above its lower edge, so that the PMOS band holds a 1.5 um finger and the NMOS band 0.88 um. PSDM starts 0.125 um below the PMOS band, which keeps every poly contact between the bands 0.11 um or more from it (licon.9). Neither kit deck checks licon.9, so the template asserts it for the gate-contact track and every generated cell's poly contacts are measured against its drawn PSDM. The tie's two gate contacts are stacked between the bands, which leaves room for an NMOS of 0.42 um only. The flip-flop's transmission gates stack their NMOS and PMOS gate contacts in the same way, so their NMOS is at most 0.455 um, and its clock nets run on two met1 tracks each, one below the stacked contacts and one above. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. The routed block in block/ places and routes every row cell through OpenROAD-flow-scripts with a platform of the project's own, and doc/routed_block.rst gives its area, timing and sign-off result. doc/leakage.rst gives the reference device and every cell's off and sleep current at -40, 27 and 125 C at tt, ss and ff. doc/kit_comparison.rst sets the inverter and the buffer beside the kit's own, and doc/design_review.rst lists the failing cases found in the architecture and its revisions.
+The row's nwell edge lies 1.765 um above its lower edge, so that the PMOS band holds a 1.5 um finger and the NMOS band 0.88 um. PSDM starts 0.125 um below the PMOS band, which keeps every poly contact between the bands 0.11 um or more from it (licon.9). Neither kit deck checks licon.9, so the template asserts it for the gate-contact track and every generated cell's poly contacts are measured against its drawn PSDM. The tie's two gate contacts are stacked between the bands, which leaves room for an NMOS of 0.42 um only. The flip-flop's transmission gates stack their NMOS and PMOS gate contacts in the same way, so their NMOS is at most 0.455 um, and its clock nets run on two met1 tracks each, one below the stacked contacts and one above. Row cells other than the tap carry no well ties, and asterpad__tap_1 must stand within 15 um of every device. Every signal pin of the LEF carries the gate area (ANTENNAGATEAREA) or diffusion area (ANTENNADIFFAREA) traced on its net in the drawn layers, so that the router can check antennas on the cells. The routed block in block/ places and routes every row cell through OpenROAD-flow-scripts with a platform of the project's own, and doc/routed_block.rst gives its area, timing and sign-off result. doc/leakage.rst gives the reference device and every cell's off and sleep current at -40, 27 and 125 C at tt, ss and ff, with a bound on each cell's nwell junction, which the extracted netlists do not hold. doc/kit_comparison.rst sets the inverter and the buffer beside the kit's own, and doc/design_review.rst lists the failing cases found in the architecture and its revisions.
 
 ## 2 Set-up
 
@@ -34,16 +34,15 @@ Two commands are used on a fresh machine.
 
 The committed views in lef/, lib/ and verilog/ must equal the rebuilt ones, which `signoff run` checks. After a change to a cell, `make views` copies the rebuilt views over them to be committed.
 
-CI (.ci/run) must end within 60 minutes on 2 cores. The times of the clean run on 2 cores named in the closing note of the flip-flop step are listed below beside the plan's. An earlier clean run, before the flip-flop's D input was buffered, took 8 min 40 s in all, with 3 min 27 s of characterisation.
+CI (.ci/run) must end within 60 minutes on 2 cores. The times of the clean run of f94218a on 2 cores (a fresh clone, an empty HOME, `taskset -c 0,1`) are listed below beside the plan's. The flip-flop's line of the plan holds its characterisation and the test of its constraint tables at their centres.
 
 | Step                                              | Planned  | Measured |
 |---------------------------------------------------|----------|----------|
-| Characterisation of every cell at tt and ss       | 10 min   | 5 min 24 s (26 ngspice starts, 1646 transients) |
-| of which the flip-flop's 12 decks                 | 5 min    | 9 min 4 s of worker time on 2 workers, about 4 min 32 s (1246 transients) |
-| Routed block through OpenROAD-flow-scripts        | 2 min    | 38 s, and OpenSTA about 1 s a corner |
-| Whole CI run                                      | 60 min   | 12 min 14 s |
-
-A later run of `asterpad-characterise --jobs 2`, after the fill cells stopped starting ngspice, made 18 ngspice starts for the same 1646 transients and wrote the same Liberty and Verilog files, in 3 min 14 s on 8 shared cores.
+| Characterisation of every cell at tt and ss       | 10 min   | 5 min 9 s (18 ngspice starts, 3215 transients) |
+| of which the flip-flop's 12 decks                 | 11 min with the centre test | 9 min 52 s of worker time on 2 workers, about 4 min 56 s (2815 transients) |
+| Centre test of the flip-flop's constraint tables  |          | 2 min 30 s (8 ngspice starts, 1610 transients) |
+| Routed block through OpenROAD-flow-scripts        | 2 min    | 24 s   |
+| Whole CI run                                      | 60 min   | 15 min 57 s |
 
 The flip-flop's setup, hold and pulse width come from searches in ngspice's control language, one deck for each corner and constraint, with at most 8 steps each. Its clock-to-Q tables use the library's grid, and its constraint tables a grid of 5 CLK slews by 5 D slews (0.03, 0.2, 0.438, 0.887 and 1.65 ns), which is also the max_transition of both pins. A search reports the passing end of its last bracket, so a table lies on the safe side of the true constraint by up to that bracket. The test constraint_centres_lie_within_ten_ps_or_on_the_safe_side searches the centre of every grid cell at tt and ss with 14 steps and fails where the tables read more than 10 ps below it.
 
@@ -60,7 +59,7 @@ The allowances rest on the times below. They were measured on `asterpad-characte
 | Mean point of a deck (flip-flop clock-to-Q at tt, 108 points in 39.0 s) | 0.36 s | 5 s |
 | Reference bench, whole run of 5 analyses           | 3.2 s          | 115 s     |
 
-The largest allowance, 750 s, goes to the flip-flop's pulse-width deck of 12 searches (132 points), which ran in 38.0 s at tt. The routed path's deck of one transient took 3.2 s in all at tt (`asterpad-characterise path` on the OpenSTA path reports of tests/fixtures and the hand-written SPEF of tests/cases), and section 7 of asterpad routed block gives under 10 s for both of its corners together.
+The largest allowance, 1465 s, goes to each of the flip-flop's constraint decks of 25 searches (275 points), which ran in 46 to 62 s in the CI run of f94218a. The routed path's deck of one transient took 3.2 s in all at tt (`asterpad-characterise path` on the OpenSTA path reports of tests/fixtures and the hand-written SPEF of tests/cases), and section 7 of asterpad routed block gives under 10 s for both of its corners together.
 
 ## 3 Crates
 
@@ -91,6 +90,6 @@ The repository is laid out as follows.
 | block/          | the routed block: its netlist generator, constraints, OpenROAD-flow-scripts configuration, hand-written platform files (block/platform/) and OpenSTA script |
 | signoff/        | sign-off configurations, the locked limits and the pending list    |
 | doc/            | design review and reports                                         |
-| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review, platform LEF and Liberty pieces, a hand-written SPEF and path reports, copies of the reference bench for the deck check, garbled inverter netlists, and stand-in ngspice programs that never end, print garbage or fail (tests/cases/ngspice/) |
+| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review, platform LEF and Liberty pieces, a hand-written SPEF and path reports, copies of the reference bench for the deck check, garbled inverter netlists, stand-in ngspice programs that never end, print garbage or fail (tests/cases/ngspice/), the routed block's antenna reports (tests/cases/block/) and garbled outputs of the well-junction deck |
 | tests/faults/   | deliberate test bugs that signoff's fault run plants: the reference bench without its gmin line |
 | tests/fixtures/ | files made by other tools: the routed block's SDC and OpenSTA path reports |
