@@ -118,13 +118,20 @@ pub fn worst(centres: &[Centre]) -> Option<Centre> {
     found
 }
 
-pub fn describe(table_index: &TableIndex, centre: &Centre) -> String {
-    format!(
-        "slew {} to {} ns by load {} to {} pF: bilinear {:.2} ps, ngspice {:.2} ps, off by {:.2} ps against a bound of {:.2} ps",
+// Both axes' ends of a centre's grid cell, scaled for the message
+fn cell_ends(table_index: &TableIndex, centre: &Centre, load_scale: f64) -> [f64; 4] {
+    [
         tidy(table_index.slews[centre.slew] * 1e9),
         tidy(table_index.slews[centre.slew + 1] * 1e9),
-        tidy(table_index.loads[centre.load] * 1e12),
-        tidy(table_index.loads[centre.load + 1] * 1e12),
+        tidy(table_index.loads[centre.load] * load_scale),
+        tidy(table_index.loads[centre.load + 1] * load_scale),
+    ]
+}
+
+pub fn describe(table_index: &TableIndex, centre: &Centre) -> String {
+    let [slew, next_slew, load, next_load] = cell_ends(table_index, centre, 1e12);
+    format!(
+        "slew {slew} to {next_slew} ns by load {load} to {next_load} pF: bilinear {:.2} ps, ngspice {:.2} ps, off by {:.2} ps against a bound of {:.2} ps",
         centre.bilinear * 1e12,
         centre.simulated * 1e12,
         centre.error() * 1e12,
@@ -186,12 +193,9 @@ pub fn extremes(centres: &[Centre]) -> Option<Extremes> {
 }
 
 pub fn describe_constraint(index: &TableIndex, centre: &Centre) -> String {
+    let [clock, next_clock, data, next_data] = cell_ends(index, centre, 1e9);
     format!(
-        "clock slew {} to {} ns by data slew {} to {} ns: tables {:.2} ps, search {:.2} ps, {:.2} ps short against a bound of {:.2} ps",
-        tidy(index.slews[centre.slew] * 1e9),
-        tidy(index.slews[centre.slew + 1] * 1e9),
-        tidy(index.loads[centre.load] * 1e9),
-        tidy(index.loads[centre.load + 1] * 1e9),
+        "clock slew {clock} to {next_clock} ns by data slew {data} to {next_data} ns: tables {:.2} ps, search {:.2} ps, {:.2} ps short against a bound of {:.2} ps",
         centre.bilinear * 1e12,
         centre.simulated * 1e12,
         shortfall(centre) * 1e12,
