@@ -146,44 +146,58 @@ pub fn marker(trimmed: &str) -> Option<Marker> {
     (trimmed == DONE).then_some(Marker::Done)
 }
 
+// The last point label read, and whether the end mark came
+pub struct Place {
+    pub point: String,
+    pub done: bool,
+}
+
+impl Place {
+    pub fn start() -> Place {
+        Place { point: String::from("the deck's start"), done: false }
+    }
+
+    // Takes a marker line, which then needs no other reading
+    pub fn take(&mut self, trimmed: &str) -> bool {
+        match marker(trimmed) {
+            Some(Marker::Point(label)) => self.point = label,
+            Some(Marker::Done) => self.done = true,
+            None => return false,
+        }
+        true
+    }
+}
+
 // Every named measure and print must appear exactly once. The expected pairs
 // give each name's point for the message.
 pub fn read_values(text: &str, expected: &[(String, String)]) -> Result<BTreeMap<String, f64>> {
     let points: BTreeMap<&str, &str> = expected.iter().map(|(name, point)| (name.as_str(), point.as_str())).collect();
     let mut values: BTreeMap<String, f64> = BTreeMap::new();
-    let mut point = String::from("the deck's start");
-    let mut done = false;
+    let mut place = Place::start();
     for line in text.lines() {
         let trimmed = line.trim();
-        match marker(trimmed) {
-            Some(Marker::Point(label)) => {
-                point = label;
-                continue;
-            }
-            Some(Marker::Done) => {
-                done = true;
-                continue;
-            }
-            None => {}
+        if place.take(trimmed) {
+            continue;
         }
+        let point = &place.point;
         if let Some(name) = failed_measure(line) {
-            let place = points.get(name.as_str()).copied().unwrap_or(point.as_str());
-            return fail(format!("measure {name} failed, at {place}"));
+            let at = points.get(name.as_str()).copied().unwrap_or(point.as_str());
+            return fail(format!("measure {name} failed, at {at}"));
         }
         if is_error(line) {
             return fail(format!("ngspice: {trimmed:.160}, at {point}"));
         }
         let Some((name, rest)) = trimmed.split_once('=') else { continue };
         let name = name.trim().to_ascii_lowercase();
-        let Some(place) = points.get(name.as_str()) else { continue };
+        let Some(at) = points.get(name.as_str()) else { continue };
         let word = rest.split_whitespace().next().unwrap_or("");
-        let value = number(word).map_err(|error| Error::new(format!("garbled value of {name} at {place}: {error}")))?;
+        let value = number(word).map_err(|error| Error::new(format!("garbled value of {name} at {at}: {error}")))?;
         if values.insert(name.clone(), value).is_some() {
-            return fail(format!("{name} is printed twice, at {place}: the output is garbled"));
+            return fail(format!("{name} is printed twice, at {at}: the output is garbled"));
         }
     }
-    if !done {
-        return fail(format!("ngspice's output stops before the deck's end, after {point}"));
+    if !place.done {
+        return fail(format!("ngspice's output stops before the deck's end, after {}", place.point));
     }
     let seen: BTreeSet<&str> = values.keys().map(String::as_str).collect();
     if let Some((name, place)) = expected.iter().find(|(name, _)| !seen.contains(name.as_str())) {

@@ -5,7 +5,7 @@
 use std::fmt::Write;
 
 use crate::error::{fail, Error, Result};
-use crate::ngspice::{marker, number, Marker, POINT};
+use crate::ngspice::{number, Place, POINT};
 
 // A step passes when Q reaches its new level and its delay is within this
 // share of the reference delay.
@@ -390,23 +390,15 @@ fn printed(line: &str) -> Option<(String, &str)> {
 pub fn read(text: &str, ids: &[String]) -> Result<Records> {
     let mut records: Records = ids.iter().map(|id| (id.clone(), Vec::new())).collect();
     let mut closed: Vec<String> = Vec::new();
-    let mut point = String::from("the deck's start");
+    let mut place = Place::start();
     let mut open: Option<Open> = None;
-    let mut done = false;
     let names = [X, DELAY, LEVEL, BEFORE];
     for line in text.lines() {
         let trimmed = line.trim();
-        match marker(trimmed) {
-            Some(Marker::Point(label)) => {
-                point = label;
-                continue;
-            }
-            Some(Marker::Done) => {
-                done = true;
-                continue;
-            }
-            None => {}
+        if place.take(trimmed) {
+            continue;
         }
+        let point = &place.point;
         if failed_step_measure(line) {
             continue;
         }
@@ -456,10 +448,10 @@ pub fn read(text: &str, ids: &[String]) -> Result<Records> {
         }
     }
     if let Some((id, role, _)) = open {
-        return fail(format!("the {} record of {id} has no values, at {point}", role.word()));
+        return fail(format!("the {} record of {id} has no values, at {}", role.word(), place.point));
     }
-    if !done {
-        return fail(format!("ngspice's output stops before the deck's end, after {point}"));
+    if !place.done {
+        return fail(format!("ngspice's output stops before the deck's end, after {}", place.point));
     }
     if let Some(id) = ids.iter().find(|id| !closed.contains(id)) {
         return fail(format!("search {id} did not finish"));
