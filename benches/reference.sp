@@ -34,8 +34,17 @@ end
 
 * Off current and swing at each temperature. The -40 C sweep is the first
 * analysis, so a gmin line that comes after it shows in the -40 C figure.
+* Each analysis runs under a count of points, one above its sweep's own
+* (ngspice interrupts a sweep at a count equal to its points), and prints
+* what it reached for the run to compare.
 option temp=-40
+destroy all
+delete all
+stop after 502
 dc VGS 0 1 0.002
+let bound_points = length("v-sweep")
+let bound_last = "v-sweep"[bound_points - 1]
+echo "bound dc 502 501 1 $&bound_points $&bound_last $curplot"
 let id = -i(VDS)
 meas dc m40_ioff FIND id AT=0
 meas dc m40_swing TRIG id VAL=1e-9 RISE=1 TARG id VAL=1e-8 RISE=1
@@ -44,7 +53,13 @@ let swing_m40_mv = m40_swing * 1e3
 print ioff_m40_pa swing_m40_mv
 
 option temp=27
+destroy all
+delete all
+stop after 502
 dc VGS 0 1 0.002
+let bound_points = length("v-sweep")
+let bound_last = "v-sweep"[bound_points - 1]
+echo "bound dc 502 501 1 $&bound_points $&bound_last $curplot"
 let id = -i(VDS)
 meas dc t27_ioff FIND id AT=0
 meas dc t27_swing TRIG id VAL=1e-9 RISE=1 TARG id VAL=1e-8 RISE=1
@@ -53,7 +68,13 @@ let swing_27_mv = t27_swing * 1e3
 print ioff_27_pa swing_27_mv
 
 option temp=125
+destroy all
+delete all
+stop after 502
 dc VGS 0 1 0.002
+let bound_points = length("v-sweep")
+let bound_last = "v-sweep"[bound_points - 1]
+echo "bound dc 502 501 1 $&bound_points $&bound_last $curplot"
 let id = -i(VDS)
 meas dc t125_ioff FIND id AT=0
 meas dc t125_swing TRIG id VAL=1e-9 RISE=1 TARG id VAL=1e-8 RISE=1
@@ -64,14 +85,20 @@ print ioff_125_pa swing_125_mv
 * Drain-induced barrier lowering, 27 C
 option temp=27
 alter VDS dc=0.1
+destroy all
+delete all
 op
+echo "bound op $curplot"
 let ioff_vds01_pa = -i(VDS) * 1e12
 print ioff_vds01_pa
 
 * Off current at the run's own temperature
 option temp=$run_temp
 alter VDS dc=1.8
+destroy all
+delete all
 op
+echo "bound op $curplot"
 let ioff_pa = -i(VDS) * 1e12
 print ioff_pa
 .endc

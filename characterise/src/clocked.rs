@@ -16,6 +16,7 @@ use crate::logic;
 use crate::measure::{greatest, EdgeTables, PinCapacitance, LEAKAGE_FLOOR};
 use crate::netlist::{self, Netlist};
 use crate::ngspice::{self, DONE, POINT};
+use study::bound;
 
 // Parameters of the nodesets that steer the op into a stored state
 const SLAVE: &str = "flop_slave";
@@ -262,8 +263,9 @@ fn write_deck(plan: &mut Plan, header: &str, slave: &str, master: &str, inverted
         writeln!(deck, "alter @v{clock}[pwl] = [ {} ]", flop::pwl(&run.clock)).unwrap();
         writeln!(deck, "alter @v{data}[pwl] = [ {} ]", flop::pwl(&run.data)).unwrap();
         writeln!(deck, "alter cload_{output} = {:.6e}", plan.table_index.loads[run.load]).unwrap();
-        writeln!(deck, "{}", ngspice::transient_mark()).unwrap();
-        writeln!(deck, "tran {:.6e} {:.6e} 0 {:.6e}", run.step, run.stop, run.step).unwrap();
+        let times: Vec<f64> = run.clock.iter().chain(&run.data).map(|(time, _)| *time).collect();
+        let analysis = bound::Transient { step: run.step, stop: run.stop, max_step: run.step, breakpoints: bound::breakpoints(&times, run.stop) };
+        deck.push_str(&analysis.text());
         for (index, window) in run.windows.iter().enumerate() {
             let (start, end) = (window.start, window.end);
             let mut name = |what: &str| {
@@ -326,7 +328,7 @@ fn write_deck(plan: &mut Plan, header: &str, slave: &str, master: &str, inverted
             let volts = level(pin);
             writeln!(deck, "alter @v{}[pwl] = [ {} ]", node(pin), flop::pwl(&[(0.0, volts), (1.0, volts)])).unwrap();
         }
-        deck.push_str("op\n");
+        deck.push_str(&bound::operating_point());
         let ports = plan.supplies.iter().map(|source| source.port.clone()).chain([plan.pins.clock.clone(), plan.pins.data.clone()]);
         for port in ports {
             let name = leakage_name(&state.prefix, &port);
@@ -674,7 +676,8 @@ mod tests {
     fn deck_runs_each_transient_and_state_once() {
         let plan = plan();
         assert_eq!(plan.deck.matches("\ntran ").count(), 4);
-        assert_eq!(plan.deck.matches(&ngspice::transient_mark()).count(), 4);
+        assert_eq!(plan.deck.matches("\ntran ").count(), 4);
+        assert_eq!(bound::read(&plan.deck).unwrap().analyses.len(), 4 + 8);
         assert_eq!(plan.deck.matches("\nop\n").count(), 8);
         assert_eq!(plan.deck.matches("\nreset\n").count(), 8);
         assert!(plan.deck.contains(".nodeset v(xdut.slave)={flop_slave} v(xdut.master)={flop_master}"));

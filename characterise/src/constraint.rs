@@ -12,7 +12,8 @@ use crate::error::{fail, Result};
 use crate::flop::{self, fast_ramp, pins, Check, ConstraintIndex, Edge, Part, Piece, Pins, CONSTRAINT_LOAD, GAP, GUARD};
 use crate::grid::{tidy, THRESHOLDS};
 use crate::netlist::Netlist;
-use crate::ngspice::{self, DONE};
+use crate::ngspice::DONE;
+use study::bound;
 use crate::search::{self, Affine, DELAY, LEVEL, BEFORE, X};
 
 // Each starting point lies this many reference delays, beyond half of both
@@ -341,6 +342,15 @@ fn wave_text(source: &str, wave: &Wave, counter: &mut usize) -> String {
     text
 }
 
+// Corners of a wave up to the stop time, the most that any x gives
+fn corners(wave: &Wave, stop: f64) -> usize {
+    let count = |points: &Points| points.iter().filter(|(time, _)| time.per_x != 0.0 || (time.constant > 0.0 && time.constant <= stop)).count();
+    match wave {
+        Wave::Plain(points) => count(points),
+        Wave::Split { short, long, .. } => count(short).max(count(long)),
+    }
+}
+
 // One transient at fx, leaving fd, fl and fb
 pub fn stimulus_text(stimulus: &Stimulus, pins: &Pins, high: f64) -> String {
     let clock = node(&pins.clock);
@@ -348,8 +358,8 @@ pub fn stimulus_text(stimulus: &Stimulus, pins: &Pins, high: f64) -> String {
     let mut counter = 0;
     let mut text = wave_text(&clock, &stimulus.clock, &mut counter);
     text.push_str(&wave_text(&node(&pins.data), &stimulus.data, &mut counter));
-    writeln!(text, "{}", ngspice::transient_mark()).unwrap();
-    writeln!(text, "tran {:.6e} {:.6e} 0 {:.6e}", stimulus.step, stimulus.stop, stimulus.step).unwrap();
+    let breakpoints = corners(&stimulus.clock, stimulus.stop) + corners(&stimulus.data, stimulus.stop);
+    text.push_str(&bound::Transient { step: stimulus.step, stop: stimulus.stop, max_step: stimulus.step, breakpoints }.text());
     writeln!(text, "let {DELAY} = -1").unwrap();
     let way = if stimulus.rises { "rise" } else { "fall" };
     writeln!(

@@ -11,7 +11,8 @@ use crate::error::{fail, Result};
 use crate::grid::{TableIndex, THRESHOLDS};
 use crate::logic::{self, Arc, State};
 use crate::netlist::Netlist;
-use crate::ngspice::{self, DONE, POINT};
+use crate::ngspice::{DONE, POINT};
+use study::bound;
 
 // ------------------------------------------------------------------------------
 // Settings
@@ -291,8 +292,9 @@ fn write_deck(plan: &mut Plan, spec: &CellSpec, netlist: &Netlist, models: &Path
         for pin in spec.outputs {
             writeln!(deck, "alter cload_{} = {:.6e}", node(pin.name), plan.table_index.loads[run.load]).unwrap();
         }
-        writeln!(deck, "{}", ngspice::transient_mark()).unwrap();
-        writeln!(deck, "tran {:.6e} {:.6e} 0 {:.6e}", run.step, run.stop, run.step).unwrap();
+        let times: Vec<f64> = wave.iter().map(|(time, _)| *time).collect();
+        let analysis = bound::Transient { step: run.step, stop: run.stop, max_step: run.step, breakpoints: bound::breakpoints(&times, run.stop) };
+        deck.push_str(&analysis.text());
         for (edge, window) in run.windows.iter().enumerate() {
             let way = |rises: bool| if rises { "rise" } else { "fall" };
             let mut name = |what: &str| {
@@ -346,7 +348,7 @@ fn write_deck(plan: &mut Plan, spec: &CellSpec, netlist: &Netlist, models: &Path
             let volts = level(*value, high);
             writeln!(deck, "alter @v{}[pwl] = [ {} ]", node(pin), pwl(&[(0.0, volts), (1.0, volts)])).unwrap();
         }
-        writeln!(deck, "op").unwrap();
+        deck.push_str(&bound::operating_point());
         let ports = plan.supplies.iter().map(|source| source.port.as_str()).chain(spec.inputs.iter().copied());
         for port in ports {
             let name = leakage_name(&state.prefix, port);
@@ -391,8 +393,10 @@ mod tests {
         assert_eq!(plan.transients.len(), table_index.slews.len() * table_index.loads.len());
         assert_eq!(plan.statics.len(), 2);
         assert_eq!(plan.deck.matches("\ntran ").count(), plan.transients.len());
-        assert_eq!(ngspice::count_transients(&plan.deck.replace("echo \"", "").replace("\"\n", "\n")), plan.transients.len());
         assert_eq!(plan.deck.matches("\nop\n").count(), 2);
+        let bounds = bound::read(&plan.deck).unwrap();
+        assert_eq!(bounds.analyses.len(), plan.points());
+        assert!(!bounds.conditional);
         assert_eq!(plan.points(), plan.transients.len() + 2);
         assert!(plan.deck.contains(".lib \"models.lib\" tt"));
         assert!(plan.deck.contains("option gmin=1e-18"));

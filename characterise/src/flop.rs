@@ -435,13 +435,13 @@ pub fn run_part(
     match part {
         Part::ClockToQ => {
             let plan = crate::clocked::plan(spec, corner, netlist, table_index, models)?;
-            let run = crate::ngspice::run(folder, &stem, &plan.deck, plan.transients.len() + plan.statics.len())?;
+            let run = crate::ngspice::run(folder, &stem, &plan.deck)?;
             let piece = run.read(|text| crate::clocked::read(&plan, text))?;
             Ok(Ran { piece: Piece::ClockToQ(piece), seconds: run.seconds, transients: run.transients })
         }
         Part::Constraint(..) | Part::PulseWidth => {
             let plan = crate::constraint::plan(spec, corner, netlist, part, index, models, crate::search::MOST_STEPS)?;
-            let run = crate::ngspice::run(folder, &stem, &plan.deck, plan.points())?;
+            let run = crate::ngspice::run(folder, &stem, &plan.deck)?;
             let piece = run.read(|text| crate::constraint::read(&plan, text))?;
             Ok(Ran { piece, seconds: run.seconds, transients: run.transients })
         }

@@ -17,6 +17,7 @@ use crate::flop::{self, Pins};
 use crate::logic::{self, State};
 use crate::netlist::{self, Netlist};
 use crate::ngspice::{self, DONE, POINT};
+use study::bound;
 
 // ------------------------------------------------------------------------------
 // Settings
@@ -256,7 +257,7 @@ pub fn plan(corner: &Corner, members: &[Member], models: &Path) -> Result<Plan> 
                 if *gmin != LEAKAGE_GMIN {
                     writeln!(deck, "option gmin={gmin:e}").unwrap();
                 }
-                writeln!(deck, "op").unwrap();
+                deck.push_str(&bound::operating_point());
                 points += 1;
                 for member in &active {
                     let label = point_label(member, corner, step, temp_index, gmin_index);
@@ -578,7 +579,7 @@ fn run_corner(corner: &Corner, setting: &Setting, starts: &AtomicUsize) -> Corne
         std::fs::create_dir_all(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
         let folder = std::fs::canonicalize(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
         starts.fetch_add(1, Ordering::SeqCst);
-        let run = ngspice::run(&folder, &format!("leakage.{}", corner.name), &plan.deck, plan.points)?;
+        let run = ngspice::run(&folder, &format!("leakage.{}", corner.name), &plan.deck)?;
         let readings = run.read(|text| read(&plan, &ngspice::read_values(text, &plan.expected)?))?;
         Ok((readings, run.seconds))
     };

@@ -3,25 +3,27 @@
 // ------------------------------------------------------------------------------
 
 use std::collections::{BTreeMap, BTreeSet};
-use std::fs::File;
+use std::ffi::OsString;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
 use std::time::Instant;
 
-use study::allowance::{self, Bound, Ending};
+use study::bound::{self, Kind, MARGIN};
+use study::process::{self, Ending, Launch};
 
 use crate::error::{fail, write_text, Error, Result};
+
+pub use study::failure::{failed_measure, is_error};
 
 pub const DONE: &str = "characterise-done";
 pub const POINT: &str = "point";
 
-// Echoed by a deck before each tran
-pub const TRANSIENT: &str = "characterise-transient";
-
-// Runs started, failed or not, and their transients
+// Runs started, failed or not, their transients, and the largest share of
+// its count that a transient took
 static STARTS: AtomicUsize = AtomicUsize::new(0);
 static TRANSIENTS: AtomicUsize = AtomicUsize::new(0);
+static LARGEST_SHARE: Mutex<Option<Share>> = Mutex::new(None);
 
 pub fn starts() -> usize {
     STARTS.load(Ordering::SeqCst)
@@ -31,14 +33,30 @@ pub fn transients() -> usize {
     TRANSIENTS.load(Ordering::SeqCst)
 }
 
-// Transients that a run's output reports as begun
-pub fn count_transients(text: &str) -> usize {
-    text.lines().filter(|line| line.trim() == TRANSIENT).count()
+// Saved points over the count, and the point of the run that took it
+#[derive(Debug, Clone, PartialEq)]
+pub struct Share {
+    pub share: f64,
+    pub place: String,
 }
 
-// Line of a deck's .control block
-pub fn transient_mark() -> String {
-    format!("echo \"{TRANSIENT}\"")
+impl Share {
+    // Saved points over the stop time over the maximum step plus the
+    // breakpoints, of which the count is the margin's multiple
+    pub fn ratio(&self) -> f64 {
+        self.share * MARGIN
+    }
+}
+
+pub fn largest_share() -> Option<Share> {
+    LARGEST_SHARE.lock().expect("share lock").clone()
+}
+
+fn note_share(share: Share) {
+    let mut largest = LARGEST_SHARE.lock().expect("share lock");
+    if largest.as_ref().is_none_or(|found| share.share > found.share) {
+        *largest = Some(share);
+    }
 }
 
 // The same start-up settings as the sign-off's own ngspice runs, so that
@@ -90,48 +108,6 @@ pub fn number(text: &str) -> Result<f64> {
 // ------------------------------------------------------------------------------
 // Output
 // ------------------------------------------------------------------------------
-
-const ERRORS: [&str; 16] = [
-    "simulation(s) aborted",
-    "timestep too small",
-    "no such command",
-    "no such vector",
-    "unable to open",
-    "undefined parameter",
-    "too few parameters",
-    "too many parameters",
-    "could not find a valid modelname",
-    "singular matrix",
-    "iteration limit reached",
-    "unknown subckt",
-    "circuit not parsed",
-    "is not a valid",
-    "fatal",
-    "segmentation fault",
-];
-
-pub fn failed_measure(line: &str) -> Option<String> {
-    let lower = line.trim().to_ascii_lowercase();
-    if let Some(rest) = lower.strip_prefix("error: measure") {
-        return rest.split_whitespace().next().map(str::to_string);
-    }
-    if lower.starts_with("meas") && lower.ends_with("failed!") {
-        return lower.split_whitespace().nth(2).map(str::to_string);
-    }
-    let words: Vec<&str> = lower.split_whitespace().collect();
-    if words.len() == 3 && words[1] == "=" && words[2] == "failed" {
-        return Some(words[0].to_string());
-    }
-    None
-}
-
-pub fn is_error(line: &str) -> bool {
-    let lower = line.trim().to_ascii_lowercase();
-    if failed_measure(line).is_some() {
-        return false;
-    }
-    lower.starts_with("error") || lower.contains("error:") || ERRORS.iter().any(|text| lower.contains(text))
-}
 
 // A point label or the deck's end mark
 pub enum Marker {
@@ -225,77 +201,66 @@ impl Run {
     }
 }
 
-// A point label, a transient's mark or ngspice's own line at an analysis
-// starts a point of the allowance. Hand decks of the tests have only the last.
-pub fn begins_point(trimmed: &str) -> bool {
-    trimmed == TRANSIENT || matches!(marker(trimmed), Some(Marker::Point(_))) || allowance::begins_analysis(trimmed)
+// The last point label before a line of the output, split as bound::check
+// splits it
+fn point_before(text: &str, at: usize) -> String {
+    let mut place = Place::start();
+    for line in text.split(['\n', '\r']).take(at.saturating_add(1)) {
+        place.take(line.trim());
+    }
+    place.point
 }
 
 fn last_point(text: &str) -> String {
-    let mut labels = text.rsplit(['\n', '\r']).filter_map(|line| match marker(line.trim()) {
-        Some(Marker::Point(label)) => Some(label),
-        _ => None,
-    });
-    labels.next().map_or("before the first point".to_string(), |label| format!("after point {label}"))
+    let point = point_before(text, usize::MAX);
+    if point == Place::start().point {
+        "before the first point".to_string()
+    } else {
+        format!("after point {point}")
+    }
 }
 
-// The first error, with the line after it when it ends in a colon, else the
-// last line printed
+// The first failure, else the last line printed
 pub fn first_error(text: &str) -> String {
-    let lines: Vec<&str> = text.split(['\n', '\r']).map(str::trim).filter(|line| !line.is_empty()).collect();
-    let quote = match lines.iter().position(|line| is_error(line)) {
-        Some(at) if lines[at].ends_with(':') && at + 1 < lines.len() => format!("{} {}", lines[at], lines[at + 1]),
-        Some(at) => lines[at].to_string(),
-        None => match lines.last() {
-            Some(line) => format!("no error printed, last line {line}"),
-            None => "no output".to_string(),
-        },
-    };
-    format!("{quote:.200}")
+    study::failure::quote(text)
 }
 
-// One batch run in its own folder, which may run this many points
-// (transients and operating points). Both streams go to one log, line by
-// line, so that an error stands after the point that caused it.
-pub fn run(folder: &Path, stem: &str, deck: &str, points: usize) -> Result<Run> {
+// One batch run in its own folder. Both streams go to one log, line by line,
+// so that an error stands after the point that caused it. Every analysis is
+// bounded by its count, and each must meet its needs before any of its
+// measures is read.
+pub fn run(folder: &Path, stem: &str, deck: &str) -> Result<Run> {
     let deck_path = folder.join(format!("{stem}.sp"));
     let log_path = folder.join(format!("{stem}.log"));
+    let bounds = bound::read(deck).map_err(|error| Error::new(format!("the deck {} is not bounded by counts: {error}", deck_path.display())))?;
     write_text(&folder.join(".spiceinit"), SPICEINIT)?;
     write_text(&deck_path, deck)?;
-    let log = File::create(&log_path).map_err(|error| Error::new(format!("{}: {error}", log_path.display())))?;
-    let errors = log.try_clone().map_err(|error| Error::new(format!("{}: {error}", log_path.display())))?;
     let started = Instant::now();
     STARTS.fetch_add(1, Ordering::SeqCst);
-    let mut child = Command::new("stdbuf")
-        .args(["-oL", "-eL", "ngspice", "-b"])
-        .arg(format!("{stem}.sp"))
-        .current_dir(folder)
-        .env("SPICE_USERINIT_DIR", folder)
-        .stdin(Stdio::null())
-        .stdout(Stdio::from(log))
-        .stderr(Stdio::from(errors))
-        .spawn()
-        .map_err(|error| Error::new(format!("cannot start ngspice through stdbuf: {error}")))?;
-    let bound = Bound::for_points(points);
-    let ending = allowance::wait(&mut child, &log_path, &bound, &begins_point)
-        .map_err(|error| Error::new(format!("cannot wait for ngspice: {error}; see {}", log_path.display())))?;
+    let launch = Launch {
+        program: "stdbuf".into(),
+        arguments: ["-oL", "-eL", "ngspice", "-b"].into_iter().map(OsString::from).chain([OsString::from(format!("{stem}.sp"))]).collect(),
+        folder: folder.to_path_buf(),
+        log: log_path.clone(),
+        environment: vec![("SPICE_USERINIT_DIR".into(), folder.as_os_str().to_owned())],
+    };
+    let see = format!("see {}", log_path.display());
+    let ending = process::run(&launch, process::silence()).map_err(|error| Error::new(format!("cannot run ngspice through stdbuf: {error}; {see}")))?;
     let seconds = started.elapsed().as_secs_f64();
     let bytes = std::fs::read(&log_path).map_err(|error| Error::new(format!("{}: {error}", log_path.display())))?;
     let text = String::from_utf8_lossy(&bytes).into_owned();
-    let transients = count_transients(&text);
-    TRANSIENTS.fetch_add(transients, Ordering::SeqCst);
     match ending {
-        Ending::Stopped(overrun) => fail(format!(
-            "ngspice {} ({points} points at most), so it was stopped {}; see {}",
-            overrun.describe(&bound),
-            last_point(&text),
-            log_path.display()
-        )),
-        Ending::Exited(status) if !status.success() => {
-            fail(format!("ngspice exited with {status} ({}), {}; see {}", first_error(&text), last_point(&text), log_path.display()))
-        }
-        Ending::Exited(_) => Ok(Run { text, seconds, transients, log: log_path }),
+        Ending::Silent(silence) => return fail(format!("ngspice wrote nothing for {} s, so it was stopped {}; {see}", silence.as_secs(), last_point(&text))),
+        Ending::Exited(status) if !status.success() => return fail(format!("ngspice exited with {status} ({}), {}; {see}", first_error(&text), last_point(&text))),
+        Ending::Exited(_) => {}
     }
+    let ended = bound::check(&bounds, &text).map_err(|short| Error::new(format!("{}, at {}; {see}", short.message, point_before(&text, short.at))))?;
+    let transients: Vec<&bound::Ended> = ended.iter().filter(|one| one.kind == Kind::Transient).collect();
+    TRANSIENTS.fetch_add(transients.len(), Ordering::SeqCst);
+    if let Some(most) = transients.iter().filter_map(|one| one.share().map(|share| (share, one.at))).max_by(|a, b| a.0.total_cmp(&b.0)) {
+        note_share(Share { share: most.0, place: format!("{stem}, {}", point_before(&text, most.1)) });
+    }
+    Ok(Run { text, seconds, transients: transients.len(), log: log_path })
 }
 
 #[cfg(test)]
@@ -374,13 +339,6 @@ mod tests {
     }
 
     #[test]
-    fn transients_are_counted_by_their_own_line() {
-        let text = format!("{TRANSIENT}\npoint m0_\n {TRANSIENT} \nx = 1\n{TRANSIENT}s\n");
-        assert_eq!(count_transients(&text), 2);
-        assert_eq!(count_transients(""), 0);
-    }
-
-    #[test]
     fn first_error_is_quoted_rather_than_the_last_lines() {
         let text = "Note: x\nError: unknown subckt: xdut.xmn y a\n    in line no. 2\n    Simulation interrupted due to error!\n\nError: incomplete or empty netlist\n";
         assert_eq!(first_error(text), "Error: unknown subckt: xdut.xmn y a");
@@ -397,16 +355,6 @@ mod tests {
         assert_eq!(last_point("Circuit: x\n"), "before the first point");
         assert_eq!(last_point("point m0_\nx = 1\nRef 1\rpoint m1_\r Ref 2\r"), "after point m1_");
         assert_eq!(last_point("point m0_\npointless\n"), "after point m0_");
-    }
-
-    #[test]
-    fn points_begin_at_labels_marks_and_analyses() {
-        assert!(begins_point("point m0_"));
-        assert!(begins_point(TRANSIENT));
-        assert!(begins_point("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"));
-        assert!(!begins_point("pointless"));
-        assert!(!begins_point("Reference value :  5.01839e-09"));
-        assert!(!begins_point(DONE));
     }
 
     #[test]

@@ -19,6 +19,7 @@ use crate::run::netlist_path;
 use crate::sdc::{self, Sdc};
 use crate::sta::{self, Edge, PathReport};
 use crate::spef::{self, Direction, Spef, Terminal};
+use study::bound;
 
 // ngspice against OpenSTA, as a share of OpenSTA's delay
 pub const BOUND: f64 = 0.10;
@@ -31,7 +32,6 @@ const LEAD: f64 = 0.2e-9;
 const STEPS_PER_SLEW: f64 = 20.0;
 
 // One transient holds both edges
-const TRANSIENTS: usize = 1;
 
 const SUPPLY: &str = "vpwr";
 const GROUND: &str = "0";
@@ -328,9 +328,9 @@ pub fn plan(path: &RoutedPath, corner: &Corner, reports: &[PathReport], netlists
         (last.ramp_start + ramp, 0.0),
         (stop * 2.0, 0.0),
     ];
-    let wave: Vec<String> = wave.iter().map(|(time, volts)| format!("{time:.6e} {volts:.6}")).collect();
+    let corners: Vec<String> = wave.iter().map(|(time, volts)| format!("{time:.6e} {volts:.6}")).collect();
     writeln!(deck, "* {}: {:.4} ns from 20 to 80 %", path.start, path.transition * 1e9).unwrap();
-    writeln!(deck, "vstart {} 0 pwl({})", net_node(0), wave.join(" ")).unwrap();
+    writeln!(deck, "vstart {} 0 pwl({})", net_node(0), corners.join(" ")).unwrap();
 
     // Path cells
     for (index, cell) in path.cells.iter().enumerate() {
@@ -374,8 +374,8 @@ pub fn plan(path: &RoutedPath, corner: &Corner, reports: &[PathReport], netlists
     writeln!(deck, ".control").unwrap();
     writeln!(deck, "set num_threads=1").unwrap();
     writeln!(deck, "echo \"{POINT} path at {}\"", corner.name).unwrap();
-    writeln!(deck, "{}", ngspice::transient_mark()).unwrap();
-    writeln!(deck, "tran {step:.6e} {stop:.6e} 0 {step:.6e}").unwrap();
+    let times: Vec<f64> = wave.iter().map(|(time, _)| *time).collect();
+    deck.push_str(&bound::Transient { step, stop, max_step: step, breakpoints: bound::breakpoints(&times, stop) }.text());
     for (window_index, window) in windows.iter().enumerate() {
         let label = format!("{} start edge at {}", window.edge.word(), corner.name);
         let start_way = way(window.edge.rises());
@@ -552,7 +552,7 @@ fn simulate(job: Job, netlists: &BTreeMap<String, Netlist>, setting: &Setting) -
     let folder = setting.work.join(format!("path-{}", job.corner.name));
     std::fs::create_dir_all(&folder).map_err(|error| Error::new(format!("{}: {error}", folder.display())))?;
     let started = Instant::now();
-    let run = ngspice::run(&whole(&folder)?, "path", &plan.deck, TRANSIENTS)?;
+    let run = ngspice::run(&whole(&folder)?, "path", &plan.deck)?;
     let arrivals = run.read(|text| arrivals(&job.path, &plan, &ngspice::read_values(text, &plan.expected)?))?;
     Ok(CornerRun { corner: job.corner, path: job.path, reports: job.reports, arrivals, seconds: started.elapsed().as_secs_f64() })
 }

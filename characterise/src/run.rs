@@ -111,7 +111,7 @@ pub fn characterise(job: &Job, table_index: &TableIndex, models: &Path, folder: 
             return Ok(Outcome { figures, piece: None, seconds: None, transients: 0 });
         }
         let plan = deck::plan(job.spec, &job.corner, &netlist, table_index, &whole(models)?)?;
-        let run = ngspice::run(&whole(folder)?, &format!("{}.{}", job.spec.name, job.corner.name), &plan.deck, plan.points())?;
+        let run = ngspice::run(&whole(folder)?, &format!("{}.{}", job.spec.name, job.corner.name), &plan.deck)?;
         let figures = run.read(|text| {
             let values = ngspice::read_values(text, &plan.expected)?;
             let measured = measure::read(&plan, &values)?;
@@ -130,8 +130,8 @@ pub fn default_jobs() -> usize {
     std::thread::available_parallelism().map(usize::from).unwrap_or(1)
 }
 
-// After the first error no worker takes a new deck. Every error is returned,
-// and the results come in job order.
+// After the first error no worker takes a new deck. The error of every deck
+// that failed is returned, in job order, for the caller to print once.
 pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Path, workers: usize) -> std::result::Result<Vec<Outcome>, Vec<Error>> {
     let next = AtomicUsize::new(0);
     let stop = AtomicBool::new(false);
@@ -155,10 +155,7 @@ pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Pat
                     Ok(Outcome { seconds: None, .. }) => {
                         println!("{:<34} {:<4} {:>7} s  no device, no leakage, no run", job.label(), job.corner.name, "-")
                     }
-                    Err(error) => {
-                        eprintln!("error: {error}");
-                        stop.store(true, Ordering::SeqCst);
-                    }
+                    Err(_) => stop.store(true, Ordering::SeqCst),
                 }
                 results.lock().expect("results lock")[index] = Some(outcome);
             });
@@ -167,12 +164,14 @@ pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Pat
     let results = results.into_inner().expect("results lock");
     let mut outcomes = Vec::new();
     let mut errors = Vec::new();
-    for (job, result) in jobs.iter().zip(results) {
+    for result in results.into_iter().flatten() {
         match result {
-            Some(Ok(outcome)) => outcomes.push(outcome),
-            Some(Err(error)) => errors.push(error),
-            None => errors.push(Error::new(format!("{} at {}: not run after an earlier error", job.label(), job.corner.name))),
+            Ok(outcome) => outcomes.push(outcome),
+            Err(error) => errors.push(error),
         }
+    }
+    if errors.is_empty() && outcomes.len() != jobs.len() {
+        errors.push(Error::new(format!("{} of {} decks did not run", jobs.len() - outcomes.len(), jobs.len())));
     }
     if errors.is_empty() {
         Ok(outcomes)

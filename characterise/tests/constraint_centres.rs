@@ -68,7 +68,7 @@ fn search_centres(corner: &Corner, part: Part, centres: &ConstraintIndex) -> Cen
     let plan = constraint::plan(spec, corner, &netlist, part, centres, &models, CENTRE_STEPS).unwrap();
     let folder = std::fs::canonicalize(common::folder("constraint_centres")).unwrap();
     let stem = format!("{}.{}", corner.name, part.name());
-    let run = ngspice::run(&folder, &stem, &plan.deck, plan.points()).unwrap_or_else(|error| panic!("{stem}: {error}"));
+    let run = ngspice::run(&folder, &stem, &plan.deck).unwrap_or_else(|error| panic!("{stem}: {error}"));
     let Piece::Constraint(_, _, searched) = run.read(|text| constraint::read(&plan, text)).unwrap_or_else(|error| panic!("{stem}: {error}")) else {
         panic!("{stem}: no constraint table")
     };

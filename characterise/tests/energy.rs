@@ -155,7 +155,7 @@ fn deck_text(corner: &Corner, windows: &[Window]) -> (String, Vec<String>) {
     writeln!(deck, "vclk clk 0 pwl(0 0 {} {:e} 0)", clock.join(" "), 2.0 * stop).unwrap();
     writeln!(deck, "vd d 0 pwl(0 0 {} {:e} 0)", data.join(" "), 2.0 * stop).unwrap();
     writeln!(deck, ".control\nset num_threads=1\nset numdgt=12").unwrap();
-    writeln!(deck, "tran 2e-12 {stop:e} 0 5e-12").unwrap();
+    deck.push_str(&study::bound::Transient { step: 2e-12, stop, max_step: 5e-12, breakpoints: 2 * (clock.len() + data.len()) }.text());
     let mut names = Vec::new();
     for window in windows {
         let (name, start, end) = (window.name, window.start, window.end);
@@ -189,7 +189,7 @@ fn flop_edges_cost_what_the_liberty_sums() {
     let windows = windows();
     let (deck, names) = deck_text(&corner, &windows);
     let expected: Vec<&str> = names.iter().map(String::as_str).collect();
-    let (_, values) = common::simulate("flop_energy", &deck, 1, &expected);
+    let (_, values) = common::simulate("flop_energy", &deck, &expected);
 
     let mut misses = Vec::new();
     for window in &windows {

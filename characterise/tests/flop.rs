@@ -17,6 +17,7 @@ use characterise::netlist;
 use characterise::ngspice;
 use characterise::run::{self, Job};
 use characterise::verilog;
+use study::bound;
 
 const WORKERS: usize = 2;
 
@@ -88,7 +89,9 @@ fn sweep_deck(spec: &CellSpec, corner: &Corner, sweep: &Sweep, test: &str) -> St
             format!("0 {old} 3n {old} {:e} {new} {start:e} {new} {end:e} {old} 100n {old}", 3e-9 + ramp)
         };
         writeln!(deck, "alter @vd[pwl] = [ {wave} ]").unwrap();
-        writeln!(deck, "tran 2e-12 {stop:e} 0 5e-12\nlet swd = -1").unwrap();
+        let times: Vec<f64> = [0.5e-9, 0.5e-9 + fast, 2.5e-9, 2.5e-9 + fast, clock_start, clock_start + ramp, 3e-9, 3e-9 + ramp, start, end].into();
+        deck.push_str(&bound::Transient { step: 2e-12, stop, max_step: 5e-12, breakpoints: bound::breakpoints(&times, stop) }.text());
+        writeln!(deck, "let swd = -1").unwrap();
         let way = if sweep.captured { "rise" } else { "fall" };
         writeln!(deck, "meas tran swd trig v(clk) val={} rise=1 td={:e} targ v(q) val={} {way}=1 td={:e}", vdd / 2.0, clock_start - 0.05e-9, vdd / 2.0, clock_start - 0.05e-9).unwrap();
         writeln!(deck, "meas tran swl find v(q) at={:e}", stop - 0.05e-9).unwrap();
@@ -125,7 +128,7 @@ fn sweep_values(text: &str, points: usize) -> Vec<(Option<f64>, f64)> {
 fn swept(spec: &CellSpec, corner: &Corner, sweep: &Sweep, test: &str) -> f64 {
     let deck = sweep_deck(spec, corner, sweep, test);
     let folder = common::folder(test);
-    let run = ngspice::run(&folder, test, &deck, sweep.offsets.len() + 1).expect("ngspice run");
+    let run = ngspice::run(&folder, test, &deck).expect("ngspice run");
     let values = sweep_values(&run.text, sweep.offsets.len() + 1);
     let captured = |(delay, level): &(Option<f64>, f64)| {
         let target = if sweep.captured { corner.vdd } else { 0.0 };
@@ -272,7 +275,9 @@ fn q_holds_its_level_when_four_d_pins_open() {
         writeln!(deck, "xload{load} {} {}", connect("clk", "q", &format!("out{load}")), common::FLOP).unwrap();
     }
     deck.push_str(".control\nset num_threads=1\n");
-    writeln!(deck, "tran 2e-12 {:.4e}", 4.0 * period + 5e-9).unwrap();
+    let stop = 4.0 * period + 5e-9;
+    let times: Vec<f64> = clock.iter().chain(&data).map(|(time, _)| *time).collect();
+    deck.push_str(&bound::Transient { step: 2e-12, stop, max_step: 2e-12, breakpoints: bound::breakpoints(&times, stop) }.text());
 
     // Q high at the falls of 10 and 30 ns, low at the fall of 20 ns
     let mut names = Vec::new();
@@ -284,7 +289,7 @@ fn q_holds_its_level_when_four_d_pins_open() {
     }
     deck.push_str("echo characterise-done\nquit\n.endc\n.end\n");
     let expected: Vec<&str> = names.iter().map(|(name, _)| name.as_str()).collect();
-    let (_, values) = common::simulate("flop_kick", &deck, 1, &expected);
+    let (_, values) = common::simulate("flop_kick", &deck, &expected);
 
     for (name, high) in &names {
         let value = values[name.as_str()];

@@ -81,8 +81,9 @@ fn inverter_delay_and_slew_match_the_devices_current() {
     let nodes: Vec<String> = netlist.ports.iter().map(|port| port.to_ascii_lowercase()).collect();
     let mut deck = common::header(&corner, &path, "inverter output current against output voltage");
     deck += &format!("xdut {} {CELL}\nvvpwr vpwr 0 {vdd}\nvvpb vpb 0 {vdd}\nvvgnd vgnd 0 0\nvvnb vnb 0 0\nva a 0 0\nvy y 0 0\n", nodes.join(" "));
-    deck += &format!(".control\ndc vy 0 {vdd} 0.005\nwrdata pull_up.txt i(vy)\nalter va = {vdd}\ndc vy 0 {vdd} 0.005\nwrdata pull_down.txt i(vy)\necho characterise-done\nquit\n.endc\n.end\n");
-    let (folder, _) = common::simulate("hand_delay", &deck, 2, &[]);
+    let sweep = study::bound::Sweep { source: "vy".into(), start: 0.0, stop: vdd, step: 0.005 }.text();
+    deck += &format!(".control\n{sweep}wrdata pull_up.txt i(vy)\nalter va = {vdd}\n{sweep}wrdata pull_down.txt i(vy)\necho characterise-done\nquit\n.endc\n.end\n");
+    let (folder, _) = common::simulate("hand_delay", &deck, &[]);
     let up: Vec<(f64, f64)> = common::wrdata(&folder.join("pull_up.txt"));
     let down: Vec<(f64, f64)> = common::wrdata(&folder.join("pull_down.txt")).into_iter().map(|(volts, amperes)| (volts, -amperes)).collect();
     assert!(up.iter().filter(|(volts, _)| *volts <= vdd / 2.0).all(|(_, amperes)| *amperes > 0.0), "the pull-up does not drive the output up");
@@ -139,7 +140,8 @@ fn off_devices(corner: &Corner, temp: f64) -> (f64, f64) {
         deck += &format!("xp{index} 0 high sp{index} high {} w={w} l={l}\nvsp{index} sp{index} 0 {vdd}\n", device.model);
         names.push(format!("ip{index}"));
     }
-    deck += ".control\nop\n";
+    deck += ".control\n";
+    deck += &study::bound::operating_point();
     for index in 0..off_n.len() {
         deck += &format!("let in{index} = -i(vdn{index})\nprint in{index}\n");
     }
@@ -149,7 +151,7 @@ fn off_devices(corner: &Corner, temp: f64) -> (f64, f64) {
     deck += "echo characterise-done\nquit\n.endc\n.end\n";
     let expected: Vec<&str> = names.iter().map(String::as_str).collect();
     let test = format!("hand_leakage_{}_{}", corner.name, temp.round() as i64);
-    let (_, values) = common::simulate(&test, &deck, 1, &expected);
+    let (_, values) = common::simulate(&test, &deck, &expected);
     let sum = |prefix: &str| values.iter().filter(|(name, _)| name.starts_with(prefix)).map(|(_, amperes)| amperes).sum::<f64>();
     let (n_off, p_off) = (sum("in"), sum("ip"));
     assert!(n_off > 0.0 && p_off > 0.0, "device bench currents {n_off:e} and {p_off:e} A");

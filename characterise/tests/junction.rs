@@ -285,7 +285,8 @@ fn deck(corner: &Corner, wells: &[Well], model: &Model) -> (String, Vec<(String,
     writeln!(deck, ".control\nset num_threads=1").unwrap();
     for (index, temp) in TEMPERATURES.iter().enumerate() {
         let label = format!("{}, {temp} C", corner.name);
-        writeln!(deck, "echo \"{POINT} {label}\"\noption temp={temp}\noption {LEAKAGE_OPTIONS}\nop").unwrap();
+        writeln!(deck, "echo \"{POINT} {label}\"\noption temp={temp}\noption {LEAKAGE_OPTIONS}").unwrap();
+        deck.push_str(&study::bound::operating_point());
         for well in wells {
             let name = value_name(index, &well.tag);
             writeln!(deck, "let {name} = -i(vn{})\nprint {name}", well.tag).unwrap();
@@ -346,7 +347,7 @@ fn study() -> &'static Study {
         for corner in &corners {
             let (text, expected) = deck(corner, &wells, &model);
             let stem = format!("junction_{}", corner.name);
-            let run = ngspice::run(&folder, &stem, &text, TEMPERATURES.len()).unwrap_or_else(|error| panic!("{stem}: {error}"));
+            let run = ngspice::run(&folder, &stem, &text).unwrap_or_else(|error| panic!("{stem}: {error}"));
             let read = readings(&run.text, &expected).unwrap_or_else(|error| panic!("{stem}: {error}; see {}", folder.join(format!("{stem}.log")).display()));
             values.insert(corner.name.clone(), read);
         }

@@ -70,3 +70,29 @@ fn every_figure_is_positive() {
         assert!(row.off.is_resolved() && row.sleep.is_resolved(), "{} at {}, {} C", row.cell, row.corner, row.temp);
     }
 }
+
+// Found by a probe of the tools: the reference sweep at -40 C aborts, and its
+// figure was read and plotted as the device's.
+#[test]
+fn an_aborted_reference_analysis_writes_no_report() {
+    let stand_in = common::root().join("tests/cases/ngspice/aborted");
+    let real = study::process::find("ngspice", std::env::var_os("PATH").as_deref()).expect("ngspice on PATH");
+    let folder = common::folder("leakage_aborted");
+    let out = folder.join("out");
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_asterpad-characterise"))
+        .current_dir(common::root())
+        .env("PATH", format!("{}:{}", stand_in.display(), std::env::var("PATH").unwrap_or_default()))
+        .env("ASTERPAD_REAL_NGSPICE", real)
+        .args(["leakage", "--cells", "asterpad__inv_1", "--corners", "tt", "--jobs", "1"])
+        .arg("--out")
+        .arg(&out)
+        .arg("--work")
+        .arg(folder.join("work"))
+        .output()
+        .expect("asterpad-characterise starts");
+    let said = String::from_utf8_lossy(&output.stderr);
+    eprintln!("{said}");
+    assert!(!output.status.success());
+    assert!(said.contains("benches/reference.sp") && said.contains("iteration limit reached"), "{said}");
+    assert!(!out.join("leakage.txt").exists() && !out.join("asterpad__inv_1_tt.svg").exists());
+}

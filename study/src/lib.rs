@@ -2,10 +2,12 @@
 // lib.rs   asterpad leakage study and deck check
 // ------------------------------------------------------------------------------
 
-pub mod allowance;
+pub mod bound;
 pub mod deck;
+pub mod failure;
 pub mod number;
 pub mod plain;
+pub mod process;
 
 use std::fmt;
 use std::path::{Path, PathBuf};

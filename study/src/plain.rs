@@ -2,12 +2,12 @@
 // plain.rs   reference bench in plain ngspice, with no sign-off header
 // ------------------------------------------------------------------------------
 
-use std::fs::File;
+use std::ffi::OsString;
 use std::path::Path;
-use std::process::{Command, Stdio};
 
-use crate::allowance::{self, Bound, Ending};
-use crate::deck::ANALYSES;
+use crate::bound;
+use crate::failure;
+use crate::process::{self, Ending, Launch};
 use crate::Finding;
 
 // ------------------------------------------------------------------------------
@@ -17,73 +17,42 @@ use crate::Finding;
 pub const COLD_FIGURE: &str = "ioff_m40_pa";
 pub const COLD_LIMIT_PA: f64 = 0.1;
 
-// Commands that repeat others, so that the analyses cannot be counted
-const LOOPS: [&str; 6] = ["while", "repeat", "dowhile", "foreach", "goto", "label"];
-
 // ------------------------------------------------------------------------------
 // Run
 // ------------------------------------------------------------------------------
 
-// Analysis commands and cards of a deck, each a point of its allowance
-pub fn analyses(text: &str) -> Result<usize, String> {
-    let mut count = 0;
-    for (index, line) in text.lines().enumerate().skip(1) {
-        let lower = line.trim().to_ascii_lowercase();
-        if lower.starts_with('*') {
-            continue;
-        }
-        let word = lower.split_whitespace().next().unwrap_or("");
-        if LOOPS.contains(&word) {
-            return Err(format!("line {} holds a loop ({word}), so its analyses cannot be counted", index + 1));
-        }
-        if ANALYSES.contains(&word.strip_prefix('.').unwrap_or(word)) {
-            count += 1;
-        }
-    }
-    Ok(count)
-}
-
-fn first_error(log: &str) -> Option<&str> {
-    log.split(['\n', '\r']).map(str::trim).find(|line| line.starts_with("Error") || line.contains("ERROR"))
-}
-
-// ngspice starts with -n so that no .spiceinit changes the run, and writes
-// run.log in its own folder. Each analysis of the deck is a point of the run's
-// allowance.
+// ngspice starts with -n so that no .spiceinit changes the run, under
+// stdbuf so that each failure line stands after the analysis that printed
+// it, and writes run.log in its own folder. Every analysis of the deck must
+// be bounded by its count and meet it.
 pub fn run(ngspice: &str, deck: &Path, folder: &Path) -> Result<String, String> {
     let deck = deck.canonicalize().map_err(|error| format!("cannot be read ({error})"))?;
     let text = std::fs::read_to_string(&deck).map_err(|error| format!("cannot be read ({error})"))?;
-    let bound = Bound::for_points(analyses(&text)?);
+    let bounds = bound::read(&text).map_err(|error| format!("is not bounded by counts ({error})"))?;
+    let program = process::find(ngspice, std::env::var_os("PATH").as_deref()).ok_or_else(|| format!("{ngspice} cannot be started (not found)"))?;
     std::fs::create_dir_all(folder).map_err(|error| format!("run folder {} cannot be made ({error})", folder.display()))?;
     let log_path = folder.join("run.log");
     let place = format!("log in {}", log_path.display());
-    let log = File::create(&log_path).map_err(|error| format!("run.log cannot be written ({error})"))?;
-    let errors = log.try_clone().map_err(|error| format!("run.log cannot be written ({error})"))?;
-    let mut child = Command::new(ngspice)
-        .arg("-b")
-        .arg("-n")
-        .arg(&deck)
-        .current_dir(folder)
-        .stdin(Stdio::null())
-        .stdout(Stdio::from(log))
-        .stderr(Stdio::from(errors))
-        .spawn()
-        .map_err(|error| format!("{ngspice} cannot be started ({error})"))?;
-
-    let ending = allowance::wait(&mut child, &log_path, &bound, &allowance::begins_analysis)
-        .map_err(|error| format!("{ngspice} cannot be waited for ({error}, {place})"))?;
+    let launch = Launch {
+        program: "stdbuf".into(),
+        arguments: [OsString::from("-oL"), "-eL".into(), program.into(), "-b".into(), "-n".into(), deck.into()].into(),
+        folder: folder.to_path_buf(),
+        log: log_path.clone(),
+        environment: Vec::new(),
+    };
+    let ending = process::run(&launch, process::silence()).map_err(|error| format!("{ngspice} cannot be run through stdbuf ({error}, {place})"))?;
     let bytes = std::fs::read(&log_path).map_err(|error| format!("run.log cannot be read ({error})"))?;
     let log = String::from_utf8_lossy(&bytes).into_owned();
     match ending {
-        Ending::Stopped(overrun) => return Err(format!("{ngspice} {}, so it was stopped ({place})", overrun.describe(&bound))),
-        Ending::Exited(status) if !status.success() => {
-            let quote = first_error(&log).map(|line| format!(", first error '{line:.160}'")).unwrap_or_default();
-            return Err(format!("{ngspice} ended with {status}{quote} ({place})"));
-        }
+        Ending::Silent(silence) => return Err(format!("{ngspice} wrote nothing for {} s, so it was stopped ({place})", silence.as_secs())),
+        Ending::Exited(status) if !status.success() => return Err(format!("{ngspice} ended with {status}, {} ({place})", failure::quote(&log))),
         Ending::Exited(_) => {}
     }
-    if let Some(line) = first_error(&log) {
-        return Err(format!("{ngspice} reported '{line:.160}' ({place})"));
+    if let Err(short) = bound::check(&bounds, &log) {
+        return Err(format!("{ngspice}: {} ({place})", short.message));
+    }
+    if let Some(line) = failure::first(&log) {
+        return Err(format!("{ngspice} reported '{line}' ({place})"));
     }
     Ok(log)
 }
@@ -172,24 +141,6 @@ mod tests {
         assert!(figure("ioff_m40_pa = nan\n", "ioff_m40_pa").is_err());
         assert!(figure("ioff_m40_pa = \n", "ioff_m40_pa").is_err());
         assert!(figure("", "ioff_m40_pa").is_err());
-    }
-
-    #[test]
-    fn analyses_are_counted_and_loops_refused() {
-        let deck = "* title\n.op\n.control\n* tran in a comment\ndc v1 0 1 0.1\nlet x = 1\n  OP\ntran 1n 10n\n.endc\n";
-        assert_eq!(analyses(deck), Ok(4));
-        assert_eq!(analyses("* title\n.control\nprint x\n.endc\n"), Ok(0));
-        let looped = "* title\n.control\nrepeat 3\nop\nend\n.endc\n";
-        assert!(analyses(looped).unwrap_err().contains("line 3"));
-        assert!(analyses("* title\n.control\nwhile x < 3\nop\nend\n.endc\n").is_err());
-    }
-
-    #[test]
-    fn first_error_is_quoted() {
-        let log = "Note: x\nError: unknown subckt: xdut\n  in line 2\nError: incomplete or empty netlist\n";
-        assert_eq!(first_error(log), Some("Error: unknown subckt: xdut"));
-        assert_eq!(first_error("Reference value : 1e-9\rERROR: fatal error in ngspice\n"), Some("ERROR: fatal error in ngspice"));
-        assert_eq!(first_error("fine\n"), None);
     }
 
     #[test]

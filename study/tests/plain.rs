@@ -32,6 +32,20 @@ fn missing_ngspice_or_deck_or_figure_fails() {
 
     // A program that runs and prints nothing, or fails
     let silent = plain::check("true", &bench, &folder).unwrap_err();
-    assert!(silent.message.contains("printed no ioff_m40_pa"), "{silent}");
+    assert!(silent.message.contains("0 of the deck's 5 analyses printed a bound line"), "{silent}");
     assert!(plain::check("false", &bench, &folder).is_err());
+}
+
+// A deck whose sweeps run without a count is refused before ngspice starts
+#[test]
+fn an_unbounded_deck_is_not_run() {
+    let folder = root().join("build/study-tests/plain-unbounded");
+    std::fs::create_dir_all(&folder).unwrap();
+    let text = std::fs::read_to_string(root().join("benches/reference.sp")).unwrap();
+    assert_eq!(text.matches("stop after 502\n").count(), 3);
+    let path = folder.join("unbounded.sp");
+    std::fs::write(&path, text.replacen("stop after 502\n", "", 1)).unwrap();
+    let error = plain::run("ngspice", &path, &folder.join("run")).unwrap_err();
+    assert!(error.contains("is not bounded by counts") && error.contains("must follow"), "{error}");
+    assert!(!folder.join("run/run.log").exists());
 }

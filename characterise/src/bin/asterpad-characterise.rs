@@ -52,6 +52,8 @@ options:
   --verilog DIR     Verilog output                (build/verilog)
   --work DIR        run folders                   (build/characterise-work)
   --jobs N          ngspice runs at once          (the number of cores)
+  --silence S       seconds without a byte of output after which a run is
+                    stopped; no other limit of seconds ends a run       (180)
 compare only:
   --corner NAME     (tt)   --slew NS (0.2)   --load PF (0.012)
 leakage only:
@@ -148,6 +150,10 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--work" => found.work = value.into(),
             "--jobs" => {
                 found.jobs = value.parse().ok().filter(|jobs| *jobs > 0).ok_or_else(|| Error::new(format!("--jobs takes a count above zero, not {value:?}")))?
+            }
+            "--silence" => {
+                let seconds = value.parse::<u64>().map_err(|_| Error::new(format!("--silence takes whole seconds, not {value:?}")))?;
+                study::process::set_silence(seconds).map_err(Error::new)?;
             }
             "--corner" => found.corner = value,
             "--slew" => found.slew = number(&value)? * 1e-9,
@@ -306,7 +312,12 @@ fn characterise(options: &Options) -> Result<()> {
         Ok(outcomes) => outcomes,
         Err(errors) => {
             println!("{}", counts());
-            return Err(errors.into_iter().next().expect("an error"));
+            let mut errors = errors.into_iter();
+            let first = errors.next().expect("an error");
+            for error in errors {
+                eprintln!("asterpad-characterise: {error}");
+            }
+            return Err(first);
         }
     };
 
@@ -373,7 +384,15 @@ fn characterise(options: &Options) -> Result<()> {
 }
 
 fn counts() -> String {
-    format!("ngspice starts: {}, transients: {}", ngspice::starts(), ngspice::transients())
+    let share = ngspice::largest_share().map_or(String::new(), |share| {
+        format!(
+            "\nlargest transient: {:.3} of its count, {:.2} times its stop over its maximum step plus breakpoints ({})",
+            share.share,
+            share.ratio(),
+            share.place
+        )
+    });
+    format!("ngspice starts: {}, transients: {}{share}", ngspice::starts(), ngspice::transients())
 }
 
 // ------------------------------------------------------------------------------

@@ -64,10 +64,10 @@ pub fn header(corner: &Corner, netlist: &Path, title: &str) -> String {
     )
 }
 
-// ngspice run of a deck with this many analyses, misses refused
-pub fn simulate(test: &str, deck: &str, points: usize, expected: &[&str]) -> (PathBuf, std::collections::BTreeMap<String, f64>) {
+// ngspice run of a deck, misses refused
+pub fn simulate(test: &str, deck: &str, expected: &[&str]) -> (PathBuf, std::collections::BTreeMap<String, f64>) {
     let folder = folder(test);
-    let run = ngspice::run(&folder, test, deck, points).expect("ngspice run");
+    let run = ngspice::run(&folder, test, deck).expect("ngspice run");
     let pairs: Vec<(String, String)> = expected.iter().map(|name| (name.to_string(), test.to_string())).collect();
     let values = ngspice::read_values(&run.text, &pairs).expect("ngspice values");
     (folder, values)

@@ -7,8 +7,9 @@ use std::process::ExitCode;
 
 use study::deck::{self, GMIN_LIMIT};
 use study::plain::{self, COLD_LIMIT_PA};
+use study::process;
 
-const USAGE: &str = "usage: asterpad-deck-check [--reference DECK] [--ngspice PROGRAM] [--run-dir DIR] DECK...";
+const USAGE: &str = "usage: asterpad-deck-check [--reference DECK] [--ngspice PROGRAM] [--run-dir DIR] [--silence SECONDS] DECK...";
 
 struct Arguments {
     decks: Vec<PathBuf>,
@@ -31,6 +32,11 @@ fn arguments() -> Result<Arguments, String> {
             "--reference" => parsed.reference = Some(PathBuf::from(value("--reference")?)),
             "--ngspice" => parsed.ngspice = value("--ngspice")?,
             "--run-dir" => parsed.run_dir = PathBuf::from(value("--run-dir")?),
+            "--silence" => {
+                let text = value("--silence")?;
+                let seconds = text.parse::<u64>().map_err(|_| format!("--silence takes whole seconds, not {text:?}"))?;
+                process::set_silence(seconds)?;
+            }
             flag if flag.starts_with("--") => return Err(format!("unknown option {flag}")),
             _ => parsed.decks.push(PathBuf::from(word)),
         }

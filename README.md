@@ -46,20 +46,23 @@ CI (.ci/run) must end within 60 minutes on 2 cores. The times of the clean run o
 
 The flip-flop's setup, hold and pulse width come from searches in ngspice's control language, one deck for each corner and constraint, with at most 8 steps each. Its clock-to-Q tables use the library's grid, and its constraint tables a grid of 5 CLK slews by 5 D slews (0.03, 0.2, 0.438, 0.887 and 1.65 ns), which is also the max_transition of both pins. A search reports the passing end of its last bracket, so a table lies on the safe side of the true constraint by up to that bracket. The test constraint_centres_lie_within_ten_ps_or_on_the_safe_side searches the centre of every grid cell at tt and ss with 14 steps and fails where the tables read more than 10 ps below it.
 
-Every ngspice run that the project starts is bounded in time, because ngspice offers no count that ends a transient which creeps on at tiny steps. Its itl4 bounds the iterations of one time point, and ngspice 45 answers itl5 with "option itl5 is currently unsupported" and runs on (tried on the inverter at ss with a 0.03 ns input and 23.4559 fF, still running after 40 s). A point is a transient or an operating point of a deck, and the characteriser gives each run the number of points that its plan can run (a search counts its reference, both starts and its steps, 8 in the library's searches). For a plain bench such as the reference device's, each analysis is a point. A run is stopped when no point begins within 60 s of its start, when 30 s pass after a point with no next point or end, or when the run takes longer than 60 s plus 30 s plus 5 s for each point. Only the run's own process is stopped, and the failure names the cell, the corner, the last point reached and the log.
+Every ngspice analysis that the project writes is bounded by a count of saved points, and no limit of seconds ends a run that progresses. Before each analysis the deck clears the earlier plots and breakpoints (`destroy all`, `delete all`) and sets `stop after N`, and after it the deck prints a line with the count, what the analysis needed, the points saved, the last time or sweep value and the plot's name. The runner refuses before the start a deck in which an analysis lacks these lines, a transient lacks its maximum step or has a start time, the interp option is set or an analysis card stands outside .control. After the run, and before any measurement is read, it fails the run where an analysis stopped short of its stop time or sweep, was interrupted, printed a failure line or printed no such line. The failure names the cell, the corner, the point, the time reached, N and the log. For a transient, N is its stop time over its maximum step plus the corners of its sources' waves, times a margin of 24. For a sweep, N is its points plus one, because ngspice interrupts a sweep whose count equals its points at its last point. An operating point is bounded by ngspice's own iteration counts.
 
-The allowances rest on the times below. They were measured on `asterpad-characterise --jobs 2` and `asterpad-characterise leakage --jobs 2` at 176f153, with every ngspice output line timed as it was printed, on 8 cores with a load average near 8.
+The margin is twice the largest ratio of saved points to that figure over the library's decks. The ratios below come from the logs of `asterpad-characterise --jobs 6` on this change, with the margin raised to 50 for the run, over all 3215 transients at tt and ss. Each run of the characteriser prints its own largest ratio at the end.
 
-| Stretch of a run                                   | Worst measured | Allowance |
-|----------------------------------------------------|----------------|-----------|
-| Start to the first point (model loading), 30 runs  | 6.7 s          | 60 s      |
-| One flip-flop transient                            | 0.73 s         | 30 s      |
-| One inverter or buffer transient                   | 0.04 s         | 30 s      |
-| One operating point of a leakage deck              | 0.05 s         | 30 s      |
-| Mean point of a deck (flip-flop clock-to-Q at tt, 108 points in 39.0 s) | 0.36 s | 5 s |
-| Reference bench, whole run of 5 analyses           | 3.2 s          | 115 s     |
+| Decks                                   | Transients | Median ratio | Largest ratio |
+|-----------------------------------------|------------|--------------|---------------|
+| asterpad__inv_1                         | 200        | 2.3 to 2.4   | 5.56          |
+| asterpad__buf_2                         | 200        | 3.3 to 3.4   | 8.04          |
+| asterpad__dff_1 clock-to-Q              | 200        | 4.7 to 4.9   | 11.66         |
+| asterpad__dff_1 setup and hold          | 2180       | 2.1 to 2.6   | 6.75          |
+| asterpad__dff_1 pulse width             | 435        | 3.3 to 3.7   | 8.29          |
 
-The largest allowance, 1465 s, goes to each of the flip-flop's constraint decks of 25 searches (275 points), which ran in 46 to 62 s in the CI run of f94218a. The routed path's deck of one transient took 3.2 s in all at tt (`asterpad-characterise path` on the OpenSTA path reports of tests/fixtures and the hand-written SPEF of tests/cases), and section 7 of asterpad routed block gives under 10 s for both of its corners together.
+The largest ratio belongs to the clock-to-Q transient at a 6 ns clock and 1.79 fF, whose maximum step follows the slow input ramp while Q switches far faster. A transient that creeps is stopped after N points. The largest N of the library's decks is 46,464 (the same transient's figure of 1936, times 24). The creeping inverter of characterise/tests/hang.rs (ss, 0.03 ns, 23.4559 fF) saved 7723 points in 2.2 s before its count stopped it, and the flip-flop's clock-to-Q deck at tt ran 0.58 ms a point on 6 workers. At 1.44 ms a point, 2.5 times slower, a creep in the largest library transient costs 67 s before it fails the run. The largest N of any deck in CI is 540,576, of the test q_holds_its_level_when_four_d_pins_open (characterise/tests/flop.rs, 2 ps steps over 45 ns, which saved 22,776 points, a ratio of 1.01), and a creep there would cost 13 min at that rate. With the 18 min of a clean CI run, either fits the 60 min budget. The tests' other decks took ratios of 7.9 or less.
+
+A run that writes no byte for 180 s is stopped. The longest silence of a healthy run is the model loading before the first analysis, under 10 s, and a point of several minutes passes as long as ngspice writes its progress (tested with a stand-in that stalls 40 s under a 25 s guard). `--silence S` of asterpad-characterise and asterpad-deck-check sets the guard, and the tests use it with their stand-in programs.
+
+Each ngspice run is started under stdbuf without a shell, in a process group of its own, below a supervisor process that the tool forks for the run. The supervisor ends the whole group when ngspice exits, when the run is stopped and when the tool ends in any way, SIGKILL included, because it watches a pipe that only the tool holds open. ngspice also holds a parent-death signal against the supervisor. The tools install no signal handler, so SIGTERM, SIGINT and SIGHUP end them with the usual status and their groups with them.
 
 ## 3 Crates
 
@@ -84,12 +87,12 @@ The repository is laid out as follows.
 | geometry/       | layers, shapes and cells, with GDS, LEF and Magic .mag writers     |
 | cells/          | the cell catalogue, the row template and the cell generators; cells/NAME/NAME.spice holds each hand-written schematic |
 | characterise/   | ngspice decks and measurements, Liberty and Verilog writers, the routed path's second estimate and the per-cell leakage report |
-| study/          | the leakage deck check (asterpad-deck-check) and the time allowance of every ngspice run |
+| study/          | the leakage deck check (asterpad-deck-check), the count that bounds each ngspice analysis, the reader of ngspice's failure lines and the process group of every run |
 | benches/        | sign-off benches: the reference device of the leakage study        |
 | lef/, lib/, verilog/ | committed views                                             |
 | block/          | the routed block: its netlist generator, constraints, OpenROAD-flow-scripts configuration, hand-written platform files (block/platform/) and OpenSTA script |
 | signoff/        | sign-off configurations, the locked limits and the pending list    |
 | doc/            | design review and reports                                         |
-| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review, platform LEF and Liberty pieces, a hand-written SPEF and path reports, copies of the reference bench for the deck check, garbled inverter netlists, stand-in ngspice programs that never end, print garbage or fail (tests/cases/ngspice/), the routed block's antenna reports (tests/cases/block/) and garbled outputs of the well-junction deck |
+| tests/cases/    | own test inputs: characteriser netlists, geometry round trips, schematic decks of the design review, platform LEF and Liberty pieces, a hand-written SPEF and path reports, copies of the reference bench for the deck check, garbled inverter netlists, stand-in ngspice programs that never end, print garbage, fail, stall with progress, abort the reference sweep or wrap a sleeping child (tests/cases/ngspice/), the routed block's antenna reports (tests/cases/block/) and garbled outputs of the well-junction deck |
 | tests/faults/   | deliberate test bugs that signoff's fault run plants: the reference bench without its gmin line |
 | tests/fixtures/ | files made by other tools: the routed block's SDC and OpenSTA path reports |
