@@ -64,7 +64,8 @@ block: platform
 	@started=$$(date +%s); \
 	echo "make block: OpenROAD-flow-scripts, log in $(BLOCK)/flow.log"; \
 	if ! $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-	        WORK_HOME=$(CURDIR)/$(FLOW_WORK) ASTERPAD_ROOT=$(CURDIR) NUM_CORES=$(JOBS) > $(BLOCK)/flow.log 2>&1; then \
+	        WORK_HOME=$(CURDIR)/$(FLOW_WORK) ASTERPAD_ROOT=$(CURDIR) ASTERPAD_BUILD=$(abspath $(BUILD)) \
+	        NUM_CORES=$(JOBS) > $(BLOCK)/flow.log 2>&1; then \
 	    tail -40 $(BLOCK)/flow.log; echo "make block: the flow failed" >&2; exit 1; \
 	fi; \
 	echo "make block: flow took $$(( $$(date +%s) - started )) s"

@@ -2,16 +2,19 @@
 // platform.rs   generated part of the OpenROAD-flow-scripts platform
 // ------------------------------------------------------------------------------
 
+use std::collections::BTreeMap;
 use std::fs;
+use std::io::ErrorKind;
 use std::path::{Path, PathBuf};
 
-use gds21::GdsLibrary;
+use gds21::{GdsElement, GdsLibrary, GdsPoint, GdsStruct};
+use geometry::{Layer, Rect};
 use liberty_io::{Group, Value};
 
 use crate::catalog::{Class, Entry, Role};
 use crate::error::CellError;
 use crate::output::{check_targets, FileSet};
-use crate::template::{self, tap_distance_faults, DOUBLE_CELL_SITES, SITE_WIDTH, TAP_DISTANCE};
+use crate::template::{self, tap_distance_faults, RowCell, DOUBLE_CELL_SITES, RAIL_WIDTH, SITE_WIDTH, TAP_DISTANCE};
 use crate::template::{MET1_OFFSET, MET1_PITCH, VERTICAL_OFFSET, VERTICAL_PITCH};
 use crate::views::{GDS_FOLDER, LEF_FOLDER, SITE_LEF};
 
@@ -19,6 +22,9 @@ pub const MERGED_LEF: &str   = "asterpad.lef";
 pub const TRACKS_TCL: &str   = "make_tracks.tcl";
 pub const TAPCELL_TCL: &str  = "tapcell.tcl";
 pub const CELLS_MK: &str     = "cells.mk";
+
+// The make variable that names the build folder in cells.mk
+pub const BUILD_VARIABLE: &str = "ASTERPAD_BUILD";
 
 const NOTICE: &str = "Written by asterpad-cells --platform; do not edit.";
 
@@ -238,9 +244,89 @@ fn missing(fault: Missing, keyword: &str, name: &str) -> String {
     }
 }
 
+// Outline in the GDS structure's coordinates, and pin names
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct MacroView {
+    pub path: PathBuf,
+    pub outline: Rect,
+    pub pins: Vec<String>,
+}
+
+// Microns as LEF writes them, to whole nm
+fn lef_nanometres(text: &str) -> Option<i64> {
+    let (sign, digits) = match text.strip_prefix('-') {
+        Some(rest) => (-1, rest),
+        None => (1, text),
+    };
+    let (whole, fraction) = digits.split_once('.').unwrap_or((digits, ""));
+    let decimal = |part: &str| part.chars().all(|character| character.is_ascii_digit());
+    if whole.is_empty() || !decimal(whole) || !decimal(fraction) {
+        return None;
+    }
+    let fraction = fraction.trim_end_matches('0');
+    if fraction.len() > 3 {
+        return None;
+    }
+    let whole: i64 = whole.parse().ok()?;
+    let fraction: i64 = format!("{fraction:0<3}").parse().ok()?;
+    Some(sign * (whole * 1000 + fraction))
+}
+
+fn statements<'a>(lines: &[&'a str], keyword: &str) -> Vec<Vec<&'a str>> {
+    lines.iter().map(|line| words(line)).filter(|found| found.first() == Some(&keyword)).collect()
+}
+
+fn point(first: &str, second: &str) -> Option<(i64, i64)> {
+    Some((lef_nanometres(first)?, lef_nanometres(second)?))
+}
+
+// ORIGIN places the macro's lower-left corner at minus its value.
+fn macro_outline(lines: &[&str]) -> Result<Rect, String> {
+    let size = match statements(lines, "SIZE").as_slice() {
+        [found] => match found.as_slice() {
+            ["SIZE", width, "BY", height, ";"] => point(width, height).filter(|(x, y)| *x > 0 && *y > 0),
+            _ => None,
+        }
+        .ok_or_else(|| format!("the statement {:?} gives no size in whole nm", found.join(" ")))?,
+        [] => return Err("no SIZE statement".to_string()),
+        several => return Err(format!("{} SIZE statements", several.len())),
+    };
+    let origin = match statements(lines, "ORIGIN").as_slice() {
+        [] => (0, 0),
+        [found] => match found.as_slice() {
+            ["ORIGIN", x, y, ";"] => point(x, y),
+            _ => None,
+        }
+        .ok_or_else(|| format!("the statement {:?} gives no origin in whole nm", found.join(" ")))?,
+        several => return Err(format!("{} ORIGIN statements", several.len())),
+    };
+    let moved = |found: &&Vec<&str>| !matches!(found.as_slice(), ["FOREIGN", _, ";"]);
+    if let Some(found) = statements(lines, "FOREIGN").iter().find(moved) {
+        return Err(format!("the statement {:?} moves the GDS structure, which is not read", found.join(" ")));
+    }
+    Ok(Rect::new(-origin.0, -origin.1, size.0 - origin.0, size.1 - origin.1))
+}
+
+fn macro_pins(lines: &[&str]) -> Result<Vec<String>, String> {
+    let text = lines.join("\n");
+    let mut pins = Vec::new();
+    for found in statements(lines, "PIN") {
+        let ["PIN", name] = found.as_slice() else {
+            return Err(format!("the statement {:?} is not read", found.join(" ")));
+        };
+        block(&text, "PIN", name).map_err(|fault| missing(fault, "PIN", name))?;
+        pins.push(name.to_string());
+    }
+    Ok(pins)
+}
+
+pub fn macro_view(lines: &[&str], path: &Path) -> Result<MacroView, String> {
+    Ok(MacroView { path: path.to_path_buf(), outline: macro_outline(lines)?, pins: macro_pins(lines)? })
+}
+
 // The site LEF gives the header and the sites, and every cell's LEF must carry
 // the same header, so that one UNITS statement holds for all of them.
-pub fn merged_lef(entries: &[Entry], views: &Path) -> Result<String, CellError> {
+pub fn merged_lef(entries: &[Entry], views: &Path) -> Result<(String, Vec<MacroView>), CellError> {
     let folder = views.join(LEF_FOLDER);
     let site_path = folder.join(SITE_LEF);
     let site_text = fs::read_to_string(&site_path)
@@ -258,6 +344,7 @@ pub fn merged_lef(entries: &[Entry], views: &Path) -> Result<String, CellError> 
     }
 
     // Cells
+    let mut macros = Vec::new();
     for entry in entries {
         let path = folder.join(format!("{}.lef", entry.name));
         let text = fs::read_to_string(&path)
@@ -273,11 +360,14 @@ pub fn merged_lef(entries: &[Entry], views: &Path) -> Result<String, CellError> 
                 site_path.display()
             )));
         }
+        let found = macro_view(&lines, &path)
+            .map_err(|message| fail(format!("{}: the LEF {}: {message}", entry.name, path.display())))?;
+        macros.push(found);
         merged.extend(lines.iter().map(|line| line.to_string()));
     }
 
     merged.push("END LIBRARY".to_string());
-    Ok(merged.join("\n") + "\n")
+    Ok((merged.join("\n") + "\n", macros))
 }
 
 // ------------------------------------------------------------------------------
@@ -318,46 +408,297 @@ pub fn cell_names(library: &Group) -> Vec<&str> {
         .collect()
 }
 
-fn check_liberty(entries: &[Entry], path: &Path) -> Result<(), CellError> {
+// Names of the pin and pg_pin groups of a cell group
+pub fn pin_names(cell: &Group) -> Result<Vec<&str>, String> {
+    let mut names = Vec::new();
+    for group in &cell.groups {
+        match group.name.as_str() {
+            "pin" | "pg_pin" => {
+                for argument in &group.arguments {
+                    let name = argument.as_str();
+                    names.push(name.ok_or_else(|| format!("the {} name {argument:?} is not read", group.name))?);
+                }
+            }
+            "bus" | "bundle" => return Err(format!("{} groups are not read", group.name)),
+            _ => {}
+        }
+    }
+    Ok(names)
+}
+
+// Synthesis and timing read the Liberty file alone, so a LEF pin that it lacks
+// is never connected. An extra input would float in the block and an extra
+// output would go untimed, so every LEF pin, supplies included, must have its
+// pin or pg_pin group as well.
+fn check_liberty(entries: &[Entry], macros: &[MacroView], path: &Path) -> Result<(), CellError> {
     let text = fs::read_to_string(path)
         .map_err(|error| fail(format!("cannot read the Liberty file {}: {error}", path.display())))?;
     let library =
         liberty_library(&text).map_err(|message| fail(format!("the Liberty file {}: {message}", path.display())))?;
-    let cells = cell_names(&library);
-    match entries.iter().find(|entry| !cells.contains(&entry.name)) {
-        Some(entry) => Err(fail(format!("{}: no cell group in the Liberty file {}", entry.name, path.display()))),
-        None => Ok(()),
+    for (entry, found) in entries.iter().zip(macros) {
+        let cell = library
+            .groups
+            .iter()
+            .find(|group| group.name == "cell" && group.arguments.first().and_then(Value::as_str) == Some(entry.name))
+            .ok_or_else(|| fail(format!("{}: no cell group in the Liberty file {}", entry.name, path.display())))?;
+        let pins = pin_names(cell)
+            .map_err(|message| fail(format!("{}: the Liberty file {}: {message}", entry.name, path.display())))?;
+        if let Some(pin) = pins.iter().find(|pin| !found.pins.iter().any(|name| name == *pin)) {
+            return Err(fail(format!(
+                "{}: the LEF {} has no PIN {pin}, which the Liberty file {} gives",
+                entry.name,
+                found.path.display(),
+                path.display()
+            )));
+        }
+        if let Some(pin) = found.pins.iter().find(|name| !pins.contains(&name.as_str())) {
+            return Err(fail(format!(
+                "{}: PIN {pin} of the LEF {} has no pin or pg_pin group in the Liberty file {}",
+                entry.name,
+                found.path.display(),
+                path.display()
+            )));
+        }
     }
+    Ok(())
+}
+
+// ------------------------------------------------------------------------------
+// GDS
+// ------------------------------------------------------------------------------
+
+// Layer and datatype, or text type
+pub type GdsLayer = (i16, i16);
+
+// Distance past each side of an outline, nm
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq)]
+pub struct Reach {
+    pub left: i64,
+    pub bottom: i64,
+    pub right: i64,
+    pub top: i64,
+}
+
+impl Reach {
+    pub fn past(rect: &Rect, outline: &Rect) -> Reach {
+        Reach {
+            left: outline.left - rect.left,
+            bottom: outline.bottom - rect.bottom,
+            right: rect.right - outline.right,
+            top: rect.top - outline.top,
+        }
+    }
+
+    fn widest(self, other: Reach) -> Reach {
+        Reach {
+            left: self.left.max(other.left),
+            bottom: self.bottom.max(other.bottom),
+            right: self.right.max(other.right),
+            top: self.top.max(other.top),
+        }
+    }
+
+    // Side, reach and limit of the first side past the limit
+    pub fn beyond(&self, limit: &Reach) -> Option<(&'static str, i64, i64)> {
+        [
+            ("left side", self.left, limit.left),
+            ("bottom", self.bottom, limit.bottom),
+            ("right side", self.right, limit.right),
+            ("top", self.top, limit.top),
+        ]
+        .into_iter()
+        .find(|(_, reach, allowed)| reach > allowed)
+    }
+}
+
+// A layer may reach past a side as far as the bare row template draws it there,
+// and every layer may reach half a rail past the top and the bottom. The rails
+// are centred on the row edges, and the ties and contacts under them are shared
+// with the flipped row beyond.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Allowance {
+    drawn: BTreeMap<GdsLayer, Reach>,
+}
+
+impl Allowance {
+    pub fn of_row() -> Result<Allowance, CellError> {
+        let row = RowCell::new("asterpad_row", SITE_WIDTH)?;
+        let drawing = row.drawing();
+        let outline = drawing.boundary;
+        let shapes = drawing.shapes.iter().map(|shape| (shape.layer, shape.rect));
+        let labels = drawing.labels.iter().map(|label| {
+            let at = label.at;
+            (label.layer, Rect::new(at.x, at.y, at.x, at.y))
+        });
+        let mut drawn: BTreeMap<GdsLayer, Reach> = BTreeMap::new();
+        for (layer, rect) in shapes.chain(labels) {
+            let reach = drawn.entry((layer.gds_layer, layer.gds_datatype)).or_default();
+            *reach = reach.widest(Reach::past(&rect, &outline));
+        }
+        Ok(Allowance { drawn })
+    }
+
+    pub fn on(&self, layer: GdsLayer) -> Reach {
+        let drawn = self.drawn.get(&layer).copied().unwrap_or_default();
+        let rail = Reach { bottom: RAIL_WIDTH / 2, top: RAIL_WIDTH / 2, ..Reach::default() };
+        drawn.widest(rail)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+struct Extent {
+    kind: &'static str,
+    layer: GdsLayer,
+    rect: Rect,
+}
+
+fn layer_name(layer: GdsLayer) -> String {
+    match Layer::by_gds(layer.0, layer.1) {
+        Ok(found) => found.name.to_string(),
+        Err(_) => format!("GDS layer {}/{}", layer.0, layer.1),
+    }
+}
+
+// Bounding box of each element, nm. A path's box is grown by its half width and
+// its longer end extension on every side.
+fn extents(structure: &GdsStruct, scale: f64) -> Result<Vec<Extent>, String> {
+    let nanometres = |value: i64| (value as f64 * scale).round() as i64;
+    let span = |points: &[GdsPoint], grow: i64| -> Result<Rect, String> {
+        let mut corners = points.iter().map(|corner| (nanometres(corner.x.into()), nanometres(corner.y.into())));
+        let (x, y) = corners.next().ok_or("an element has no points")?;
+        let rect = corners.fold(Rect::new(x, y, x, y), |sum, (x, y)| sum.union(&Rect::new(x, y, x, y)));
+        Ok(rect.grown(nanometres(grow)))
+    };
+    let mut found = Vec::new();
+    for element in &structure.elems {
+        let (kind, layer, rect) = match element {
+            GdsElement::GdsBoundary(shape) => ("shape", (shape.layer, shape.datatype), span(&shape.xy, 0)?),
+            GdsElement::GdsBox(shape) => ("shape", (shape.layer, shape.boxtype), span(&shape.xy, 0)?),
+            GdsElement::GdsPath(shape) => {
+                let half = i64::from(shape.width.unwrap_or(0)).abs() / 2;
+                let extension = |end: Option<i32>| i64::from(end.unwrap_or(0)).abs();
+                let ends = extension(shape.begin_extn).max(extension(shape.end_extn));
+                ("shape", (shape.layer, shape.datatype), span(&shape.xy, half + ends)?)
+            }
+            GdsElement::GdsTextElem(label) => {
+                ("label", (label.layer, label.texttype), span(std::slice::from_ref(&label.xy), 0)?)
+            }
+            GdsElement::GdsNode(node) => ("node", (node.layer, node.nodetype), span(&node.xy, 0)?),
+            GdsElement::GdsStructRef(placed) => {
+                return Err(format!("it places the structure {}, and placed structures are not read", placed.name))
+            }
+            GdsElement::GdsArrayRef(placed) => {
+                return Err(format!("it places an array of {}, and placed structures are not read", placed.name))
+            }
+        };
+        found.push(Extent { kind, layer, rect });
+    }
+    Ok(found)
+}
+
+// The GDS must read through gds21 and hold the cell's own structure once, with
+// shapes and none past its LEF outline further than the row template allows.
+fn check_gds(entry: &Entry, views: &Path, found: &MacroView, allowance: &Allowance) -> Result<(), CellError> {
+    let path = views.join(GDS_FOLDER).join(format!("{}.gds", entry.name));
+    let shown = path.display();
+    match fs::metadata(&path) {
+        Ok(file) if file.is_file() && file.len() > 0 => {}
+        Ok(_) => return Err(fail(format!("{}: the GDS {shown} is empty or not a file", entry.name))),
+        Err(error) => return Err(fail(format!("{}: no GDS at {shown}: {error}", entry.name))),
+    }
+    let library = GdsLibrary::open(&path)
+        .map_err(|error| fail(format!("{}: gds21 cannot read the GDS {shown}: {error}", entry.name)))?;
+    let named: Vec<&GdsStruct> = library.structs.iter().filter(|structure| structure.name == entry.name).collect();
+    let structure = match named.as_slice() {
+        [structure] => *structure,
+        [] => return Err(fail(format!("{}: the GDS {shown} holds no structure of that name", entry.name))),
+        several => {
+            return Err(fail(format!("{}: the GDS {shown} holds {} structures of that name", entry.name, several.len())))
+        }
+    };
+
+    // Database unit in nm
+    let scale = library.units.db_unit() / 1e-9;
+    if !(scale.is_finite() && scale > 0.0) {
+        let unit = library.units.db_unit();
+        return Err(fail(format!("{}: the GDS {shown} gives a database unit of {unit} m", entry.name)));
+    }
+
+    // Shapes within the outline
+    let elements =
+        extents(structure, scale).map_err(|message| fail(format!("{}: the GDS {shown}: {message}", entry.name)))?;
+    if !elements.iter().any(|extent| extent.kind == "shape") {
+        return Err(fail(format!("{}: the structure in the GDS {shown} holds no shape", entry.name)));
+    }
+    for extent in &elements {
+        let rect = extent.rect;
+        if let Some((side, reach, allowed)) = Reach::past(&rect, &found.outline).beyond(&allowance.on(extent.layer)) {
+            return Err(fail(format!(
+                "{}: a {} on {} from ({}, {}) to ({}, {}) nm in the GDS {shown} reaches {reach} nm past the {side} \
+                 of the outline of the LEF {}, where the row template allows {allowed} nm",
+                entry.name,
+                extent.kind,
+                layer_name(extent.layer),
+                rect.left,
+                rect.bottom,
+                rect.right,
+                rect.top,
+                found.path.display()
+            )));
+        }
+    }
+    Ok(())
 }
 
 // ------------------------------------------------------------------------------
 // Paths
 // ------------------------------------------------------------------------------
 
-// Absolute, and free of what make would split or expand
-fn make_path(path: &Path) -> Result<String, CellError> {
-    let found = fs::canonicalize(path).map_err(|error| fail(format!("{}: {error}", path.display())))?;
-    let text = found.to_str().ok_or_else(|| fail(format!("{} is no UTF-8 path", found.display())))?;
+// Free of what make would split or expand
+fn make_safe(text: &str) -> Result<(), CellError> {
     if text.chars().any(|character| character.is_whitespace() || matches!(character, '#' | '$')) {
         return Err(fail(format!("make cannot carry the path {text:?} in a list")));
     }
-    Ok(text.to_string())
+    Ok(())
 }
 
-// The GDS must read through gds21 and hold the cell's own structure.
-fn gds_path(entry: &Entry, views: &Path) -> Result<String, CellError> {
-    let path = views.join(GDS_FOLDER).join(format!("{}.gds", entry.name));
-    match fs::metadata(&path) {
-        Ok(found) if found.is_file() && found.len() > 0 => {}
-        Ok(_) => return Err(fail(format!("{}: the GDS {} is empty or not a file", entry.name, path.display()))),
-        Err(error) => return Err(fail(format!("{}: no GDS at {}: {error}", entry.name, path.display()))),
+// The flow is given this folder as the build folder, so make must carry it too.
+fn build_folder(path: &Path) -> Result<PathBuf, CellError> {
+    let found = fs::canonicalize(path).map_err(|error| fail(format!("{}: {error}", path.display())))?;
+    make_safe(found.to_str().ok_or_else(|| fail(format!("{} is no UTF-8 path", found.display())))?)?;
+    Ok(found)
+}
+
+// Canonical form of a path that may not exist yet, from its nearest existing
+// ancestor
+fn resolved(path: &Path) -> Result<PathBuf, CellError> {
+    match fs::canonicalize(path) {
+        Ok(found) => Ok(found),
+        Err(error) if error.kind() == ErrorKind::NotFound => match (path.parent(), path.file_name()) {
+            (Some(parent), Some(name)) if parent.as_os_str().is_empty() => Ok(resolved(Path::new("."))?.join(name)),
+            (Some(parent), Some(name)) => Ok(resolved(parent)?.join(name)),
+            _ => Err(fail(format!("{}: {error}", path.display()))),
+        },
+        Err(error) => Err(fail(format!("{}: {error}", path.display()))),
     }
-    let library = GdsLibrary::open(&path)
-        .map_err(|error| fail(format!("{}: gds21 cannot read the GDS {}: {error}", entry.name, path.display())))?;
-    if !library.structs.iter().any(|structure| structure.name == entry.name) {
-        return Err(fail(format!("{}: the GDS {} holds no structure of that name", entry.name, path.display())));
-    }
-    make_path(&path)
+}
+
+// A path under the build folder as cells.mk names it, so that a copied build
+// tree reads its own files
+fn in_build(build: &Path, path: &Path, what: &str) -> Result<String, CellError> {
+    let relative = path.strip_prefix(build).map_err(|_| {
+        fail(format!(
+            "{what} {} lies outside the views folder {}, and cells.mk names every file under it as $({BUILD_VARIABLE})",
+            path.display(),
+            build.display()
+        ))
+    })?;
+    let text = relative.to_str().ok_or_else(|| fail(format!("{} is no UTF-8 path", path.display())))?;
+    make_safe(text)?;
+    Ok(match text {
+        "" => format!("$({BUILD_VARIABLE})"),
+        _ => format!("$({BUILD_VARIABLE})/{text}"),
+    })
 }
 
 // ------------------------------------------------------------------------------
@@ -385,9 +726,24 @@ pub fn tapcell_tcl(roles: &Roles) -> String {
     format!("# {NOTICE}\ntapcell -distance {} -tapcell_master {}\n", microns(TAP_DISTANCE), roles.tap)
 }
 
+// make stops at once on a build folder that is missing or that it would split,
+// rather than read the files from the root folder.
+const BUILD_GUARD: &str = "\
+ifndef BUILD
+$(error BUILD is not set, and cells.mk names its files under it (make block sets it))
+endif
+ifneq ($(words $(BUILD)),1)
+$(error BUILD must be one path without spaces, not \"$(BUILD)\")
+endif
+ifeq ($(filter /%,$(BUILD)),)
+$(error BUILD must be an absolute path, not \"$(BUILD)\")
+endif
+";
+
 fn cells_mk(variables: &[(&str, String)]) -> String {
     let width = variables.iter().map(|(name, _)| name.len()).max().unwrap_or(0);
     let mut text = format!("# {NOTICE}\n");
+    text += &BUILD_GUARD.replace("BUILD", BUILD_VARIABLE);
     for (name, value) in variables {
         text += &format!("export {name:<width$} = {value}\n");
     }
@@ -397,22 +753,29 @@ fn cells_mk(variables: &[(&str, String)]) -> String {
 // Every input is read and checked before the first file is written.
 pub fn platform(entries: &[Entry], views: &Path, liberty: &Path, out: &Path) -> Result<Vec<PathBuf>, CellError> {
     let roles = roles(entries, drawn_outline)?;
-    let lef = merged_lef(entries, views)?;
-    let gds = entries.iter().map(|entry| gds_path(entry, views)).collect::<Result<Vec<_>, _>>()?;
-    check_liberty(entries, liberty)?;
-    let liberty = make_path(liberty)?;
-
-    // The merged LEF makes the folder, whose full path cells.mk gives.
+    let (lef, macros) = merged_lef(entries, views)?;
+    let allowance = Allowance::of_row()?;
+    for (entry, found) in entries.iter().zip(&macros) {
+        check_gds(entry, views, found, &allowance)?;
+    }
+    let build = build_folder(views)?;
+    check_liberty(entries, &macros, liberty)?;
     let targets: Vec<PathBuf> = [MERGED_LEF, TRACKS_TCL, TAPCELL_TCL, CELLS_MK].iter().map(|name| out.join(name)).collect();
     check_targets(&targets)?;
-    let mut files = FileSet::new();
-    files.write(&targets[0], lef)?;
-    let folder = PathBuf::from(make_path(out)?);
-    let place = |name: &str| folder.join(name).to_string_lossy().into_owned();
+
+    // Paths under the build folder
+    let gds = entries
+        .iter()
+        .map(|entry| in_build(&build, &build.join(GDS_FOLDER).join(format!("{}.gds", entry.name)), "the GDS"))
+        .collect::<Result<Vec<_>, _>>()?;
+    let library = in_build(&build, &resolved(liberty)?, "the Liberty file")?;
+    let folder = in_build(&build, &resolved(out)?, "the platform folder")?;
+    let place = |name: &str| format!("{folder}/{name}");
+
     let variables = [
         ("SC_LEF", place(MERGED_LEF)),
         ("GDS_FILES", gds.join(" ")),
-        ("LIB_FILES", liberty),
+        ("LIB_FILES", library),
         ("PLACE_SITE", template::SITE.to_string()),
         ("ASTERPAD_ROW_HEIGHT", microns(template::ROW_HEIGHT)),
         ("TAP_CELL_NAME", roles.tap.to_string()),
@@ -427,6 +790,8 @@ pub fn platform(entries: &[Entry], views: &Path, liberty: &Path, out: &Path) -> 
         ("TAPCELL_TCL", place(TAPCELL_TCL)),
     ];
 
+    let mut files = FileSet::new();
+    files.write(&targets[0], lef)?;
     files.write(&targets[1], tracks_tcl())?;
     files.write(&targets[2], tapcell_tcl(&roles))?;
     files.write(&targets[3], cells_mk(&variables))?;
@@ -676,6 +1041,95 @@ mod tests {
             let message = liberty_library(text).expect_err(text);
             assert!(message.contains(expected), "{text:?}: {message}");
         }
+    }
+
+    // LEF outline and pins
+    #[test]
+    fn lef_numbers_are_whole_nanometres() {
+        for (text, expected) in
+            [("1.440", Some(1440)), ("4.07", Some(4070)), ("0", Some(0)), ("-0.240", Some(-240)), ("1.4400", Some(1440))]
+        {
+            assert_eq!(lef_nanometres(text), expected, "{text}");
+        }
+        for text in ["1.4405", "1.44050", ".5", "", "-", "1e3", "+1", "1.2.3", "0x10"] {
+            assert_eq!(lef_nanometres(text), None, "{text}");
+        }
+    }
+
+    const MACRO: &str = "MACRO cell\n  FOREIGN cell ;\n  ORIGIN 0.000 0.000 ;\n  SIZE 1.440 BY 4.070 ;\n  \
+                         PIN A\n    PORT\n    END\n  END A\n  PIN VGND\n  END VGND\nEND cell\n";
+
+    fn view(text: &str) -> Result<MacroView, String> {
+        macro_view(&text.lines().collect::<Vec<_>>(), Path::new("cell.lef"))
+    }
+
+    #[test]
+    fn outline_and_pins_are_read_from_the_macro() {
+        let found = view(MACRO).expect("a macro");
+        assert_eq!(found.outline, Rect::new(0, 0, 1440, 4070));
+        assert_eq!(found.pins, ["A", "VGND"]);
+        let moved = view(&MACRO.replace("ORIGIN 0.000 0.000", "ORIGIN 0.005 -0.240")).expect("a macro");
+        assert_eq!(moved.outline, Rect::new(-5, 240, 1435, 4310));
+        let unplaced = view(&MACRO.replace("  ORIGIN 0.000 0.000 ;\n", "")).expect("a macro");
+        assert_eq!(unplaced.outline, Rect::new(0, 0, 1440, 4070));
+    }
+
+    #[test]
+    fn macro_that_cannot_be_read_in_full_fails() {
+        for (from, to, expected) in [
+            ("  SIZE 1.440 BY 4.070 ;\n", "", "no SIZE statement"),
+            ("SIZE 1.440 BY 4.070 ;", "SIZE 1.440 BY 4.070 ;\n  SIZE 1.440 BY 4.070 ;", "2 SIZE statements"),
+            ("SIZE 1.440 BY 4.070 ;", "SIZE 1.4405 BY 4.070 ;", "no size in whole nm"),
+            ("SIZE 1.440 BY 4.070 ;", "SIZE 0 BY 4.070 ;", "no size in whole nm"),
+            ("SIZE 1.440 BY 4.070 ;", "SIZE 1.440 4.070 ;", "no size in whole nm"),
+            ("ORIGIN 0.000 0.000 ;", "ORIGIN 0.000 ;", "no origin in whole nm"),
+            ("ORIGIN 0.000 0.000 ;", "ORIGIN 0 0 ;\n  ORIGIN 0 0 ;", "2 ORIGIN statements"),
+            ("FOREIGN cell ;", "FOREIGN cell 0.005 0.000 ;", "moves the GDS structure"),
+            ("  END A\n", "", "no END A closing its PIN block"),
+            ("PIN VGND", "PIN VGND VPWR", "\"PIN VGND VPWR\" is not read"),
+        ] {
+            let text = MACRO.replace(from, to);
+            assert_ne!(text, MACRO, "{from}");
+            let message = view(&text).expect_err(to);
+            assert!(message.contains(expected), "{to:?}: {message}");
+        }
+    }
+
+    // Liberty pins
+    #[test]
+    fn pins_and_supply_pins_are_named() {
+        let text = "library (lib) {\n  cell (a) {\n    pg_pin (VGND) { }\n    pin (\"A\") { }\n    pin (B, C) { }\n    \
+                    ff (IQ, IQN) { }\n  }\n}\n";
+        let library = liberty_library(text).expect("a library");
+        assert_eq!(pin_names(&library.groups[0]).expect("pins"), ["VGND", "A", "B", "C"]);
+        for (group, expected) in [("bus (D) { }", "bus groups"), ("bundle (D) { }", "bundle groups")] {
+            let library = liberty_library(&text.replace("ff (IQ, IQN) { }", group)).expect("a library");
+            let message = pin_names(&library.groups[0]).expect_err(group);
+            assert!(message.contains(expected), "{message}");
+        }
+    }
+
+    // Reach past the outline
+    #[test]
+    fn row_template_reach_by_layer() {
+        let allowance = Allowance::of_row().expect("the bare row");
+        let reach = |layer: Layer| allowance.on((layer.gds_layer, layer.gds_datatype));
+        assert_eq!(reach(geometry::layer::MET1), Reach { left: 0, bottom: 240, right: 0, top: 240 });
+        assert_eq!(reach(geometry::layer::NWELL), Reach { left: 330, bottom: 240, right: 330, top: 475 });
+        assert_eq!(reach(geometry::layer::HVI), Reach { left: 330, bottom: 420, right: 330, top: 475 });
+        assert_eq!(reach(geometry::layer::PSDM), Reach { left: 185, bottom: 270, right: 185, top: 240 });
+        assert_eq!(reach(geometry::layer::POLY), Reach { left: 0, bottom: 240, right: 0, top: 240 });
+        assert_eq!(allowance.on((999, 0)), Reach { left: 0, bottom: 240, right: 0, top: 240 });
+    }
+
+    #[test]
+    fn first_side_past_its_limit_is_named() {
+        let outline = Rect::new(0, 0, 1440, 4070);
+        let limit = Reach { left: 10, bottom: 20, right: 0, top: 0 };
+        assert_eq!(Reach::past(&Rect::new(-10, -20, 1440, 4070), &outline).beyond(&limit), None);
+        assert_eq!(Reach::past(&Rect::new(-11, -20, 1440, 4070), &outline).beyond(&limit), Some(("left side", 11, 10)));
+        assert_eq!(Reach::past(&Rect::new(0, -21, 1441, 4070), &outline).beyond(&limit), Some(("bottom", 21, 20)));
+        assert_eq!(Reach::past(&Rect::new(0, 0, 1440, 4075), &outline).beyond(&limit), Some(("top", 5, 0)));
     }
 
     #[test]

@@ -270,6 +270,10 @@ impl RowCell {
         self.cell.width()
     }
 
+    pub fn drawing(&self) -> &Cell {
+        &self.cell
+    }
+
     pub fn add(&mut self, layer: Layer, rect: Rect) -> Result<(), CellError> {
         self.cell.add(layer, rect).map_err(|error| CellError::Geometry(format!("{}: {error}", self.cell.name)))
     }

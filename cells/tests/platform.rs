@@ -8,6 +8,7 @@ use std::process::{Command, Output};
 
 use cells::catalog::{self, Entry, CATALOGUE};
 use cells::platform::{platform, CELLS_MK, MERGED_LEF, TAPCELL_TCL, TRACKS_TCL};
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem, GdsUnits};
 
 const SUBSET: [&str; 6] = [
     "asterpad__inv_1",
@@ -24,6 +25,21 @@ const TT_LIBERTY: &str = "lib/asterpad__tt_025C_3v30.lib";
 
 // A GDS as text, where the binary stream belongs
 const TEXT_GDS: &str = "HEADER 600\nBGNLIB\nLIBNAME asterpad__inv_1\nUNITS 0.001 1e-09\nENDLIB\n";
+
+// Lines of cells.mk between the notice and the exports
+const GUARD: [&str; 9] = [
+    "ifndef ASTERPAD_BUILD",
+    "$(error ASTERPAD_BUILD is not set, and cells.mk names its files under it (make block sets it))",
+    "endif",
+    "ifneq ($(words $(ASTERPAD_BUILD)),1)",
+    "$(error ASTERPAD_BUILD must be one path without spaces, not \"$(ASTERPAD_BUILD)\")",
+    "endif",
+    "ifeq ($(filter /%,$(ASTERPAD_BUILD)),)",
+    "$(error ASTERPAD_BUILD must be an absolute path, not \"$(ASTERPAD_BUILD)\")",
+    "endif",
+];
+
+const BUILD: &str = "$(ASTERPAD_BUILD)";
 
 // ------------------------------------------------------------------------------
 // Files and folders
@@ -63,6 +79,18 @@ fn lef(views: &Path, cell: &str) -> PathBuf {
     views.join("lef").join(format!("{cell}.lef"))
 }
 
+fn gds(views: &Path, cell: &str) -> PathBuf {
+    views.join("gds").join(format!("{cell}.gds"))
+}
+
+// A Liberty file copied into the views folder, where cells.mk can name it
+fn liberty_in(views: &Path, from: &Path) -> PathBuf {
+    let path = views.join("lib").join(from.file_name().expect("a file name"));
+    fs::create_dir_all(views.join("lib")).expect("a lib folder");
+    fs::copy(from, &path).expect("a Liberty file copied");
+    path
+}
+
 // The error of a run on the subset, which must write nothing
 fn failure(scratch: &Path, views: &Path, liberty: &Path) -> String {
     let out = scratch.join("platform");
@@ -75,10 +103,12 @@ fn canonical(path: &Path) -> String {
     fs::canonicalize(path).expect("an existing path").to_string_lossy().into_owned()
 }
 
-// Name and value of each export line
+// Name and value of each export line, behind the notice and the guard
 fn exports(text: &str) -> Vec<(String, String)> {
-    text.lines()
-        .filter(|line| !line.starts_with('#'))
+    let lines: Vec<&str> = text.lines().collect();
+    assert!(lines.len() > GUARD.len() && lines[1..=GUARD.len()] == GUARD, "{text}");
+    lines[GUARD.len() + 1..]
+        .iter()
         .map(|line| {
             let rest = line.strip_prefix("export ").unwrap_or_else(|| panic!("not an export: {line}"));
             let (name, value) = rest.split_once(" = ").unwrap_or_else(|| panic!("no value: {line}"));
@@ -95,8 +125,9 @@ fn exports(text: &str) -> Vec<(String, String)> {
 fn platform_holds_four_files_of_the_subset() {
     let folder = scratch("subset");
     let views = views(&folder, &subset());
-    let out = folder.join("platform");
-    let written = platform(&subset(), &views, &case("cells.lib"), &out).expect("a platform");
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let out = views.join("platform");
+    let written = platform(&subset(), &views, &liberty, &out).expect("a platform");
     let names: Vec<String> = written.iter().map(|path| path.file_name().unwrap().to_string_lossy().into_owned()).collect();
     assert_eq!(names, [MERGED_LEF, TRACKS_TCL, TAPCELL_TCL, CELLS_MK]);
     for path in &written {
@@ -138,12 +169,12 @@ fn platform_holds_four_files_of_the_subset() {
 
     // Make variables
     let text = fs::read_to_string(out.join(CELLS_MK)).expect("cells.mk");
-    let gds: Vec<String> = SUBSET.iter().map(|name| canonical(&views.join(format!("gds/{name}.gds")))).collect();
-    let platform = canonical(&out);
+    let gds: Vec<String> = SUBSET.iter().map(|name| format!("{BUILD}/gds/{name}.gds")).collect();
+    let platform = format!("{BUILD}/platform");
     let expected = [
         ("SC_LEF", format!("{platform}/{MERGED_LEF}")),
         ("GDS_FILES", gds.join(" ")),
-        ("LIB_FILES", canonical(&case("cells.lib"))),
+        ("LIB_FILES", format!("{BUILD}/lib/cells.lib")),
         ("PLACE_SITE", "asterpad_site".to_string()),
         ("ASTERPAD_ROW_HEIGHT", "4.070".to_string()),
         ("TAP_CELL_NAME", "asterpad__tap_1".to_string()),
@@ -162,13 +193,20 @@ fn platform_holds_four_files_of_the_subset() {
     for ((name, value), (wanted, wanted_value)) in found.iter().zip(&expected) {
         assert_eq!((name.as_str(), value), (*wanted, wanted_value));
     }
+
+    // Paths under the build folder's variable, and none absolute
+    let build = canonical(&views);
     for (name, value) in &found {
-        if ["SC_LEF", "GDS_FILES", "LIB_FILES", "MAKE_TRACKS", "TAPCELL_TCL"].contains(&name.as_str()) {
-            for path in value.split(' ') {
-                assert!(Path::new(path).is_absolute() && Path::new(path).is_file(), "{name}: {path}");
+        for word in value.split(' ') {
+            assert!(!word.starts_with('/'), "{name}: {word}");
+            if let Some(path) = word.strip_prefix(&format!("{BUILD}/")) {
+                assert!(Path::new(&build).join(path).is_file(), "{name}: {word}");
             }
         }
     }
+    let paths = found.iter().filter(|(_, value)| value.starts_with(BUILD)).count();
+    assert_eq!(paths, 5, "{text}");
+    assert!(!text.contains(&build) && !text.contains(folder.to_string_lossy().as_ref()), "{text}");
     fs::remove_dir_all(&folder).expect("scratch removed");
 }
 
@@ -176,12 +214,120 @@ fn platform_holds_four_files_of_the_subset() {
 fn second_run_rewrites_the_same_files() {
     let folder = scratch("twice");
     let views = views(&folder, &subset());
-    let out = folder.join("platform");
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let out = views.join("platform");
     let run = || {
-        let written = platform(&subset(), &views, &case("cells.lib"), &out).expect("a platform");
+        let written = platform(&subset(), &views, &liberty, &out).expect("a platform");
         written.iter().map(|path| fs::read_to_string(path).expect("a written file")).collect::<Vec<_>>()
     };
     assert_eq!(run(), run());
+    fs::remove_dir_all(&folder).expect("scratch removed");
+}
+
+// ------------------------------------------------------------------------------
+// cells.mk and the build folder
+// ------------------------------------------------------------------------------
+
+// make reads cells.mk with ASTERPAD_BUILD as given, or unset
+fn read_cells_mk(folder: &Path, cells_mk: &Path, build: Option<&str>) -> Output {
+    let makefile = folder.join("read.mk");
+    let rules = format!("include {}\nshow:\n\t@echo $(SC_LEF) $(LIB_FILES)\n", text(cells_mk));
+    fs::write(&makefile, rules).expect("a makefile");
+    let mut make = Command::new("make");
+    make.args(["-s", "-f", text(&makefile), "show"]);
+    for variable in ["ASTERPAD_BUILD", "MAKEFLAGS", "MFLAGS", "MAKELEVEL"] {
+        make.env_remove(variable);
+    }
+    if let Some(value) = build {
+        make.arg(format!("ASTERPAD_BUILD={value}"));
+    }
+    make.output().expect("make runs")
+}
+
+#[test]
+fn cells_mk_reads_the_build_folder_that_make_gives() {
+    let folder = scratch("make_reads");
+    let views = views(&folder, &subset());
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let out = views.join("platform");
+    platform(&subset(), &views, &liberty, &out).expect("a platform");
+
+    // A copy of the build folder reads its own files
+    let copy = folder.join("copy");
+    fs::rename(&views, &copy).expect("the build folder moved");
+    let build = canonical(&copy);
+    let result = read_cells_mk(&folder, &copy.join("platform").join(CELLS_MK), Some(&build));
+    assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
+    let shown = String::from_utf8_lossy(&result.stdout).into_owned();
+    assert_eq!(shown.trim(), format!("{build}/platform/{MERGED_LEF} {build}/lib/cells.lib"));
+    for path in shown.split_whitespace() {
+        assert!(Path::new(path).is_file(), "{path}");
+    }
+
+    // No build folder, or one that make would misread
+    for (value, expected) in [
+        (None, "ASTERPAD_BUILD is not set"),
+        (Some(""), "ASTERPAD_BUILD is not set"),
+        (Some("build"), "ASTERPAD_BUILD must be an absolute path, not \"build\""),
+        (Some("/one /two"), "ASTERPAD_BUILD must be one path without spaces"),
+    ] {
+        let result = read_cells_mk(&folder, &copy.join("platform").join(CELLS_MK), value);
+        let message = String::from_utf8_lossy(&result.stderr);
+        assert_eq!(result.status.code(), Some(2), "{value:?}: {message}");
+        assert!(message.contains(expected) && result.stdout.is_empty(), "{value:?}: {message}");
+    }
+    fs::remove_dir_all(&folder).expect("scratch removed");
+}
+
+#[test]
+fn platform_folder_may_be_the_views_folder() {
+    let folder = scratch("platform_in_views");
+    let views = views(&folder, &subset());
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    platform(&subset(), &views, &liberty, &views).expect("a platform");
+    let found = exports(&fs::read_to_string(views.join(CELLS_MK)).expect("cells.mk"));
+    let lef = found.iter().find(|(name, _)| name == "SC_LEF").expect("SC_LEF");
+    assert_eq!(lef.1, format!("{BUILD}/{MERGED_LEF}"));
+    fs::remove_dir_all(&folder).expect("scratch removed");
+}
+
+#[test]
+fn platform_folder_outside_the_views_folder_fails() {
+    let folder = scratch("platform_outside");
+    let views = views(&folder, &subset());
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let beside = folder.join(format!("{}_beside", views.file_name().unwrap().to_string_lossy())).join("platform");
+    for out in [folder.join("platform"), beside] {
+        let error = platform(&subset(), &views, &liberty, &out).expect_err("an error").to_string();
+        assert!(error.contains("the platform folder") && error.contains("lies outside the views folder"), "{error}");
+        assert!(error.contains("$(ASTERPAD_BUILD)"), "{error}");
+        assert!(!out.exists(), "a failed run made {}", out.display());
+    }
+    fs::remove_dir_all(&folder).expect("scratch removed");
+}
+
+#[test]
+fn liberty_outside_the_views_folder_fails() {
+    let folder = scratch("liberty_outside");
+    let views = views(&folder, &subset());
+    let out = views.join("platform");
+    let error = platform(&subset(), &views, &case("cells.lib"), &out).expect_err("an error").to_string();
+    assert!(error.contains("the Liberty file") && error.contains("lies outside the views folder"), "{error}");
+    assert!(!out.exists());
+    fs::remove_dir_all(&folder).expect("scratch removed");
+}
+
+#[test]
+fn liberty_name_that_make_would_split_fails() {
+    let folder = scratch("liberty_spaced");
+    let views = views(&folder, &subset());
+    let liberty = views.join("lib/two words.lib");
+    fs::create_dir_all(views.join("lib")).expect("a lib folder");
+    fs::copy(case("cells.lib"), &liberty).expect("a case copied");
+    let out = views.join("platform");
+    let error = platform(&subset(), &views, &liberty, &out).expect_err("an error").to_string();
+    assert!(error.contains("make cannot carry the path \"lib/two words.lib\""), "{error}");
+    assert!(!out.exists());
     fs::remove_dir_all(&folder).expect("scratch removed");
 }
 
@@ -248,6 +394,49 @@ fn site_lef_without_the_double_site_fails() {
 }
 
 // ------------------------------------------------------------------------------
+// LEF pins against the Liberty file
+// ------------------------------------------------------------------------------
+
+#[test]
+fn lef_without_the_output_pin_fails() {
+    let folder = scratch("no_output_pin");
+    let views = views(&folder, &subset());
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let path = lef(&views, "asterpad__inv_1");
+    fs::copy(case("no_output_pin.lef"), &path).expect("a case copied");
+    let error = failure(&folder, &views, &liberty);
+    assert!(error.contains("asterpad__inv_1: the LEF") && error.contains("has no PIN Y"), "{error}");
+    assert!(error.contains(text(&path)) && error.contains(text(&liberty)), "{error}");
+}
+
+// Synthesis reads only the Liberty file and would leave B unconnected.
+#[test]
+fn lef_with_a_pin_that_liberty_lacks_fails() {
+    let folder = scratch("extra_pin");
+    let views = views(&folder, &subset());
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let path = lef(&views, "asterpad__inv_1");
+    fs::copy(case("extra_pin.lef"), &path).expect("a case copied");
+    let error = failure(&folder, &views, &liberty);
+    assert!(error.contains("asterpad__inv_1: PIN B of the LEF") && error.contains(text(&path)), "{error}");
+    assert!(error.contains("no pin or pg_pin group"), "{error}");
+}
+
+#[test]
+fn liberty_without_a_supply_pin_fails() {
+    let folder = scratch("no_pg_pin");
+    let views = views(&folder, &subset());
+    let whole = fs::read_to_string(case("cells.lib")).expect("a case");
+    let line = "        pg_pin (VPB) { pg_type : nwell; }\n";
+    assert!(whole.contains(line));
+    let path = views.join("lib/no_pg_pin.lib");
+    fs::create_dir_all(views.join("lib")).expect("a lib folder");
+    fs::write(&path, whole.replacen(line, "", 1)).expect("a Liberty file");
+    let error = failure(&folder, &views, &path);
+    assert!(error.contains("asterpad__buf_2: PIN VPB of the LEF") && error.contains("no_pg_pin.lib"), "{error}");
+}
+
+// ------------------------------------------------------------------------------
 // GDS
 // ------------------------------------------------------------------------------
 
@@ -297,6 +486,137 @@ fn gds_of_another_cell_fails() {
     fs::copy(views.join("gds/asterpad__buf_2.gds"), views.join("gds/asterpad__inv_1.gds")).expect("a GDS copied");
     let error = failure(&folder, &views, &case("cells.lib"));
     assert!(error.contains("asterpad__inv_1: the GDS") && error.contains("holds no structure"), "{error}");
+}
+
+// Rewrites one cell's GDS through gds21
+fn edit_gds(views: &Path, cell: &str, edit: impl FnOnce(&mut GdsLibrary)) {
+    let path = gds(views, cell);
+    let mut library = GdsLibrary::open(&path).expect("a GDS");
+    edit(&mut library);
+    library.save(&path).expect("a GDS saved");
+}
+
+fn structure<'a>(library: &'a mut GdsLibrary, name: &str) -> &'a mut GdsStruct {
+    library.structs.iter_mut().find(|found| found.name == name).expect("the cell's structure")
+}
+
+fn rectangle(layer: i16, datatype: i16, (left, bottom, right, top): (i32, i32, i32, i32)) -> GdsElement {
+    let xy = GdsPoint::vec(&[(left, bottom), (right, bottom), (right, top), (left, top), (left, bottom)]);
+    GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy, ..Default::default() })
+}
+
+fn label(layer: i16, texttype: i16, (x, y): (i32, i32)) -> GdsElement {
+    let xy = GdsPoint::new(x, y);
+    GdsElement::GdsTextElem(GdsTextElem { string: "A".to_string(), layer, texttype, xy, ..Default::default() })
+}
+
+#[test]
+fn empty_structure_fails() {
+    let folder = scratch("empty_structure");
+    let views = views(&folder, &subset());
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let path = gds(&views, "asterpad__inv_1");
+    let original = fs::read(&path).expect("a GDS");
+    let labels_only = |element: &GdsElement| matches!(element, GdsElement::GdsTextElem(_));
+    for keep in [&(|_: &GdsElement| false) as &dyn Fn(&GdsElement) -> bool, &labels_only] {
+        fs::write(&path, &original).expect("the GDS restored");
+        edit_gds(&views, "asterpad__inv_1", |library| structure(library, "asterpad__inv_1").elems.retain(keep));
+        let error = failure(&folder, &views, &liberty);
+        assert!(error.contains("asterpad__inv_1: the structure in the GDS"), "{error}");
+        assert!(error.contains("holds no shape"), "{error}");
+        assert!(error.contains(text(&path)), "{error}");
+    }
+}
+
+#[test]
+fn gds_that_cannot_be_read_in_full_fails() {
+    let folder = scratch("gds_unread");
+    let views = views(&folder, &subset());
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let path = gds(&views, "asterpad__inv_1");
+    let original = fs::read(&path).expect("a GDS");
+    let placed = |library: &mut GdsLibrary| {
+        let name = "asterpad__inv_1".to_string();
+        let reference = GdsStructRef { name, xy: GdsPoint::new(0, 0), ..Default::default() };
+        structure(library, "asterpad__inv_1").elems.push(GdsElement::GdsStructRef(reference));
+    };
+    let twice = |library: &mut GdsLibrary| {
+        let copy = structure(library, "asterpad__inv_1").clone();
+        library.structs.push(copy);
+    };
+    let unitless = |library: &mut GdsLibrary| library.units = GdsUnits::new(1e-3, 0.0);
+    for (edit, expected) in [
+        (&placed as &dyn Fn(&mut GdsLibrary), "placed structures are not read"),
+        (&twice, "holds 2 structures of that name"),
+        (&unitless, "gives a database unit of 0 m"),
+    ] {
+        fs::write(&path, &original).expect("the GDS restored");
+        edit_gds(&views, "asterpad__inv_1", edit);
+        let error = failure(&folder, &views, &liberty);
+        assert!(error.contains("asterpad__inv_1: the GDS") && error.contains(expected), "{error}");
+    }
+}
+
+// inv_1 is 1440 by 4070 nm. The row template draws nwell and HVI 330 nm past
+// the sides, nwell 475 nm above and HVI 420 nm below, and any layer may reach
+// the 240 nm of half a rail past the top and bottom.
+#[test]
+fn shapes_past_the_outline_fail_just_past_each_limit() {
+    let folder = scratch("outline");
+    let views = views(&folder, &subset());
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let path = gds(&views, "asterpad__inv_1");
+    let original = fs::read(&path).expect("a GDS");
+    let out = views.join("platform");
+    let cases = [
+        (rectangle(67, 20, (1270, 1000, 1440, 1170)), None),
+        (rectangle(67, 20, (1275, 1000, 1445, 1170)), Some("a shape on li1 from (1275, 1000) to (1445, 1170) nm")),
+        (rectangle(67, 20, (1275, 1000, 1445, 1170)), Some("reaches 5 nm past the right side")),
+        (rectangle(64, 20, (-330, 2000, 0, 2500)), None),
+        (rectangle(64, 20, (-335, 2000, 0, 2500)), Some("reaches 335 nm past the left side")),
+        (rectangle(64, 20, (0, 2000, 1440, 4545)), None),
+        (rectangle(64, 20, (0, 2000, 1440, 4550)), Some("reaches 480 nm past the top")),
+        (rectangle(75, 20, (0, -420, 1440, 0)), None),
+        (rectangle(75, 20, (0, -425, 1440, 0)), Some("a shape on hvi")),
+        (rectangle(65, 44, (0, -240, 480, 0)), None),
+        (rectangle(65, 44, (0, -245, 480, 0)), Some("reaches 245 nm past the bottom")),
+        (rectangle(66, 20, (0, 4070, 480, 4310)), None),
+        (rectangle(66, 20, (0, 4070, 480, 4315)), Some("a shape on poly")),
+        (label(67, 5, (1440, 2000)), None),
+        (label(67, 5, (1445, 2000)), Some("a label on li1.label")),
+    ];
+    for (element, expected) in cases {
+        fs::write(&path, &original).expect("the GDS restored");
+        let added = element.clone();
+        edit_gds(&views, "asterpad__inv_1", |library| structure(library, "asterpad__inv_1").elems.push(added));
+        let result = platform(&subset(), &views, &liberty, &out);
+        match expected {
+            None => assert!(result.is_ok(), "{element:?}: {}", result.expect_err("an error")),
+            Some(expected) => {
+                let error = result.expect_err("an error").to_string();
+                assert!(error.starts_with("platform: asterpad__inv_1: ") && error.contains(expected), "{error}");
+                let named = text(&lef(&views, "asterpad__inv_1")).to_string();
+                assert!(error.contains(text(&path)) && error.contains(&named), "{error}");
+            }
+        }
+    }
+    fs::remove_dir_all(&folder).expect("scratch removed");
+}
+
+// ORIGIN moves the outline against the GDS, so the rails then cross the side.
+#[test]
+fn outline_follows_the_lef_origin() {
+    let folder = scratch("origin");
+    let views = views(&folder, &subset());
+    let liberty = liberty_in(&views, &case("cells.lib"));
+    let path = lef(&views, "asterpad__inv_1");
+    let original = fs::read_to_string(&path).expect("a LEF");
+    assert!(original.contains("ORIGIN 0.000 0.000 ;"));
+    fs::write(&path, original.replace("ORIGIN 0.000 0.000 ;", "ORIGIN 0.005 0.000 ;")).expect("a moved LEF");
+    let error = failure(&folder, &views, &liberty);
+    assert!(error.contains("asterpad__inv_1: a shape on"), "{error}");
+    assert!(error.contains("reaches 5 nm past the right side"), "{error}");
+    fs::remove_dir_all(&folder).expect("scratch removed");
 }
 
 #[test]
@@ -411,8 +731,8 @@ fn text(path: &Path) -> &str {
 fn command_writes_the_platform_of_the_catalogue() {
     let folder = scratch("command");
     let views = views(&folder, CATALOGUE);
-    let out = folder.join("platform");
-    let liberty = repository().join(TT_LIBERTY);
+    let out = views.join("platform");
+    let liberty = liberty_in(&views, &repository().join(TT_LIBERTY));
     let result = command(&["--platform", text(&out), "--views", text(&views), "--liberty", text(&liberty)]);
     assert!(result.status.success(), "{}", String::from_utf8_lossy(&result.stderr));
     let mk = fs::read_to_string(out.join(CELLS_MK)).expect("cells.mk");
@@ -514,10 +834,10 @@ fn command_refuses_an_output_folder_under_a_file() {
 fn command_writes_no_file_when_one_cannot_be_placed() {
     let folder = scratch("command_blocked");
     let views = views(&folder, CATALOGUE);
-    let out = folder.join("platform");
+    let out = views.join("platform");
     let blocked = out.join(CELLS_MK);
     fs::create_dir_all(&blocked).expect("a folder where cells.mk goes");
-    let liberty = repository().join(TT_LIBERTY);
+    let liberty = liberty_in(&views, &repository().join(TT_LIBERTY));
     let result = command(&["--platform", text(&out), "--views", text(&views), "--liberty", text(&liberty)]);
     assert_eq!(result.status.code(), Some(1));
     let message = String::from_utf8_lossy(&result.stderr);
