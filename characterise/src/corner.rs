@@ -28,8 +28,17 @@ impl Corner {
 
 const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
+// Signoff name of the transistor-level kit, whose models the decks include
+pub const KIT: &str = "sky130";
+
 pub fn parse_corners(text: &str, source: &str) -> Result<Vec<Corner>> {
     let document: toml::Value = text.parse().map_err(|error| Error::new(format!("{source}: {error}")))?;
+    match document.get("kit") {
+        Some(toml::Value::String(kit)) if kit == KIT => {}
+        Some(toml::Value::String(kit)) => return fail(format!("{source}: kit {kit:?} is not {KIT:?}, the kit of the decks")),
+        Some(other) => return fail(format!("{source}: kit {other} is not a name")),
+        None => return fail(format!("{source} has no kit, and the decks are for kit {KIT:?}")),
+    }
     let tables = match document.get("corner").and_then(toml::Value::as_array) {
         Some(tables) if !tables.is_empty() => tables,
         _ => return fail(format!("{source} has no [[corner]] table")),
@@ -95,6 +104,7 @@ mod tests {
 
     const LIMITS: &str = r#"
 kind = "cells"
+kit  = "sky130"
 [[corner]]
 name    = "tt"
 process = "tt"
@@ -124,12 +134,33 @@ vdd     = 3.00
         assert_eq!(corner.library_name("asterpad"), "asterpad__ff_n40C_3v60");
     }
 
+    // Each text names the kit, so that only its own fault is refused
     #[test]
     fn incomplete_corners_are_refused() {
-        assert!(parse_corners("kind = \"cells\"\n", "limits").is_err());
-        assert!(parse_corners("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 25\n", "limits").is_err());
-        assert!(parse_corners("[[corner]]\nname = \"x\"\nprocess = \"nokit\"\ntemp = 25\nvdd = 3.3\n", "limits").is_err());
-        assert!(parse_corners("[[corner]\nname = \"tt\"", "limits").is_err());
+        let refused = |body: &str, cause: &str| {
+            let error = parse_corners(&format!("kit = \"sky130\"\n{body}"), "limits").unwrap_err();
+            assert!(error.0.contains(cause), "{error}");
+        };
+        refused("kind = \"cells\"\n", "has no [[corner]] table");
+        refused("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 25\n", "has no vdd");
+        refused("[[corner]]\nname = \"x\"\nprocess = \"nokit\"\ntemp = 25\nvdd = 3.3\n", "process \"nokit\" is not one of");
+        refused("[[corner]\nname = \"tt\"", "limits: ");
+    }
+
+    #[test]
+    fn kit_other_than_the_decks_is_refused() {
+        let body = LIMITS.replace("kit  = \"sky130\"\n", "");
+        let cases = [
+            (LIMITS.replace("\"sky130\"", "\"nokit\""), "limits: kit \"nokit\" is not \"sky130\""),
+            (LIMITS.replace("\"sky130\"", "\"SKY130\""), "limits: kit \"SKY130\" is not \"sky130\""),
+            (LIMITS.replace("\"sky130\"", "130"), "limits: kit 130 is not a name"),
+            (body.clone(), "limits has no kit"),
+            (format!("{body}kit = \"sky130\"\n"), "limits has no kit"),
+        ];
+        for (text, cause) in cases {
+            let error = parse_corners(&text, "limits").unwrap_err();
+            assert!(error.0.contains(cause), "{error}");
+        }
     }
 
     #[test]

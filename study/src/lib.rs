@@ -4,6 +4,7 @@
 
 pub mod allowance;
 pub mod deck;
+pub mod lock;
 pub mod number;
 pub mod plain;
 

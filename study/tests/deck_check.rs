@@ -1,11 +1,12 @@
 // ------------------------------------------------------------------------------
-// deck_check.rs   deck check whose reference run never ends
+// deck_check.rs   deck check whose reference run never ends or is refused
 // ------------------------------------------------------------------------------
 
 use std::path::PathBuf;
 use std::process::Command;
 
 use study::allowance::START_SECONDS;
+use study::lock::{lock_folder, LOCK_FILE};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("..").canonicalize().unwrap()
@@ -35,4 +36,29 @@ fn reference_run_that_never_ends_fails_on_stderr() {
     assert!(failure.contains(&folder.join("run.log").display().to_string()), "{failure}");
     assert!(printed.lines().any(|line| line == failure), "{printed}");
     assert!(said.contains("deck check failed: 1 failure(s)"), "{said}");
+}
+
+// The test holds the run folder, so the reference bench must not start.
+#[test]
+fn held_run_folder_stops_the_check_before_the_reference_run() {
+    let root = root();
+    let folder = root.join("build/study-tests/deck-check-held");
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    let held = lock_folder(&folder).expect("the test holds the run folder");
+    let output = Command::new(env!("CARGO_BIN_EXE_asterpad-deck-check"))
+        .current_dir(&root)
+        .args(["--reference", "benches/reference.sp", "--run-dir"])
+        .arg(&folder)
+        .output()
+        .expect("asterpad-deck-check starts");
+    let said = String::from_utf8_lossy(&output.stderr);
+    eprintln!("{said}");
+    assert_eq!(output.status.code(), Some(1), "{said}");
+    let message = format!("asterpad-deck-check: run folder {} is in use by another run (process {})", folder.display(), std::process::id());
+    assert!(said.contains(&message), "{said}");
+    let left: Vec<_> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name()).collect();
+    assert_eq!(left, [LOCK_FILE]);
+    drop(held);
 }

@@ -23,6 +23,7 @@ use characterise::routed;
 use characterise::search;
 use characterise::run::{self, Job};
 use characterise::verilog;
+use study::lock::{lock_folder, FolderLock};
 
 const USAGE: &str = "\
 usage: asterpad-characterise [compare | path | leakage] [options]
@@ -54,6 +55,7 @@ options:
   --jobs N          ngspice runs at once          (the number of cores)
 compare only:
   --corner NAME     (tt)   --slew NS (0.2)   --load PF (0.012)
+  --work DIR                                      (build/compare-work)
 leakage only:
   --out DIR         tables and plot               (build/leakage)
   --reference FILE  bench of the plot's reference device (benches/reference.sp)
@@ -65,6 +67,9 @@ path only:
   --sdc FILE        final constraints             (RESULTS/6_final.sdc)
   RESULTS is build/block/flow/results/asterpad/asterpad_block/base, and each
   corner runs in path-CORNER under --work.
+
+A run holds its --work folder until it ends, and a second run in the same
+folder is refused before its first deck.
 ";
 
 const BLOCK_RESULTS: &str = "build/block/flow/results/asterpad/asterpad_block/base";
@@ -128,9 +133,13 @@ fn options(arguments: &[String]) -> Result<Options> {
         Some("leakage") => (Mode::Leakage, 1),
         _ => (Mode::Library, 0),
     };
-    if matches!(mode, Mode::Leakage) {
-        found.limits = PathBuf::from("signoff/asterpad_bank.limits.toml");
-        found.work = PathBuf::from("build/leakage/work");
+    match mode {
+        Mode::Leakage => {
+            found.limits = PathBuf::from("signoff/asterpad_bank.limits.toml");
+            found.work = PathBuf::from("build/leakage/work");
+        }
+        Mode::Compare => found.work = PathBuf::from("build/compare-work"),
+        Mode::Library | Mode::Path => {}
     }
     found.mode = mode;
     while at < arguments.len() {
@@ -261,6 +270,11 @@ fn chosen_cells(names: &[String]) -> Result<Vec<&'static CellSpec>> {
     names.iter().map(|name| catalog::find(name)).collect()
 }
 
+// Held until the run ends
+fn lock_work(folder: &Path) -> Result<FolderLock> {
+    lock_folder(folder).map_err(Error::new)
+}
+
 fn area(folder: &Path, cell: &str) -> Result<f64> {
     lef::area(&folder.join(format!("{cell}.lef")), cell)
 }
@@ -297,6 +311,7 @@ fn characterise(options: &Options) -> Result<()> {
     table_index.check()?;
     let index = ConstraintIndex::library();
     index.check(&table_index)?;
+    let _lock = lock_work(&options.work)?;
     let jobs: Vec<Job> = corners
         .iter()
         .flat_map(|corner| cells.iter().flat_map(|spec| run::jobs(spec, corner, run::netlist_path(&options.netlists, spec.name), &index)))
@@ -385,6 +400,7 @@ fn compare_run(options: &Options) -> Result<()> {
     let models = deck::models(&root);
     let corners = corner::read_corners(&options.limits)?;
     let corner = corner::select(&corners, std::slice::from_ref(&options.corner))?.remove(0);
+    let _lock = lock_work(&options.work)?;
     let own = |name: &str| -> Result<Side> {
         let spec = catalog::find(name)?;
         Ok(Side { label: name.to_string(), spec, netlist: run::netlist_path(&options.netlists, name), area: area(&options.lef, name)? })
@@ -414,6 +430,7 @@ fn compare_run(options: &Options) -> Result<()> {
 fn path_run(options: &Options) -> Result<()> {
     let models = deck::models(&pdk_root()?);
     let corners = corner::select(&corner::read_corners(&options.limits)?, &options.corners)?;
+    let _lock = lock_work(&options.work)?;
     let setting = routed::Setting {
         reports: &options.report,
         spef: &options.spef,
@@ -452,6 +469,7 @@ fn leakage_run(options: &Options) -> Result<()> {
     let plot = options.out.join(format!("{PLOT_CELL}_{PLOT_CORNER}.svg"));
     let targets: Vec<PathBuf> = LEAKAGE_TABLES.iter().map(|name| options.out.join(name)).chain([plot.clone()]).collect();
     check_targets(&targets)?;
+    let _lock = lock_work(&options.work)?;
 
     let setting = leakage::Setting {
         cells: &cells,

@@ -6,6 +6,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use study::deck::{self, GMIN_LIMIT};
+use study::lock::lock_folder;
 use study::plain::{self, COLD_LIMIT_PA};
 
 const USAGE: &str = "usage: asterpad-deck-check [--reference DECK] [--ngspice PROGRAM] [--run-dir DIR] DECK...";
@@ -53,6 +54,15 @@ fn main() -> ExitCode {
         Err(message) => {
             eprintln!("asterpad-deck-check: {message}\n{USAGE}");
             return ExitCode::from(2);
+        }
+    };
+
+    // One run in the run folder
+    let _lock = match arguments.reference.as_ref().map(|_| lock_folder(&arguments.run_dir)).transpose() {
+        Ok(lock) => lock,
+        Err(message) => {
+            eprintln!("asterpad-deck-check: {message}");
+            return ExitCode::FAILURE;
         }
     };
     let mut failures = 0;
