@@ -5,6 +5,7 @@
 pub mod bound;
 pub mod deck;
 pub mod failure;
+pub mod lock;
 pub mod number;
 pub mod plain;
 pub mod process;

@@ -5,6 +5,8 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+use study::lock::{lock_folder, LOCK_FILE};
+
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("..").canonicalize().unwrap()
 }
@@ -113,4 +115,29 @@ fn sigterm_to_the_deck_check_leaves_no_ngspice() {
         std::thread::sleep(std::time::Duration::from_millis(50));
     }
     assert!(pids.iter().all(|pid| !alive(*pid)), "left running: {pids:?}");
+}
+
+// The test holds the run folder, so the reference bench must not start.
+#[test]
+fn held_run_folder_stops_the_check_before_the_reference_run() {
+    let root = root();
+    let folder = root.join("build/study-tests/deck-check-held");
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+    let held = lock_folder(&folder).expect("the test holds the run folder");
+    let output = Command::new(env!("CARGO_BIN_EXE_asterpad-deck-check"))
+        .current_dir(&root)
+        .args(["--reference", "benches/reference.sp", "--run-dir"])
+        .arg(&folder)
+        .output()
+        .expect("asterpad-deck-check starts");
+    let said = String::from_utf8_lossy(&output.stderr);
+    eprintln!("{said}");
+    assert_eq!(output.status.code(), Some(1), "{said}");
+    let message = format!("asterpad-deck-check: run folder {} is in use by another run (process {})", folder.display(), std::process::id());
+    assert!(said.contains(&message), "{said}");
+    let left: Vec<_> = std::fs::read_dir(&folder).unwrap().map(|entry| entry.unwrap().file_name()).collect();
+    assert_eq!(left, [LOCK_FILE]);
+    drop(held);
 }
