@@ -14,8 +14,9 @@ to a fresh reviewer (C1 to C7), and the revised plan of the flip-flop, the
 routed block and the row template went to two more (D1 to D4, T1 and T2).
 The drawn flip-flop and the gmin change were reviewed in turn (F1 to F3, G1
 to G3), and a review of main at 176f153 ran the views against simulations of
-its own (M1 to M5). Every case is listed here with its fix and with the test or run that covers
-it. A test that belongs to a part not built yet is named with that part, and
+its own (M1 to M5). A probe of main at bb6ba3e and a review of the run
+bounds followed (P1 to P7, W1 to W5). Every case is listed here with its fix
+and with the test or run that covers it. A test that belongs to a part not built yet is named with that part, and
 its row stays in signoff/pending until the part and its bench exist.
 
 1 Design review of the architecture
@@ -735,13 +736,12 @@ The figures of the cover column come from the runs that each names.
        the characteriser and in the deck check's reference run. Among the
        cases is the inverter at ss with a 0.03 ns input and 23.4559 fF.
      - medium
-     - ngspice has no count that ends such a transient (itl5 is refused as
-       unsupported), so every run is bounded in time by its deck's points:
-       60 s to the first point, 30 s from one point to the next and 5 s a
-       point over the whole run. Only the run's own process is stopped, and
-       the message names the cell, corner, last point and log.
+     - Every run was first bounded in time by its deck's points. Those
+       limits of seconds stopped healthy runs on a slower machine and were
+       replaced by counts of points and a guard against silence (P1 and W1
+       to W5 in section 8).
      - The tests of characterise/tests/hang.rs, among them
-       inverter_at_an_unlucky_load_is_stopped and
+       inverter_at_an_unlucky_load_is_stopped_by_its_count and
        ngspice_that_never_ends_fails_the_characteriser, and
        reference_run_that_never_ends_fails_on_stderr
        (study/tests/deck_check.rs), which must fail in bounded time.
@@ -781,3 +781,169 @@ The figures of the cover column come from the runs that each names.
      - The budget line of the flip-flop's constraints is 11 min.
      - The flip-flop's characterisation and centre test times of this step's
        CI run on 2 cores, in asterpad, section 2 Set-up.
+
+8 Review of the run bounds and of main at bb6ba3e
+=================================================
+
+A probe of main at bb6ba3e ran the tools with bad inputs, on a slower
+machine and under signals (P1 to P7), and a review of the run bounds ran small
+ngspice decks against counts of points (W1 to W5). The fixes replace every
+limit of seconds by a count, keep a guard only against silence, and give each
+run a process group that ends with the tool. The figures of the cover column
+come from the runs that each names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - Every run was bounded by seconds (30 s a point). `.ci/run` on a fresh
+       clone of bb6ba3e on 2 cores of a quiet machine failed after 24 min
+       11 s, because q_holds_its_level_when_four_d_pins_open was stopped at
+       34.5 ns of its 45 ns transient, a test that had passed on the same
+       machine before. The level shifter's millisecond benches and the
+       bank's RC transients would be stopped the same way.
+     - high
+     - Each analysis runs under `stop after N`, with N from its stop time,
+       maximum step and breakpoints times a margin of 24, and the only limit
+       of seconds is a guard against 180 s without a byte of output.
+     - The same test now runs under a count of 540,576 points and saved
+       22,776. inverter_at_an_unlucky_load_is_stopped_by_its_count
+       (characterise/tests/hang.rs) stops the creeping inverter by its count
+       in about 8 s, with the time reached in the message.
+   * - P2
+     - SIGTERM or SIGINT to asterpad-characterise left two ngspice processes
+       with parent PID 1, still writing their logs 40 s later.
+       asterpad-deck-check left one, and a stopped run killed only its direct
+       child, so an ngspice under a wrapper script ran on.
+     - high
+     - ngspice starts under stdbuf without a shell, in its own process group,
+       below a supervisor that the tool forks. The supervisor ends the group
+       when ngspice exits, when the run is stopped and when the pipe that
+       only the tool holds closes, which also happens on SIGKILL. ngspice
+       holds a parent-death signal against the supervisor.
+     - sigterm_to_the_characteriser_leaves_no_ngspice, the SIGINT and SIGKILL
+       cases beside it (characterise/tests/hang.rs), and
+       sigterm_to_the_deck_check_leaves_no_ngspice (study/tests/deck_check.rs),
+       each with a stand-in wrapper whose child sleeps.
+   * - P3
+     - The plain runner looked only for lines starting with "Error" or
+       holding "ERROR". "doAnalyses: iteration limit reached" and "dc
+       simulation(s) aborted" before the -40 C figure passed the deck
+       check's reference run, and `asterpad-characterise leakage` wrote its
+       tables and plot.
+     - high
+     - One reader of ngspice's failure lines serves every runner, and each
+       analysis's bound line is checked, with no failure line in the
+       analysis, before any figure is read.
+     - an_aborted_analysis_fails_the_reference_run
+       (study/tests/deck_check.rs) and
+       an_aborted_reference_analysis_writes_no_report
+       (characterise/tests/leakage.rs), with the stand-in of
+       tests/cases/ngspice/aborted.
+   * - P4
+     - `asterpad-cells --platform` accepted a LEF macro that had lost its
+       output pin and a GDS whose asterpad__inv_1 structure was empty.
+     - medium
+     - Every pin of a Liberty cell must be a PIN of its macro and every PIN
+       a pin of the cell, and each GDS structure must hold shapes and keep
+       them within the LEF outline, as far past it as the bare row template
+       draws each layer.
+     - lef_without_the_output_pin_fails, lef_with_a_pin_that_liberty_lacks_fails,
+       empty_structure_fails and
+       shapes_past_the_outline_fail_just_past_each_limit
+       (cells/tests/platform.rs).
+   * - P5
+     - Two characteriser runs in the same --work folder overwrote each
+       other's logs, and the first failed with "no value of m0_0_0_0_d1",
+       which names the wrong cause.
+     - medium
+     - Each run locks its work folder, and a second run is refused with the
+       folder and the holder's process named. The compare mode has a work
+       folder of its own, so that `make -j` does not refuse it.
+     - characterise/tests/run_folder.rs, among them
+       killed_run_leaves_no_lock_behind, and
+       held_run_folder_stops_the_check_before_the_reference_run
+       (study/tests/deck_check.rs).
+   * - P6
+     - UTILISATION-CASE
+     - medium
+     - UTILISATION-FIX
+     - UTILISATION-COVER
+   * - P7
+     - The characteriser accepted a limits file with `kit = "nokit"` and
+       wrote Liberty. A failed `make block` left the previous summary and
+       timing beside an emptied flow folder. build/platform/cells.mk held
+       absolute paths, so a copied build tree read another tree's views.
+       Every characteriser error was printed twice.
+     - low
+     - The limits file must name the sky130 kit. `make block` removes the
+       block's results when the flow starts. cells.mk names its files under
+       ASTERPAD_BUILD, which the Makefile sets. Errors are printed once.
+     - characterise/tests/limits.rs,
+       cells_mk_reads_the_build_folder_that_make_gives
+       (cells/tests/platform.rs) and
+       ngspice_that_never_ends_fails_the_characteriser, which counts the
+       message once. The block recipe was run in CI.
+   * - W1
+     - `stop after 100` before a short transient, then `stop after 5000` and
+       a long one: the long one also stops at 100 points, because each `stop
+       after` adds a breakpoint and the smallest wins.
+     - high
+     - `delete all` before every `stop after N`.
+     - a_short_analysis_then_a_long_one_reaches_its_stop
+       (study/tests/bound.rs).
+   * - W2
+     - A transient that aborts at its first point leaves no time vector, and
+       a condition on it counts as false, so the deck printed that it reached
+       its stop. `meas` of max, avg and integ over a cut vector still gives a
+       number, and a DC sweep cut by an earlier breakpoint stopped at 100 of
+       1001 points while the block went on.
+     - high
+     - Each analysis follows `destroy all`, so that no earlier plot stands in
+       for it, and prints its points, last value and plot. The runner
+       compares them with the needs before any measure is read.
+     - a_transient_that_aborts_at_its_first_point_fails,
+       a_sweep_cut_short_fails and a_missing_bound_line_fails
+       (study/src/bound.rs), and an_unbounded_deck_is_not_run
+       (study/tests/plain.rs).
+   * - W3
+     - Saved points of healthy runs against stop over step ranged from 1.00
+       to 8.1 for the ss inverter and reached 318 for an RC driven at 1 GHz,
+       so no fixed multiple of stop over step fits every run.
+     - high
+     - The figure adds the sources' breakpoints, and the margin of 24 is
+       twice the largest ratio measured on the library's 3215 transients
+       (11.66, the flip-flop's clock-to-Q at a 6 ns clock).
+     - The ratio table and the creep budget in asterpad, section 2 Set-up,
+       a_count_one_short_of_the_points_fails_and_an_exact_one_passes
+       (study/tests/bound.rs) and the creeping inverter of P1.
+   * - W4
+     - With `option interp`, a transient saved 101 points and its count never
+       fired, and a start time hid 3.2 s of points. ngspice's progress ends in
+       a carriage return, so a guard that reads lines saw gaps as long as
+       whole transients.
+     - medium
+     - The runner refuses interp and a transient start time before the run,
+       and the guard resets on any byte.
+     - a_start_time_a_missing_maximum_step_or_interp_is_refused
+       (study/src/bound.rs), progress_without_line_ends_keeps_a_run_going
+       (study/src/process.rs) and a_slow_point_with_progress_runs_to_its_end
+       (characterise/tests/hang.rs), whose stand-in stalls 40 s under a 25 s
+       guard.
+   * - W5
+     - A tool that starts `sh -c "ngspice ..."` in its own group and is then
+       killed by SIGKILL leaves sh and ngspice running with parent PID 1, and
+       Rust installs no SIGTERM handler.
+     - medium
+     - As P2. The tools install no handler, because the supervisor, not the
+       tool, ends the group, so the default action of SIGTERM, SIGINT and
+       SIGHUP gives the usual status.
+     - The tests of P2, and a_dropped_group_is_ended and
+       what_the_program_leaves_behind_is_ended_with_it
+       (study/src/process.rs).

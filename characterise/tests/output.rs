@@ -45,20 +45,6 @@ fn run(mode: &[&str], options: &[(&str, &Path)]) -> Output {
     output
 }
 
-// Files and folders under a folder, sorted
-fn walk(folder: &Path) -> Vec<PathBuf> {
-    let mut found = Vec::new();
-    for entry in fs::read_dir(folder).expect("a folder") {
-        let path = entry.expect("an entry").path();
-        if path.is_dir() {
-            found.extend(walk(&path));
-        }
-        found.push(path);
-    }
-    found.sort();
-    found
-}
-
 // A refused run starts no deck, so it makes no run folder and prints no count.
 fn refused(output: &Output, folder: &Path, named: &Path) -> String {
     let stdout = String::from_utf8_lossy(&output.stdout);
@@ -80,8 +66,8 @@ fn library_run_writes_liberty_and_verilog_and_nothing_else() {
     let (lib, verilog, work) = (folder.join("lib"), folder.join("verilog"), folder.join("work"));
     let output = run(&[], &[("--lib", &lib), ("--verilog", &verilog), ("--work", &work)]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    assert_eq!(walk(&lib), [lib.join("asterpad__tt_025C_3v30.lib")]);
-    assert_eq!(walk(&verilog), [verilog.join("asterpad__inv_1.v")]);
+    assert_eq!(common::walk(&lib), [lib.join("asterpad__tt_025C_3v30.lib")]);
+    assert_eq!(common::walk(&verilog), [verilog.join("asterpad__inv_1.v")]);
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(stdout.contains(&format!("wrote {}", text(&lib.join("asterpad__tt_025C_3v30.lib")))), "{stdout}");
     assert!(characterise::liberty::read(&lib.join("asterpad__tt_025C_3v30.lib")).is_ok());
@@ -96,7 +82,7 @@ fn verilog_folder_under_a_file_stops_the_run_before_any_deck() {
     let output = run(&[], &[("--lib", &lib), ("--verilog", &verilog), ("--work", &work)]);
     let message = refused(&output, &folder, &verilog);
     assert!(message.contains("cannot be made"), "{message}");
-    assert_eq!(walk(&folder), std::slice::from_ref(&plain));
+    assert_eq!(common::walk(&folder), std::slice::from_ref(&plain));
     assert_eq!(fs::read_to_string(&plain).expect("the file"), PLAIN_TEXT);
 }
 
@@ -107,7 +93,7 @@ fn liberty_folder_under_a_file_stops_the_run_before_any_deck() {
     let (lib, verilog, work) = (plain.join("lib"), folder.join("verilog"), folder.join("work"));
     let output = run(&[], &[("--lib", &lib), ("--verilog", &verilog), ("--work", &work)]);
     refused(&output, &folder, &lib);
-    assert_eq!(walk(&folder), [plain]);
+    assert_eq!(common::walk(&folder), [plain]);
 }
 
 #[test]
@@ -118,7 +104,7 @@ fn liberty_folder_that_is_a_file_stops_the_run_before_any_deck() {
     let output = run(&[], &[("--lib", &plain), ("--verilog", &verilog), ("--work", &work)]);
     let message = refused(&output, &folder, &plain);
     assert!(message.contains("is not a folder"), "{message}");
-    assert_eq!(walk(&folder), [plain]);
+    assert_eq!(common::walk(&folder), [plain]);
 }
 
 #[test]
@@ -130,7 +116,7 @@ fn folder_in_place_of_a_verilog_file_stops_the_run_before_any_deck() {
     let output = run(&[], &[("--lib", &lib), ("--verilog", &verilog), ("--work", &work)]);
     let message = refused(&output, &folder, &blocked);
     assert!(message.contains("is a folder"), "{message}");
-    assert_eq!(walk(&folder), [verilog, blocked]);
+    assert_eq!(common::walk(&folder), [verilog, blocked]);
 }
 
 // ------------------------------------------------------------------------------
@@ -144,7 +130,7 @@ fn leakage_run_writes_its_four_files() {
     let output = run(&["leakage"], &[("--out", &out), ("--work", &work)]);
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     let names = ["asterpad__inv_1_tt.svg", "leakage.csv", "leakage.txt", "states.csv"];
-    assert_eq!(walk(&out), names.map(|name| out.join(name)));
+    assert_eq!(common::walk(&out), names.map(|name| out.join(name)));
     fs::remove_dir_all(&folder).expect("scratch removed");
 }
 
@@ -156,7 +142,7 @@ fn leakage_folder_under_a_file_stops_the_run_before_any_deck() {
     let output = run(&["leakage"], &[("--out", &out), ("--work", &work)]);
     let message = refused(&output, &folder, &out);
     assert!(message.contains("cannot be made"), "{message}");
-    assert_eq!(walk(&folder), [plain]);
+    assert_eq!(common::walk(&folder), [plain]);
 }
 
 #[test]
@@ -167,5 +153,5 @@ fn folder_in_place_of_the_plot_stops_the_run_before_any_deck() {
     fs::create_dir_all(&blocked).expect("a folder where the plot goes");
     let output = run(&["leakage"], &[("--out", &out), ("--work", &work)]);
     refused(&output, &folder, &blocked);
-    assert_eq!(walk(&folder), [out, blocked]);
+    assert_eq!(common::walk(&folder), [out, blocked]);
 }

@@ -19,20 +19,6 @@ fn scratch(test: &str) -> PathBuf {
     folder
 }
 
-// Files and folders under a folder, sorted
-fn walk(folder: &Path) -> Vec<PathBuf> {
-    let mut found = Vec::new();
-    for entry in fs::read_dir(folder).expect("a folder") {
-        let path = entry.expect("an entry").path();
-        if path.is_dir() {
-            found.extend(walk(&path));
-        }
-        found.push(path);
-    }
-    found.sort();
-    found
-}
-
 // One cell at tt on one worker, every output under the scratch folder
 fn command(mode: &[&str], folder: &Path) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_asterpad-characterise"));
@@ -67,7 +53,7 @@ fn refused_while_held(test: &str, mode: &[&str]) {
     assert!(said.contains(&message), "{said}");
     assert!(!printed.contains("decks on") && !printed.contains("ngspice starts"), "{printed}");
     assert!(!folder.join("lib").exists(), "a Liberty folder was made");
-    assert_eq!(walk(&folder), [work.clone(), work.join(LOCK_FILE)]);
+    assert_eq!(common::walk(&folder), [work.clone(), work.join(LOCK_FILE)]);
     drop(held);
 }
 

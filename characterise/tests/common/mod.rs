@@ -73,6 +73,20 @@ pub fn simulate(test: &str, deck: &str, expected: &[&str]) -> (PathBuf, std::col
     (folder, values)
 }
 
+// Files and folders under a folder, sorted
+pub fn walk(folder: &Path) -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir(folder).expect("a folder") {
+        let path = entry.expect("an entry").path();
+        if path.is_dir() {
+            found.extend(walk(&path));
+        }
+        found.push(path);
+    }
+    found.sort();
+    found
+}
+
 // Two-column wrdata file
 pub fn wrdata(path: &Path) -> Vec<(f64, f64)> {
     let text = read_text(path).expect("wrdata file");
