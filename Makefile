@@ -55,10 +55,12 @@ leakage: extract
 platform: characterise
 	$(RELEASE) -p cells --bin asterpad-cells -- --platform $(BUILD)/platform --views $(BUILD) --liberty $(TT_LIB)
 
-# The flow starts from an empty folder each time, so no stage is reused
+# The flow starts from an empty folder each time, so no stage is reused. The
+# previous run's summary, timing and picture go with it, so that a failed run
+# leaves none of them behind.
 block: platform
 	@test -n "$(FLOW_HOME)" || { echo "make block: FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
-	rm -rf $(FLOW_WORK)
+	rm -rf $(FLOW_WORK) $(BLOCK)/flow.log $(BLOCK)/summary.txt $(BLOCK)/timing $(BLOCK)/routed_block.png
 	mkdir -p $(BLOCK)
 	python3 block/netlist.py > $(BLOCK)/asterpad_block.v
 	@started=$$(date +%s); \

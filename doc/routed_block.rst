@@ -40,7 +40,8 @@ The block is timed against a clock of 10 ns on clk, with 0.2 ns input
 transitions, 12 fF on every output and a largest fanout of 8
 (block/constraint.sdc). Inputs and outputs are timed against clk with no
 external delay. The flow's timing-driven placement removes the netlist's 9
-buffers and buffers every port with asterpad__buf_2, and its repair step
+buffers and buffers every port but clk and the tie outputs with
+asterpad__buf_2, and its repair step
 rebuilds the fan-out tree under the fanout limit. Its tie repair gives each
 tie output a cell of its own. The clock-tree step builds the tree of clk from
 asterpad__buf_2, and the hold repair adds asterpad__buf_2 where hold fails.
@@ -365,3 +366,222 @@ printed the summary of section 3 unchanged, and OpenSTA's reports of section
 signoff/asterpad.toml --only routed,lef,rebuilt` passed on the same build,
 with LVS matching 666 devices. The path of section 7 was not simulated
 again.
+
+9 Utilisation limit
+===================
+
+The floorplan sizes the core from CORE_UTILIZATION and the netlist's area of
+1092.062 um2, with an aspect ratio of 1 and whole rows and sites, so the
+core's own ratio is a little above the setting. Placement then removes the
+netlist's 9 buffers and buffers 35 ports with asterpad__buf_2 (10 inputs and
+25 outputs, because clk and the 8 tie outputs are not buffered). With the
+taps this brings the design to about 1534 um2 whatever the core. PLACE_DENSITY
+is 0.70 from block/config.mk, because the platform sets none. Global placement
+raises a density below the design's least feasible one to that value
+(GPL-0302). At 60, for example, both 0.68 and 0.70 are raised to 0.86.
+
+The sweep at the default density, with the draw of 61 and 0.68 and the
+neighbours of the limit, gave the results below. The design area is the
+flow's last report of global placement (3_3_place_gp.log), taps included. The
+final utilisation is block/summary.tcl's for a routed block and the flow's
+last report before the stop otherwise. A clean block has no detailed routing
+violation and no antenna violation, and block/summary.tcl passed on it. The
+violation counts are those of the detailed router's iterations
+(5_2_route.log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - CORE_UTILIZATION
+     - PLACE_DENSITY
+     - Core (rows x sites, um2)
+     - Design after port buffering (um2, % of core)
+     - Final utilisation (%)
+     - Result
+   * - 40
+     - 0.70
+     - 12 x 108, 2531.87
+     - 1553, 61
+     - 64.6
+     - clean, violations 4 then 0
+   * - 50
+     - 0.70
+     - 11 x 96, 2063.00
+     - 1536, 74
+     - 77.7
+     - clean, violations 0
+   * - 55
+     - 0.70
+     - 10 x 92, 1797.31
+     - 1534, 85
+     - 89.1
+     - clean, violations 0
+   * - 56
+     - 0.70
+     - 10 x 91, 1777.78
+     - 1534, 86
+     - 90.1
+     - clean, violations 4 then 0
+   * - 57
+     - 0.70
+     - 10 x 90, 1758.24
+     - 1534, 87
+     - 91.9
+     - clean, violations 8, 1, 2 then 0
+   * - 58
+     - 0.70
+     - 10 x 89, 1738.70
+     - 1534, 88
+     - 92.1
+     - clean, violations 3 then 0
+   * - 59
+     - 0.70
+     - 10 x 89, 1738.70
+     - 1534, 88
+     - 92.1
+     - clean, violations 2, 1, 1 then 0
+   * - 60
+     - 0.70
+     - 10 x 88, 1719.17
+     - 1534, 89
+     - 93.2
+     - clean, violations 0
+   * - 60
+     - 0.68
+     - 10 x 88, 1719.17
+     - 1534, 89
+     - 94.0
+     - clean, violations 3, 2 then 0
+   * - 61
+     - 0.70
+     - 10 x 87, 1699.63
+     - 1534, 90
+     - 90
+     - stopped in clock tree synthesis, DPL-0036 on output37 after the hold
+       repair
+   * - 61
+     - 0.68
+     - 10 x 87, 1699.63
+     - 1534, 90
+     - 90
+     - stopped in clock tree synthesis, DPL-0036 on tree_leaf_1_0 after the
+       clock buffers were inserted
+   * - 62
+     - 0.70
+     - 10 x 86, 1680.10
+     - 1534, 91
+     - 91
+     - stopped in clock tree synthesis, DPL-0036 on output24 after the clock
+       buffers were inserted
+   * - 63
+     - 0.70
+     - 10 x 86, 1680.10
+     - 1534, 91
+     - 91
+     - as at 62
+   * - 64
+     - 0.70
+     - 10 x 85, 1660.56
+     - 1534, 92
+     - 92
+     - stopped in clock tree synthesis, DPL-0036 on output28, output35 and
+       tree_leaf_3_2 after the hold repair
+   * - 65
+     - 0.70
+     - 10 x 84, 1641.02
+     - 1534, 93
+     - 93
+     - stopped in detailed placement, DPL-0036 on tree_leaf_0_0 and
+       tree_leaf_0_3
+
+The block routes clean from 40 to 60, where the design takes up to 89 % of
+the core after port buffering and up to 94 % when routed. From 61 up it fails
+in the detailed placement that legalises the cells added by clock tree
+synthesis or by the hold repair, and at 65 already in the flow's own detailed
+placement. 61 at 0.68 stops in the same stage as 61 at 0.70, so the draw of
+61 and 0.68 fails on the core's size and not on its density. In every failure
+one to three cells are left without room, and which cells and which step
+differ between runs. The die, and with it the pin placement, changes with the
+setting even where the rows and sites do not (50.110 um at 62 and 49.775 um
+at 63), so a run next to the edge can pass or fail on the same core.
+
+The choices that move the limit were each run on both sides of it, with the
+other settings at their defaults. Their results are listed below, as the
+highest CORE_UTILIZATION that routed clean and the lowest that failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Runs (CORE_UTILIZATION)
+     - Clean up to, failed from
+     - Limit moves by
+   * - None (35 port buffers, tap distance 11.52 um, PLACE_DENSITY 0.70, no
+       padding)
+     - as in the table above
+     - 60, 61
+     - 0
+   * - No port buffering (DONT_BUFFER_PORTS=1)
+     - clean at 61, 70, 80 and 81, failed in clock tree synthesis at 82, 84,
+       87 and 90
+     - 81, 82
+     - +21
+   * - Inputs buffered only (BUFFER_PORTS_ARGS=-inputs, 10 buffers)
+     - clean at 61, 70, 75 and 77, failed in clock tree synthesis at 78 and
+       80
+     - 77, 78
+     - +17
+   * - Tap distance 14.88 um (TAPCELL_TCL with tapcell -distance 14.880)
+     - clean at 60, failed in clock tree synthesis at 61, 63 and 65
+     - 60, 61
+     - 0
+   * - PLACE_DENSITY 0.90
+     - clean at 60, failed in global routing's legalisation at 61
+     - 60, 61
+     - 0
+   * - PLACE_DENSITY 0.95
+     - clean at 55, 57, 58 and 59, failed in global routing's legalisation
+       at 60 and in clock tree synthesis at 61
+     - 59, 60
+     - -1
+   * - CELL_PAD_IN_SITES_GLOBAL_PLACEMENT=1
+     - clean at 45 and 50, failed in global placement (GPL-0301, padded
+       utilisation over 100 %) at 51, 52, 53, 55, 58 and 61
+     - 50, 51
+     - -10
+   * - CELL_PAD_IN_SITES_DETAIL_PLACEMENT=1
+     - clean at 30, 35, 37, 38 and 39, failed in clock tree synthesis at 40
+       and in detailed placement at 50
+     - 39, 40
+     - -21
+
+Only the port buffering moves the limit up. Its 35 buffers are 479 um2.
+Without them the design after placement is about 1051 um2, and the smallest
+clean core is 1318.68 um2 (80 %), against 1719.17 um2 (89 %) with them. The
+size of the port buffer was not run, because asterpad__buf_2 is the library's
+only buffer, so the run without port buffering stands for a buffer of no area.
+The tap distance cannot be shortened, because 11.52 um is the least that
+leaves room for the double-height cells. The widest distance on the site grid
+within the 15 um of LU.2 and LU.3, 14.88 um, places 12 taps in place of 18 at
+60 and leaves the limit where it was. A density above the default
+helps no run, and any cell padding lowers the limit. block/config.mk keeps
+its CORE_UTILIZATION of 38 and PLACE_DENSITY of 0.70 for CI.
+
+Every run was made on bb6ba3e with the Makefile change of branch
+helper/block, which touches only the clean start of `make block`. The Liberty
+file, GDS and LEF were copied from the `make all` build of bb6ba3e, and
+build/platform was written again by `asterpad-cells --platform` in the
+worktree. Each run had its own folder and called the flow as the block
+recipe does, two runs at a time, on 20 and 21 December 2026.
+
+.. code-block:: sh
+
+   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk \
+       WORK_HOME=$PWD/build/sweep/NAME ASTERPAD_ROOT=$PWD NUM_CORES=2 \
+       CORE_UTILIZATION=NN [PLACE_DENSITY=... | DONT_BUFFER_PORTS=1 | \
+       BUFFER_PORTS_ARGS=-inputs | TAPCELL_TCL=... | \
+       CELL_PAD_IN_SITES_GLOBAL_PLACEMENT=1 | CELL_PAD_IN_SITES_DETAIL_PLACEMENT=1]
+
+block/summary.tcl was then run on every block that reached 6_final.odb, as
+`make block` runs it. The routed blocks were neither timed nor given to
+signoff. Each run took 18 to 82 s.
