@@ -871,10 +871,18 @@ come from the runs that each names.
        held_run_folder_stops_the_check_before_the_reference_run
        (study/tests/deck_check.rs).
    * - P6
-     - UTILISATION-CASE
+     - A block drawn at CORE_UTILIZATION 61 and PLACE_DENSITY 0.68 failed
+       detailed placement in clock tree synthesis (DPL-0036 on
+       tree_leaf_0_1), because the flow's 35 port buffers raised the design
+       from 68 % to 90 % of the core.
      - medium
-     - UTILISATION-FIX
-     - UTILISATION-COVER
+     - None yet. A sweep found the block clean from 40 to 60 at the default
+       density and failing from 61, and only the port buffering moves the
+       limit (to 81 without it). The tap pitch, the density and cell padding
+       do not raise it. The draw at 61 stays in signoff/pending as
+       plan:case:block_utilisation_61.
+     - The sweep of 56 flow runs in asterpad routed block, section 9, and
+       the pending row.
    * - P7
      - The characteriser accepted a limits file with `kit = "nokit"` and
        wrote Liberty. A failed `make block` left the previous summary and

@@ -55,9 +55,13 @@ its values come from, and by hand where they do not. `make platform` runs
 `asterpad-cells --platform`, which writes the generated files into
 build/platform and stops with an error naming the cell when a cell's LEF, GDS
 or Liberty group is missing. Every GDS that the platform lists is read through
-gds21 and must hold the cell's structure, and the whole Liberty file is read
-through liberty-io, before the first file is written. The files are written
-only when all of them can be. The parts of the platform are listed below.
+gds21 and must hold the cell's structure with shapes, none of them further
+past the LEF outline than the bare row template draws its layer. Every LEF
+macro must carry exactly the pins and supply pins of its Liberty cell. The
+whole Liberty file is read through liberty-io. All of this is checked before
+the first file is written, and the files are written only when all of them
+can be. cells.mk names every file under the make variable ASTERPAD_BUILD,
+which the block recipe sets, so that a copied build tree reads its own views. The parts of the platform are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -567,12 +571,15 @@ within the 15 um of LU.2 and LU.3, 14.88 um, places 12 taps in place of 18 at
 helps no run, and any cell padding lowers the limit. block/config.mk keeps
 its CORE_UTILIZATION of 38 and PLACE_DENSITY of 0.70 for CI.
 
-Every run was made on bb6ba3e with the Makefile change of branch
-helper/block, which touches only the clean start of `make block`. The Liberty
+Every run was made on bb6ba3e with the Makefile change of 3f10e6c, which
+touches only the clean start of `make block`. The Liberty
 file, GDS and LEF were copied from the `make all` build of bb6ba3e, and
 build/platform was written again by `asterpad-cells --platform` in the
 worktree. Each run had its own folder and called the flow as the block
 recipe does, two runs at a time, on 20 and 21 December 2026.
+
+From e5b63ab on, cells.mk also needs ASTERPAD_BUILD, the absolute path of
+the build folder, on the same command line.
 
 .. code-block:: sh
 
