@@ -34,15 +34,17 @@ Two commands are used on a fresh machine.
 
 The committed views in lef/, lib/ and verilog/ must equal the rebuilt ones, which `signoff run` checks. After a change to a cell, `make views` copies the rebuilt views over them to be committed.
 
-CI (.ci/run) must end within 60 minutes on 2 cores. The times of the clean run of f94218a on 2 cores (a fresh clone, an empty HOME, `taskset -c 0,1`) are listed below beside the plan's. The flip-flop's line of the plan holds its characterisation and the test of its constraint tables at their centres.
+CI (.ci/run) must end within 60 minutes on 2 cores. The times of two clean runs on 2 cores (a fresh clone, an empty HOME, `taskset -c 0,1`) are listed below beside the plan's: f94218a on one machine, and c4153f7, the change that bounds every analysis by a count, on a machine where the same decks run 2 to 2.5 times slower (the flip-flop's constraint decks took 46 to 62 s on the first, and 104 to 163 s in this run on the second, where a `make all` of bb6ba3e, before the change, took 82 to 158 s for them on 4 workers). Other work ran beside the second run on the machine's other cores. The flip-flop's line of the plan holds its characterisation and the test of its constraint tables at their centres.
 
-| Step                                              | Planned  | Measured |
-|---------------------------------------------------|----------|----------|
-| Characterisation of every cell at tt and ss       | 10 min   | 5 min 9 s (18 ngspice starts, 3215 transients) |
-| of which the flip-flop's 12 decks                 | 11 min with the centre test | 9 min 52 s of worker time on 2 workers, about 4 min 56 s (2815 transients) |
-| Centre test of the flip-flop's constraint tables  |          | 2 min 30 s (8 ngspice starts, 1610 transients) |
-| Routed block through OpenROAD-flow-scripts        | 2 min    | 24 s   |
-| Whole CI run                                      | 60 min   | 15 min 57 s |
+| Step                                              | Planned  | f94218a  | c4153f7 |
+|---------------------------------------------------|----------|----------|---------|
+| Characterisation of every cell at tt and ss       | 10 min   | 5 min 9 s (18 ngspice starts, 3215 transients) | 14 min 3 s (18 starts, 3215 transients) |
+| of which the flip-flop's 12 decks                 | 11 min with the centre test | 9 min 52 s of worker time on 2 workers, about 4 min 56 s (2815 transients) | 26 min 35 s of worker time on 2 workers, about 13 min 18 s (2815 transients) |
+| Centre test of the flip-flop's constraint tables  |          | 2 min 30 s (8 ngspice starts, 1610 transients) | 7 min 1 s |
+| Routed block through OpenROAD-flow-scripts        | 2 min    | 24 s   | 64 s |
+| Whole CI run                                      | 60 min   | 15 min 57 s | 38 min 21 s |
+
+On the slower machine the characterisation and the flip-flop's line exceed their lines of the plan (14 min against 10, and about 20 min against 11), while the whole run keeps 22 min of the 60.
 
 The flip-flop's setup, hold and pulse width come from searches in ngspice's control language, one deck for each corner and constraint, with at most 8 steps each. Its clock-to-Q tables use the library's grid, and its constraint tables a grid of 5 CLK slews by 5 D slews (0.03, 0.2, 0.438, 0.887 and 1.65 ns), which is also the max_transition of both pins. A search reports the passing end of its last bracket, so a table lies on the safe side of the true constraint by up to that bracket. The test constraint_centres_lie_within_ten_ps_or_on_the_safe_side searches the centre of every grid cell at tt and ss with 14 steps and fails where the tables read more than 10 ps below it.
 
