@@ -152,7 +152,7 @@ pub fn rows(comparisons: &[Comparison], setting: &Setting) -> Result<Vec<[Row; 2
     let sides: Vec<&Side> = comparisons.iter().flat_map(|comparison| [&comparison.own, &comparison.kit]).collect();
     let jobs: Vec<Job> =
         sides.iter().map(|side| Job::new(side.spec, setting.corner.clone(), side.netlist.clone())).collect();
-    let outcomes = run::run_all(&jobs, &table_index, setting.models, setting.work, setting.jobs).map_err(|errors| errors[0].clone())?;
+    let outcomes = run::run_all(&jobs, &table_index, setting.models, setting.work, setting.jobs)?;
     let mut found = Vec::new();
     for (pair, outcomes) in sides.chunks(2).zip(outcomes.chunks(2)) {
         found.push([row(&pair[0].label, pair[0].area, &outcomes[0].figures)?, row(&pair[1].label, pair[1].area, &outcomes[1].figures)?]);

@@ -220,11 +220,6 @@ fn last_point(text: &str) -> String {
     }
 }
 
-// The first failure, else the last line printed
-pub fn first_error(text: &str) -> String {
-    study::failure::quote(text)
-}
-
 // One batch run in its own folder. Both streams go to one log, line by line,
 // so that an error stands after the point that caused it. Every analysis is
 // bounded by its count, and each must meet its needs before any of its
@@ -251,7 +246,7 @@ pub fn run(folder: &Path, stem: &str, deck: &str) -> Result<Run> {
     let text = String::from_utf8_lossy(&bytes).into_owned();
     match ending {
         Ending::Silent(silence) => return fail(format!("ngspice wrote nothing for {} s, so it was stopped {}; {see}", silence.as_secs(), last_point(&text))),
-        Ending::Exited(status) if !status.success() => return fail(format!("ngspice exited with {status} ({}), {}; {see}", first_error(&text), last_point(&text))),
+        Ending::Exited(status) if !status.success() => return fail(format!("ngspice exited with {status} ({}), {}; {see}", study::failure::quote(&text), last_point(&text))),
         Ending::Exited(_) => {}
     }
     let ended = bound::check(&bounds, &text).map_err(|short| Error::new(format!("{}, at {}; {see}", short.message, point_before(&text, short.at))))?;
@@ -336,18 +331,6 @@ mod tests {
         assert!(error.0.contains("m3_"), "{error}");
         let aborted = "point m4_\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\ntran simulation(s) aborted\ncharacterise-done\n";
         assert!(read_values(aborted, &expected(&[])).unwrap_err().0.contains("m4_"));
-    }
-
-    #[test]
-    fn first_error_is_quoted_rather_than_the_last_lines() {
-        let text = "Note: x\nError: unknown subckt: xdut.xmn y a\n    in line no. 2\n    Simulation interrupted due to error!\n\nError: incomplete or empty netlist\n";
-        assert_eq!(first_error(text), "Error: unknown subckt: xdut.xmn y a");
-        let colon = "Error on line 3 or its substitute:\n  m.xdut.mmn y a vgnd nfet\ncould not find a valid modelname\n";
-        assert_eq!(first_error(colon), "Error on line 3 or its substitute: m.xdut.mmn y a vgnd nfet");
-        let progress = " Reference value :  5.01839e-09\r Reference value :  5.01840e-09\r";
-        assert_eq!(first_error(progress), "no error printed, last line Reference value :  5.01840e-09");
-        assert_eq!(first_error(""), "no output");
-        assert!(first_error(&format!("Error: {}\n", "x".repeat(500))).len() <= 200);
     }
 
     #[test]

@@ -9,7 +9,7 @@ use std::sync::Mutex;
 use crate::catalog::CellSpec;
 use crate::corner::Corner;
 use crate::deck;
-use crate::error::{Error, Result};
+use crate::error::{fail, Error, Result};
 use crate::flop::{self, ConstraintIndex, Piece};
 use crate::grid::TableIndex;
 use crate::measure::{self, CellFigures};
@@ -130,9 +130,9 @@ pub fn default_jobs() -> usize {
     std::thread::available_parallelism().map(usize::from).unwrap_or(1)
 }
 
-// After the first error no worker takes a new deck. The error of every deck
-// that failed is returned, in job order, for the caller to print once.
-pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Path, workers: usize) -> std::result::Result<Vec<Outcome>, Vec<Error>> {
+// After the first error no worker takes a new deck. The error names every
+// deck that failed, a line each in job order, for the caller to print once.
+pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Path, workers: usize) -> Result<Vec<Outcome>> {
     let next = AtomicUsize::new(0);
     let stop = AtomicBool::new(false);
     let results: Mutex<Vec<Option<Result<Outcome>>>> = Mutex::new(vec![None; jobs.len()]);
@@ -176,7 +176,7 @@ pub fn run_all(jobs: &[Job], table_index: &TableIndex, models: &Path, work: &Pat
     if errors.is_empty() {
         Ok(outcomes)
     } else {
-        Err(errors)
+        fail(errors.iter().map(|error| error.0.as_str()).collect::<Vec<_>>().join("\n"))
     }
 }
 

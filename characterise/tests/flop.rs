@@ -29,7 +29,7 @@ fn run_parts(test: &str, corner: &Corner, parts: &[Part], table_index: &TableInd
         .map(|part| Job { spec, corner: corner.clone(), netlist: common::flop_netlist(), part: run::Part::Flop(*part, index.clone()) })
         .collect();
     let outcomes = run::run_all(&jobs, table_index, &common::models(), &common::folder(test), WORKERS)
-        .unwrap_or_else(|errors| panic!("{}", errors.iter().map(|error| error.to_string()).collect::<Vec<_>>().join("\n")));
+        .unwrap_or_else(|error| panic!("{error}"));
     // Each deck is one ngspice start.
     assert!(outcomes.iter().all(|outcome| outcome.seconds.is_some()));
     let transients = outcomes.iter().map(|outcome| outcome.transients).sum();

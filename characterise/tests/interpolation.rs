@@ -44,7 +44,7 @@ fn shipped(job: &Job, output: &str, input: &str, kind: &str) -> Table {
 fn run(jobs: &[Job], table_index: &TableIndex, stage: &str) -> Vec<Outcome> {
     let work = common::folder("interpolation").join(stage);
     run::run_all(jobs, table_index, &common::models(), &work, WORKERS)
-        .unwrap_or_else(|errors| panic!("{}", errors.iter().map(|error| error.to_string()).collect::<Vec<_>>().join("\n")))
+        .unwrap_or_else(|error| panic!("{error}"))
 }
 
 #[test]

@@ -143,13 +143,14 @@ impl Sweep {
     }
 }
 
-// ngspice names a sweep's scale by the kind of its source
+// ngspice names a sweep's scale by the kind of its source. A sweep of
+// anything but a voltage or current source finds no such vector, so its bound
+// line comes out garbled and fails the run.
 fn scale_name(source: &str) -> &'static str {
-    match source.chars().next().map(|letter| letter.to_ascii_lowercase()) {
-        Some('i') => "\"i-sweep\"",
-        Some('r') => "\"res-sweep\"",
-        Some('t') if source.eq_ignore_ascii_case("temp") => "\"temp-sweep\"",
-        _ => "\"v-sweep\"",
+    if source.to_ascii_lowercase().starts_with('i') {
+        "\"i-sweep\""
+    } else {
+        "\"v-sweep\""
     }
 }
 
@@ -457,6 +458,9 @@ pub fn check(deck: &Deck, output: &str) -> Result<Vec<Ended>, Short> {
             continue;
         }
         if open.is_none() {
+            if trimmed.starts_with(&format!("{MARK} ")) {
+                return Err(Short { at: index, message: format!("a bound line '{trimmed:.160}' with no analysis begun before it") });
+            }
             continue;
         }
         if let Some(time) = progress(trimmed) {
@@ -631,7 +635,9 @@ mod tests {
         assert!(check(&one_transient(), &two).unwrap_err().message.contains("before the next began"));
         assert!(check(&one_transient(), "").unwrap_err().message.contains("0 of the deck's 1"));
         let orphan = output(&[&format!("bound tran {count} 5.000000e-08 68 5E-08 tran1")]);
-        assert!(check(&one_transient(), &orphan).is_err());
+        assert!(check(&one_transient(), &orphan).unwrap_err().message.contains("no analysis begun"));
+        let looped = read(&deck(&format!("while 1\n{}end\n", transient().text()))).unwrap();
+        assert!(check(&looped, &orphan).unwrap_err().message.contains("no analysis begun"));
     }
 
     #[test]

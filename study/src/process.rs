@@ -27,10 +27,9 @@ pub fn silence() -> Duration {
     Duration::from_secs(SILENCE_SECONDS.load(Ordering::SeqCst))
 }
 
-pub fn set_silence(seconds: u64) -> Result<(), String> {
-    if seconds == 0 {
-        return Err("the silence guard needs at least 1 s".into());
-    }
+// Whole seconds from a command line, at least one
+pub fn set_silence(text: &str) -> Result<(), String> {
+    let seconds = text.parse::<u64>().ok().filter(|seconds| *seconds > 0).ok_or_else(|| format!("--silence takes whole seconds above zero, not {text:?}"))?;
     SILENCE_SECONDS.store(seconds, Ordering::SeqCst);
     Ok(())
 }
@@ -534,6 +533,17 @@ mod tests {
         assert_eq!(error.kind(), io::ErrorKind::NotFound, "{error}");
         assert!(find("sh", Some(OsStr::new("/nonexistent"))).is_none());
         assert!(find("sh", std::env::var_os("PATH").as_deref()).is_some());
+    }
+
+    #[test]
+    fn the_silence_takes_whole_seconds_above_zero() {
+        for text in ["0", "0.5", "-1", "", "x"] {
+            assert!(set_silence(text).unwrap_err().contains("--silence"), "{text:?}");
+        }
+        assert_eq!(silence(), SILENCE);
+        set_silence("7").unwrap();
+        assert_eq!(silence(), Duration::from_secs(7));
+        set_silence(&SILENCE.as_secs().to_string()).unwrap();
     }
 
     #[test]

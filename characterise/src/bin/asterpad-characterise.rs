@@ -160,10 +160,7 @@ fn options(arguments: &[String]) -> Result<Options> {
             "--jobs" => {
                 found.jobs = value.parse().ok().filter(|jobs| *jobs > 0).ok_or_else(|| Error::new(format!("--jobs takes a count above zero, not {value:?}")))?
             }
-            "--silence" => {
-                let seconds = value.parse::<u64>().map_err(|_| Error::new(format!("--silence takes whole seconds, not {value:?}")))?;
-                study::process::set_silence(seconds).map_err(Error::new)?;
-            }
+            "--silence" => study::process::set_silence(&value).map_err(Error::new)?,
             "--corner" => found.corner = value,
             "--slew" => found.slew = number(&value)? * 1e-9,
             "--load" => found.load = number(&value)? * 1e-12,
@@ -325,14 +322,9 @@ fn characterise(options: &Options) -> Result<()> {
     println!("{} decks on {} workers", jobs.len(), options.jobs.min(jobs.len()));
     let outcomes = match run::run_all(&jobs, &table_index, &models, &options.work, options.jobs) {
         Ok(outcomes) => outcomes,
-        Err(errors) => {
+        Err(error) => {
             println!("{}", counts());
-            let mut errors = errors.into_iter();
-            let first = errors.next().expect("an error");
-            for error in errors {
-                eprintln!("asterpad-characterise: {error}");
-            }
-            return Err(first);
+            return Err(error);
         }
     };
 
@@ -542,7 +534,9 @@ fn main() -> ExitCode {
     match result {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {
-            eprintln!("asterpad-characterise: {error}");
+            for line in error.to_string().lines() {
+                eprintln!("asterpad-characterise: {line}");
+            }
             ExitCode::FAILURE
         }
     }

@@ -33,11 +33,7 @@ fn arguments() -> Result<Arguments, String> {
             "--reference" => parsed.reference = Some(PathBuf::from(value("--reference")?)),
             "--ngspice" => parsed.ngspice = value("--ngspice")?,
             "--run-dir" => parsed.run_dir = PathBuf::from(value("--run-dir")?),
-            "--silence" => {
-                let text = value("--silence")?;
-                let seconds = text.parse::<u64>().map_err(|_| format!("--silence takes whole seconds, not {text:?}"))?;
-                process::set_silence(seconds)?;
-            }
+            "--silence" => process::set_silence(&value("--silence")?)?,
             flag if flag.starts_with("--") => return Err(format!("unknown option {flag}")),
             _ => parsed.decks.push(PathBuf::from(word)),
         }
